@@ -6,16 +6,9 @@ module dll_ctrl (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        hold,
-  // Fallback mode and calibration are not implemented yet, so mode_fallback and
-  // cal_late are not read. With mode_fallback = 1 the controller runs the
-  // measure-controlled start.
-  /* verilator lint_off UNUSEDSIGNAL */
   input  logic        mode_fallback,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic        late,
-  /* verilator lint_off UNUSEDSIGNAL */
   input  logic        cal_late,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic [31:0] meas_q,
   output logic [31:0] sel,
   output logic [6:0]  fine_th,
@@ -29,17 +22,30 @@ module dll_ctrl (
 
   typedef enum logic [2:0] {
     WAIT   = 3'd0,
-    ARM    = 3'd1,
-    LOAD   = 3'd2,
-    SETTLE = 3'd3,
+    LOAD   = 3'd1,
+    SETTLE = 3'd2,
+    WALK   = 3'd3,
     TRACK  = 3'd4
   } phase_t;
+
+  // Each state names the decision that the next update reads
+  typedef enum logic [2:0] {
+    CAL_IDLE  = 3'd0,
+    CAL_BIT2  = 3'd1,
+    CAL_BIT1  = 3'd2,
+    CAL_BIT0  = 3'd3,
+    CAL_CHECK = 3'd4,
+    CAL_DONE  = 3'd5
+  } cal_state_t;
 
   // Codes and limits
   localparam logic [4:0] ENTRY_COARSE    = 5'd2;
   localparam logic [4:0] LOAD_COARSE_MAX = 5'd29;
+  localparam logic [4:0] WALK_COARSE_MAX = 5'd29;
   localparam logic [2:0] LOAD_FINE       = 3'd4;
-  localparam logic [2:0] TRIM_MID        = 3'b100;
+  localparam logic [2:0] TRIM_MID        = 3'd4;
+  localparam logic [2:0] TRIM_MIN        = 3'd0;
+  localparam logic [2:0] TRIM_MAX        = 3'd7;
   localparam logic [7:0] ACQUIRE_MIN     = 8'd16;
   localparam logic [7:0] ACQUIRE_MAX     = 8'd239;
   localparam logic [7:0] CODE_MIN        = 8'd0;
@@ -78,21 +84,23 @@ module dll_ctrl (
       load_coarse = ENTRY_COARSE + 5'(count);
   endfunction
 
-  // Calibration is not built yet, so trim stays at mid code.
-  assign trim     = TRIM_MID;
-  assign cal_arm  = 1'b0;
-  assign cal_fail = 1'b0;
-
   phase_t      phase, phase_next;
   logic [7:0]  code, code_next;
   logic [31:0] sel_next;
   logic [6:0]  fine_th_next;
   logic        meas_arm_next;
   logic        fast, fast_next;
+  logic        seen_early, seen_early_next;
   logic        lock_lost_next;
   logic        last_late, last_late_next;
   logic        run_late, run_late_next;
   logic        drift_late, drift_late_next;
+
+  cal_state_t  cal_state, cal_state_next;
+  logic [2:0]  trim_next;
+  logic        cal_fail_next;
+  logic        cal_arming;
+  logic        cal_arm_rise, cal_arm_fall;
 
   logic        lock_next;
   logic [2:0]  alternations, alternations_next;
@@ -104,12 +112,12 @@ module dll_ctrl (
   logic [4:0]  coarse_next;
   logic [2:0]  fine_next;
   logic        clear_n;
+  logic        decide;
   logic        reversal;
   logic        move;
   logic [7:0]  step;
   logic [7:0]  code_low, code_high;
   logic        blocked;
-  logic        pinned;
   logic        drifted;
   logic        timed_out;
   logic        sel_good;
@@ -117,11 +125,62 @@ module dll_ctrl (
   assign coarse  = code[7:3];
   assign clear_n = rst_n & ~hold;
 
+  // Search trim from the top bit down
+  // late from span_cal says the fine span is short, so the bit under test is cleared to
+  // lengthen it. The search ends on the highest code whose span is not short, and a fourth
+  // decision is taken there. Trim 0 is reached untested, so its decision settles whether the
+  // span is out of reach. Trim 7 is reached only after an early decision at 7, so it ends in
+  // cal_fail unless the fourth decision finds the span short.
+  always_comb begin
+    cal_state_next = cal_state;
+    trim_next      = trim;
+    cal_fail_next  = cal_fail;
+    cal_arming     = 1'b0;
+
+    case (cal_state)
+      CAL_IDLE: begin
+        cal_state_next = CAL_BIT2;
+        trim_next      = TRIM_MID;
+        cal_arming     = 1'b1;
+      end
+
+      CAL_BIT2: begin
+        cal_state_next = CAL_BIT1;
+        trim_next      = {~cal_late, 2'b10};
+        cal_arming     = 1'b1;
+      end
+
+      CAL_BIT1: begin
+        cal_state_next = CAL_BIT0;
+        trim_next      = (trim & 3'b100) | {1'b0, ~cal_late, 1'b1};
+        cal_arming     = 1'b1;
+      end
+
+      CAL_BIT0: begin
+        cal_state_next = CAL_CHECK;
+        trim_next      = (trim & 3'b110) | {2'b00, ~cal_late};
+        cal_arming     = 1'b1;
+      end
+
+      CAL_CHECK: begin
+        cal_state_next = CAL_DONE;
+        cal_fail_next  = ((trim == TRIM_MIN) && cal_late) || ((trim == TRIM_MAX) && !cal_late);
+      end
+
+      CAL_DONE: ;
+
+      default:
+        cal_state_next = CAL_IDLE;
+    endcase
+  end
+
+  // Step the phase, the codes and the lock state
   always_comb begin
     phase_next         = phase;
     code_next          = code;
     meas_arm_next      = meas_arm;
     fast_next          = fast;
+    seen_early_next    = seen_early;
     lock_lost_next     = lock_lost;
     last_late_next     = last_late;
     run_late_next      = run_late;
@@ -131,131 +190,153 @@ module dll_ctrl (
     run_count_next     = run_count;
     drift_count_next   = drift_count;
     no_lock_count_next = no_lock_count;
+    decide             = 1'b0;
     reversal           = 1'b0;
     move               = 1'b0;
     step               = 8'd1;
     code_low           = lock ? CODE_MIN : ACQUIRE_MIN;
     code_high          = lock ? CODE_MAX : ACQUIRE_MAX;
     blocked            = 1'b0;
-    pinned             = 1'b0;
     drifted            = 1'b0;
     timed_out          = 1'b0;
 
-    case (phase)
-      WAIT: begin
-        phase_next    = ARM;
-        meas_arm_next = 1'b1;
-      end
+    // Arm the measurement on the first update
+    if ((phase == WAIT) && !mode_fallback) begin
+      phase_next    = LOAD;
+      meas_arm_next = 1'b1;
 
-      ARM:
-        phase_next = LOAD;
-
-      LOAD: begin
-        phase_next    = SETTLE;
-        meas_arm_next = 1'b0;
-        code_next     = {load_coarse(meas_q), LOAD_FINE};
-        fast_next     = 1'b1;
-      end
-
-      // Skip the decision of the update after a load. Each coarse element takes its new
-      // select on the first edge it sees, so a long load walks in about two elements a
-      // cycle and may not have reached the line's exit by the next update.
-      SETTLE:
+    // Walk one coarse step an update
+    // The entry point can lie in the detector's late half cycle, so late is ignored until
+    // an early decision has been seen. The first late after that is one step past the
+    // balance point. An early decision at the top coarse code starts the fine walk there,
+    // so that fallback reaches the same codes as a saturated load.
+    end else if ((phase == WAIT) || (phase == WALK)) begin
+      phase_next = WALK;
+      if (!late)
+        seen_early_next = 1'b1;
+      if (late && seen_early && (coarse > ENTRY_COARSE)) begin
         phase_next = TRACK;
+        code_next  = {coarse - 5'd1, 3'd0};
+        fast_next  = 1'b1;
+      end else if (coarse < WALK_COARSE_MAX) begin
+        code_next = {coarse + 5'd1, 3'd0};
+      end else if (!late) begin
+        phase_next = TRACK;
+        code_next  = code + 8'd2;
+        fast_next  = 1'b1;
+      end else begin
+        blocked = 1'b1;
+      end
 
-      TRACK: begin
-        // late is used at the edge with no synchronizer. Two more ck_div flops
-        // would delay each decision by two updates, and the decisions would then
-        // come in pairs and never alternate.
+    // Load 2 + count with fine 4
+    end else if (phase == LOAD) begin
+      phase_next    = SETTLE;
+      meas_arm_next = 1'b0;
+      code_next     = {load_coarse(meas_q), LOAD_FINE};
+      fast_next     = 1'b1;
 
-        // Track alternating decisions
-        reversal       = (alternations != 3'd0) && (late != last_late);
-        last_late_next = late;
-        if (!reversal)
-          alternations_next = 3'd1;
-        else if (alternations != LOCK_DECISIONS)
-          alternations_next = alternations + 3'd1;
+    // Skip the decision of the update after a load
+    // Each coarse element takes its new select on the first edge it sees, so a long load
+    // walks in about two elements a cycle and may not have reached the line's exit by the
+    // next update.
+    end else if (phase == SETTLE) begin
+      phase_next = TRACK;
 
-        // Walk two fine codes an update until the first reversal
-        if (fast && !reversal)
-          step = 8'd2;
-        if (reversal)
-          fast_next = 1'b0;
+    end else if (phase == TRACK) begin
+      decide = 1'b1;
 
-        // Apply the majority filter while locked
-        if (!lock) begin
-          move = 1'b1;
-        end else if ((run_count != 2'd0) && (late == run_late)) begin
-          if (run_count + 2'd1 == FILTER_RUN) begin
-            move           = 1'b1;
-            run_count_next = 2'd0;
-          end else begin
-            run_count_next = run_count + 2'd1;
-          end
+    end else begin
+      phase_next = WAIT;
+    end
+
+    if (decide) begin
+      // late is used at the edge with no synchronizer. bbpd retimes it on the rising edge of
+      // ref, half a ref cycle before ck_div rises, and two ck_div flops would delay each
+      // decision by two updates so that the decisions came in pairs and never alternated.
+
+      // Track alternating decisions
+      reversal       = (alternations != 3'd0) && (late != last_late);
+      last_late_next = late;
+      if (!reversal)
+        alternations_next = 3'd1;
+      else if (alternations != LOCK_DECISIONS)
+        alternations_next = alternations + 3'd1;
+
+      // Walk two codes an update until the first reversal
+      if (fast && !reversal)
+        step = 8'd2;
+      if (reversal)
+        fast_next = 1'b0;
+
+      // Apply the majority filter while locked
+      if (!lock) begin
+        move = 1'b1;
+      end else if ((run_count != 2'd0) && (late == run_late)) begin
+        if (run_count + 2'd1 == FILTER_RUN) begin
+          move           = 1'b1;
+          run_count_next = 2'd0;
         end else begin
-          run_late_next  = late;
-          run_count_next = 2'd1;
+          run_count_next = run_count + 2'd1;
         end
+      end else begin
+        run_late_next  = late;
+        run_count_next = 2'd1;
+      end
 
-        // Move the total code within its limits
-        if (move && late) begin
-          if (code <= code_low)
-            blocked = 1'b1;
-          else if ({1'b0, code} < {1'b0, code_low} + {1'b0, step})
-            code_next = code_low;
-          else
-            code_next = code - step;
-        end else if (move) begin
-          if (code >= code_high)
-            blocked = 1'b1;
-          else if ({1'b0, code} + {1'b0, step} > {1'b0, code_high})
-            code_next = code_high;
-          else
-            code_next = code + step;
-        end
-        pinned = blocked && ((coarse == 5'd0) || (coarse == 5'd31));
+      // Move the total code within its limits
+      if (move && late) begin
+        if (code <= code_low)
+          blocked = 1'b1;
+        else if ({1'b0, code} < {1'b0, code_low} + {1'b0, step})
+          code_next = code_low;
+        else
+          code_next = code - step;
+      end else if (move) begin
+        if (code >= code_high)
+          blocked = 1'b1;
+        else if ({1'b0, code} + {1'b0, step} > {1'b0, code_high})
+          code_next = code_high;
+        else
+          code_next = code + step;
+      end
 
-        // Count filtered moves in one direction
-        if (lock && move) begin
-          if ((drift_count != 3'd0) && (late == drift_late)) begin
-            drift_count_next = drift_count + 3'd1;
-            drifted          = (drift_count_next == DRIFT_MOVES);
-          end else begin
-            drift_late_next  = late;
-            drift_count_next = 3'd1;
-          end
-        end
-
-        // Declare lock
-        if (!lock && (alternations_next == LOCK_DECISIONS))
-          lock_next = 1'b1;
-
-        // Time out an acquisition without lock
-        if (lock || lock_next) begin
-          no_lock_count_next = 6'd0;
-        end else if (no_lock_count != NO_LOCK_UPDATES) begin
-          no_lock_count_next = no_lock_count + 6'd1;
-          timed_out          = (no_lock_count_next == NO_LOCK_UPDATES);
-        end
-
-        // Flag loss of lock, sticky until reset
-        if (drifted || pinned || timed_out)
-          lock_lost_next = 1'b1;
-
-        // Drop lock and reacquire from the present code
-        if (lock && (drifted || pinned)) begin
-          lock_next          = 1'b0;
-          fast_next          = 1'b1;
-          alternations_next  = 3'd0;
-          run_count_next     = 2'd0;
-          drift_count_next   = 3'd0;
-          no_lock_count_next = 6'd0;
+      // Count filtered moves in one direction
+      if (lock && move) begin
+        if ((drift_count != 3'd0) && (late == drift_late)) begin
+          drift_count_next = drift_count + 3'd1;
+          drifted          = (drift_count_next == DRIFT_MOVES);
+        end else begin
+          drift_late_next  = late;
+          drift_count_next = 3'd1;
         end
       end
 
-      default:
-        phase_next = WAIT;
-    endcase
+      // Declare lock once calibration has ended
+      if (!lock && (alternations_next == LOCK_DECISIONS) && (cal_state_next == CAL_DONE))
+        lock_next = 1'b1;
+    end
+
+    // Time out an acquisition without lock
+    if (lock || lock_next) begin
+      no_lock_count_next = 6'd0;
+    end else if (no_lock_count != NO_LOCK_UPDATES) begin
+      no_lock_count_next = no_lock_count + 6'd1;
+      timed_out          = (no_lock_count_next == NO_LOCK_UPDATES);
+    end
+
+    // Flag loss of lock, sticky until reset
+    if (drifted || blocked || timed_out)
+      lock_lost_next = 1'b1;
+
+    // Drop lock and reacquire from the present code
+    if (lock && (drifted || blocked)) begin
+      lock_next          = 1'b0;
+      fast_next          = 1'b1;
+      alternations_next  = 3'd0;
+      run_count_next     = 2'd0;
+      drift_count_next   = 3'd0;
+      no_lock_count_next = 6'd0;
+    end
   end
 
   assign coarse_next = code_next[7:3];
@@ -276,32 +357,56 @@ module dll_ctrl (
     fine_th_next = fine_thermometer(fine_next);
   end
 
-  // Codes and start-up
+  // Codes, calibration and start-up
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase      <= WAIT;
-      code       <= {ENTRY_COARSE, 3'd0};
-      sel        <= coarse_thermometer(ENTRY_COARSE);
-      fine_th    <= '0;
-      meas_arm   <= 1'b0;
-      fast       <= 1'b0;
-      lock_lost  <= 1'b0;
-      last_late  <= 1'b0;
-      run_late   <= 1'b0;
-      drift_late <= 1'b0;
+      phase        <= WAIT;
+      code         <= {ENTRY_COARSE, 3'd0};
+      sel          <= coarse_thermometer(ENTRY_COARSE);
+      fine_th      <= '0;
+      meas_arm     <= 1'b0;
+      fast         <= 1'b0;
+      seen_early   <= 1'b0;
+      lock_lost    <= 1'b0;
+      last_late    <= 1'b0;
+      run_late     <= 1'b0;
+      drift_late   <= 1'b0;
+      cal_state    <= CAL_IDLE;
+      trim         <= TRIM_MID;
+      cal_fail     <= 1'b0;
+      cal_arm_rise <= 1'b0;
     end else if (!hold) begin
-      phase      <= phase_next;
-      code       <= code_next;
-      sel        <= sel_next;
-      fine_th    <= fine_th_next;
-      meas_arm   <= meas_arm_next;
-      fast       <= fast_next;
-      lock_lost  <= lock_lost_next;
-      last_late  <= last_late_next;
-      run_late   <= run_late_next;
-      drift_late <= drift_late_next;
+      phase        <= phase_next;
+      code         <= code_next;
+      sel          <= sel_next;
+      fine_th      <= fine_th_next;
+      meas_arm     <= meas_arm_next;
+      fast         <= fast_next;
+      seen_early   <= seen_early_next;
+      lock_lost    <= lock_lost_next;
+      last_late    <= last_late_next;
+      run_late     <= run_late_next;
+      drift_late   <= drift_late_next;
+      cal_state    <= cal_state_next;
+      trim         <= trim_next;
+      cal_fail     <= cal_fail_next;
+      cal_arm_rise <= cal_arm_fall ^ cal_arming;
     end
   end
+
+  // Arm span_cal for the high half of ck_div only
+  // span_cal's flop is clocked by the slow path, so its decision lands close to the next
+  // rising edge of ck_div. Ending the arm at the falling edge leaves that decision still for
+  // four ref cycles before it is read. Each decision read was therefore made by the edges
+  // of the update that set the trim under test.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      cal_arm_fall <= 1'b0;
+    else
+      cal_arm_fall <= cal_arm_rise;
+  end
+
+  assign cal_arm = cal_arm_rise ^ cal_arm_fall;
 
   // Lock and filter state. hold clears it asynchronously because stop_sync
   // stops ck_div at the same time, so no clock edge would see hold.

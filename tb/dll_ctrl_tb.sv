@@ -4,18 +4,37 @@
 
 module dll_ctrl_tb;
 
-  localparam int REF_PS           = 208;
-  localparam int LOCK_BUDGET      = 128;
-  localparam int RELOCK_BUDGET    = 48;
-  localparam int TRACKED_UPDATES  = 60;
-  localparam int GIVE_UP_UPDATES  = 40;
-  localparam int STOP_REF_CYCLES  = 4800;
-  localparam int MEAS_DELAY_REF   = 2;
-  localparam int DIVIDER_DELAY_PS = 30;
+  localparam int  REF_PS               = 208;
+  localparam int  MCD_LOCK_BUDGET      = 128;
+  localparam int  FALLBACK_LOCK_BUDGET = 448;
+  localparam int  RELOCK_BUDGET        = 48;
+  localparam int  GIVE_UP_CYCLES       = 600;
+  localparam int  TRACKED_UPDATES      = 60;
+  localparam int  RESET_REF_CYCLES     = 10;
+  localparam int  STOP_REF_CYCLES      = 4800;
+  localparam int  SYNC_PS              = 25;
+  localparam int  DIVIDER_DELAY_PS     = 30;
+  localparam int  DETECTOR_PS          = 30;
+  localparam int  MEAS_DELAY_REF       = 2;
+  localparam real TRIM_STEP            = 0.08;
+  localparam real SPAN_NOMINAL         = 1.03;
+  localparam real ENTRY_LAG            = 40.0;
+
+  // ck_div first rises six falling edges of ref after div8 is released, so that with
+  // stop_sync the first update comes about eight ref cycles after reset or restart.
+  localparam int  DIVIDER_FIRST_FALLS  = 6;
+
+  // span_cal decides later than ck_div rises, to show that the half-update arm covers it
+  localparam int  CAL_DECISION_PS      = 150;
+
+  typedef enum int {DETECT_PHASE, DETECT_PAIRS} detector_t;
 
   logic        ref_clk = 1'b0;
+  logic        ref_running = 1'b1;
   logic        clk = 1'b0;
   logic        rst_n;
+  logic        ck_stop = 1'b0;
+  logic        stop_first = 1'b0;
   logic        hold = 1'b0;
   logic        mode_fallback = 1'b0;
   logic        late = 1'b0;
@@ -32,70 +51,152 @@ module dll_ctrl_tb;
 
   dll_ctrl dut (.*);
 
-  int lock_coarse[6] = '{4, 9, 13, 16, 22, 27};
-  int line_coarse = 2;
-  int target;
-  int measure_count;
-  int ref_count;
-  int passed;
-  int failed;
+  // Lock point and clock period of the plant, in fine LSB of the untrimmed line
+  real       balance;
+  real       period;
+  real       span_untrimmed;
+  detector_t detector;
+  int        measure_count;
 
-  function automatic int decoded_code();
+  int  line_coarse = 2;
+  int  divider_count = 0;
+  bit  divider_level = 1'b0;
+  int  ref_count = 0;
+  int  update_count = 0;
+  int  reset_release = 0;
+  bit  trace = 1'b0;
+  int  passed = 0;
+  int  failed = 0;
+
+  // span_cal bookkeeping
+  bit         cal_primed = 1'b0;
+  logic [2:0] cal_launch_trim = 3'd4;
+  int         cal_launches = 0;
+  time        cal_landing = 0;
+  int         cal_bad_reads = 0;
+  int         cal_arm_low_faults = 0;
+
+  // Case results
+  string detail;
+  bit    ok;
+
+  function automatic real span(input logic [2:0] code);
+    return span_untrimmed * (1.0 - TRIM_STEP * (real'(int'(code)) - 4.0));
+  endfunction
+
+  function automatic int sel_coarse();
     int coarse;
-    int fine;
     coarse = 0;
     while (coarse < 32 && !sel[coarse])
       coarse++;
-    fine = $countones(fine_th);
-    return 8 * coarse + fine;
+    return coarse;
+  endfunction
+
+  function automatic int total_code();
+    return 8 * sel_coarse() + $countones(fine_th);
+  endfunction
+
+  function automatic real code_delay(input int code, input logic [2:0] trim_code);
+    return 8.0 * real'(code / 8) + real'(code % 8) * span(trim_code);
+  endfunction
+
+  // Phase of fb against the nearest reference edge, positive when fb lags
+  function automatic real phase_lag(input real delay);
+    real lag;
+    lag = delay - balance;
+    while (lag > period / 2.0)
+      lag = lag - period;
+    while (lag <= -period / 2.0)
+      lag = lag + period;
+    return lag;
+  endfunction
+
+  // Codes on either side of the lock point at the present trim
+  function automatic bit near_balance(input int code);
+    int below;
+    int above;
+    below = -1;
+    above = 256;
+    for (int c = 0; c < 256; c++) begin
+      if (code_delay(c, trim) < balance)
+        below = c;
+      else if (above == 256)
+        above = c;
+    end
+    return (code == below) || (code == above);
   endfunction
 
   function automatic bit outputs_valid();
-    logic [31:0] expected_sel;
-    logic [6:0]  expected_fine;
-    int          coarse;
-    coarse        = decoded_code() / 8;
-    expected_sel  = 32'hFFFF_FFFF << coarse;
-    expected_fine = 7'((8'd1 << (decoded_code() % 8)) - 8'd1);
-    return (sel === expected_sel) && (fine_th === expected_fine) && (trim === 3'b100)
-           && (cal_arm === 1'b0) && (cal_fail === 1'b0);
+    int coarse;
+    coarse = sel_coarse();
+    return (coarse < 32) && (sel === 32'hFFFF_FFFF << coarse)
+           && (fine_th === 7'((8'd1 << $countones(fine_th)) - 8'd1));
   endfunction
 
-  function automatic int distance(input int a, input int b);
-    return (a > b) ? a - b : b - a;
+  // Expect the highest trim whose span is not short
+  function automatic int expected_trim();
+    int answer;
+    answer = 0;
+    for (int t = 0; t < 8; t++)
+      if (span(3'(t)) >= 1.0)
+        answer = t;
+    return answer;
   endfunction
 
-  // Run the reference clock
-  always #(REF_PS / 2) ref_clk = ~ref_clk;
+  function automatic bit expected_cal_fail();
+    return (span(3'd0) < 1.0) || (span(3'd7) >= 1.0);
+  endfunction
 
-  // Count reference cycles since reset or restart
-  always @(posedge ref_clk)
-    if (!rst_n || hold)
-      ref_count <= 0;
-    else
-      ref_count <= ref_count + 1;
+  // Run the reference clock, stopping low
+  initial
+    forever begin
+      #(REF_PS / 2);
+      if (ref_running || ref_clk)
+        ref_clk = ~ref_clk;
+    end
 
-  // Divide by eight, stopped while reset or hold is high
   always @(posedge ref_clk)
-    if (!rst_n || hold)
-      clk <= #(DIVIDER_DELAY_PS) 1'b0;
-    else
-      clk <= #(DIVIDER_DELAY_PS) ((ref_count + 1 >= 8) && ((ref_count + 1) % 8 < 4));
+    ref_count <= ref_count + 1;
+
+  // Synchronize reset and ck_stop on ref
+  always @(posedge ref_clk) begin
+    stop_first <= #(SYNC_PS) ck_stop || !rst_n;
+    hold       <= #(SYNC_PS) stop_first;
+  end
+
+  // Divide by eight on the falling edge of ref, reset only while ck_div is low
+  always @(negedge ref_clk) begin
+    if (hold && !divider_level) begin
+      divider_count = 0;
+    end else begin
+      divider_count = divider_count + 1;
+    end
+    divider_level = (divider_count >= DIVIDER_FIRST_FALLS)
+                    && ((divider_count - DIVIDER_FIRST_FALLS) % 8 < 4);
+    clk <= #(DIVIDER_DELAY_PS) divider_level;
+  end
+
+  always @(posedge clk)
+    update_count <= update_count + 1;
 
   // Walk the line's coarse code two elements a cycle
   // Each element takes its new select on the first edge it sees, so a long load reaches
   // the line's exit over several cycles.
   always @(posedge ref_clk)
-    if (decoded_code() / 8 > line_coarse + 2)
+    if (sel_coarse() > line_coarse + 2)
       line_coarse <= line_coarse + 2;
-    else if (decoded_code() / 8 < line_coarse - 2)
+    else if (sel_coarse() < line_coarse - 2)
       line_coarse <= line_coarse - 2;
     else
-      line_coarse <= decoded_code() / 8;
+      line_coarse <= sel_coarse();
 
   // Retime the phase decision on the reference
   always @(posedge ref_clk)
-    late <= (8 * line_coarse + decoded_code() % 8 > target);
+    if (detector == DETECT_PAIRS)
+      late <= #(DETECTOR_PS) ((update_count / 2) % 2 == 1);
+    else
+      late <= #(DETECTOR_PS)
+              (phase_lag(8.0 * line_coarse + $countones(fine_th) * span(trim)) > 0.0);
 
   // Measure a fixed count a little after arming
   always @(posedge meas_arm) begin
@@ -103,138 +204,476 @@ module dll_ctrl_tb;
     meas_q <= ~(32'hFFFF_FFFF << measure_count);
   end
 
-  task automatic report(input string name, input bit ok, input string detail);
+  // Compare the fine span with one coarse step on each armed reference edge
+  // The first launch after power-up passes coarse elements whose selects are not yet
+  // retimed, so its decision is inverted here.
+  always @(posedge ref_clk)
+    if (cal_arm === 1'b1) begin
+      if (trim !== cal_launch_trim)
+        cal_launches = 0;
+      cal_launch_trim = trim;
+      if (cal_primed)
+        cal_launches++;
+      cal_late    <= #(CAL_DECISION_PS) cal_primed ^ (span(trim) >= 1.0);
+      cal_landing = $time + CAL_DECISION_PS;
+      cal_primed  = 1'b1;
+    end
+
+  // Check each trim decision that the controller reads
+  always @(posedge clk)
+    if (rst_n && dut.cal_state != dut.CAL_IDLE && dut.cal_state != dut.CAL_DONE)
+      if (cal_launch_trim !== trim || cal_launches < 1 || cal_landing >= $time)
+        cal_bad_reads++;
+
+  // Check that span_cal is disarmed in the low half of ck_div
+  always @(negedge clk) begin
+    #(REF_PS / 4);
+    if (cal_arm !== 1'b0)
+      cal_arm_low_faults++;
+  end
+
+  // Print each update
+  always @(posedge clk) begin
+    #1;
+    if (trace)
+      $display("  update %0d ref %0d: phase %s code %0d (%0d,%0d) late %b trim %0d cal %s lock %b lost %b",
+               update_count, ref_count, dut.phase.name(), total_code(), sel_coarse(),
+               $countones(fine_th), late, trim, dut.cal_state.name(), lock, lock_lost);
+  end
+
+  task automatic fail(input string message);
+    ok     = 1'b0;
+    detail = {detail, " ", message, ";"};
+  endtask
+
+  task automatic report(input string name, input string figures);
     if (ok)
       passed++;
     else
       failed++;
-    $display("%-34s %s  %s (%0d passed, %0d failed)", name, ok ? "pass" : "FAIL", detail,
-             passed, failed);
+    $display("%-40s %s  %s%s", name, ok ? "pass" : "FAIL", figures, detail);
   endtask
 
-  task automatic run_case(input int target_code, input bit fallback);
-    string name;
-    string detail;
-    bit    ok;
-    int    load;
-    int    lock_cycles;
-    int    relock_cycles;
-    int    worst;
-    int    held_code;
-    int    load_distance;
-    bit    walked_away;
+  // Set up the plant for one case
+  task automatic plant(input real lock_point, input real entry_lag, input int count,
+                       input real untrimmed, input detector_t kind);
+    balance        = lock_point;
+    period         = lock_point - 16.0 + entry_lag;
+    measure_count  = count;
+    span_untrimmed = untrimmed;
+    detector       = kind;
+  endtask
 
-    target        = target_code;
-    measure_count = target_code / 8 - 2;
-    load          = 8 * (2 + measure_count) + 4;
-    name          = $sformatf("target %0d (load %0d)%s", target_code, load,
-                              fallback ? " fallback bit" : "");
-    ok            = 1'b1;
-    detail        = "";
-
-    // Reset with the divider stopped
-    rst_n         = 1'b0;
-    hold          = 1'b0;
-    mode_fallback = fallback;
-    meas_q        = '0;
-    repeat (4) @(posedge ref_clk);
+  // Reset with the divider stopped and check the entry point
+  task automatic reset_controller(input bit fallback);
+    rst_n              = 1'b0;
+    mode_fallback      = fallback;
+    meas_q             = '0;
+    cal_primed         = 1'b0;
+    cal_bad_reads      = 0;
+    cal_arm_low_faults = 0;
+    repeat (RESET_REF_CYCLES) @(posedge ref_clk);
     #(REF_PS / 4);
-    if (!outputs_valid() || decoded_code() != 16 || meas_arm || lock || lock_lost) begin
-      ok     = 1'b0;
-      detail = {detail, " reset state wrong;"};
-    end
-    rst_n = 1'b1;
+    if (!outputs_valid() || total_code() != 16 || trim !== 3'd4 || meas_arm !== 1'b0
+        || cal_arm !== 1'b0 || lock !== 1'b0 || lock_lost !== 1'b0 || cal_fail !== 1'b0)
+      fail("reset state wrong");
+    rst_n         = 1'b1;
+    reset_release = ref_count;
+  endtask
 
-    // Acquire and time the lock
-    lock_cycles = -1;
-    load_distance = -1;
-    walked_away   = 1'b0;
-    repeat (GIVE_UP_UPDATES) begin
-      @(posedge clk);
-      #1;
-      if (lock && lock_cycles < 0)
-        lock_cycles = ref_count;
-
-      // Flag a walk away from the target once the load is in
-      if (load_distance < 0 && decoded_code() != 16)
-        load_distance = distance(decoded_code(), target);
-      else if (load_distance >= 0 && !walked_away
-               && distance(decoded_code(), target) > ((load_distance > 2) ? load_distance : 2)) begin
-        walked_away = 1'b1;
-        ok          = 1'b0;
-        detail      = {detail, $sformatf(" walked away from the target to %0d after the load;",
-                                         decoded_code())};
+  // Wait for lock, checking codes on every reference edge
+  task automatic wait_lock(output int lock_ref);
+    int start;
+    start    = ref_count;
+    lock_ref = -1;
+    while (ref_count - start < GIVE_UP_CYCLES) begin
+      @(posedge ref_clk);
+      if (lock === 1'b1) begin
+        lock_ref = ref_count;
+        break;
       end
-    end
-    if (lock_cycles < 0 || lock_cycles > LOCK_BUDGET) begin
-      ok     = 1'b0;
-      detail = {detail, $sformatf(" lock at %0d ref cycles;", lock_cycles)};
-    end
-
-    // Hold the code near the target
-    worst = 0;
-    repeat (TRACKED_UPDATES) begin
-      @(posedge clk);
-      #1;
-      if (distance(decoded_code(), target) > worst)
-        worst = distance(decoded_code(), target);
-      if (!outputs_valid() || !lock || lock_lost) begin
-        ok     = 1'b0;
-        detail = {detail, " lost lock or code invalid;"};
+      if (!outputs_valid()) begin
+        fail("invalid code");
+        break;
+      end
+      if (total_code() < 16 || total_code() > 239) begin
+        fail($sformatf("code %0d outside coarse 2 to 29 in acquisition", total_code()));
         break;
       end
     end
-    if (worst > 1) begin
-      ok     = 1'b0;
-      detail = {detail, $sformatf(" code %0d steps off;", worst)};
-    end
+    if (lock === 1'b1 && dut.cal_state != dut.CAL_DONE)
+      fail("lock before calibration ended");
+  endtask
 
-    // Stop the clock and relock
-    @(negedge clk);
-    held_code = decoded_code();
-    hold      = 1'b1;
-    #1;
-    if (lock) begin
-      ok     = 1'b0;
-      detail = {detail, " hold left lock set;"};
-    end
-    repeat (STOP_REF_CYCLES) @(posedge ref_clk);
-    if (decoded_code() != held_code) begin
-      ok     = 1'b0;
-      detail = {detail, " code moved during hold;"};
-    end
-    hold          = 1'b0;
-    relock_cycles = -1;
-    repeat (GIVE_UP_UPDATES) begin
+  // Hold the code on the lock point for a number of updates
+  task automatic track(input int updates, input logic lost);
+    bit held;
+    held = 1'b1;
+    repeat (updates) begin
       @(posedge clk);
       #1;
-      if (lock && relock_cycles < 0)
-        relock_cycles = ref_count;
+      if (!outputs_valid() || lock !== 1'b1 || lock_lost !== lost || !near_balance(total_code()))
+        held = 1'b0;
     end
-    if (relock_cycles < 0 || relock_cycles > RELOCK_BUDGET || lock_lost) begin
-      ok     = 1'b0;
-      detail = {detail, $sformatf(" relock at %0d ref cycles;", relock_cycles)};
-    end
+    if (!held)
+      fail($sformatf("lost the lock point, code %0d", total_code()));
+  endtask
 
-    report(name, ok, $sformatf("lock %0d, relock %0d ref cycles, worst %0d step%s",
-                               lock_cycles, relock_cycles, worst, detail));
+  // Check the trim search and its answer
+  task automatic check_calibration();
+    if (cal_bad_reads != 0)
+      fail($sformatf("%0d trim decisions read before span_cal judged the trim", cal_bad_reads));
+    if (cal_arm_low_faults != 0)
+      fail("cal_arm high in the low half of ck_div");
+    if (trim !== 3'(expected_trim()) || cal_fail !== expected_cal_fail())
+      fail($sformatf("trim %0d cal_fail %b, expected %0d and %b", trim, cal_fail,
+                     expected_trim(), expected_cal_fail()));
+  endtask
+
+  // Start in measure-controlled mode and check the first four updates
+  task automatic mcd_start(input real lock_point, input int count, input real untrimmed,
+                           input detector_t kind);
+    int codes[4];
+    int load;
+    load = 8 * (2 + count) + 4;
+    plant(lock_point, ENTRY_LAG, count, untrimmed, kind);
+    reset_controller(1'b0);
+    for (int u = 0; u < 4; u++) begin
+      @(posedge clk);
+      #1;
+      codes[u] = total_code();
+      if (u == 0 && meas_arm !== 1'b1)
+        fail("meas_arm low after update 1");
+      if (u == 1 && meas_arm !== 1'b0)
+        fail("meas_arm high after update 2");
+    end
+    if (codes[0] != 16 || codes[1] != load || codes[2] != load
+        || (kind == DETECT_PHASE && codes[3] == load))
+      fail($sformatf("codes %0d %0d %0d %0d over updates 1 to 4, load %0d", codes[0], codes[1],
+                     codes[2], codes[3], load));
+  endtask
+
+  // Lock in measure-controlled mode and track
+  task automatic mcd_case(input string name, input real lock_point, input int count,
+                          input real untrimmed);
+    int lock_ref;
+    int lock_cycles;
+    ok     = 1'b1;
+    detail = "";
+    mcd_start(lock_point, count, untrimmed, DETECT_PHASE);
+    wait_lock(lock_ref);
+    lock_cycles = (lock_ref < 0) ? -1 : lock_ref - reset_release;
+    if (lock_cycles < 0 || lock_cycles > MCD_LOCK_BUDGET)
+      fail($sformatf("lock at %0d ref cycles", lock_cycles));
+    else
+      track(TRACKED_UPDATES, 1'b0);
+    check_calibration();
+    report(name, $sformatf("load %0d, residual %+0.1f, lock %0d ref cycles, trim %0d%s",
+                           8 * (2 + count) + 4, lock_point - real'(8 * (2 + count) + 4),
+                           lock_cycles, trim, cal_fail ? " cal_fail" : ""));
+  endtask
+
+  // Lock in fallback mode and track
+  task automatic fallback_case(input string name, input real lock_point, input real entry_lag);
+    int    lock_ref;
+    int    lock_cycles;
+    int    previous;
+    int    back_from;
+    int    expected_back;
+    bit    seen_early;
+    string first;
+
+    ok     = 1'b1;
+    detail = "";
+    plant(lock_point, entry_lag, 0, SPAN_NOMINAL, DETECT_PHASE);
+    first = (phase_lag(16.0) > 0.0) ? "late" : "early";
+
+    // Find where the coarse walk should stop
+    seen_early    = 1'b0;
+    expected_back = -1;
+    for (int coarse = 2; coarse <= 29 && expected_back < 0; coarse++)
+      if (phase_lag(8.0 * coarse) <= 0.0)
+        seen_early = 1'b1;
+      else if (seen_early)
+        expected_back = coarse;
+
+    // Follow the coarse walk until the fine walk begins
+    // With no late after an early up to coarse 29, the fine walk starts there two codes up.
+    reset_controller(1'b1);
+    previous  = 16;
+    back_from = -1;
+    for (int u = 0; u < 40 && back_from < 0; u++) begin
+      @(posedge clk);
+      #1;
+      if (total_code() != previous + 8)
+        back_from = previous / 8;
+      previous = total_code();
+    end
+    if (expected_back < 0 && (back_from != 29 || total_code() != 8 * 29 + 2))
+      fail($sformatf("walk left coarse %0d for code %0d, expected coarse 29 for code %0d",
+                     back_from, total_code(), 8 * 29 + 2));
+    else if (expected_back >= 0 && (back_from != expected_back
+                                    || total_code() != 8 * (expected_back - 1)))
+      fail($sformatf("walk left coarse %0d for code %0d, expected coarse %0d for code %0d",
+                     back_from, total_code(), expected_back, 8 * (expected_back - 1)));
+
+    wait_lock(lock_ref);
+    lock_cycles = (lock_ref < 0) ? -1 : lock_ref - reset_release;
+    if (lock_cycles < 0 || lock_cycles > FALLBACK_LOCK_BUDGET)
+      fail($sformatf("lock at %0d ref cycles", lock_cycles));
+    else
+      track(TRACKED_UPDATES, 1'b0);
+    check_calibration();
+    report(name, $sformatf("first decision %s, fine walk from coarse %0d, lock %0d ref cycles",
+                           first, back_from, lock_cycles));
+  endtask
+
+  // Stop the clock at one ref phase of ck_div and relock
+  task automatic stop_case(input int stop_phase);
+    int lock_ref;
+    int restart;
+    int held_code;
+    int previous;
+    int relock_cycles;
+    int frozen_updates;
+
+    ok     = 1'b1;
+    detail = "";
+    mcd_start(8.0 * 9 + 3.5, 7, SPAN_NOMINAL, DETECT_PHASE);
+    wait_lock(lock_ref);
+    if (lock_ref < 0)
+      fail("no lock before the stop");
+    else
+      track(12, 1'b0);
+
+    // Raise ck_stop a number of ref cycles after ck_div rises
+    @(posedge clk);
+    repeat (stop_phase) @(posedge ref_clk);
+    #(REF_PS / 8);
+    ck_stop = 1'b1;
+    @(posedge hold);
+    #1;
+    if (lock !== 1'b0)
+      fail("hold left lock set");
+    held_code = total_code();
+
+    // Stop ref once the divider is held
+    while (!(hold && !divider_level && divider_count == 0))
+      @(negedge ref_clk);
+    #(REF_PS / 4);
+    ref_running = 1'b0;
+    #(STOP_REF_CYCLES * REF_PS);
+    if (total_code() != held_code || !outputs_valid())
+      fail("codes moved during the stop");
+    if (lock !== 1'b0)
+      fail("lock set during the stop");
+
+    // Restart and count from the first reference edge
+    ck_stop     = 1'b0;
+    ref_running = 1'b1;
+    @(posedge ref_clk);
+    restart        = ref_count;
+    previous       = held_code;
+    relock_cycles  = -1;
+    frozen_updates = 0;
+    while (ref_count - restart < GIVE_UP_CYCLES) begin
+      @(posedge clk);
+      #1;
+      if (total_code() == previous)
+        frozen_updates++;
+      previous = total_code();
+      if (lock === 1'b1) begin
+        relock_cycles = ref_count - restart;
+        break;
+      end
+    end
+    if (frozen_updates != 0)
+      fail($sformatf("filter on before relock, %0d updates without a move", frozen_updates));
+    if (relock_cycles < 0 || relock_cycles > RELOCK_BUDGET || lock_lost !== 1'b0)
+      fail($sformatf("relock at %0d ref cycles", relock_cycles));
+    else
+      track(TRACKED_UPDATES, 1'b0);
+    report($sformatf("clock stop at ref phase %0d of ck_div", stop_phase),
+           $sformatf("held code %0d, relock %0d ref cycles", held_code, relock_cycles));
+  endtask
+
+  // Step the lock point after lock so that the filter drifts
+  task automatic drift_case(input real lock_step);
+    int lock_ref;
+    int run;
+    int direction;
+    int previous;
+    int dropped_run;
+    ok     = 1'b1;
+    detail = "";
+    mcd_start(8.0 * 9 + 3.5, 7, SPAN_NOMINAL, DETECT_PHASE);
+    wait_lock(lock_ref);
+
+    // Count filtered moves in one direction, from lock through the step
+    previous    = total_code();
+    run         = 0;
+    direction   = 0;
+    dropped_run = -1;
+    for (int u = 0; u < 60; u++) begin
+      if (u == 12)
+        balance = balance + lock_step;
+      @(posedge clk);
+      #1;
+      if (lock !== 1'b1) begin
+        dropped_run = run + ((total_code() - previous) * direction > 0 ? 1 : 0);
+        break;
+      end
+      if (total_code() != previous) begin
+        run       = ((total_code() - previous) * direction > 0) ? run + 1 : 1;
+        direction = total_code() - previous;
+      end
+      if (u < 12 && !near_balance(total_code()))
+        fail("left the lock point before the step");
+      previous = total_code();
+    end
+    if (dropped_run != 4 || lock_lost !== 1'b1)
+      fail($sformatf("lock dropped after %0d filtered moves in one direction, lock_lost %b",
+                     dropped_run, lock_lost));
+    wait_lock(lock_ref);
+    if (lock_ref < 0)
+      fail("no relock after the drift");
+    else
+      track(TRACKED_UPDATES, 1'b1);
+    report($sformatf("drift of %+0.0f LSB after lock", lock_step),
+           $sformatf("dropped on filtered move %0d in one direction, relocked at code %0d",
+                     dropped_run, total_code()));
+  endtask
+
+  // Feed decisions in pairs, which never show four alternations
+  task automatic timeout_case();
+    int lost_update;
+    int first_update;
+    ok     = 1'b1;
+    detail = "";
+    first_update = update_count;
+    mcd_start(8.0 * 9 + 3.5, 7, SPAN_NOMINAL, DETECT_PAIRS);
+    lost_update = -1;
+    repeat (80) begin
+      @(posedge clk);
+      #1;
+      if (lock === 1'b1)
+        fail("locked on paired decisions");
+      if (lock_lost === 1'b1 && lost_update < 0)
+        lost_update = update_count - first_update;
+    end
+    if (lost_update != 56)
+      fail($sformatf("lock_lost at update %0d", lost_update));
+    report("time-out on paired decisions", $sformatf("lock_lost at update %0d", lost_update));
+  endtask
+
+  // Put the lock point beyond the line so that the code pins at its bound
+  task automatic pinned_case(input string name, input bit fallback, input real lock_point,
+                             input real entry_lag, input int bound);
+    int lost_update;
+    int first_update;
+    ok     = 1'b1;
+    detail = "";
+    if (fallback) begin
+      plant(lock_point, entry_lag, 0, SPAN_NOMINAL, DETECT_PHASE);
+      reset_controller(1'b1);
+    end else begin
+      mcd_start(lock_point, 27, SPAN_NOMINAL, DETECT_PHASE);
+    end
+    first_update = update_count;
+    lost_update  = -1;
+    repeat (60) begin
+      @(posedge clk);
+      #1;
+      if (lock === 1'b1)
+        fail("locked beyond the line");
+      if (total_code() > bound)
+        fail($sformatf("code %0d past the bound", total_code()));
+      if (lock_lost === 1'b1 && lost_update < 0)
+        lost_update = update_count - first_update;
+    end
+    if (lost_update < 0 || lost_update >= 50 || total_code() != bound)
+      fail($sformatf("lock_lost at update %0d, code %0d", lost_update, total_code()));
+    report(name, $sformatf("lock_lost %0d updates after the checks began, code %0d", lost_update,
+                           total_code()));
+  endtask
+
+  // Upset sel after lock and check that it is reloaded
+  task automatic sel_upset_case(input logic [31:0] upset);
+    int lock_ref;
+    int code;
+    ok     = 1'b1;
+    detail = "";
+    mcd_start(8.0 * 13 + 5.5, 11, SPAN_NOMINAL, DETECT_PHASE);
+    wait_lock(lock_ref);
+    track(6, 1'b0);
+    @(negedge clk);
+    dut.sel = upset;
+    @(posedge clk);
+    #1;
+    code = 8 * int'(dut.code[7:3]) + $countones(fine_th);
+    if (!outputs_valid() || total_code() != code)
+      fail($sformatf("sel %h after one update", sel));
+    track(12, 1'b0);
+    report($sformatf("sel upset to %h", upset), $sformatf("reloaded to %h", sel));
   endtask
 
   initial begin
-    passed = 0;
-    failed = 0;
-    target = 0;
-    measure_count = 0;
-    ref_count = 0;
-    $display("dll_ctrl_tb: measure-controlled start, lock budget %0d ref cycles", LOCK_BUDGET);
+    static int residuals[6] = '{0, 4, 12, -12, 14, -14};
+    static int lock_coarse[6] = '{4, 9, 13, 16, 22, 27};
+
+    if ($test$plusargs("trace"))
+      trace = 1'b1;
+    plant(100.5, ENTRY_LAG, 10, SPAN_NOMINAL, DETECT_PHASE);
+    $display("dll_ctrl_tb: controller smoke bench, lock budgets %0d, %0d and %0d ref cycles",
+             MCD_LOCK_BUDGET, FALLBACK_LOCK_BUDGET, RELOCK_BUDGET);
 
     // Sweep the residual over one coarse step at several lock codes
+    $display("dll_ctrl_tb: measure-controlled start, count exact");
     foreach (lock_coarse[i])
       for (int fine = 0; fine < 8; fine++)
-        run_case(8 * lock_coarse[i] + fine, 1'b0);
+        mcd_case($sformatf("lock point %0d.5", 8 * lock_coarse[i] + fine),
+                 8.0 * lock_coarse[i] + fine + 0.5, lock_coarse[i] - 2, SPAN_NOMINAL);
 
-    // Run once with the fallback bit set
-    run_case(8 * 9 + 5, 1'b1);
+    // Load with the count off by up to two steps
+    $display("dll_ctrl_tb: measure-controlled start, residuals");
+    foreach (residuals[i])
+      mcd_case($sformatf("residual %0d", residuals[i]), 8.0 * 11 + 4 + residuals[i] + 0.5, 9,
+               SPAN_NOMINAL);
+
+    // Walk from the entry point with the first decision late and early
+    $display("dll_ctrl_tb: fallback start");
+    fallback_case("fallback to coarse 9, late first", 8.0 * 9 + 3.5, 30.0);
+    fallback_case("fallback to coarse 9, early first", 8.0 * 9 + 3.5, 60.0);
+    fallback_case("fallback to coarse 4, early first", 8.0 * 4 + 3.5, 70.0);
+    fallback_case("fallback to coarse 16, late first", 8.0 * 16 + 5.5, 50.0);
+    fallback_case("fallback to coarse 27, late first", 8.0 * 27 + 4.5, 40.0);
+    fallback_case("fallback to coarse 29, late first", 8.0 * 29 + 5.5, 40.0);
+
+    // Calibrate spans that need trim 0, trim 6, or more than the range
+    $display("dll_ctrl_tb: trim calibration");
+    mcd_case("calibration answer trim 0", 8.0 * 9 + 3.5, 7, 0.78);
+    mcd_case("calibration answer trim 6", 8.0 * 9 + 3.5, 7, 1.20);
+    mcd_case("calibration fails, span short", 8.0 * 9 + 3.5, 7, 0.70);
+    mcd_case("calibration fails, span long", 8.0 * 9 + 3.5, 7, 1.40);
+
+    // Stop the clock at each ref phase of ck_div
+    $display("dll_ctrl_tb: clock stop and restart");
+    for (int phase = 0; phase < 8; phase++)
+      stop_case(phase);
+
+    // Lose lock by drift, time-out and a pinned code
+    $display("dll_ctrl_tb: loss of lock");
+    drift_case(12.0);
+    drift_case(-12.0);
+    timeout_case();
+    pinned_case("measure-controlled pinned at code 239", 1'b0, 250.5, ENTRY_LAG, 239);
+    pinned_case("fallback pinned at code 239", 1'b1, 250.5, ENTRY_LAG, 239);
+    pinned_case("fallback with no early, pinned at coarse 29", 1'b1, 506.0, 10.0, 8 * 29);
+
+    // Upset the exit register
+    $display("dll_ctrl_tb: exit register check");
+    sel_upset_case(32'h0000_0000);
+    sel_upset_case(32'hFFFF_0F00);
 
     $display("dll_ctrl_tb: %0d passed, %0d failed", passed, failed);
     if (failed != 0)

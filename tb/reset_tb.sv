@@ -77,6 +77,10 @@ module reset_tb;
     for (int round = 1; round <= RESETS; round++) begin
       earlier_unknown = unknown_bits;
 
+      // Clock the unknown inputs in on every other round, so that reset must clear them
+      if (round % 2 == 0)
+        clk = 1'b1;
+
       // Assert reset at an odd time with the inputs still unknown
       rst_n = 1'b0;
       #1;
