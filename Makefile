@@ -6,7 +6,7 @@ RTL := rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
 CONFIG := signoff/leidelaylock.toml
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists lint logic reset-test pytest sim signoff rate test clean
+.PHONY: all netlists lint logic logic-bench reset-test pytest sim signoff wire2 rate test clean
 all: netlists lint
 
 netlists: $(NETLISTS)
@@ -28,7 +28,26 @@ logic:
 	vvp -n build/tb/dll_ctrl_tb.vvp
 	$(MAKE) -s reset-test
 
-# Reset test, also a sign-off bench
+# Controller bench around the model, then the reset test
+# tests/cases/model_tt.params is a synthetic set near the tt figures. A corner file from the
+# corner script runs the same way through +params. The bench exits 0 with its failures
+# counted, so the last line it prints is checked to catch a run that stopped early.
+logic-bench:
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -s dll_bench -o build/tb/dll_bench.vvp \
+	  model/pad_clock.sv model/model_params.sv model/rx_model.sv model/coarse_element_model.sv \
+	  model/coarse_line_model.sv model/fine_line_model.sv model/outbuf_model.sv \
+	  model/replica_model.sv model/shaper_model.sv model/bbpd_model.sv model/meas_ctrl_model.sv \
+	  model/measure_array_model.sv model/span_cal_model.sv model/div8_model.sv \
+	  model/stop_sync_model.sv model/dll_model.sv rtl/dll_ctrl.sv tb/dll_bench.sv
+	@echo "logic-bench: synthetic tt parameters from tests/cases/model_tt.params"
+	bash -o pipefail -c 'vvp -n build/tb/dll_bench.vvp +params=tests/cases/model_tt.params \
+	  | tee build/tb/dll_bench.log'
+	@grep -q '^dll_bench: done$$' build/tb/dll_bench.log \
+	  || (echo "logic-bench: dll_bench stopped before its last case"; exit 1)
+	$(MAKE) -s reset-test
+
+# Reset test
 reset-test:
 	@mkdir -p build/tb
 	iverilog -g2012 -Wall -o build/tb/reset_tb.vvp -s reset_tb tb/reset_tb.sv rtl/dll_ctrl.sv
@@ -45,6 +64,10 @@ sim: netlists
 # Sign off every row at every corner
 signoff: netlists
 	signoff run $(CONFIG)
+
+# Report every margin again with wire loads doubled, outside CI
+wire2: netlists
+	signoff run sweeps/leidelaylock_wire2.toml
 
 # Time the whole deck over ten reference cycles at tt
 rate: netlists

@@ -111,3 +111,39 @@ slow regeneration. Code 99 happened to sit within that window of the balance poi
 shrank the window at ff made it larger at tt and were not taken. After the measure path moved to the
 shaper tap, code 99 at ff reads a steady late and the ff loop locks. A code can still land in the
 window at some corner or frequency, so this is listed.
+
+## Trim decisions read before they were made
+In a scratch copy of the controller that held cal_arm high through the whole trim search, the
+Icarus smoke bench counted four decisions a case that were read before span_cal had judged the trim
+under test. span_cal's flop is clocked by its own slow path, so the decision for the ref edge just
+before ck_div rises lands after that edge (about 134 ps later at tt). cal_arm now rises and falls
+with ck_div, so span_cal launches only in the high half of ck_div and its decision sits still for
+four reference cycles before the controller reads it.
+
+## Fallback walk stuck at coarse 29
+Reading the first draft of fallback mode showed that a walk still seeing early decisions at coarse
+29 would block there and raise lock_lost, while a saturated measure-controlled load reaches the
+same codes and walks on in fine steps. An early decision at coarse 29 now starts the fine walk
+there. The smoke bench's case "fallback to coarse 29, late first" locks in 263 reference cycles.
+
+## A 14-code residual on the lock limit
+In the first version of the new smoke bench, whose divider gave the first update 10.5 reference
+cycles after reset, a measure-controlled case with a +14.5 LSB residual locked at 129 reference
+cycles, over the limit of 128. The overshoot of the two-code walk, the reversal and the four
+alternating decisions take six updates, as the plan's lock budget counts. With the first update
+8.5 cycles after reset, as the plan's budget takes it, the same case locks at 127. The margin rests
+on the start-up delay of stop_sync and div8, which the model takes from their cycle counts.
+
+## Mixed code at a carry, seen again in the model
+The real-number model retimes each coarse select on its element's own input and the fine code on
+the edge entering the fine line, as the cells do. On a synthetic tt parameter set with the replica
+at 65 ps, the loop locked dithering between total codes 63 and 64 at 4.8 GHz, and at each carry one
+or two edges took the new fine code with the old coarse code, 15.8 ps early going up and 19.4 ps
+late going down. The model's lock check caught it. This is the second review's case S3, still open.
+
+## Stale detector decision after a clock stop
+In the model, the last fb edge before a clock stop samples a shaped reference that has already
+stopped low, so the retimed decision says early. The first update after the restart reads it and
+moves the held code the wrong way, which cost two updates (42 reference cycles to relock at
+3.2 GHz instead of 27, within the limit of 48). It is left as it is, and the relock figure carries
+it.
