@@ -147,3 +147,26 @@ stopped low, so the retimed decision says early. The first update after the rest
 moves the held code the wrong way, which cost two updates (42 reference cycles to relock at
 3.2 GHz instead of 27, within the limit of 48). It is left as it is, and the relock figure carries
 it.
+
+## Detector memory hides lock at one latency and not another
+In the controller bench closed around the model, a detector whose decision inverts the last one
+inside a small window (0.02 ps and 0.5 ps) let the loop lock at the model's own decision latency,
+since the window code then saw an odd number of flips before each read. With one more reference
+cycle of latency the count was even, each visit repeated the last decision, the loop dithered over
+three codes with decisions in pairs (E62 E63 L62 L61), and lock_lost rose at the 56-update
+time-out, as in the ff transistor run. Which parity a transistor loop has depends on corner and
+frequency, so a controller that reads one decision in eight can't rely on it.
+
+## Coarse delay read off an edge after a move
+A short coarse sweep with one edge a code read every odd code 0.25 ps long at ss going up, and
+step_max_ps came out 0.05 ps short. After a move at an even element, the first rising output edge
+follows a falling edge that still took the old code, so the low pulse before it is one step long or
+short, and the line with its fine_line and outbuf load remembers that pulse (0.25 ps late going up
+and 0.7 ps early going down at ss, 8 ps early at ss with doubled wires, under 0.1 ps at tt). The
+bench now takes each code's delay from an edge whose falling edges before and after took the same
+code.
+
+## Coarse delay levels split with doubled wires
+At ss with doubled wires the short sweep found 64 delay levels instead of 63 and printed no span or
+steps, since edges after power-up and after down moves at even elements sat up to 8 ps from their
+code, beyond the 3 ps grouping tolerance. The tolerance is now 0.4 of the run's mean step.
