@@ -1,6 +1,6 @@
 # leidelaylock build and test
 
-CELLS := rx nand_step fine_line outbuf edge_shaper saff tspc_div2 meas_ctrl
+CELLS := rx nand_step fine_line outbuf edge_shaper saff saff_isolated tspc_div2 meas_ctrl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
 CONFIG := signoff/leidelaylock.toml

@@ -27,8 +27,12 @@ Nsync2_clk_n vss ref vss vss nmos_rvt l=20n nfin=8
 Nsync2_clk_p vdd ref vdd vdd pmos_rvt l=20n nfin=3
 Ndiv_ck_n vss ref vss vss nmos_rvt l=20n nfin=1
 Ndiv_ck_p vdd ref vdd vdd pmos_rvt l=20n nfin=1
-Nspan_in_n vss ref vss vss nmos_rvt l=20n nfin=5
-Nspan_in_p vdd ref vdd vdd pmos_rvt l=20n nfin=5
+
+* span_cal's launch gate, idle with arm low, its stack node tied as in the replica
+Nspan_gate_p1 span_launch_b ref vdd vdd pmos_rvt l=20n nfin=2
+Nspan_gate_p2 span_launch_b vss vdd vdd pmos_rvt l=20n nfin=2
+Nspan_gate_n1 span_launch_b ref span_launch_b vss nmos_rvt l=20n nfin=2
+cw_span_launch_b span_launch_b vss {0.15f*wire*cscale}
 
 * Shaped reference and its loads
 xshaper ref ref_p ref_n ref_tap vdd vss edge_shaper
@@ -62,7 +66,7 @@ Nnext_p vdd dqs_out vdd vdd pmos_rvt l=20n nfin=12
 xreplica line_out fb vdd vss replica
 cw_fb fb vss {1f*wire*cscale}
 Nbbpd_fb_n vss fb vss vss nmos_rvt l=20n nfin=8
-Nbbpd_fb_p vdd fb vdd vdd pmos_rvt l=20n nfin=3
+Nbbpd_fb_p vdd fb vdd vdd pmos_rvt l=20n nfin=5
 Nmeas_start_n vss fb vss vss nmos_rvt l=20n nfin=5
 Nmeas_start_p vdd fb vdd vdd pmos_rvt l=20n nfin=5
 

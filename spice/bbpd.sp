@@ -10,7 +10,10 @@ R1 ref_p vdd {2.4k*rscale}
 R2 ref_n vdd {2.4k*rscale}
 
 * Sample the shaped reference on fb
-X1 fb ref_p ref_n decision decision_b vdd vss saff
+* A saff here kept a trace of its last decision in its pair drains and its SR latch, and
+* within 0.04 ps of the balance at tt (0.13 ps at ss) it decided late and early on alternate
+* cycles. The isolated flop precharges the pair drains and drives its latch through inverters.
+X1 fb ref_p ref_n decision decision_b vdd vss saff_isolated
 
 * Retime the decision on ref
 X2 ref decision decision_b late late_b vdd vss saff

@@ -105,9 +105,10 @@ In the CI run of the earlier design, the ff loop settled on total codes 98, 99 a
 decisions in pairs and never declared lock. At code 99 the detector decided late and early on
 alternate cycles, and ck_div reads one decision in eight, an even count, so each visit repeated the
 last decision. A fixed-code run of the loop at ff, with the cycles after a late compared to those
-after an early, put the detector's memory of its last decision at about 0.02 ps. It comes from the
-sampling flop's SR latch, whose pull-ups half open while set_n and reset_n sit near 0.4 V during a
-slow regeneration. Code 99 happened to sit within that window of the balance point. Two changes that
+after an early, put the detector's memory of its last decision at about 0.02 ps. The fixed-code run
+put it on the sampling flop's SR latch, whose pull-ups half open while set_n and reset_n sit near
+0.4 V during a slow regeneration. The detector deck later showed that most of it sat in the
+StrongARM's pair drains (next notes but one). Code 99 happened to sit within that window of the balance point. Two changes that
 shrank the window at ff made it larger at tt and were not taken. After the measure path moved to the
 shaper tap, code 99 at ff reads a steady late and the ff loop locks. A code can still land in the
 window at some corner or frequency, so this is listed.
@@ -170,3 +171,25 @@ code.
 At ss with doubled wires the short sweep found 64 delay levels instead of 63 and printed no span or
 steps, since edges after power-up and after down moves at even elements sat up to 8 ps from their
 code, beyond the 3 ps grouping tolerance. The tolerance is now 0.4 of the run's mean step.
+
+## Isolating the detector's latch left most of its memory
+The detector deck (`benches/detector.sp`, previous decisions forced 4 ps either side of the
+balance) put the old sampling flop's memory at 0.057 ps at tt. Inverters between the sense nodes
+and the SR latch cut it only to 0.042 ps. The StrongARM's pair drains were equalized but never
+precharged, so each evaluation began with them about 0.14 mV apart in the direction of the last
+decision, and the latch pull-ups gave the other 0.016 ps. The new sampling cell `saff_isolated`
+precharges the pair drains to vdd while fb is low and drives the SR latch through two inverters.
+With priors forced ±1 ps the window is 0.0011, 0.0125 and 0.0001 ps at tt, ss and ff, against
+0.038, 0.125 and 0.018 ps for the old flop.
+
+## ref_delay over-compensated the detector
+The detector deck put fb's balance 4.7, 8.2 and 3.0 ps (tt, ss, ff) after a shaper driven straight
+from ref, close to the +4.2 ps phase error of the tt loop. The two 4-fin inverters of ref_delay
+delayed the shaped edge by about 10 ps at tt, twice the old flop's 5 ps aperture. With the new
+flop, whose aperture is 6.8 ps at tt, the second inverter is now skewed to 7 p-fins and 3 n-fins
+for a fast rise, which leaves -0.16, +0.10 and +0.06 ps.
+
+## Replica bench lost its ff operating point
+An exact copy of span_cal's launch gate on the replica's rx copy (Ngate_n1 above an off Ngate_n2)
+left a floating node, and gmin and source stepping failed at ff. The copy ties Ngate_n1's source
+to its drain, and the replica bench then gave +0.576 ps at ff.
