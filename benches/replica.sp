@@ -21,6 +21,8 @@ cw_ref ref vss {1f*wire*cscale}
 * Fan-out of ref as gate loads
 Nbbpd_clk_n vss ref vss vss nmos_rvt l=20n nfin=8
 Nbbpd_clk_p vdd ref vdd vdd pmos_rvt l=20n nfin=3
+Nbbpd_before_clk_n vss ref vss vss nmos_rvt l=20n nfin=8
+Nbbpd_before_clk_p vdd ref vdd vdd pmos_rvt l=20n nfin=3
 Nsync1_clk_n vss ref vss vss nmos_rvt l=20n nfin=8
 Nsync1_clk_p vdd ref vdd vdd pmos_rvt l=20n nfin=3
 Nsync2_clk_n vss ref vss vss nmos_rvt l=20n nfin=8

@@ -22,7 +22,7 @@ module bbpd_model (
   real  nearest_ps;
   real  distance_ps;
   logic level;
-  logic retimed;
+  logic [2:0] retimed;
 
   // One more retiming stage, set by the top
   bit   extra_stage;
@@ -31,8 +31,7 @@ module bbpd_model (
     decision    = 1'b0;
     sample_edge = -1;
     fb_ps       = 0.0;
-    late        = 1'b0;
-    retimed     = 1'b0;
+    retimed     = 3'b000;
     extra_stage = 1'b0;
     for (int i = 0; i < HISTORY; i++) begin
       crossing_ps[i]   = -1.0e30;
@@ -82,9 +81,10 @@ module bbpd_model (
   end
 
   // Retime the decision on ref, a cycle later through the extra stage
-  always @(posedge ref_clk) begin
-    retimed <= decision;
-    late    <= extra_stage ? retimed : decision;
-  end
+  always @(posedge ref_clk)
+    retimed <= {retimed[1:0], decision};
+
+  // Report late for two late cycles in a row
+  assign late = extra_stage ? (retimed[1] & retimed[2]) : (retimed[0] & retimed[1]);
 
 endmodule

@@ -16,11 +16,12 @@ cw_pad_tap pad_tap vss {1f*wire*cscale}
 xrx pad_p pad_n ref_copy vdd vss rx
 
 * Load ref_copy like ref
-* ref drives the coarse line (nand_step in, 5n 5p), the bbpd retimer and both stop_sync flops
-* (saff clk, 8n 3p each), div8 (inverter, 1n 1p), span_cal's launch gate and ref_delay (5n 5p).
-* The outbuf copy input has the fins of the ref_delay input, and the gates below carry the rest.
-N1 vss ref_copy vss vss nmos_rvt l=20n nfin=30 $ 5 + 8 + 8 + 8 + 1
-N2 vdd ref_copy vdd vdd pmos_rvt l=20n nfin=15 $ 5 + 3 + 3 + 3 + 1
+* ref drives the coarse line (nand_step in, 5n 5p), the two bbpd retimers and both stop_sync
+* flops (saff clk, 8n 3p each), div8 (inverter, 1n 1p), span_cal's launch gate and ref_delay
+* (5n 5p). The outbuf copy input has the fins of the ref_delay input, and the gates below carry
+* the rest.
+N1 vss ref_copy vss vss nmos_rvt l=20n nfin=38 $ 5 + 8 + 8 + 8 + 8 + 1
+N2 vdd ref_copy vdd vdd pmos_rvt l=20n nfin=18 $ 5 + 3 + 3 + 3 + 3 + 1
 cw_ref_copy ref_copy vss {1f*wire*cscale}
 
 * Copy span_cal's launch gate, idle with arm low

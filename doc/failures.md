@@ -193,3 +193,11 @@ for a fast rise, which leaves -0.16, +0.10 and +0.06 ps.
 An exact copy of span_cal's launch gate on the replica's rx copy (Ngate_n1 above an off Ngate_n2)
 left a floating node, and gmin and source stepping failed at ff. The copy ties Ngate_n1's source
 to its drain, and the replica bench then gave +0.576 ps at ff.
+
+## The controller aliased a detector that alternates every cycle
+With the isolated flop the detector deck still found 0.0125 ps of memory at ss, and the controller
+bench showed that any memory that makes the decision alternate every reference cycle hides lock at
+one decision latency in two. bbpd now keeps the retimed decision of the cycle before and reports
+late only for two late cycles in a row, so an alternating code reads as early at either latency.
+The model's detector does the same. The bench's six window cases, at 0.02 and 0.5 ps and with one
+more retiming stage, then lock in 74 or 75 reference cycles, where two of them had never locked.
