@@ -4,10 +4,12 @@
 import argparse
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
 from pathlib import Path
+from string import Template
 
 import numpy as np
 
@@ -15,31 +17,69 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeasure as dm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "benches" / "blocks"
 
 FREQUENCY = 4.8e9
 PERIOD = 1.0 / FREQUENCY
 UPDATE_CYCLES = 8
 COARSE_BITS = 32
-ENTRY_CODE = 16
-MIN_CODE_DELAY = 0.2e-12
 FINE_BITS = 7
+FINE_CODES = 8
+TRIM_CODES = 8
+TRIM_MID = 4
+ENTRY_CODE = 16
+PS = 1e-12
+
+# Every transient of the bench runs at this ceiling. In the convergence check at tt the loop
+# run at 1.5 ps kept the lock codes of the 1 ps run and moved the phase error by 0.2 ps, and
+# at 2 ps by 0.5 ps.
+CEILING = 1.5e-12
+
+# At most three ngspice runs at once, one thread each
+SLOTS = 3
+
+PAD_SWING = 0.075
+PAD_EDGE = 25e-12
+SOURCE_OHMS = 100
+CONTROL_EDGE = 10e-12
 
 # A filter period is two majority windows of three updates, the shortest cycle in which
 # the filtered code can step away and back
 FILTER_PERIOD_UPDATES = 6
 
-MEASURE_CYCLES = 42
-LOOP_CYCLES = 152
 # Hold reset long enough that the detector's first decision comes from real edges
 RESET_CYCLES = 10
-PRESET_OFFSET = 6
+PRESET_BELOW = 9
+MEASURE_RESET_CYCLES = 6
+MEASURE_CYCLES = 26
+LOOP_CYCLES = 220
+MODEL_CYCLES = 400
 
-PAD_SWING = 0.075
-PAD_EDGE = 25e-12
-SOURCE_OHMS = 100
+# Path block run: coarse 10 from power-up, the entry point from PATH_SWITCH on
+PATH_CYCLES = 10
+PATH_HIGH_CODE = 10
+PATH_SWITCH = 4
+PATH_HIGH_WINDOW = (2, 4)
+PATH_ENTRY_WINDOW = (6, 9)
+PATH_FORWARD_HOPS = 8
 
-LEVELS = ["spice/coarse_line.sp", "spice/replica.sp", "spice/ref_delay.sp", "spice/bbpd.sp", "spice/div8.sp",
-          "spice/stop_sync.sp", "spice/measure_array.sp", "spice/span_cal.sp",
+# Fine block run, two cycles each of fine 0 and fine 7 at every trim
+FINE_START = 3
+FINE_SEQUENCE = [0, 0, 7, 7]
+FINE_CHANGE = 45e-12
+
+# Measure block run: one measurement every two cycles, each start one step earlier
+MEASURE_FIRST = 2
+MEASURE_COUNT = 5
+MEASURE_STEP = 5e-12
+MEASURE_START_PHASE = 0.47
+MEASURE_ARM_RISE = 30e-12
+MEASURE_ARM_FALL = PERIOD + 100e-12
+MEASURE_TAPS = 7
+THRESHOLD_RATIO = 0.65
+
+LEVELS = ["spice/coarse_line.sp", "spice/replica.sp", "spice/ref_delay.sp", "spice/bbpd.sp",
+          "spice/div8.sp", "spice/stop_sync.sp", "spice/measure_array.sp", "spice/span_cal.sp",
           "spice/dll_analog.sp"]
 RTL = ["benches/dll_ctrl_preset.sv", "rtl/dll_ctrl_cosim.sv", "rtl/dll_ctrl.sv"]
 
@@ -50,6 +90,12 @@ METER = [f"q{i}" for i in range(COARSE_BITS)]
 CTRL_IN = ["ck_div", "rst_n", "hold", "mode_fallback", "late", "cal_late"] + METER
 CTRL_OUT = SEL + FINE + TRIM + ["meas_arm", "cal_arm", "lock", "lock_lost", "cal_fail"]
 
+PARAM_NAMES = (["d1_ps", "line_entry_ps", "coarse_step_ps", "coarse_forward_ps"]
+               + [f"fine_step_ps_t{t}" for t in range(TRIM_CODES)]
+               + [f"fine_zero_ps_t{t}" for t in range(TRIM_CODES)]
+               + ["d2_ps", "replica_ps", "sref_ps", "tap_ps", "detector_offset_ps",
+                  "meas_element_ps", "meas_offset_ps", "cal_offset_ps"])
+
 
 class BenchError(RuntimeError):
     """A simulation that did not run to its end, or a result that can't be read."""
@@ -59,8 +105,14 @@ def log(message):
     print(f"corner: {message}", flush=True)
 
 
+def bus(names):
+    return " ".join(names)
+
+
+# Environment
+
 def environment():
-    """Corner settings from the sign-off tool, or tt defaults for a run by hand."""
+    """Corner settings from the sign-off tool."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -68,22 +120,531 @@ def environment():
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"missing {path}")
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    return {"header": header, "netlist": netlist, "run": run, "vdd": vdd,
-            "corner": os.environ.get("SIGNOFF_CORNER", "?")}
+    run = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    run.mkdir(parents=True, exist_ok=True)
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    env = {"header": header, "netlist": netlist, "run": run, "vdd": vdd,
+           "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"), "osdi": osdi_path()}
+    env.update(header_facts(Path(header).read_text()))
+    return env
 
 
-def write_spiceinit(run):
-    (run / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+def osdi_path():
+    """The kit's BSIM-CMG OSDI model, found under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's OSDI model can't be found")
+    path = Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise BenchError(f"the kit's OSDI model {path} is missing")
+    return path
 
 
-def compile_controller(run, name, defines):
+def header_facts(text):
+    """Temperature and wire factor from the corner header, where it states them."""
+    facts = {}
+    temp = re.search(r"(?im)^\s*\.temp\s+(\S+)", text)
+    wire = re.search(r"(?im)^\s*\.param\s+wire\s*=\s*(\S+)", text)
+    try:
+        if temp:
+            facts["temp"] = float(temp.group(1))
+        if wire:
+            facts["wire"] = float(wire.group(1))
+    except ValueError:
+        raise BenchError("the corner header has a temperature or wire factor that is not a "
+                         "number") from None
+    return facts
+
+
+def write_spiceinit(folder, osdi):
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def levels():
+    return "\n".join(f".include {ROOT / level}" for level in LEVELS)
+
+
+def pad_fields(vdd):
+    common = vdd / 2
+    return {"pad_low": f"{common - PAD_SWING:.4f}", "pad_high": f"{common + PAD_SWING:.4f}",
+            "edge": f"{PAD_EDGE:.4e}", "pad_width": f"{PERIOD / 2 - PAD_EDGE:.6e}",
+            "period": f"{PERIOD:.6e}"}
+
+
+def pwl(name, net, steps, vdd, edge=CONTROL_EDGE):
+    """A bench source that holds logic levels and moves between them in edge."""
+    points = [(0.0, steps[0][1])]
+    for t, level in steps[1:]:
+        if level != points[-1][1]:
+            points += [(t, points[-1][1]), (t + edge, level)]
+    text = " ".join(f"{t:.6e} {level * vdd:.4f}" for t, level in points)
+    return f"v{name} {net} 0 pwl({text})"
+
+
+def fill(template, fields):
+    try:
+        return Template((BLOCKS / template).read_text()).substitute(fields)
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"block deck {template}: bad field {error}") from None
+
+
+# ngspice runs
+
+class Run:
+    """One ngspice run in its own folder, writing its raw file as it goes.
+
+    A run without tstop is a deck with its own .control block, read from its output.
+    """
+
+    def __init__(self, folder, name, text, tstop=None, report_every=None, stop=None,
+                 check_every=None):
+        self.folder = Path(folder)
+        self.name = name
+        self.text = text
+        self.tstop = tstop
+        self.report_every = report_every
+        self.stop = stop
+        self.check_every = check_every
+        self.raw = self.folder / f"{name}.raw"
+        self.log_path = self.folder / f"{name}.log"
+        self.process = None
+        self.t_end = None
+        self.stopped = False
+        self.cpu = None
+        self.iterations = None
+        self.points = None
+
+    def start(self, osdi):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder, osdi)
+        deck = self.folder / f"{self.name}.sp"
+        deck.write_text(self.text)
+        self.raw.unlink(missing_ok=True)
+        self.handle = open(self.log_path, "w")
+        command = ["ngspice", "-b", deck.name]
+        if self.tstop is not None:
+            command[2:2] = ["-r", self.raw.name]
+        self.process = subprocess.Popen(command, cwd=self.folder, stdout=self.handle,
+                                        stderr=subprocess.STDOUT)
+        self.next_report = self.report_every
+        self.next_check = self.check_every
+        log(f"{self.name}: started" + (f", {self.tstop * 1e9:.2f} ns at most" if self.tstop else ""))
+
+    def reap(self, flags):
+        """Collect the ngspice process once it has ended, with its CPU time; True if it has."""
+        pid, status, usage = os.wait4(self.process.pid, flags)
+        if not pid:
+            return False
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu = usage.ru_utime + usage.ru_stime
+        self.handle.close()
+        return True
+
+    def poll(self):
+        """Advance the run's bookkeeping; True once it has ended."""
+        if self.process.returncode is not None or self.reap(os.WNOHANG):
+            return True
+
+        # Report the simulated time reached
+        if self.tstop is None:
+            return False
+        reached = dm.raw_progress(self.raw)
+        if reached is None:
+            return False
+        if self.report_every and reached >= self.next_report:
+            log(f"{self.name}: {reached * 1e9:.2f} ns ({reached / PERIOD:.0f} cycles)")
+            while self.next_report <= reached:
+                self.next_report += self.report_every
+
+        # Stop once the run holds what its figures need
+        if self.stop and reached >= self.next_check:
+            while self.next_check <= reached:
+                self.next_check += self.check_every
+            t_end = self.stop(dm.read_raw(self.raw, partial=True))
+            if t_end is not None:
+                self.t_end = t_end
+                self.stopped = True
+                log(f"{self.name}: has what it needs up to {t_end * 1e9:.2f} ns, stopped at "
+                    f"{reached * 1e9:.2f} ns")
+                self.terminate()
+                return True
+        return False
+
+    def terminate(self):
+        # Signal by process id, since Popen.send_signal would reap an ended process and
+        # lose its CPU time
+        if self.process.returncode is not None:
+            return
+        os.kill(self.process.pid, signal.SIGTERM)
+        for _ in range(100):
+            if self.reap(os.WNOHANG):
+                return
+            time.sleep(0.1)
+        os.kill(self.process.pid, signal.SIGKILL)
+        self.reap(0)
+
+    def finish(self):
+        """Check the log and the raw file, since ASAP7 can abort with exit code 0."""
+        output = self.log_path.read_text(errors="replace")
+        problems = [line.strip() for line in output.replace("\r", "\n").splitlines()
+                    if re.search(r"(?i)\berror\b|aborted|timestep too small|"
+                                 r"simulation interrupted|cannot open|could not find|"
+                                 r"unknown subckt|no such file|non-existent node", line)]
+        if problems:
+            raise BenchError(f"{self.name} failed:\n" + "\n".join(problems[:20]))
+        if not self.stopped and self.process.returncode != 0:
+            raise BenchError(f"{self.name}: ngspice exited with {self.process.returncode}")
+        if self.tstop is None:
+            log(f"{self.name}: ended, {self.cpu:.1f} CPU s")
+            return output
+        waves = dm.read_raw(self.raw, partial=self.stopped)
+        t = next(iter(waves.values()))[0]
+        self.points = t.size
+        if not self.stopped:
+            if t[-1] < self.tstop * (1 - 1e-6):
+                raise BenchError(f"{self.name}: the run ended at {t[-1] * 1e9:.3f} ns of "
+                                 f"{self.tstop * 1e9:.3f} ns")
+            self.t_end = t[-1]
+            match = re.search(r"Total iterations\s*=\s*(\d+)", output)
+            if not match:
+                raise BenchError(f"{self.name}: no iteration count in the log")
+            self.iterations = int(match.group(1))
+            log(f"{self.name}: ended at {t[-1] * 1e9:.2f} ns, {self.cpu:.1f} CPU s, "
+                f"{self.iterations} Newton iterations, {self.points} time points")
+        else:
+            log(f"{self.name}: stopped at {t[-1] * 1e9:.2f} ns, {self.cpu:.1f} CPU s, "
+                f"{self.points} time points (a stopped ngspice prints no iteration count)")
+        return waves
+
+
+def run_side_by_side(runs, osdi, slots=SLOTS):
+    """Run ngspice decks, at most slots at once, and return each run's result by name."""
+    waiting = list(runs)
+    active = []
+    waves = {}
+    try:
+        while waiting or active:
+            while waiting and len(active) < slots:
+                run = waiting.pop(0)
+                run.start(osdi)
+                active.append(run)
+            time.sleep(1.0)
+            for run in list(active):
+                if run.poll():
+                    active.remove(run)
+                    waves[run.name] = run.finish()
+    finally:
+        for run in active:
+            run.terminate()
+    return waves
+
+
+# Block runs
+
+def path_deck(env):
+    """Closed-loop blocks with the codes held: coarse 10, then the entry point."""
+    vdd = env["vdd"]
+    t_switch = (PATH_SWITCH + 0.5) * PERIOD
+    sources = []
+    for j, name in enumerate(SEL):
+        steps = [(0.0, int(j >= PATH_HIGH_CODE))]
+        if 2 <= j < PATH_HIGH_CODE:
+            steps.append((t_switch, 1))
+        sources.append(pwl(name, name, steps, vdd))
+    sources += [f"v{name} {name} 0 0" for name in FINE]
+    sources += [f"v{name} {name} 0 {vdd * ((TRIM_MID >> i) & 1):.4f}" for i, name in enumerate(TRIM)]
+    # Start every element's select latch at coarse 10, since the line would walk there from
+    # power-up two elements a cycle
+    ic = []
+    for j in range(COARSE_BITS):
+        level = vdd * (j >= PATH_HIGH_CODE)
+        for node, value in ((f"xstep{j}.q", level), (f"qb{j}", vdd - level),
+                            (f"xstep{j}.sample", level), (f"xstep{j}.sample_b", vdd - level)):
+            ic.append(f".ic v(xdll.xcoarse.{node})={value:.4f}")
+    save = (["ck_p", "ck_n", "xdll.ref", "xdll.cout", "xdll.lout", "dqs_out", "fb", "ref_tap",
+             "xdll.ref_p", "xdll.ref_n"]
+            + [f"xdll.xcoarse.fwd{i}" for i in range(PATH_HIGH_CODE)])
+    fields = {"header": env["header"], "netlist": env["netlist"], "levels": levels(),
+              "vdd": f"{vdd:.4f}", "codes": "\n".join(sources), "sel": bus(SEL),
+              "fine": bus(FINE), "trim": bus(TRIM), "ic": "\n".join(ic),
+              "save": " ".join(f"v({n})" for n in save),
+              "ceiling": f"{CEILING:.3e}", "tstop": f"{PATH_CYCLES * PERIOD:.6e}"}
+    fields.update(pad_fields(vdd))
+    return fill("path.sp", fields), PATH_CYCLES * PERIOD
+
+
+def in_window(edges, window):
+    """Edges from the start of cycle window[0] to the start of cycle window[1]."""
+    return edges[(edges >= window[0] * PERIOD) & (edges < window[1] * PERIOD)]
+
+
+def path_params(waves, vdd):
+    """Delays of the forward path, replica and shaped reference from the path run."""
+    half = vdd / 2
+    t = waves["ck_p"][0]
+    pad = dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "rise")
+    rise = {name: dm.crossings(*waves[name], half, "rise")
+            for name in ["xdll.ref", "xdll.cout", "xdll.lout", "dqs_out", "fb", "ref_tap"]}
+    shaped = dm.diff_crossings(t, waves["xdll.ref_p"][1], waves["xdll.ref_n"][1], "rise")
+
+    # Time each window's edges from the pad crossing
+    figures = {}
+    for label, window in (("coarse 10", PATH_HIGH_WINDOW), ("entry", PATH_ENTRY_WINDOW)):
+        edges = in_window(pad, window)
+        ref = dm.follow(edges, rise["xdll.ref"], PERIOD / 2, "pad to ref")
+        if label == "coarse 10":
+            # Follow the edge out along the line, so a delay past one period is not mistaken
+            last = f"xdll.xcoarse.fwd{PATH_HIGH_CODE - 1}"
+            far = dm.follow(ref, dm.crossings(*waves[last], half, "rise"), PERIOD, "ref to " + last)
+            cout = dm.follow(far, rise["xdll.cout"], PERIOD, last + " to cout")
+            first = dm.crossings(*waves["xdll.xcoarse.fwd0"], half, "fall")
+            hop = f"xdll.xcoarse.fwd{PATH_FORWARD_HOPS}"
+            start = dm.follow(ref, first, PERIOD / 2, "ref to fwd0")
+            end = dm.follow(start, dm.crossings(*waves[hop], half, "fall"), PERIOD, "fwd0 to " + hop)
+            figures["forward"] = np.mean(end - start) / PATH_FORWARD_HOPS
+        else:
+            cout = dm.follow(ref, rise["xdll.cout"], PERIOD, "ref to cout")
+        lout = dm.follow(cout, rise["xdll.lout"], PERIOD / 2, "cout to lout")
+        out = dm.follow(lout, rise["dqs_out"], PERIOD / 2, "lout to dqs_out")
+        fb = dm.follow(lout, rise["fb"], PERIOD, "lout to fb")
+        sref = dm.follow(ref, shaped, PERIOD, "ref to the shaped reference")
+        tap = dm.follow(ref, rise["ref_tap"], PERIOD, "ref to ref_tap")
+        line = lout - ref
+        log(f"path run, {label}: line {', '.join(f'{d / PS:.2f}' for d in line)} ps, "
+            f"d1 {np.mean(ref - edges) / PS:.2f}, d2 {np.mean(out - lout) / PS:.2f}, "
+            f"replica {np.mean(fb - lout) / PS:.2f}, sref {np.mean(sref - ref) / PS:.2f}, "
+            f"tap {np.mean(tap - ref) / PS:.2f} ps")
+        if np.ptp(line) > 0.5 * PS:
+            raise BenchError(f"path run, {label}: the line delay moves by "
+                             f"{np.ptp(line) / PS:.2f} ps over the window, so it has not settled")
+        figures[label] = {"line": np.mean(line), "d1": np.mean(ref - edges),
+                          "d2": np.mean(out - lout), "replica": np.mean(fb - lout),
+                          "sref": np.mean(sref - ref), "tap": np.mean(tap - ref)}
+
+    entry = figures["entry"]
+    step = (figures["coarse 10"]["line"] - entry["line"]) / (PATH_HIGH_CODE - 2)
+    return {"d1_ps": entry["d1"] / PS, "line_entry_ps": entry["line"] / PS,
+            "coarse_step_ps": step / PS, "coarse_forward_ps": figures["forward"] / PS,
+            "d2_ps": entry["d2"] / PS, "replica_ps": entry["replica"] / PS,
+            "sref_ps": entry["sref"] / PS, "tap_ps": entry["tap"] / PS}
+
+
+def fine_schedule():
+    """(cycle, trim, fine) for every cycle of the fine run after the start."""
+    schedule = []
+    for trim in range(TRIM_CODES):
+        for k, fine in enumerate(FINE_SEQUENCE):
+            schedule.append((FINE_START + len(FINE_SEQUENCE) * trim + k, trim, fine))
+    return schedule
+
+
+def fine_deck(env):
+    """Fine line with its driver and loads, and span_cal, through every trim."""
+    vdd = env["vdd"]
+    schedule = fine_schedule()
+    cycles = schedule[-1][0] + 1
+    sources = []
+    for i, name in enumerate(FINE):
+        steps = [(0.0, 0)] + [(c * PERIOD + FINE_CHANGE, int(i < fine)) for c, _, fine in schedule]
+        sources.append(pwl(name, name, steps, vdd))
+    for i, name in enumerate(TRIM):
+        steps = [(0.0, 0)] + [(c * PERIOD + FINE_CHANGE, (trim >> i) & 1) for c, trim, _ in schedule]
+        sources.append(pwl(name, name, steps, vdd))
+    save = ["ref", "lout", "cal_late"]
+    fields = {"header": env["header"], "netlist": env["netlist"], "levels": levels(),
+              "vdd": f"{vdd:.4f}", "codes": "\n".join(sources), "fine": bus(FINE),
+              "trim": bus(TRIM), "save": " ".join(f"v({n})" for n in save),
+              "ceiling": f"{CEILING:.3e}", "tstop": f"{cycles * PERIOD:.6e}"}
+    fields.update(pad_fields(vdd))
+    return fill("fine.sp", fields), cycles * PERIOD
+
+
+def fine_params(waves, vdd, coarse_step):
+    """Fine step and zero-code delay at each trim, and the calibrator's offset."""
+    half = vdd / 2
+    ref = dm.crossings(*waves["ref"], half, "rise")
+    lout = dm.crossings(*waves["lout"], half, "rise")
+
+    # Delay of the line output in each cycle
+    def delay(cycle):
+        edges = ref[(ref >= cycle * PERIOD) & (ref < (cycle + 1) * PERIOD)]
+        if edges.size != 1:
+            raise BenchError(f"fine run: {edges.size} ref edges in cycle {cycle}")
+        return float(dm.follow(edges, lout, PERIOD, "ref to lout")[0] - edges[0])
+
+    # Read the calibrator's decision at the end of a cycle
+    t_late, v_late = waves["cal_late"]
+
+    def decision(cycle):
+        return int(np.interp((cycle + 1) * PERIOD - 1 * PS, t_late, v_late) > half)
+
+    # Take the second cycle of each code, since fine_th waits for cout to fall before it
+    # is taken and trim acts at once
+    zero, step, late = {}, {}, {}
+    for trim in range(TRIM_CODES):
+        first = FINE_START + len(FINE_SEQUENCE) * trim
+        zero[trim], full = delay(first + 1), delay(first + 3)
+        step[trim] = (full - zero[trim]) / (FINE_CODES - 1)
+        decisions = [decision(first + 2), decision(first + 3)]
+        if decisions[0] != decisions[1]:
+            log(f"note: fine run, trim {trim}: span_cal decided {decisions}, the last is taken")
+        late[trim] = decisions[1]
+        log(f"fine run, trim {trim}: fine 0 at {zero[trim] / PS:.2f} ps, step {step[trim] / PS:.3f} ps, "
+            f"span {FINE_CODES * step[trim] / PS:.2f} ps, span_cal {'late' if late[trim] else 'early'}")
+        if step[trim] <= 0:
+            raise BenchError(f"fine run, trim {trim}: fine 7 is not later than fine 0")
+
+    params = {}
+    for trim in range(TRIM_CODES):
+        params[f"fine_step_ps_t{trim}"] = step[trim] / PS
+    for trim in range(TRIM_CODES):
+        params[f"fine_zero_ps_t{trim}"] = (zero[trim] - zero[TRIM_MID]) / PS
+    excess = np.array([FINE_CODES * step[t] - coarse_step for t in range(TRIM_CODES)])
+    params["cal_offset_ps"] = dm.cal_offset(excess, [late[t] for t in range(TRIM_CODES)]) / PS
+    return params
+
+
+def measure_schedule():
+    """Cycle and start-source phase of each measurement."""
+    return [(MEASURE_FIRST + 2 * j, MEASURE_START_PHASE * PERIOD - j * MEASURE_STEP)
+            for j in range(MEASURE_COUNT)]
+
+
+def measure_deck(env):
+    """Measure array with its control cell, timing start and stop edges at set spacings."""
+    vdd = env["vdd"]
+    schedule = measure_schedule()
+    cycles = schedule[-1][0] + 3
+
+    # Start source, a clock whose phase steps earlier before each measurement
+    points = [(0.0, 0.0)]
+    for n in range(cycles + 1):
+        phase = min([p for c, p in schedule if c <= n] or [schedule[0][1]])
+        rise = n * PERIOD + phase
+        points += [(rise, 0.0), (rise + PAD_EDGE, vdd), (rise + PERIOD / 2, vdd),
+                   (rise + PERIOD / 2 + PAD_EDGE, 0.0)]
+    start = "vline line_source 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+    # Arm each measurement while the start clock is low
+    steps = [(0.0, 0)]
+    for cycle, phase in schedule:
+        rise = cycle * PERIOD + phase
+        steps += [(rise + MEASURE_ARM_RISE, 1), (rise + MEASURE_ARM_FALL, 0)]
+    arm = pwl("meas_arm", "meas_arm", steps, vdd)
+
+    save = (["ref_tap", "fb", "meas_arm", "xmeasure.go", "xmeasure.stop"] + METER
+            + [f"xmeasure.tap{i}" for i in range(MEASURE_TAPS)])
+    fields = {"header": env["header"], "netlist": env["netlist"], "levels": levels(),
+              "vdd": f"{vdd:.4f}", "start": start, "arm": arm, "meter": bus(METER),
+              "meter_wires": "\n".join(f"cw_{q} {q} 0 {{1f*wire*cscale}}" for q in METER),
+              "threshold": f"{THRESHOLD_RATIO * vdd:.4f}",
+              "save": " ".join(f"v({n})" for n in save),
+              "ceiling": f"{CEILING:.3e}", "tstop": f"{cycles * PERIOD:.6e}"}
+    fields.update(pad_fields(vdd))
+    return fill("measure.sp", fields), cycles * PERIOD
+
+
+def measure_params(waves, vdd):
+    """Element delay and offset of the measure array."""
+    half = vdd / 2
+    arm = dm.crossings(*waves["meas_arm"], half, "rise")
+    fb = dm.crossings(*waves["fb"], half, "rise")
+    tap = dm.crossings(*waves["ref_tap"], half, "rise")
+    stop = dm.crossings(*waves["xmeasure.stop"], half, "rise")
+    if arm.size != MEASURE_COUNT:
+        raise BenchError(f"measure run: {arm.size} arm edges, expected {MEASURE_COUNT}")
+
+    # Start, stop and count of each measurement
+    t_start = dm.follow(arm, fb, PERIOD, "arm to fb")
+    t_stop = dm.follow(t_start, tap, PERIOD, "fb to ref_tap")
+    dm.follow(t_stop, stop, PERIOD / 2, "ref_tap to the array's stop")
+    spacing = t_stop - t_start
+    bits = dm.sample_bus(waves, METER, t_stop + PERIOD, half)
+    counts = np.array([dm.leading_ones(row) for row in bits])
+
+    # Element delay from the taps of the first measurement
+    taps = [dm.follow(t_start[:1], dm.crossings(*waves[f"xmeasure.tap{i}"], half, "rise"),
+                      2 * PERIOD, f"fb to tap{i}")[0] for i in range(MEASURE_TAPS)]
+    element = dm.element_delay(taps[1:])
+    low, high = dm.count_offset(spacing, counts, element, COARSE_BITS)
+    log(f"measure run: spacings {', '.join(f'{s / PS:.2f}' for s in spacing)} ps counted "
+        f"{', '.join(str(c) for c in counts)}, element {element / PS:.3f} ps, offset from "
+        f"{low / PS:.2f} to {high / PS:.2f} ps")
+    return {"meas_element_ps": element / PS, "meas_offset_ps": (low + high) / 2 / PS}
+
+
+def detector_deck(env):
+    """The detector deck with the corner's header and cells included after its title."""
+    path = ROOT / "benches" / "detector.sp"
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    title, _, body = path.read_text().partition("\n")
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{body}"
+
+
+def detector_params(output):
+    values = re.findall(r"(?m)^offset_ps\s*=\s*(\S+)", output)
+    if len(values) != 1:
+        raise BenchError(f"detector deck printed offset_ps {len(values)} times")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BenchError(f"detector deck printed offset_ps = {values[0]!r}") from None
+    if not np.isfinite(value):
+        raise BenchError(f"detector deck printed offset_ps = {value}")
+    return {"detector_offset_ps": value}
+
+
+def block_runs(env):
+    """Measure the model's parameters at the corner and write model.params."""
+    vdd = env["vdd"]
+    folder = env["run"] / "blocks"
+    # Start the longest runs first
+    runs = [Run(folder / "detector", "detector", detector_deck(env))]
+    for name, deck in (("measure", measure_deck), ("path", path_deck), ("fine", fine_deck)):
+        text, tstop = deck(env)
+        runs.append(Run(folder / name, name, text, tstop, report_every=1e-9))
+    results = run_side_by_side(runs, env["osdi"])
+
+    params = {}
+    params.update(path_params(results["path"], vdd))
+    params.update(fine_params(results["fine"], vdd, params["coarse_step_ps"] * PS))
+    params.update(measure_params(results["measure"], vdd))
+    params.update(detector_params(results["detector"]))
+    return write_params(env, params)
+
+
+def write_params(env, params):
+    missing = [name for name in PARAM_NAMES if name not in params]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    values = {name: params[name] for name in PARAM_NAMES}
+    values["corner"] = re.sub(r"\W", "_", env["corner"])
+    values["vdd_v"] = env["vdd"]
+    if "temp" in env:
+        values["temp_c"] = env["temp"]
+    if "wire" in env:
+        values["wire"] = env["wire"]
+    path = env["run"] / "model.params"
+    path.write_text(dm.format_params(values, f"model parameters, generated by the corner "
+                                             f"script at corner {values['corner']}"))
+    log(f"wrote {path}")
+    for name in PARAM_NAMES:
+        log(f"  {name} = {values[name]:.3f}")
+    return path
+
+
+# Transistor runs
+
+def compile_controller(folder, name, defines):
     """Build the controller for d_cosim with Icarus."""
-    target = run / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-s", "dll_ctrl_preset", "-o", str(target)]
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-I", str(ROOT), "-s", "dll_ctrl_preset", "-o", str(target)]
     command += [f"-D{key}={value}" if value is not None else f"-D{key}"
                 for key, value in defines.items()]
     command += [str(ROOT / path) for path in RTL]
@@ -93,29 +654,22 @@ def compile_controller(run, name, defines):
     return target
 
 
-def bus(names):
-    return " ".join(names)
-
-
-def deck(env, vvp, cycles, vectors, datafile, whole):
-    """Transistor deck: pad clock, DLL, controller in d_cosim, next-stage load.
+def transistor_deck(env, vvp, cycles, save, whole, reset_cycles):
+    """Pad clock, DLL, controller in d_cosim and the next stage.
 
     whole selects dll_analog; otherwise the closed-loop blocks and the measure array's
     control cell as its load, with the array's outputs read as zero.
     """
     vdd = env["vdd"]
     common = vdd / 2
-    tstop = cycles * PERIOD
-    t_release = RESET_CYCLES * PERIOD
+    t_release = reset_cycles * PERIOD
     high = f"{vdd:.4f}"
-    low_p, high_p = common - PAD_SWING, common + PAD_SWING
-
-    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     if whole:
         dll = ("xdll ck_p ck_n dqs_out\n+ " + bus(SEL) + "\n+ " + bus(FINE) + " " + bus(TRIM)
                + "\n+ meas_arm cal_arm rst_n ck_stop\n+ ck_div hold late cal_late\n+ "
                + bus(METER) + "\n+ vdd vddl 0 dll_analog")
         analog_in = bus(CTRL_IN)
+        ic = f".ic v(xdll.xmeasure.threshold)={THRESHOLD_RATIO * vdd:.4f}"
     else:
         dll = ("xdll ck_p ck_n dqs_out\n+ " + bus(SEL) + "\n+ " + bus(FINE) + " " + bus(TRIM)
                + "\n+ cal_arm rst_n ck_stop\n+ ck_div hold late cal_late fb ref_tap"
@@ -123,27 +677,28 @@ def deck(env, vvp, cycles, vectors, datafile, whole):
                + "xmeasure_ctrl meas_arm fb ref_tap go stop vdd 0 meas_ctrl\n"
                + "cw_go go 0 {1f*wire*cscale}\ncw_stop stop 0 {1f*wire*cscale}")
         analog_in = bus(CTRL_IN[:6] + ["0"] * COARSE_BITS)
+        ic = ""
     digital_in = bus("d_" + name for name in CTRL_IN)
     digital_out = bus("d_" + name for name in CTRL_OUT)
-    wave_list = " ".join(vectors)
+    pad = pad_fields(vdd)
 
     return f"""leidelaylock loop at 4.8 GHz
 .include {env['header']}
 .include {env['netlist']}
-{includes}
+{levels()}
 
 * Supplies
 vvdd vdd 0 {high}
 vvddl vddl 0 {high}
 
-* Pad clock through a 100 ohm source
-vck_p ck_p_source 0 pulse({low_p:.4f} {high_p:.4f} 0 {PAD_EDGE} {PAD_EDGE} {PERIOD / 2 - PAD_EDGE} {PERIOD})
-vck_n ck_n_source 0 pulse({high_p:.4f} {low_p:.4f} 0 {PAD_EDGE} {PAD_EDGE} {PERIOD / 2 - PAD_EDGE} {PERIOD})
+* Pad clock through 100 ohm
+vck_p ck_p_source 0 pulse({pad['pad_low']} {pad['pad_high']} 0 {pad['edge']} {pad['edge']} {pad['pad_width']} {pad['period']})
+vck_n ck_n_source 0 pulse({pad['pad_high']} {pad['pad_low']} 0 {pad['edge']} {pad['edge']} {pad['pad_width']} {pad['period']})
 rck_p ck_p_source ck_p {SOURCE_OHMS}
 rck_n ck_n_source ck_n {SOURCE_OHMS}
 
 * Reset and clock stop
-vrst_n rst_n_source 0 pwl(0 0 {t_release} 0 {t_release + 20e-12} {high})
+vrst_n rst_n_source 0 pwl(0 0 {t_release:.6e} 0 {t_release + 20e-12:.6e} {high})
 rrst_n rst_n_source rst_n {SOURCE_OHMS}
 vck_stop ck_stop 0 0
 vmode_fallback mode_fallback 0 0
@@ -151,11 +706,11 @@ vmode_fallback mode_fallback 0 0
 * DLL
 {dll}
 
-* Next stage: 8 fF and one INVx4 input
-cnext dqs_out 0 8f
+* Next stage, 8 fF and one INVx4 input
+cnext dqs_out 0 {{8f*cscale}}
 nnext_n next_out dqs_out 0 0 nmos_rvt l=20n nfin=12
 nnext_p next_out dqs_out vddl vddl pmos_rvt l=20n nfin=12
-cnext_out next_out 0 2f
+cnext_out next_out 0 {{2f*cscale}}
 
 * Controller
 abridge_in [{analog_in}] [{digital_in}] to_digital
@@ -164,41 +719,13 @@ actrl [{digital_in}] [{digital_out}] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12
 abridge_out [{digital_out}] [{bus(CTRL_OUT)}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={high} out_undef={common:.4f} t_rise=10e-12 t_fall=10e-12
+{ic}
 
-.options method=trap
-.tran 1p {tstop:.6e} 0 1p uic
-.control
-set wr_vecnames
-run
-rusage totiter
-wrdata {datafile} {wave_list}
-.endc
+.save {' '.join(f'v({name})' for name in save)}
+.options method=trap acct
+.tran {CEILING:.3e} {cycles * PERIOD:.6e} 0 {CEILING:.3e} uic
 .end
 """
-
-
-def run_ngspice(run, name, text):
-    """Run one deck and check its log, since ASAP7 can abort with exit code 0."""
-    path = run / f"{name}.sp"
-    path.write_text(text)
-    log_path = run / f"{name}.log"
-    log(f"ngspice {path.name}")
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log_path.read_text(errors="replace")
-    problems = [line for line in output.splitlines()
-                if re.search(r"(?i)\berror\b|aborted|timestep too small|singular matrix|"
-                             r"simulation interrupted|cannot open", line)]
-    if result.returncode != 0 or problems:
-        raise BenchError(f"ngspice {name} failed (exit {result.returncode}):\n"
-                         + "\n".join(problems[:20]))
-    match = re.search(r"Total iterations\s*=\s*(\d+)", output)
-    return output, int(match.group(1)) if match else None
-
-
-def read_waves(path, names):
-    return dm.read_wrdata(path, names)
 
 
 def update_times(waves, vdd):
@@ -219,177 +746,270 @@ def settled(times):
     return np.asarray(times) + 0.5 * UPDATE_CYCLES * PERIOD
 
 
-def measurement(env, cycles):
-    """Measure-controlled start from the entry point: the code the measure array loads."""
-    run = env["run"]
-    vvp = compile_controller(run, "controller_mcd", {"MCD_START": None})
-    vectors = ["ck_div", "meas_arm"] + SEL + FINE + METER
-    probes = {"fb": "xdll.fb", "ref_p": "xdll.xloop.ref_p", "ref_n": "xdll.xloop.ref_n"}
-    data = run / "measure.dat"
-    deck_text = deck(env, vvp.name, cycles,
-                     [f"v({name})" for name in vectors] + [f"v({net})" for net in probes.values()],
-                     data.name, whole=True)
-    run_ngspice(run, "measure", deck_text)
-    waves = read_waves(data, vectors + list(probes))
-    vdd = env["vdd"]
-
-    # Find the update after the arm falls: the load
+def load_update(waves, vdd):
+    """The update at which the measurement's arm falls, when the count is loaded."""
     t, arm = waves["meas_arm"]
     falls = dm.crossings(t, arm, vdd / 2, "fall")
-    rises = dm.crossings(t, arm, vdd / 2, "rise")
-    if rises.size == 0 or falls.size == 0:
-        raise BenchError("the controller never armed and released the measurement")
+    if arm[0] >= vdd / 2 or falls.size == 0:
+        return None
     updates = update_times(waves, vdd)
-    load_updates = updates[updates >= falls[0] - 0.25 * PERIOD]
-    if load_updates.size == 0:
-        raise BenchError("no update after the measurement was released")
-    sample = settled(load_updates[:1])
-    if sample[0] > t[-1]:
-        raise BenchError("the run ended before the load settled")
-    count = dm.decode_thermometer(dm.sample_bus(waves, METER, sample, vdd / 2)[0], tolerate=True)
-    code = int(codes_at(waves, sample, vdd)[0])
-    log(f"measurement: count {count}, loaded code {code} (coarse {code // 8}, fine {code % 8})")
-    # Take the lead up to the first update that may move the code, or the end of the run
-    t_next = load_updates[2] if load_updates.size > 2 else t[-1]
-    estimate = lock_estimate(waves, vdd, rises[0], load_updates[0], t_next, code)
-    return code, estimate
+    updates = updates[updates >= falls[0] - 0.25 * PERIOD]
+    return updates[0] if updates.size else None
 
 
-def fb_leads(waves, vdd):
-    """Each fb rising edge and the time by which it leads the next shaped reference crossing."""
-    t, _ = waves["fb"]
-    fb = dm.crossings(*waves["fb"], vdd / 2, "rise")
-    crossing = dm.diff_crossings(t, waves["ref_p"][1], waves["ref_n"][1], "rise")
-    if crossing.size == 0:
-        raise BenchError("the shaped reference never crossed")
-    fb = fb[fb < crossing[-1]]
-    return fb, crossing[np.searchsorted(crossing, fb)] - fb
-
-
-def lock_estimate(waves, vdd, t_arm, t_load, t_next, c_load):
-    """Total code of the lock point nearest the loaded code, from the detector's own inputs.
-
-    The lead of fb is followed edge by edge from the entry point through the load, taking out
-    whole periods as it wraps, so the delay the load added gives the delay of one code. The
-    lead left at the end of the run over that delay gives the codes from the load to the
-    nearest lock point. This sets the loop run's preset, six fine steps from that lock point.
-    """
-    fb, lead = fb_leads(waves, vdd)
-    keep = (fb >= t_arm) & (fb < t_next)
-    fb, lead = fb[keep], lead[keep]
-
-    # Follow the lead through wraps; the line moves at most two elements an edge
-    turns = np.concatenate(([0.0], np.cumsum(np.round(-np.diff(lead) / PERIOD))))
-    lead = lead + turns * PERIOD
-
-    before = lead[fb < t_load]
-    after = lead[fb >= t_next - 2.5 * PERIOD]
-    if before.size < 2 or after.size < 1:
-        raise BenchError(f"{before.size} fb edges before the load and {after.size} at the end "
-                         f"of the run; two and one are needed")
-    if np.ptp(after) > 2e-12:
-        log(f"note: fb still moved by {np.ptp(after) * 1e12:.1f} ps over the last edges, "
-            f"and the estimate takes the last")
-    entry, loaded = float(np.mean(before)), float(after[-1])
-    per_code = (entry - loaded) / (c_load - ENTRY_CODE)
-    if per_code < MIN_CODE_DELAY:
-        raise BenchError(f"fb did not move later after the load ({entry * 1e12:.1f} ps lead at the "
-                         f"entry point, {loaded * 1e12:.1f} ps after it)")
-    nearest = loaded - PERIOD * np.round(loaded / PERIOD)
-    estimate = c_load + nearest / per_code
-    log(f"lock estimate: fb leads by {entry * 1e12:.1f} ps at the entry point and "
-        f"{nearest * 1e12:.1f} ps at code {c_load} (added {(entry - loaded) * 1e12:.1f} ps), "
-        f"{per_code * 1e12:.2f} ps a code, lock near code {estimate:.1f}")
-    return int(round(estimate))
-
-
-def loop(env, c_load, c_estimate, cycles):
-    """Closed-loop deck from preset codes, until lock has held one filter period."""
-    run = env["run"]
+def measurement_run(env, folder):
+    """Whole deck armed at the entry point: the run that gives the loaded code."""
+    vvp = compile_controller(folder, "controller_measure", {"MEASURE_AT_ONCE": None})
+    save = ["ck_div", "meas_arm"] + SEL + FINE + METER
+    text = transistor_deck(env, vvp.name, MEASURE_CYCLES, save, True, MEASURE_RESET_CYCLES)
     vdd = env["vdd"]
-    preset = min(max(c_estimate - PRESET_OFFSET, ENTRY_CODE), 8 * 29)
-    vvp = compile_controller(run, "controller_preset",
-                             {"PRESET_K": preset // 8, "PRESET_F": preset % 8})
-    vectors = ["ck_p", "ck_n", "dqs_out", "ck_div", "lock", "late"] + SEL + FINE
-    data = run / "loop.dat"
-    deck_text = deck(env, vvp.name, cycles, [f"v({name})" for name in vectors], data.name,
-                     whole=False)
-    output, iterations = run_ngspice(run, "loop", deck_text)
-    waves = read_waves(data, vectors)
 
-    # Edges and codes
-    t, _ = waves["ck_p"]
+    # Stop once the code after the load can be read
+    def enough(waves):
+        t_load = load_update(waves, vdd)
+        if t_load is None:
+            return None
+        t_read = settled(t_load) + PERIOD
+        return t_read if waves["ck_div"][0][-1] >= t_read else None
+
+    return Run(folder, "measure", text, MEASURE_CYCLES * PERIOD, report_every=1e-9,
+               stop=enough, check_every=0.5e-9)
+
+
+def loaded_code(waves, vdd, t_end):
+    t_load = load_update(waves, vdd)
+    if t_load is None:
+        raise BenchError("the controller never released the measurement")
+    sample = settled(t_load)
+    if sample > min(t_end, waves["ck_div"][0][-1]):
+        raise BenchError("the run ended before the load settled")
+    count = dm.leading_ones(dm.sample_bus(waves, METER, [sample], vdd / 2)[0])
+    code = int(codes_at(waves, [sample], vdd)[0])
+    log(f"measurement run: count {count}, loaded code {code} (coarse {code // 8}, fine {code % 8})")
+    return code
+
+
+def loop_run(env, folder, preset, cycles=LOOP_CYCLES):
+    """Closed-loop deck from a preset code, until lock has held one filter period."""
+    vvp = compile_controller(folder, "controller_preset",
+                             {"PRESET_K": preset // FINE_CODES, "PRESET_F": preset % FINE_CODES})
+    save = ["ck_p", "ck_n", "dqs_out", "ck_div", "lock", "late", "fb", "xdll.ref_p",
+            "xdll.ref_n"] + SEL + FINE
+    text = transistor_deck(env, vvp.name, cycles, save, False, RESET_CYCLES)
+    vdd = env["vdd"]
+    filter_period = FILTER_PERIOD_UPDATES * UPDATE_CYCLES * PERIOD
+
+    # Stop once lock has held a filter period, and one more cycle closes its last edge
+    def enough(waves):
+        t, v = waves["lock"]
+        if t[-1] < PERIOD or v[0] >= vdd / 2:
+            return None
+        t_lock, held = dm.lock_window(t, v, vdd / 2, filter_period + PERIOD)
+        return t_lock + filter_period + PERIOD if held else None
+
+    return Run(folder, "loop", text, cycles * PERIOD, report_every=2e-9, stop=enough,
+               check_every=2e-9)
+
+
+def loop_figures(waves, vdd, t_end, c_load=None):
+    """Lock, phase error and codes of the loop run, from its record up to t_end."""
+    waves = {name: (t[t <= t_end], v[t <= t_end]) for name, (t, v) in waves.items()}
+    filter_period = FILTER_PERIOD_UPDATES * UPDATE_CYCLES * PERIOD
+    t = waves["ck_p"][0]
     ref_edges = dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "rise")
     out_edges = dm.crossings(*waves["dqs_out"], vdd / 2, "rise")
     updates = update_times(waves, vdd)
-    filter_period = FILTER_PERIOD_UPDATES * UPDATE_CYCLES * PERIOD
+    updates = updates[settled(updates) <= t[-1]]
+
+    # Response: phase error of each edge and code after each update
+    errors = dm.phase_errors(ref_edges, out_edges, PERIOD)
+    response = {"edge_cycles": dm.nearest_cycles(ref_edges, out_edges),
+                "phase_error_ps": errors / PS,
+                "update_cycles": dm.nearest_cycles(ref_edges, updates),
+                "codes": codes_at(waves, settled(updates), vdd)}
 
     # Lock and how long it held
     t_lock, held = dm.lock_window(*waves["lock"], vdd / 2, filter_period)
     figures = {"locked": 1 if held else 0}
-    log(f"preset code {preset}, lock at {t_lock * 1e9:.3f} ns" if t_lock is not None
-        else f"preset code {preset}, no lock within {cycles} cycles")
+    response["lock_cycle"] = (int(dm.nearest_cycles(ref_edges, [t_lock])[0])
+                              if t_lock is not None else None)
     if not held:
-        return figures, None
+        log("the loop did not hold lock for a filter period" if t_lock is not None
+            else "the loop never locked")
+        return figures, response
 
     # Phase error over the filter period after lock
-    errors = dm.phase_errors(ref_edges, out_edges, PERIOD)
     after = out_edges >= t_lock
     mean = dm.mean_over_whole_periods(out_edges[after], errors[after], t_lock, filter_period)
-    figures["phase_error_ps"] = mean * 1e12
-    figures["worst_edge_error_ps"] = abs(dm.worst_edge_error(errors[after])) * 1e12
+    inside = after & (out_edges < t_lock + filter_period)
+    figures["phase_error_ps"] = mean / PS
+    figures["worst_edge_error_ps"] = abs(dm.worst_edge_error(errors[inside])) / PS
 
-    # Codes after lock against the measured load
+    # Codes over the same period
     window = updates[(updates >= t_lock) & (updates < t_lock + filter_period)]
     codes = codes_at(waves, settled(window), vdd)
-    figures["mcd_code_error"] = dm.mcd_code_error(c_load, codes)
-    log(f"codes after lock: {' '.join(str(c) for c in codes)}")
-    return figures, iterations
+    response["final_ps"] = mean / PS
+    response["locked_codes"] = codes
+    log(f"lock at cycle {response['lock_cycle']}, codes after lock: "
+        f"{' '.join(str(c) for c in codes)}")
+    if c_load is not None:
+        figures["mcd_code_error"] = dm.mcd_code_error(c_load, codes)
+    return figures, response
+
+
+def step_agreement(transistor, model, preset):
+    """Larger relative difference of the time to the first reversal and of the settling area."""
+    release = RESET_CYCLES
+    reversal = {}
+    for label, response in (("transistors", transistor), ("model", model)):
+        after = np.asarray(response["update_cycles"]) >= release
+        reversal[label] = dm.first_reversal(np.asarray(response["update_cycles"])[after],
+                                            np.asarray(response["codes"])[after],
+                                            preset) - release
+    if model["lock_cycle"] is None:
+        raise BenchError(f"the model never locked within {MODEL_CYCLES} cycles")
+
+    # Integrate from release to the later lock, within the transistor record
+    end = min(max(transistor["lock_cycle"], model["lock_cycle"]),
+              int(transistor["edge_cycles"][-1]) + 1)
+    area = {}
+    for label, response in (("transistors", transistor), ("model", model)):
+        final = response["final_ps"]
+        area[label] = dm.settling_area(response["edge_cycles"], response["phase_error_ps"],
+                                       final, release, end)
+    reversal_pct = dm.relative_difference(reversal["model"], reversal["transistors"])
+    area_pct = dm.relative_difference(area["model"], area["transistors"])
+    log(f"first reversal {reversal['transistors']:.0f} cycles after release on transistors, "
+        f"{reversal['model']:.0f} in the model ({reversal_pct:.1f}%)")
+    log(f"settling area {area['transistors']:.1f} ps cycles on transistors, {area['model']:.1f} "
+        f"in the model ({area_pct:.1f}%), cycles {release} to {end}")
+    return max(reversal_pct, area_pct)
+
+
+def model_response(params, folder, preset):
+    dllmodel = import_model()
+    response = dllmodel.step_response(params, folder, FREQUENCY, preset, MODEL_CYCLES,
+                                      RESET_CYCLES)
+    lock = response["lock_cycle"]
+    response = {key: np.asarray(value) for key, value in response.items() if key != "lock_cycle"}
+    response["lock_cycle"] = lock
+    if lock is None:
+        raise BenchError(f"the model never locked within {MODEL_CYCLES} cycles")
+    edges = response["edge_cycles"]
+    inside = (edges >= lock) & (edges < lock + FILTER_PERIOD_UPDATES * UPDATE_CYCLES)
+    if not inside.any():
+        raise BenchError("the model's record ends before a filter period after lock")
+    response["final_ps"] = float(np.mean(response["phase_error_ps"][inside]))
+    log(f"model: preset {preset}, lock at cycle {lock}, phase error after lock "
+        f"{response['final_ps']:+.2f} ps")
+    return response
+
+
+# Benches
+
+def import_model():
+    try:
+        import dllmodel
+    except ImportError as error:
+        raise BenchError(f"the model driver can't be imported ({error})") from None
+    return dllmodel
+
+
+def read_model_params(path):
+    dllmodel = import_model()
+    try:
+        return dllmodel.read_params(path)
+    except dllmodel.ModelError as error:
+        raise BenchError(f"model.params: {error}") from None
+
+
+def model_bench(env):
+    """Block runs, then the model's lock times at 3.2, 4.0 and 4.8 GHz."""
+    dllmodel = import_model()
+    params = read_model_params(block_runs(env))
+    log("running the model")
+    folder = env["run"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = dllmodel.figures(params, folder)
+    lines = []
+    for frequency in (3.2e9, 4.0e9, 4.8e9):
+        lines.append(f"corner: model at {frequency / 1e9:.1f} GHz")
+        for name in ("mcd_lock_cycles", "fallback_lock_cycles", "relock_cycles"):
+            values = [value for key, f, value in rows if key == name and f == frequency]
+            if len(values) != 1:
+                raise BenchError(f"the model gave {len(values)} values of {name} at "
+                                 f"{frequency / 1e9:.1f} GHz")
+            lines.append(f"{name} = {values[0]:.0f}")
+    starts = {value for key, _, value in rows if key == "starts"}
+    if len(starts) != 1:
+        raise BenchError(f"the model ran {sorted(starts)} starts at its frequencies")
+    lines.append(f"starts = {starts.pop():.0f}")
+    for key, _, value in rows:
+        if key not in ("mcd_lock_cycles", "fallback_lock_cycles", "relock_cycles", "starts"):
+            log(f"model: {key} {value:.4g}")
+    return lines
+
+
+def loop_bench(env):
+    """Block runs, then the measurement and loop runs on transistors and the model's response."""
+    dllmodel = import_model()
+    params = read_model_params(block_runs(env))
+    lock = dllmodel.lock_code(params, FREQUENCY)
+    preset = int(round(lock)) - PRESET_BELOW
+    log(f"model lock code {lock:.2f} at {FREQUENCY / 1e9:.1f} GHz, preset {preset}")
+    if not ENTRY_CODE <= preset <= FINE_CODES * 29:
+        raise BenchError(f"preset {preset} lies outside the working codes")
+
+    # Run the measurement and the loop side by side
+    runs = [measurement_run(env, env["run"] / "measure"), loop_run(env, env["run"] / "loop", preset)]
+    waves = run_side_by_side(runs, env["osdi"])
+    measure, loop = runs
+    c_load = loaded_code(waves["measure"], env["vdd"], measure.t_end)
+    figures, response = loop_figures(waves["loop"], env["vdd"], loop.t_end, c_load)
+    if not figures["locked"]:
+        return figures
+
+    # Compare the response with the model's from the same preset
+    model = model_response(params, env["run"] / "model", preset)
+    figures["step_agreement_pct"] = step_agreement(response, model, preset)
+    return figures
 
 
 def rate(env, cycles):
     """Whole deck from reset for a few cycles, to time ngspice."""
-    run = env["run"]
-    vvp = compile_controller(run, "controller_mcd", {"MCD_START": None})
-    data = run / "rate.dat"
-    deck_text = deck(env, vvp.name, cycles, ["v(dqs_out)"], data.name, whole=True)
-    start = time.monotonic()
-    output, iterations = run_ngspice(run, "rate", deck_text)
-    elapsed = time.monotonic() - start
-    log(f"rate: {cycles} reference cycles of the whole deck in {elapsed:.1f} s, "
-        f"{elapsed / cycles:.2f} s per cycle, {iterations} Newton iterations")
+    folder = env["run"] / "rate"
+    vvp = compile_controller(folder, "controller_mcd", {"MCD_START": None})
+    text = transistor_deck(env, vvp.name, cycles, ["dqs_out"], True, MEASURE_RESET_CYCLES)
+    run = Run(folder, "rate", text, cycles * PERIOD, report_every=1e-9)
+    run_side_by_side([run], env["osdi"])
+    log(f"rate: {cycles} reference cycles of the whole deck in {run.cpu:.1f} CPU s, "
+        f"{run.cpu / cycles:.2f} s per cycle, {run.iterations} Newton iterations")
 
 
 def main():
     parser = argparse.ArgumentParser(description="leidelaylock corner script")
-    parser.add_argument("bench", choices=["loop", "rate"])
-    parser.add_argument("--measure-cycles", type=int, default=MEASURE_CYCLES)
-    parser.add_argument("--loop-cycles", type=int, default=LOOP_CYCLES)
+    parser.add_argument("bench", choices=["model", "loop", "rate"])
     parser.add_argument("--rate-cycles", type=int, default=10)
-    parser.add_argument("--load", type=int,
-                        help="take this loaded code instead of running the measurement")
     args = parser.parse_args()
 
     try:
         env = environment()
-        write_spiceinit(env["run"])
         log(f"corner {env['corner']}, vdd {env['vdd']} V, run in {env['run']}")
         if args.bench == "rate":
             rate(env, args.rate_cycles)
             return 0
-        if args.load is None:
-            c_load, c_estimate = measurement(env, args.measure_cycles)
-        else:
-            c_load = c_estimate = args.load
-            log(f"loaded code {c_load} given, measurement not run")
-        figures, _ = loop(env, c_load, c_estimate, args.loop_cycles)
-    except (BenchError, dm.MeasureError, OSError) as error:
+        if args.bench == "model":
+            for line in model_bench(env):
+                print(line, flush=True)
+            return 0
+        figures = loop_bench(env)
+    except (BenchError, dm.MeasureError, OSError, KeyError) as error:
         print(f"corner: FAILED: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return 0 if figures.get("locked") else 1
 
 
 if __name__ == "__main__":

@@ -278,3 +278,263 @@ def mcd_code_error(c_load, codes_after_lock):
         raise MeasureError(f"loaded code must be a finite number, got {c_load!r}")
     codes = _as_values(codes_after_lock, "codes after lock")
     return abs(c_load - float(codes.mean())) / FINE_CODES
+
+
+def _raw_header(blob, path):
+    """Names and the data offset of an ngspice binary raw file."""
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no 'Binary:' line, not an ngspice binary raw file "
+                           f"or its header is not written yet")
+    try:
+        text = blob[:marker].decode("ascii")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: header is not text") from None
+
+    # Read the fields the data layout needs
+    fields = {}
+    lines = text.splitlines()
+    for line in lines:
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, only real data is read")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no readable variable or point count") from None
+
+    # List the variables in file order
+    try:
+        start = lines.index("Variables:") + 1
+    except ValueError:
+        raise MeasureError(f"{path}: no variable list") from None
+    names = []
+    for line in lines[start:start + count]:
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(len(names)):
+            raise MeasureError(f"{path}: garbled variable line {line!r}")
+        name = parts[1].lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    if len(names) != count or not names or names[0] != "time":
+        raise MeasureError(f"{path}: expected {count} variables starting with time, got {names}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated variable names")
+    return names, points, marker + len("Binary:\n")
+
+
+def read_raw(path, partial=False):
+    """Read an ngspice binary raw file into {name: (t, v)}.
+
+    Voltages are keyed by node name without v(). With partial set, a file that ngspice is
+    still writing (or was stopped while writing) is read up to its last whole point.
+    """
+    path = Path(path)
+    try:
+        blob = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read raw file ({error.strerror})") from error
+    names, points, offset = _raw_header(blob, path)
+
+    # Count whole points in the data
+    width = 8 * len(names)
+    whole = (len(blob) - offset) // width
+    if not partial:
+        if points != whole or (len(blob) - offset) % width:
+            raise MeasureError(f"{path}: header gives {points} points, data holds "
+                               f"{(len(blob) - offset) / width:.2f}; the run did not finish")
+    if whole < 2:
+        raise MeasureError(f"{path}: {whole} points, a waveform needs at least two")
+
+    data = np.frombuffer(blob, dtype="<f8", count=whole * len(names), offset=offset)
+    data = data.reshape(whole, len(names))
+    if not np.isfinite(data).all():
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    t = data[:, 0].copy()
+    if (np.diff(t) <= 0).any():
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: (t, data[:, index].copy()) for index, name in enumerate(names) if index}
+
+
+def raw_progress(path):
+    """Time of the last whole point of a raw file being written, or None before the first."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            head = handle.read(1 << 16)
+            names, _, offset = _raw_header(head, path)
+            size = handle.seek(0, 2)
+            whole = (size - offset) // (8 * len(names))
+            if whole < 1:
+                return None
+            handle.seek(offset + (whole - 1) * 8 * len(names))
+            return float(np.frombuffer(handle.read(8), dtype="<f8")[0])
+    except OSError:
+        return None
+    except MeasureError:
+        return None
+
+
+def follow(t_from, t_to, limit, what="edge"):
+    """For each edge of t_from, the first edge of t_to after it and within limit."""
+    start = _as_edges(t_from, f"{what}: start edges")
+    ends = np.atleast_1d(np.asarray(t_to, dtype=float))
+    _positive(limit, "limit")
+    index = np.searchsorted(ends, start, side="right")
+    if (index >= ends.size).any():
+        missing = start[index >= ends.size][0]
+        raise MeasureError(f"{what}: no edge follows the one at {missing:.6g} s")
+    found = ends[index]
+    late = found - start > limit
+    if late.any():
+        raise MeasureError(f"{what}: the edge at {start[late][0]:.6g} s has none within "
+                           f"{limit:.3g} s after it")
+    return found
+
+
+def element_delay(tap_times):
+    """Mean delay of one element, the slope of tap crossing time against tap index."""
+    times = _as_values(tap_times, "tap times")
+    if times.size < 3:
+        raise MeasureError(f"tap times: {times.size} taps, at least three are needed")
+    if (np.diff(times) <= 0).any():
+        raise MeasureError("tap times: taps do not switch in order")
+    index = np.arange(times.size)
+    slope, _ = np.polyfit(index, times, 1)
+    return float(slope)
+
+
+def leading_ones(bits):
+    """Number of ones from bit 0 up to the first zero."""
+    bits = _as_bits(bits, "bits")
+    zeros = np.flatnonzero(bits == 0)
+    return int(zeros[0]) if zeros.size else int(bits.size)
+
+
+def count_offset(spacings, counts, element, size=32):
+    """Bounds (low, high] on the offset of an array that counts floor((spacing - offset) / element).
+
+    Each spacing and its count bound the offset to one element width. A count of 0 or of size
+    bounds it on one side only.
+    """
+    spacings = _as_values(spacings, "spacings")
+    counts = _as_values(counts, "counts")
+    if spacings.shape != counts.shape:
+        raise MeasureError(f"{spacings.size} spacings and {counts.size} counts")
+    _positive(element, "element")
+    if ((counts < 0) | (counts > size) | (counts != np.round(counts))).any():
+        raise MeasureError(f"counts must be whole numbers from 0 to {size}: {counts.tolist()}")
+
+    # Intersect the bound each measurement gives
+    low = np.where(counts < size, spacings - (counts + 1) * element, -np.inf).max()
+    high = np.where(counts > 0, spacings - counts * element, np.inf).min()
+    if not low < high:
+        raise MeasureError(f"the counts {counts.astype(int).tolist()} at spacings "
+                           f"{np.round(spacings * 1e12, 2).tolist()} ps agree on no offset for "
+                           f"an element of {element * 1e12:.2f} ps")
+    if not (np.isfinite(low) and np.isfinite(high)):
+        raise MeasureError(f"the counts {counts.astype(int).tolist()} bound the offset on one "
+                           f"side only")
+    return float(low), float(high)
+
+
+def cal_offset(excess, late):
+    """Offset at which the calibrator turns late, from its decisions at known span excesses.
+
+    excess is eight fine steps less one coarse step at each trim, and the calibrator reads
+    late where the excess lies below the offset. The answer is the middle of the gap between
+    the late and the early excesses. With decisions all one way, it lies half the mean
+    spacing of the excesses beyond the last one.
+    """
+    excess = _as_values(excess, "excess")
+    late = _as_bits(late, "late")
+    if excess.shape != late.shape:
+        raise MeasureError(f"{excess.size} excesses and {late.size} decisions")
+    if excess.size < 2:
+        raise MeasureError("at least two trims are needed")
+
+    low = excess[late == 1].max() if late.any() else None
+    high = excess[late == 0].min() if (late == 0).any() else None
+    spacing = np.ptp(excess) / (excess.size - 1)
+    if low is None:
+        return float(high - spacing / 2)
+    if high is None:
+        return float(low + spacing / 2)
+    if not low < high:
+        raise MeasureError(f"decisions are not ordered by the excess: late at {low * 1e12:.2f} ps "
+                           f"and early at {high * 1e12:.2f} ps")
+    return float((low + high) / 2)
+
+
+def nearest_cycles(t_ref_edges, t_edges):
+    """Index of the reference edge nearest each edge, the first reference edge being 0."""
+    ref = _as_edges(t_ref_edges, "reference edges")
+    edges = _as_edges(t_edges, "edges")
+    if ref.size < 2:
+        raise MeasureError("reference edges: at least two are needed")
+    after = np.clip(np.searchsorted(ref, edges), 1, ref.size - 1)
+    before = after - 1
+    return np.where(edges - ref[before] <= ref[after] - edges, before, after)
+
+
+def first_reversal(update_cycles, codes, start_code):
+    """Cycle of the first update that moves the code against its first move."""
+    cycles = _as_values(update_cycles, "update cycles")
+    codes = _as_values(codes, "codes")
+    if cycles.shape != codes.shape:
+        raise MeasureError(f"{cycles.size} update cycles and {codes.size} codes")
+    if (np.diff(cycles) <= 0).any():
+        raise MeasureError("update cycles do not increase")
+    moves = np.diff(np.concatenate(([float(start_code)], codes)))
+    moved = np.flatnonzero(moves)
+    if moved.size == 0:
+        raise MeasureError(f"the code never moved from {start_code}")
+    direction = np.sign(moves[moved[0]])
+    against = np.flatnonzero(np.sign(moves) == -direction)
+    if against.size == 0:
+        raise MeasureError("the code never reversed")
+    return float(cycles[against[0]])
+
+
+def settling_area(edge_cycles, errors, final, start, end):
+    """Sum of |error - final| over the edges of cycles start to end, one cycle each."""
+    cycles = _as_values(edge_cycles, "edge cycles")
+    errors = _as_values(errors, "edge errors")
+    if cycles.shape != errors.shape:
+        raise MeasureError(f"{cycles.size} edge cycles and {errors.size} errors")
+    if not (math.isfinite(final) and math.isfinite(start) and math.isfinite(end)):
+        raise MeasureError("final error and window must be finite")
+    if not start < end:
+        raise MeasureError(f"window from cycle {start} to {end} is empty")
+    inside = (cycles >= start) & (cycles < end)
+    if not inside.any():
+        raise MeasureError(f"no edge between cycles {start} and {end}")
+    return float(np.abs(errors[inside] - final).sum())
+
+
+def relative_difference(value, reference):
+    """|value - reference| over |reference|, in percent."""
+    if not (math.isfinite(value) and math.isfinite(reference)):
+        raise MeasureError(f"values must be finite, got {value!r} and {reference!r}")
+    if reference == 0:
+        raise MeasureError("the reference value is zero")
+    return abs(value - reference) / abs(reference) * 100.0
+
+
+def format_params(values, title):
+    """Text of a parameter file: a title comment, then one name = value line each."""
+    lines = [f"# {title}"]
+    for name, value in values.items():
+        if isinstance(value, str):
+            if not value or any(ch.isspace() or ch == "#" for ch in value):
+                raise MeasureError(f"{name}: text value {value!r} must be one word")
+            lines.append(f"{name} = {value}")
+            continue
+        value = float(value)
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite: {value!r}")
+        lines.append(f"{name} = {value:.4f}")
+    return "\n".join(lines) + "\n"

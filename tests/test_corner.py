@@ -1,4 +1,4 @@
-"""Tests of the corner script's waveform helpers"""
+"""Tests of the corner script's block-run and loop measurements"""
 
 import sys
 from pathlib import Path
@@ -11,11 +11,46 @@ import corner  # noqa: E402
 import dllmeasure as dm  # noqa: E402
 
 VDD = 0.7
-STEP = 1e-12
+PS = 1e-12
+STEP = 0.5 * PS
+EDGE = 4 * PS
+PERIOD = corner.PERIOD
 
 
-def square(t, period, delay=0.0):
-    """A 0 to VDD square wave that rises at delay + n * period."""
+def square(t, rises, high=VDD, low=0.0):
+    """A wave that rises through mid-level at each time in rises and falls half a period later."""
+    v = np.full_like(t, low)
+    for rise in rises:
+        up = np.clip((t - rise) / EDGE + 0.5, 0.0, 1.0)
+        down = np.clip((t - rise - PERIOD / 2) / EDGE + 0.5, 0.0, 1.0)
+        v = np.maximum(v, low + (high - low) * (up - down))
+    return v
+
+
+def inverted(t, falls):
+    return VDD - square(t, falls)
+
+
+def pair(t, rises, swing=0.15, common=0.35):
+    """A differential pair whose legs cross rising at each time in rises."""
+    s = square(t, rises, 1.0, -1.0)
+    return common + swing / 2 * s, common - swing / 2 * s
+
+
+def cycle_edges(cycles, offset):
+    """Edge times offset into each cycle, offset being a number or a function of the cycle."""
+    return np.array([n * PERIOD + (offset(n) if callable(offset) else offset) for n in cycles])
+
+
+# Update times and codes
+
+T_END = 20 * corner.UPDATE_CYCLES * PERIOD
+TIME = np.arange(0.0, T_END, 1 * PS)
+UPDATE = corner.UPDATE_CYCLES * PERIOD
+FIRST_RISE = 0.3 * UPDATE
+
+
+def clock(t, period, delay):
     phase = np.mod(t - delay, period)
     return np.where(phase < period / 2, VDD, 0.0)
 
@@ -33,27 +68,16 @@ def bus_waves(t, times, codes):
     return waves
 
 
-# Build one record: ck_div rising every 8 ref cycles, codes changing just after each rise
-T_END = 20 * corner.UPDATE_CYCLES * corner.PERIOD
-TIME = np.arange(0.0, T_END, STEP)
-UPDATE = corner.UPDATE_CYCLES * corner.PERIOD
-FIRST_RISE = 0.3 * UPDATE
-
-
 def test_update_times_are_ck_div_rises():
-    waves = {"ck_div": (TIME, square(TIME, UPDATE, FIRST_RISE))}
+    waves = {"ck_div": (TIME, clock(TIME, UPDATE, FIRST_RISE))}
     rises = corner.update_times(waves, VDD)
     print(f"found {rises.size} ck_div rises")
     expected = FIRST_RISE + UPDATE * np.arange(rises.size)
     assert rises.size >= 18
-    assert np.allclose(rises, expected, atol=2 * STEP)
+    assert np.allclose(rises, expected, atol=2 * PS)
 
-
-def test_update_times_not_falls():
-    # A rise at 0.3 of the period, a fall at 0.8: taking falls would be half a period off
-    waves = {"ck_div": (TIME, square(TIME, UPDATE, FIRST_RISE))}
-    rises = corner.update_times(waves, VDD)
-    assert abs(rises[0] - FIRST_RISE) < 2 * STEP
+    # A fall at 0.8 of the period would put the first edge half a period off
+    assert abs(rises[0] - FIRST_RISE) < 2 * PS
 
 
 def test_codes_at_known_sequence():
@@ -61,8 +85,7 @@ def test_codes_at_known_sequence():
     change = np.array([0.0, 2e-9, 4e-9, 6e-9, 8e-9])
     codes = [54, 56, 61, 64, 3]
     waves = bus_waves(TIME, change, codes)
-    sample = change + 1e-9
-    got = corner.codes_at(waves, sample, VDD)
+    got = corner.codes_at(waves, change + 1e-9, VDD)
     print(f"decoded {got.tolist()}")
     assert got.tolist() == codes
 
@@ -73,10 +96,6 @@ def test_codes_at_rejects_broken_select():
     waves["sel7"] = (t, np.zeros_like(v))
     with pytest.raises(dm.MeasureError):
         corner.codes_at(waves, np.array([1e-9]), VDD)
-
-
-def test_codes_at_rejects_missing_net():
-    waves = bus_waves(TIME, np.array([0.0]), [40])
     del waves["fine_th3"]
     with pytest.raises(dm.MeasureError):
         corner.codes_at(waves, np.array([1e-9]), VDD)
@@ -86,6 +105,22 @@ def test_settled_is_half_an_update_later():
     times = np.array([1e-9, 3e-9])
     assert np.allclose(corner.settled(times) - times, 0.5 * UPDATE)
 
+
+def test_load_update_is_the_update_where_arm_falls():
+    # Arm high from 1 ns to 3.1 ns, updates every 1.5 ns from 0.5 ns: the load is at 3.5 ns
+    t = np.arange(0.0, 8e-9, 1 * PS)
+    waves = {"meas_arm": (t, np.where((t > 1e-9) & (t < 3.1e-9), VDD, 0.0)),
+             "ck_div": (t, clock(t, 1.5e-9, 0.5e-9))}
+    assert corner.load_update(waves, VDD) == pytest.approx(3.5e-9, abs=2 * PS)
+
+    # Check a run whose arm never falls, and one that starts armed
+    waves["meas_arm"] = (t, np.where(t > 1e-9, VDD, 0.0))
+    assert corner.load_update(waves, VDD) is None
+    waves["meas_arm"] = (t, np.where(t < 3.1e-9, VDD, 0.0))
+    assert corner.load_update(waves, VDD) is None
+
+
+# Environment
 
 def test_environment_needs_signoff_files(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
@@ -98,129 +133,411 @@ def test_environment_needs_signoff_files(monkeypatch, tmp_path):
         corner.environment()
 
 
-def test_run_ngspice_fails_on_error(tmp_path):
+def test_osdi_path_from_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(corner.BenchError, match="PDK_ROOT is not set"):
+        corner.osdi_path()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(corner.BenchError, match="is missing"):
+        corner.osdi_path()
+    model = tmp_path / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    model.parent.mkdir(parents=True)
+    model.write_bytes(b"")
+    assert corner.osdi_path() == model
+
+
+def test_header_facts():
+    text = "* ss\n.include x.pm\n.temp 125\n.param vdd=0.665\n.param wire=2\n"
+    assert corner.header_facts(text) == {"temp": 125.0, "wire": 2.0}
+    assert corner.header_facts("* no facts\n") == {}
+    with pytest.raises(corner.BenchError):
+        corner.header_facts(".temp hot\n")
+
+
+def test_pwl_holds_levels():
+    text = corner.pwl("a", "a", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], 0.7)
+    assert text == ("va a 0 pwl(0.000000e+00 0.0000 1.000000e-09 0.0000 1.010000e-09 0.7000 "
+                    "3.000000e-09 0.7000 3.010000e-09 0.0000)")
+
+
+# ngspice runs
+
+@pytest.fixture(scope="module")
+def osdi():
+    return corner.osdi_path()
+
+
+def test_run_fails_on_error(tmp_path, osdi):
     # An unknown subcircuit makes ngspice print an error yet exit 0
-    deck = ("broken deck\nx1 a 0 missing_cell\nr1 a 0 1k\n.tran 1p 10p\n"
-            ".control\nrun\n.endc\n.end\n")
+    deck = "broken deck\nx1 a 0 missing_cell\nr1 a 0 1k\n.tran 1p 10p\n.end\n"
     with pytest.raises(corner.BenchError):
-        corner.run_ngspice(tmp_path, "broken", deck)
+        corner.run_side_by_side([corner.Run(tmp_path, "broken", deck, 10 * PS)], osdi)
 
 
-def test_run_ngspice_passes_clean_deck(tmp_path):
-    deck = ("clean deck\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 10p\n"
-            ".control\nrun\nrusage totiter\n.endc\n.end\n")
-    _, iterations = corner.run_ngspice(tmp_path, "clean", deck)
-    assert iterations is not None and iterations > 0
+def test_run_fails_short_of_tstop(tmp_path, osdi):
+    deck = "short deck\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 10p\n.end\n"
+    with pytest.raises(corner.BenchError, match="ended at"):
+        corner.run_side_by_side([corner.Run(tmp_path, "short", deck, 20 * PS)], osdi)
 
 
-def lead_waves(lead_before, lead_after, t_change, lead_later=None, t_later=T_END):
-    """fb rising lead_before ahead of the reference crossing, lead_after from t_change,
-    and lead_later from t_later."""
-    steps = [(0.0, lead_before), (t_change, lead_after)]
-    if lead_later is not None:
-        steps.append((t_later, lead_later))
-    return lead_profile(steps)
+def test_run_passes_clean_decks(tmp_path, osdi):
+    raw = "raw deck\nv1 a 0 pwl(0 0 5p 1)\nr1 a 0 1k\n.options acct\n.tran 1p 10p\n.end\n"
+    control = ("control deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"answer = 42\"\n"
+               ".endc\n.end\n")
+    runs = [corner.Run(tmp_path / "raw", "raw", raw, 10 * PS),
+            corner.Run(tmp_path / "control", "control", control)]
+    results = corner.run_side_by_side(runs, osdi)
+    t, v = results["raw"]["a"]
+    assert t[-1] == pytest.approx(10 * PS)
+    assert v[-1] == pytest.approx(1.0)
+    assert runs[0].iterations > 0
+    assert "answer = 42" in results["control"]
 
 
-def lead_profile(steps):
-    """fb rising ahead of each reference crossing by the lead of the last step begun."""
-    period = corner.PERIOD
-    crossing = 0.5 * period + period * np.arange(int(T_END / period))
-    lead = np.zeros_like(crossing)
-    for start, value in steps:
-        lead = np.where(crossing >= start, value, lead)
-    fb_rise = crossing - lead
-    fb = np.zeros_like(TIME)
-    for rise in fb_rise:
-        fb = np.where((TIME >= rise) & (TIME < rise + period / 2), VDD, fb)
-    reference = np.zeros_like(TIME)
-    for edge in crossing:
-        reference = np.where((TIME >= edge) & (TIME < edge + period / 2), 0.2, reference)
-    return {"fb": (TIME, fb), "ref_p": (TIME, 0.4 + reference - 0.1),
-            "ref_n": (TIME, 0.4 - reference + 0.1)}
+def test_run_stops_when_told(tmp_path, osdi):
+    # Stop once the record passes 2 ns; the figures window ends at 1.5 ns, whatever the stop
+    deck = ("long deck\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\nc1 a 0 1f\n.options acct\n"
+            ".tran 1p 2000n 0 1p\n.end\n")
+
+    def enough(waves):
+        t = waves["a"][0]
+        return 1.5e-9 if t[-1] > 2e-9 else None
+
+    run = corner.Run(tmp_path, "long", deck, 2000e-9, stop=enough, check_every=0.1e-9)
+    waves = corner.run_side_by_side([run], osdi)["long"]
+    assert run.stopped and run.t_end == 1.5e-9
+    assert 2e-9 < waves["a"][0][-1] < 2000e-9
 
 
-def test_fb_leads_known():
-    # fb 30 ps ahead of each crossing, then 8 ps behind it from 10 ns
-    waves = lead_waves(30e-12, corner.PERIOD - 8e-12, 10e-9)
-    fb, lead = corner.fb_leads(waves, VDD)
-    assert np.all(np.abs(lead[fb < 9.9e-9] - 30e-12) < 2 * STEP)
-    assert np.all(np.abs(lead[fb > 10.1e-9] - (corner.PERIOD - 8e-12)) < 2 * STEP)
+# Path run
+
+PATH_D1 = 25 * PS
+PATH_FORWARD = 10 * PS
+PATH_LINE_HIGH = 230 * PS
+PATH_LINE_ENTRY = 70 * PS
+PATH_D2 = 18 * PS
+PATH_REPLICA = 60 * PS
+PATH_SREF = 28 * PS
+PATH_TAP = 24 * PS
 
 
-def test_fb_leads_no_reference():
-    waves = lead_waves(30e-12, 30e-12, T_END)
-    flat = np.full_like(TIME, 0.4)
-    waves["ref_p"], waves["ref_n"] = (TIME, flat), (TIME, flat)
-    with pytest.raises(corner.BenchError):
-        corner.fb_leads(waves, VDD)
+def path_waves(line_high=PATH_LINE_HIGH, entry=PATH_LINE_ENTRY, swap=False):
+    """Path-run nets with known delays, the line at coarse 10 and then at the entry point.
+
+    At coarse 10 the line is longer than a period, so each lout edge falls after the next
+    ref edge. fwd0 falls 8 ps after ref, fwd8 eight forward hops after that, and fwd9 rises
+    about half way along the line; cout leads lout by 18 ps.
+    """
+    cycles = range(-2, corner.PATH_CYCLES + 2)
+    t = np.arange(0.0, corner.PATH_CYCLES * PERIOD, STEP)
+    pad = cycle_edges(cycles, 12.5 * PS)
+    ref = pad + PATH_D1
+
+    def line(n):
+        return line_high if n < corner.PATH_SWITCH + 1 else entry
+
+    lout = np.array([r + line(n) for n, r in zip(cycles, ref)])
+    waves = {}
+    waves["ck_p"], waves["ck_n"] = [(t, leg) for leg in pair(t, pad)]
+    waves["xdll.ref"] = (t, square(t, ref))
+    waves["xdll.lout"] = (t, square(t, lout))
+    waves["xdll.cout"] = (t, square(t, lout - 18 * PS))
+    waves["dqs_out"] = (t, square(t, lout + PATH_D2))
+    waves["fb"] = (t, square(t, lout + PATH_REPLICA))
+    waves["ref_tap"] = (t, square(t, ref + PATH_TAP))
+    shaped = ref + PATH_SREF
+    waves["xdll.ref_p"], waves["xdll.ref_n"] = [(t, leg) for leg in pair(t, shaped)]
+    if swap:
+        waves["xdll.ref_p"], waves["xdll.ref_n"] = waves["xdll.ref_n"], waves["xdll.ref_p"]
+    for i in range(corner.PATH_HIGH_CODE):
+        hop = ref + 8 * PS + i * PATH_FORWARD
+        waves[f"xdll.xcoarse.fwd{i}"] = (t, inverted(t, hop) if i % 2 == 0 else square(t, hop))
+    waves["xdll.xcoarse.fwd9"] = (t, square(t, ref + 0.48 * line_high))
+    return waves
 
 
-def test_lock_estimate_known():
-    # 48 ps lead at code 16, 16 ps after loading code 24: 4 ps a code, lock near code 28
-    t_load = 10e-9
-    waves = lead_waves(48e-12, 16e-12, t_load)
-    estimate = corner.lock_estimate(waves, VDD, 2e-9, t_load, T_END, 24)
-    assert estimate == 28
+def test_path_params_known():
+    params = corner.path_params(path_waves(), VDD)
+    print(params)
+    expected = {"d1_ps": 25, "line_entry_ps": 70, "coarse_step_ps": 20, "coarse_forward_ps": 10,
+                "d2_ps": 18, "replica_ps": 60, "sref_ps": 28, "tap_ps": 24}
+    assert params == pytest.approx(expected, abs=0.05)
 
 
-def test_lock_estimate_load_past_the_crossing():
-    # The load overshoots by 8 ps, so fb follows the crossing and the lead wraps to T - 8 ps
-    t_load = 10e-9
-    waves = lead_waves(24e-12, corner.PERIOD - 8e-12, t_load)
-    estimate = corner.lock_estimate(waves, VDD, 2e-9, t_load, T_END, 24)
-    assert estimate == 22
+def test_path_params_short_line():
+    # A coarse step of 5 ps, where the line at coarse 10 is shorter than a period
+    params = corner.path_params(path_waves(line_high=110 * PS), VDD)
+    assert params["coarse_step_ps"] == pytest.approx(5.0, abs=0.05)
 
 
-@pytest.mark.parametrize("lead_after, t_load", [
-    (30e-12, 10e-9),     # fb did not move after the load
-    (16e-12, 2.1e-9),    # no fb edges before the load
+def test_path_params_swapped_reference_pair():
+    # Swapped legs cross rising half a period later
+    params = corner.path_params(path_waves(swap=True), VDD)
+    assert params["sref_ps"] == pytest.approx(28 + PERIOD / PS / 2, abs=0.05)
+
+
+def test_path_params_unsettled_line():
+    waves = path_waves()
+    t, v = waves["xdll.lout"]
+    later = np.interp(t - 2 * PS, t, v)
+    waves["xdll.lout"] = (t, np.where(t > 7 * PERIOD, later, v))
+    with pytest.raises(corner.BenchError, match="has not settled"):
+        corner.path_params(waves, VDD)
+
+
+def test_path_params_missing_edges():
+    waves = path_waves()
+    t, _ = waves["fb"]
+    waves["fb"] = (t, np.zeros_like(t))
+    with pytest.raises(dm.MeasureError, match="lout to fb"):
+        corner.path_params(waves, VDD)
+    del waves["dqs_out"]
+    with pytest.raises(KeyError):
+        corner.path_params(waves, VDD)
+
+
+# Fine run
+
+def fine_step(trim):
+    return (2.7 - 0.15 * trim) * PS
+
+
+def fine_zero(trim):
+    return (20.0 - 0.5 * (trim - corner.TRIM_MID)) * PS
+
+
+def fine_waves(late_from=4, swap=False):
+    """Fine-run nets whose line adds fine_zero(trim) + fine * fine_step(trim) after cout."""
+    schedule = corner.fine_schedule()
+    cycles = schedule[-1][0] + 1
+    t = np.arange(0.0, cycles * PERIOD, STEP)
+    codes = {cycle: (trim, fine) for cycle, trim, fine in schedule}
+    ref = cycle_edges(range(-1, cycles + 1), 37 * PS)
+    cout = ref + 50 * PS
+    lout, late = [], np.zeros_like(t)
+    for n, edge in zip(range(-1, cycles + 1), cout):
+        trim, fine = codes.get(n, (0, 0))
+        if swap:
+            fine = corner.FINE_CODES - 1 - fine
+        lout.append(edge + fine_zero(trim) + fine * fine_step(trim))
+        if n in codes and trim >= late_from:
+            late = np.where((t >= n * PERIOD + 120 * PS) & (t < (n + 1) * PERIOD + 120 * PS),
+                            VDD, late)
+    return {"ref": (t, square(t, ref)), "cout": (t, square(t, cout)),
+            "lout": (t, square(t, np.array(lout))), "cal_late": (t, late)}
+
+
+def test_fine_params_known():
+    params = corner.fine_params(fine_waves(), VDD, 16.5 * PS)
+    print(params)
+    for trim in range(corner.TRIM_CODES):
+        assert params[f"fine_step_ps_t{trim}"] == pytest.approx(fine_step(trim) / PS, abs=0.01)
+        assert params[f"fine_zero_ps_t{trim}"] == pytest.approx(-0.5 * (trim - 4), abs=0.01)
+
+    # Eight steps less the coarse step: 1.5 ps at trim 3 (early), 0.3 ps at trim 4 (late)
+    assert params["cal_offset_ps"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_fine_params_later_turn():
+    params = corner.fine_params(fine_waves(late_from=6), VDD, 16.5 * PS)
+    assert params["cal_offset_ps"] == pytest.approx(-1.5, abs=0.01)
+
+
+def test_fine_params_swapped_codes():
+    with pytest.raises(corner.BenchError, match="not later than fine 0"):
+        corner.fine_params(fine_waves(swap=True), VDD, 16.5 * PS)
+
+
+# Measure run
+
+MEASURE_ELEMENT = 16.5 * PS
+MEASURE_OFFSET = 4 * PS
+
+
+def measure_waves(element=MEASURE_ELEMENT, offset=MEASURE_OFFSET, late_taps=False):
+    """Measure-run nets of an array that counts floor((stop - start - offset) / element)."""
+    schedule = corner.measure_schedule()
+    t_stop_run = (schedule[-1][0] + 2.5) * PERIOD
+    t = np.arange(0.0, t_stop_run, STEP)
+    waves = {"meas_arm": (t, np.zeros_like(t))}
+    fb, arm = [], np.zeros_like(t)
+    phases = {cycle: phase for cycle, phase in schedule}
+    phase = schedule[0][1]
+    for n in range(-1, int(t_stop_run / PERIOD) + 1):
+        phase = phases.get(n, phase)
+        fb.append(n * PERIOD + phase + 72 * PS)
+        if n in phases:
+            start = n * PERIOD + phase
+            arm = np.where((t > start + 30 * PS) & (t < start + PERIOD + 100 * PS), VDD, arm)
+    fb = np.array(fb)
+    tap = cycle_edges(range(-1, int(t_stop_run / PERIOD) + 2), 62 * PS)
+    waves["meas_arm"] = (t, arm)
+    waves["fb"] = (t, square(t, fb))
+    waves["ref_tap"] = (t, square(t, tap))
+
+    # Latch each count 20 ps after the stop, until the next stop
+    starts = np.array([n * PERIOD + p + 72 * PS for n, p in schedule])
+    stops = tap[np.searchsorted(tap, starts, side="right")]
+    waves["xmeasure.stop"] = (t, square(t, stops + 10 * PS))
+    counts = np.clip(np.floor((stops - starts - offset) / element), 0, 32).astype(int)
+    bits = np.zeros((32, t.size))
+    for j, (stop, count) in enumerate(zip(stops, counts)):
+        end = stops[j + 1] + 20 * PS if j + 1 < stops.size else t[-1] + 1
+        held = (t >= stop + 20 * PS) & (t < end)
+        bits[:count, held] = VDD
+    for i, name in enumerate(corner.METER):
+        waves[name] = (t, bits[i])
+    for i in range(corner.MEASURE_TAPS):
+        delay = 20 * PS + i * element + (1.0 * i * i * PS if late_taps else 0.0)
+        waves[f"xmeasure.tap{i}"] = (t, square(t, starts + delay))
+    return waves, stops - starts, counts
+
+
+def test_measure_params_known():
+    waves, spacings, counts = measure_waves()
+    print(f"spacings {spacings / PS} ps, counts {counts}")
+    params = corner.measure_params(waves, VDD)
+    low, high = dm.count_offset(spacings, counts, MEASURE_ELEMENT)
+    assert low < MEASURE_OFFSET <= high
+    assert params["meas_element_ps"] == pytest.approx(16.5, abs=0.01)
+    assert params["meas_offset_ps"] == pytest.approx((low + high) / 2 / PS, abs=0.01)
+    assert abs(params["meas_offset_ps"] - 4.0) < 2.5
+
+
+def test_measure_params_negative_offset():
+    waves, _, _ = measure_waves(element=12 * PS, offset=-9 * PS)
+    params = corner.measure_params(waves, VDD)
+    assert params["meas_element_ps"] == pytest.approx(12.0, abs=0.01)
+    assert abs(params["meas_offset_ps"] + 9.0) < 2.5
+
+
+def test_measure_params_wrong_element():
+    # Taps that slow down give an element the counts can't agree with
+    waves, _, _ = measure_waves(late_taps=True)
+    with pytest.raises(dm.MeasureError, match="agree on no offset"):
+        corner.measure_params(waves, VDD)
+
+
+def test_measure_params_missing_arm():
+    waves, _, _ = measure_waves()
+    t, _ = waves["meas_arm"]
+    waves["meas_arm"] = (t, np.zeros_like(t))
+    with pytest.raises(corner.BenchError, match="0 arm edges"):
+        corner.measure_params(waves, VDD)
+
+
+# Detector output
+
+def test_detector_params_known():
+    text = "detector bench: stage 0\noffset_ps = -5.137\nwindow_ps = 0.057\n"
+    assert corner.detector_params(text) == {"detector_offset_ps": -5.137}
+
+
+@pytest.mark.parametrize("text", [
+    "window_ps = 0.057\n",
+    "offset_ps = -5.1\noffset_ps = -5.2\n",
+    "offset_ps = soon\n",
+    "offset_ps = nan\n",
 ])
-def test_lock_estimate_rejects(lead_after, t_load):
-    waves = lead_waves(30e-12, lead_after, t_load)
+def test_detector_params_bad_output(text):
     with pytest.raises(corner.BenchError):
-        corner.lock_estimate(waves, VDD, 2e-9, t_load, T_END, 24)
+        corner.detector_params(text)
 
 
-def test_lock_estimate_ignores_the_next_update():
-    # The next update moves fb by 40 ps; only edges before it count
-    t_load, t_next = 6e-9, 9e-9
-    waves = lead_waves(48e-12, 16e-12, t_load, lead_later=56e-12, t_later=t_next)
-    estimate = corner.lock_estimate(waves, VDD, 2e-9, t_load, t_next, 24)
-    assert estimate == 28
+# Loop figures and step agreement
+
+def loop_waves(errors, codes, lock_rise, cycles):
+    """Loop-run nets: dqs_out edges with the given errors, codes held after each update."""
+    t = np.arange(0.0, cycles * PERIOD, 1 * PS)
+    pad = cycle_edges(range(cycles + 1), 40 * PS)
+    waves = {}
+    waves["ck_p"], waves["ck_n"] = [(t, leg) for leg in pair(t, pad)]
+    waves["dqs_out"] = (t, square(t, pad[:len(errors)] + np.asarray(errors)))
+    ck_div = clock(t, UPDATE, 12 * PERIOD)
+    waves["ck_div"] = (t, ck_div)
+    updates = 12 * PERIOD + UPDATE * np.arange(len(codes))
+    waves.update(bus_waves(t, updates + 20 * PS, codes))
+    waves["lock"] = (t, np.where(t > lock_rise, VDD, 0.0))
+    return waves
 
 
-def test_lock_estimate_follows_the_coarse_walk():
-    # A load of ten coarse steps walks in 24 ps an edge; the end of the run counts
-    period = corner.PERIOD
-    t_load = 6e-9
-    steps = [(0.0, 120e-12)] + [(t_load + k * period, 120e-12 - 24e-12 * k) for k in range(1, 5)]
-    steps.append((t_load + 5 * period, 8e-12))
-    estimate = corner.lock_estimate(lead_profile(steps), VDD, 2e-9, t_load, T_END, 100)
-    # 112 ps over 84 codes: 1.33 ps a code, 8 ps left: lock near 100 + 6
-    assert estimate == 106
+def test_loop_figures_known():
+    # Edges 20 ps early before lock half way into cycle 59, then +3 and +5 ps alternating,
+    # one edge at +9
+    cycles = 160
+    errors = np.where(np.arange(cycles) < 60, -20.0, 3.0 + 2.0 * (np.arange(cycles) % 2)) * PS
+    errors[70] = 9 * PS
+    codes = [52, 54, 56, 58, 60, 62, 61, 62, 61, 62, 61, 62, 61, 62, 61, 62, 61, 62]
+    lock_rise = 59.5 * PERIOD
+    waves = loop_waves(errors, codes, lock_rise, cycles)
+    t_end = lock_rise + 48 * PERIOD + PERIOD
+    figures, response = corner.loop_figures(waves, VDD, t_end, c_load=60)
+    print(figures)
+    assert figures["locked"] == 1
+    mean = np.mean(errors[60:108]) / PS
+    assert figures["phase_error_ps"] == pytest.approx(mean, abs=0.05)
+    assert figures["worst_edge_error_ps"] == pytest.approx(9.0, abs=0.05)
+
+    # Updates at cycles 60 to 100 read 61 and 62 alternately, a mean of 61.5 against 60
+    assert figures["mcd_code_error"] == pytest.approx(1.5 / 8, abs=0.01)
+    assert response["lock_cycle"] == 59
+    assert response["edge_cycles"][:3].tolist() == [0, 1, 2]
 
 
-def test_lock_estimate_takes_the_last_edge_of_a_walk():
-    # The walk is still going at the end: 20 ps an edge, the last edge at 20 ps lead
-    period = corner.PERIOD
-    t_load = 6e-9
-    t_end = t_load + 6 * period
-    steps = [(0.0, 120e-12)] + [(t_load + k * period, 120e-12 - 20e-12 * k) for k in range(1, 8)]
-    estimate = corner.lock_estimate(lead_profile(steps), VDD, 2e-9, t_load, t_end, 100)
-    # 100 ps over 84 codes: 1.19 ps a code, 20 ps left: lock near 100 + 17
-    assert estimate == 117
+def test_loop_figures_lock_not_held():
+    cycles = 120
+    errors = np.full(cycles, 3 * PS)
+    waves = loop_waves(errors, [52, 54, 56], 100 * PERIOD, cycles)
+    figures, _ = corner.loop_figures(waves, VDD, cycles * PERIOD)
+    assert figures == {"locked": 0}
 
 
-def test_lock_estimate_load_a_period_on():
-    # 20 ps lead at the entry point; the load adds 228 ps and lands 3 ps past the lock point
-    # one period on, where the loop will lock
-    period = corner.PERIOD
-    t_load = 6e-9
-    steps = [(0.0, 20e-12)]
-    for k in range(1, 10):
-        steps.append((t_load + k * period, (20e-12 - 25e-12 * k) % period))
-    steps.append((t_load + 10 * period, period - 8e-12))
-    estimate = corner.lock_estimate(lead_profile(steps), VDD, 2e-9, t_load, T_END, 76)
-    # added 20 + 8 + T ps over 60 codes: 3.94 ps a code, 8 ps too late: lock near 76 - 2
-    assert estimate == 74
+def response(lock, reversal, level):
+    """A model-style response: 20 updates from 40 up two a step, reversing at an update."""
+    update_cycles = 18 + 8 * np.arange(20)
+    codes = []
+    code = 40
+    for cycle in update_cycles:
+        code += 2 if cycle < reversal else (1 if (cycle - reversal) // 8 % 2 else -1)
+        codes.append(code)
+    edges = np.arange(200)
+    errors = np.where(edges < lock, level, 2.0)
+    return {"edge_cycles": edges, "phase_error_ps": errors, "update_cycles": update_cycles,
+            "codes": np.array(codes), "lock_cycle": lock, "final_ps": 2.0}
+
+
+def test_step_agreement_known():
+    # Reversals 56 and 64 cycles after release: 14.3%; areas 40 * 12 and 50 * 12 with locks
+    # at 50 and 60, integrated to cycle 60: 25%
+    transistor = response(50, 66, 14.0)
+    model = response(60, 74, 14.0)
+    assert corner.step_agreement(transistor, model, 40) == pytest.approx(25.0, abs=0.01)
+
+    # Check the transistor run is the reference whichever is larger
+    assert corner.step_agreement(model, transistor, 40) == pytest.approx(20.0, abs=0.01)
+
+
+def test_step_agreement_reversal_dominates():
+    transistor = response(50, 66, 14.0)
+    model = response(50, 82, 14.0)
+    assert corner.step_agreement(transistor, model, 40) == pytest.approx(16 / 56 * 100, abs=0.01)
+
+
+def test_step_agreement_model_without_lock():
+    transistor = response(50, 66, 14.0)
+    model = response(50, 66, 14.0)
+    model["lock_cycle"] = None
+    with pytest.raises(corner.BenchError, match="never locked"):
+        corner.step_agreement(transistor, model, 40)
+
+
+def test_run_failure_ends_the_others(tmp_path, osdi):
+    # A deck that fails at once stops a long one running beside it
+    broken = "broken deck\nx1 a 0 missing_cell\nr1 a 0 1k\n.tran 1p 10p\n.end\n"
+    long = "long deck\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\nc1 a 0 1f\n.tran 1p 2000n 0 1p\n.end\n"
+    runs = [corner.Run(tmp_path / "long", "long", long, 2000e-9),
+            corner.Run(tmp_path / "broken", "broken", broken, 10 * PS)]
+    with pytest.raises(corner.BenchError, match="broken failed"):
+        corner.run_side_by_side(runs, osdi)
+    assert runs[0].process.returncode is not None
+    assert runs[0].cpu is not None

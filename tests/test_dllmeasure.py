@@ -12,15 +12,27 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from dllmeasure import (  # noqa: E402
     MeasureError,
+    cal_offset,
+    count_offset,
     crossings,
     decode_thermometer,
     diff_crossings,
+    element_delay,
+    first_reversal,
+    follow,
+    format_params,
+    leading_ones,
     lock_window,
     mcd_code_error,
     mean_over_whole_periods,
+    nearest_cycles,
     phase_errors,
+    raw_progress,
+    read_raw,
     read_wrdata,
+    relative_difference,
     sample_bus,
+    settling_area,
     total_code,
     worst_edge_error,
 )
@@ -444,3 +456,309 @@ def test_mcd_code_error_bad_input():
         mcd_code_error(76, [])
     with pytest.raises(MeasureError, match="finite"):
         mcd_code_error(float("nan"), [84])
+
+
+# read_raw
+
+# meas_ramp.bin is the raw file that ngspice -b -r writes for meas_ramp.sp. a rises from 0 to
+# 0.7 V over 100 to 120 ps and falls back over 300 to 320 ps, and b is half of a through a
+# 1k/1k divider. Each segment corner is a time point, so a crosses 0.35 V at 110 ps rising and
+# 310 ps falling.
+RAW_FILE = CASES / "meas_ramp.bin"
+
+
+def test_read_raw_known_file():
+    waves = read_raw(RAW_FILE)
+    assert list(waves) == ["a", "b"]
+    t, a = waves["a"]
+    assert t.size == 420
+    assert t[-1] == pytest.approx(400 * PS, abs=FS)
+    assert crossings(t, a, 0.35, "rise") == pytest.approx([110 * PS], abs=FS)
+    assert crossings(t, a, 0.35, "fall") == pytest.approx([310 * PS], abs=FS)
+
+    # Check b is the divided copy, not a second a
+    assert np.allclose(waves["b"][1], a / 2, atol=1e-9)
+    assert waves["b"][1].max() == pytest.approx(0.35, abs=1e-9)
+
+
+def test_read_raw_partial(tmp_path):
+    # A file still being written says 0 points and may end inside a point
+    blob = RAW_FILE.read_bytes()
+    header_end = blob.index(b"Binary:\n") + len(b"Binary:\n")
+    writing = blob[:header_end].replace(b"No. Points: 420     ", b"No. Points: 0       ")
+    path = tmp_path / "writing.raw"
+    path.write_bytes(writing + blob[header_end:header_end + 100 * 24 + 13])
+    t, a = read_raw(path, partial=True)["a"]
+    assert t.size == 100
+    assert raw_progress(path) == pytest.approx(t[-1], abs=FS)
+
+    # Check the same file fails when read as finished
+    with pytest.raises(MeasureError, match="did not finish"):
+        read_raw(path)
+
+
+def test_raw_progress_before_data(tmp_path):
+    blob = RAW_FILE.read_bytes()
+    path = tmp_path / "header.raw"
+    path.write_bytes(blob[:blob.index(b"Binary:\n") + 8])
+    assert raw_progress(path) is None
+    assert raw_progress(tmp_path / "absent.raw") is None
+
+
+def test_read_raw_truncated(tmp_path):
+    path = tmp_path / "cut.raw"
+    path.write_bytes(RAW_FILE.read_bytes()[:-24])
+    with pytest.raises(MeasureError, match="header gives 420 points"):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (b"Binary:", b"Binery:", "no 'Binary:' line"),
+    (b"Flags: real", b"Flags: cplx", "only real data"),
+    (b"No. Variables: 3", b"No. Variables: x", "variable or point count"),
+    (b"\t1\tv(a)\tvoltage", b"\t7\tv(a)\tvoltage", "garbled variable line"),
+    (b"\t2\tv(b)", b"\t2\tv(a)", "repeated variable names"),
+])
+def test_read_raw_garbled(tmp_path, old, new, message):
+    blob = RAW_FILE.read_bytes()
+    assert old in blob
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(blob.replace(old, new, 1))
+    with pytest.raises(MeasureError, match=message):
+        read_raw(path)
+
+
+def test_read_raw_missing(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read raw file"):
+        read_raw(tmp_path / "absent.raw")
+
+
+# follow
+
+def test_follow_known():
+    # Each start edge takes the first later edge, never one before or at the same time
+    start = np.array([10.0, 50.0, 90.0]) * PS
+    ends = np.array([5.0, 12.0, 30.0, 50.0, 61.0, 95.0]) * PS
+    assert follow(start, ends, 20 * PS) == pytest.approx(np.array([12.0, 61.0, 95.0]) * PS)
+
+
+def test_follow_fails():
+    start = np.array([10.0, 50.0]) * PS
+    with pytest.raises(MeasureError, match="none within"):
+        follow(start, np.array([12.0, 80.0]) * PS, 20 * PS)
+    with pytest.raises(MeasureError, match="no edge follows"):
+        follow(start, np.array([12.0]) * PS, 20 * PS)
+    with pytest.raises(MeasureError, match="no edges"):
+        follow([], np.array([12.0]) * PS, 20 * PS)
+
+
+# element_delay
+
+def test_element_delay_known():
+    # Taps every 16.5 ps from 40 ps, with +-0.2 ps alternating noise, fit to 16.5 ps
+    times = (40.0 + 16.5 * np.arange(6) + 0.2 * (-1) ** np.arange(6)) * PS
+    assert element_delay(times) == pytest.approx(16.5 * PS, abs=0.2 * PS)
+    assert element_delay(times[::2]) == pytest.approx(33 * PS, abs=0.1 * PS)
+
+
+def test_element_delay_bad_input():
+    with pytest.raises(MeasureError, match="at least three"):
+        element_delay(np.array([1.0, 2.0]) * PS)
+    with pytest.raises(MeasureError, match="not switch in order"):
+        element_delay(np.array([1.0, 3.0, 2.0, 4.0]) * PS)
+
+
+# leading_ones
+
+@pytest.mark.parametrize("bits, count", [
+    ([0, 0, 0, 0], 0),
+    ([1, 1, 0, 0], 2),
+    ([1, 1, 1, 1], 4),
+    ([1, 1, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0], 5),
+])
+def test_leading_ones_known(bits, count):
+    assert leading_ones(bits) == count
+
+
+def test_leading_ones_bad_input():
+    with pytest.raises(MeasureError, match="other than 0 and 1"):
+        leading_ones([1, 0.5])
+
+
+# count_offset
+
+def test_count_offset_known():
+    # A 16.5 ps element with a 4 ps offset counts 5 at 91 to 101 ps and 6 from 103 ps, so the
+    # spacings 91, 96, 101, 106 and 111 ps bound the offset to (2, 7] ps
+    spacings = np.array([91.0, 96.0, 101.0, 106.0, 111.0]) * PS
+    counts = np.floor((spacings - 4 * PS) / (16.5 * PS))
+    assert counts.tolist() == [5, 5, 5, 6, 6]
+    low, high = count_offset(spacings, counts, 16.5 * PS)
+    assert low == pytest.approx(2 * PS, abs=FS)
+    assert high == pytest.approx(7 * PS, abs=FS)
+
+    # Check the order of the measurements does not matter
+    assert count_offset(spacings[::-1], counts[::-1], 16.5 * PS) == pytest.approx((low, high))
+
+
+def test_count_offset_negative():
+    # An array that counts one more than the spacing allows has a negative offset
+    spacings = np.array([40.0, 45.0, 50.0]) * PS
+    counts = np.floor((spacings + 6 * PS) / (10 * PS))
+    low, high = count_offset(spacings, counts, 10 * PS)
+    assert low < -6 * PS <= high
+
+
+def test_count_offset_clipped_counts():
+    # A zero count bounds the offset from below only, a full count from above only
+    low, high = count_offset(np.array([5.0, 30.0]) * PS, [0, 2], 10 * PS)
+    assert (low, high) == pytest.approx((0.0, 10 * PS))
+    low, high = count_offset(np.array([330.0, 300.0]) * PS, [32, 29], 10 * PS, size=32)
+    assert (low, high) == pytest.approx((0.0, 10 * PS))
+    with pytest.raises(MeasureError, match="one side only"):
+        count_offset(np.array([5.0]) * PS, [0], 10 * PS)
+
+
+def test_count_offset_inconsistent():
+    # A longer spacing that counts fewer elements fits no offset
+    with pytest.raises(MeasureError, match="agree on no offset"):
+        count_offset(np.array([90.0, 120.0]) * PS, [6, 5], 16.5 * PS)
+
+
+def test_count_offset_bad_input():
+    with pytest.raises(MeasureError, match="2 spacings and 1 counts"):
+        count_offset(np.array([90.0, 95.0]) * PS, [5], 16.5 * PS)
+    with pytest.raises(MeasureError, match="whole numbers"):
+        count_offset(np.array([90.0]) * PS, [5.5], 16.5 * PS)
+    with pytest.raises(MeasureError, match="whole numbers"):
+        count_offset(np.array([90.0]) * PS, [33], 16.5 * PS)
+    with pytest.raises(MeasureError, match="element must be a positive"):
+        count_offset(np.array([90.0]) * PS, [5], -16.5 * PS)
+
+
+# cal_offset
+
+def test_cal_offset_known():
+    # Excesses 5.4 down to -3.0 ps in 1.2 ps steps as trim rises; late from -0.6 ps down
+    # puts the turn between -0.6 and 0.6 ps
+    excess = (5.4 - 1.2 * np.arange(8)) * PS
+    late = [0, 0, 0, 0, 0, 1, 1, 1]
+    assert cal_offset(excess, late) == pytest.approx(0.0, abs=FS)
+
+    # Check the order of the trims does not matter
+    assert cal_offset(excess[::-1], late[::-1]) == pytest.approx(0.0, abs=FS)
+
+    # Move the turn one trim up
+    assert cal_offset(excess, [0, 0, 0, 0, 1, 1, 1, 1]) == pytest.approx(1.2 * PS, abs=FS)
+
+
+def test_cal_offset_one_sided():
+    excess = (5.4 - 1.2 * np.arange(8)) * PS
+    assert cal_offset(excess, [1] * 8) == pytest.approx(6.0 * PS, abs=FS)
+    assert cal_offset(excess, [0] * 8) == pytest.approx(-3.6 * PS, abs=FS)
+
+
+def test_cal_offset_bad_input():
+    excess = (5.4 - 1.2 * np.arange(8)) * PS
+    with pytest.raises(MeasureError, match="not ordered"):
+        cal_offset(excess, [0, 0, 1, 0, 0, 1, 1, 1])
+    with pytest.raises(MeasureError, match="8 excesses and 7 decisions"):
+        cal_offset(excess, [0] * 7)
+    with pytest.raises(MeasureError, match="other than 0 and 1"):
+        cal_offset(excess, [0.3] * 8)
+
+
+# nearest_cycles
+
+def test_nearest_cycles_known():
+    ref = np.arange(5) * PERIOD
+    edges = np.array([-0.2, 0.4, 0.6, 2.49, 4.3]) * PERIOD
+    assert nearest_cycles(ref, edges).tolist() == [0, 0, 1, 2, 4]
+
+
+def test_nearest_cycles_bad_input():
+    with pytest.raises(MeasureError, match="at least two"):
+        nearest_cycles([0.0], [1 * PS])
+    with pytest.raises(MeasureError, match="edges: no edges"):
+        nearest_cycles([0.0, PERIOD], [])
+
+
+# first_reversal
+
+def test_first_reversal_known():
+    # From 40 the code climbs two an update, overshoots 52 and turns back at cycle 82
+    cycles = np.array([18, 26, 34, 42, 50, 58, 66, 74, 82, 90])
+    codes = [42, 44, 46, 48, 50, 52, 54, 54, 53, 54]
+    assert first_reversal(cycles, codes, 40) == 82
+
+
+def test_first_reversal_downward():
+    # A walk down reverses on the first move up, and a held code is no reversal
+    cycles = np.array([10, 18, 26, 34, 42])
+    assert first_reversal(cycles, [58, 58, 56, 57, 56], 60) == 34
+
+
+def test_first_reversal_fails():
+    cycles = np.array([10, 18, 26])
+    with pytest.raises(MeasureError, match="never moved"):
+        first_reversal(cycles, [40, 40, 40], 40)
+    with pytest.raises(MeasureError, match="never reversed"):
+        first_reversal(cycles, [42, 44, 46], 40)
+    with pytest.raises(MeasureError, match="3 update cycles and 2 codes"):
+        first_reversal(cycles, [42, 44], 40)
+    with pytest.raises(MeasureError, match="do not increase"):
+        first_reversal(cycles[::-1], [42, 44, 46], 40)
+
+
+# settling_area
+
+def test_settling_area_known():
+    # Errors -20, -10, 4, 6 and 5 ps about a final 5 ps, summed over cycles 10 to 13
+    cycles = np.array([9, 10, 11, 12, 13, 14])
+    errors = np.array([-40.0, -20.0, -10.0, 4.0, 6.0, 5.0])
+    assert settling_area(cycles, errors, 5.0, 10, 14) == pytest.approx(25 + 15 + 1 + 1)
+
+    # Check the sign of the final error counts
+    assert settling_area(cycles, errors, -5.0, 10, 14) == pytest.approx(15 + 5 + 9 + 11)
+
+
+def test_settling_area_bad_input():
+    cycles = np.array([9, 10, 11])
+    with pytest.raises(MeasureError, match="is empty"):
+        settling_area(cycles, [1.0, 2.0, 3.0], 0.0, 11, 11)
+    with pytest.raises(MeasureError, match="no edge between"):
+        settling_area(cycles, [1.0, 2.0, 3.0], 0.0, 20, 30)
+    with pytest.raises(MeasureError, match="3 edge cycles and 2 errors"):
+        settling_area(cycles, [1.0, 2.0], 0.0, 9, 12)
+    with pytest.raises(MeasureError, match="finite"):
+        settling_area(cycles, [1.0, 2.0, 3.0], float("nan"), 9, 12)
+
+
+# relative_difference
+
+def test_relative_difference_known():
+    # The second value is the reference, so the two orders differ
+    assert relative_difference(48.0, 40.0) == pytest.approx(20.0)
+    assert relative_difference(40.0, 48.0) == pytest.approx(100 / 6)
+    assert relative_difference(-30.0, -40.0) == pytest.approx(25.0)
+
+
+def test_relative_difference_bad_input():
+    with pytest.raises(MeasureError, match="reference value is zero"):
+        relative_difference(1.0, 0.0)
+    with pytest.raises(MeasureError, match="finite"):
+        relative_difference(float("inf"), 1.0)
+
+
+# format_params
+
+def test_format_params_known():
+    text = format_params({"d1_ps": 25.0587, "corner": "tt", "wire": 1}, "made at tt")
+    assert text == "# made at tt\nd1_ps = 25.0587\ncorner = tt\nwire = 1.0000\n"
+
+
+def test_format_params_bad_values():
+    with pytest.raises(MeasureError, match="not finite"):
+        format_params({"d1_ps": float("nan")}, "title")
+    with pytest.raises(MeasureError, match="one word"):
+        format_params({"corner": "slow hot"}, "title")

@@ -201,3 +201,27 @@ one decision latency in two. bbpd now keeps the retimed decision of the cycle be
 late only for two late cycles in a row, so an alternating code reads as early at either latency.
 The model's detector does the same. The bench's six window cases, at 0.02 and 0.5 ps and with one
 more retiming stage, then lock in 74 or 75 reference cycles, where two of them had never locked.
+
+## Path block run found no edge at code 10
+The first block run of the closed-loop blocks found no edge at the end of the forward chain at
+coarse 10 until 1.18 ns, after the bench had already switched back to the entry point. The select
+latches power up at a short code and each element retimes only on its own input edge, so the line
+walked up two elements a cycle. The run now sets every element's latch to coarse 10 with `.ic`,
+and the line holds 206.7 ps from the first cycle at tt.
+
+## Fine step read too early
+Read from the first cycle after a code change, the fine step in the fine block run came out
+1.37 ps instead of 1.55 ps at ff (12% short) and 2.03 ps instead of 2.11 ps at tt. A change landing
+17 ps before the cout edge had not yet passed the unit's retiming latch and pass gate. The run now
+holds each code two cycles and reads the second.
+
+## Measure block run at ss counted 0
+The first ss measure block run counted 0 at an 87 ps spacing and 3 at the others. The count was
+sampled half a period after the stop, but at ss the flops' outputs rose 108 ps after ref_tap. It is
+now sampled one period after the stop.
+
+## A 2 ps time step moved the lock code
+In the convergence check of the loop run at tt, a 2 ps ceiling first moved the lock from codes
+61/62 at +4.22 ps to 60/61 at +2.57 ps (earlier detector). With the final detector, 2 ps still
+differs from 1 ps by 0.48 ps, against 0.21 ps for 1.5 ps, so every transient of the corner script
+uses a 1.5 ps ceiling.
