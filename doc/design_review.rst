@@ -42,7 +42,8 @@ First review of the plan
      - The coarse walk ignores late until it has seen early, the code stays within 2 and 29,
        and lock_lost rises without lock in 448 cycles or at a pinned bound.
      - controller bench, model.fallback_lock_cycles
-     - open, fallback mode is not built
+     - built; the controller bench runs both modes with the first decision early and late at
+       3.2, 4.0 and 4.8 GHz, and model.fallback_lock_cycles is printed at each
    * - R4
      - A forward-only measure chain counts half steps, and unequal tap loads make the count two
        codes short at ff and 3.2 GHz.
@@ -57,7 +58,7 @@ First review of the plan
      - medium
      - Measure at the entry point with fine 0 and load 2 + count with fine 4.
      - model.mcd_lock_cycles, controller bench
-     - built in the controller, model open
+     - built; the controller bench forces residuals of 4, 12 and 14 codes of both signs
    * - R6
      - A clock stop stops ck_div too, so nothing in the controller sees it, and a reset on a
        ck_div edge can leave sel invalid.
@@ -65,7 +66,8 @@ First review of the plan
      - stop_sync runs on ref and holds div8 only while ck_div is low, hold clears lock and the
        filter at once, and sel is checked at every update.
      - div8 reset cases, controller bench, model.relock_cycles
-     - built, benches open
+     - built; the controller bench stops the clock at each of the eight ref phases of ck_div
+       and model.relock_cycles is printed, but no transistor case resets div8 at each phase
    * - R7
      - The exit moves at the divided clock's phase, so the line output can show a runt of one
        step while lock is high.
@@ -100,7 +102,8 @@ First review of the plan
      - medium
      - A fourth decision at the end code, and cal_fail only if the span is still out of reach.
      - controller bench, fine.span_ratio
-     - open, calibration is not built
+     - built in the controller; the bench's cases end at trim 0 and on a span out of reach
+       (cal_fail), and the fine bench is open
 
 Second review of the plan
 -------------------------
@@ -149,4 +152,89 @@ Second review of the plan
      - dll_ctrl has its own asynchronous rst_n, released while ck_div is stopped, and hold
        serves clock stops only.
      - controller bench case with a reset from lock at a new frequency
-     - built in the controller, bench case open
+     - built; the controller bench resets a locked loop and locks again at another frequency,
+       both ways between 3.2 and 4.8 GHz
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12
+     - The first loop's CI took 100 minutes with three benches, and the planned benches with
+       their doubled-wire twins would take about 90 minutes on eight cores.
+     - high
+     - Doubled-wire rows move to a recorded sweep, the loop bench runs its transistor runs side
+       by side, the coarse bench is cut to one settled edge a code, and a convergence check
+       chooses the time-step ceiling.
+     - the measured CPU table and CI wall time in the README
+     - built
+   * - R13
+     - The detector's flop kept about 0.02 ps of its last decision, so a code inside that window
+       decided late and early on alternate cycles and the loop dithered without lock.
+     - high
+     - The sampling flop precharges its pair drains and drives its latch through inverters
+       (saff_isolated), and bbpd reports late only for two late cycles in a row, so an
+       alternating code reads as early at any decision latency.
+     - detector bench (window_ps, alternations) at every corner, controller bench window cases
+     - built
+   * - R14
+     - Matched devices gave +4.2, +4.7 and +2.0 ps, leaving too little of the ±8 ps for
+       mismatch at 2.6 sigma.
+     - high
+     - Centre the systematic part within ±2 ps, then split critical devices.
+     - loop.phase_error_ps for every seed at every corner
+     - systematic part built (ref_delay re-centred on the detector bench); mismatch runs open
+   * - R15
+     - Only 4.8 GHz had run on transistors.
+     - medium
+     - Recorded make targets at 3.2 and 4.0 GHz, model rows at three frequencies.
+     - make sweep, model.*_cycles
+     - model rows built; make sweep open
+   * - R16
+     - The loop bench loaded the kit's OSDI file from a literal path.
+     - medium
+     - Build the path from PDK_ROOT.
+     - CI
+     - built
+   * - R17
+     - Adding a seed's offset to the matched figure keeps the matched run's quantization.
+     - medium
+     - Place each seed's balance on the loop run's code grid.
+     - loop.phase_error_ps for every seed
+     - open, the mismatch runs are not built
+   * - R18
+     - A preset three codes from a rough estimate leaves no phase step to compare.
+     - high
+     - Preset nine fine steps below the model's lock code, start the model the same distance
+       from its own, judge mcd_code_error against the loop run's locked codes.
+     - loop.step_agreement_pct, loop.mcd_code_error
+     - built
+   * - R19
+     - A 12 or 14 LSB residual reaches the 128-cycle limit, and trimming the driver moves fine
+       code 0 by about two codes.
+     - medium
+     - Arm the measurement on the first update after reset, trim the unit load.
+     - controller bench residual cases, model.mcd_lock_cycles
+     - arm built (14 LSB residual locks at 123 cycles in the controller bench); unit-load trim
+       open
+   * - R20
+     - The replica counted span_cal as a nand_step input on ref.
+     - low
+     - Size the dummy from span_cal's launch gate.
+     - replica.offset_ps
+     - built
+   * - R21
+     - The measurement skipped a stop edge 20.5 ps behind the start at ss with doubled wires.
+     - medium
+     - Take every stop edge from zero lead, and sweep the interval from 0 to 40 ps.
+     - a measure bench at each corner, make wire2
+     - open
