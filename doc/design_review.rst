@@ -51,8 +51,8 @@ First review of the plan
      - Each measure element passes a forward and a return NAND, line taps carry the same dummy
        sampler input, and start and stop paths are matched.
      - loop.mcd_code_error
-     - built; in the loop bench at tt, ss and ff the loaded coarse code is 0.19, 0.44 and
-       0.19 steps from the code at lock
+     - built; in the loop bench of the CI run the loaded code is 0.20, 0.18 and 0.43 steps from
+       the locked codes at tt, ss and ff, at 4.8 GHz only
    * - R5
      - Measuring at fine 4 and loading fine 4 leaves a one-sided residual of 0 to 8 LSB.
      - medium
@@ -87,8 +87,8 @@ First review of the plan
      - A 96-cycle loop run shows lock held for at most three updates, so neither the mean
        phase error nor the model comparison is settled.
      - high
-     - Start six fine steps from lock, run until lock has held one filter period, average the
-       phase error over whole periods.
+     - Start nine fine steps below the model's lock code, run until lock has held one filter
+       period, average the phase error over that period.
      - loop.locked, loop.phase_error_ps, loop.step_agreement_pct
      - built
    * - R10

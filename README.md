@@ -5,6 +5,8 @@ so that the read strobe leaves the output buffer aligned with the clock at the r
 3.2 to 4.8 GHz. After reset a measure array times one clock period less the replica delay and loads
 the coarse code in one update (measure-controlled delay). A bang-bang loop then holds the phase on a
 32-element NAND coarse line and a switched-load fine line that splits one coarse step into eight.
+A fallback mode walks the coarse line from the entry point instead, and a trim search sets the fine
+span to one coarse step.
 
 ## Block diagram
 
@@ -27,54 +29,84 @@ edge_shaper copies cancel, and ref_delay cancels the detector flop's sampling de
 
 ## Results
 
-All figures are from schematic transistor simulations in ngspice 45 with matched, noiseless
-devices. The model, the noise estimate and the mismatch runs are not built yet. Rows marked
-pending are in `signoff/pending`, and CI prints that list.
+The figures below come from run R2, the CI run of this design. Transistor figures are schematic
+simulations in ngspice 45 with matched, noiseless devices. Model figures come from the real-number
+model in Icarus, whose parameters the corner script measured on transistors at the same corner in
+the same run. No noise estimate and no mismatch run is built yet. Rows not met or not built are in
+`signoff/pending`, and CI prints that list.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| loop.locked | 1 | 1 | 1 | 1 | R1 |
-| loop.phase_error_ps | +4.2 | +4.7 | +2.0 | -8 to +8 | R1 |
-| loop.worst_edge_error_ps | 5.3 | 6.4 | 2.9 | 10, stretch | R1 |
-| loop.mcd_code_error | 0.19 | 0.44 | 0.19 | 1 step | R1 |
-| coarse.span_ps | 448.1 | 640.0 | 324.4 | 312.5 min | R1 |
-| coarse.step_min_ps / step_max_ps | 16.46 / 16.72 | 23.48 / 23.93 | 11.88 / 12.14 | | R1 |
-| coarse.min_pulse_ps | 85.2 | 76.0 | 90.3 | 60 min | R1 |
-| replica.offset_ps | +0.83 | +0.32 | +0.58 | -4.5 to +4.5, stretch | R1 |
-| lock point error, open loop | -1.0 | -2.5 | +0.7 | | R5 |
+| model.mcd_lock_cycles, 3.2 / 4.0 / 4.8 GHz | 67 / 51 / 51 | 83 / 67 / 67 | 91 / 67 / 59 | 128 max | model |
+| model.fallback_lock_cycles, 3.2 / 4.0 / 4.8 GHz | 163 / 115 / 107 | 107 / 75 / 83 | 203 / 179 / 139 | 448 max | model |
+| model.relock_cycles, 3.2 / 4.0 / 4.8 GHz | 43 / 27 / 43 | 43 / 27 / 43 | 27 / 43 / 43 | 48 max | model |
+| loop.locked | 1 | 1 | 1 | 1 | schematic |
+| loop.phase_error_ps | −0.97 | −0.57 | −0.70 | −8 to +8 | schematic |
+| loop.worst_edge_error_ps | 2.06 | 1.99 | 1.54 | 10 max, stretch | schematic |
+| loop.mcd_code_error (steps) | 0.20 | 0.18 | 0.43 | 1 max | schematic |
+| loop.step_agreement_pct | 4.4 | 9.5 | 10.0 | 20 max | schematic and model |
+| coarse.span_ps | 448.1 | 640.0 | 324.4 | 312.5 min | schematic |
+| coarse.step_min_ps / step_max_ps | 16.48 / 16.70 | 23.47 / 23.93 | 11.88 / 12.14 | | schematic |
+| coarse.min_pulse_ps | 85.2 | 76.1 | 90.3 | 60 min | schematic |
+| replica.offset_ps | +0.81 | +0.24 | +0.59 | −4.5 to +4.5, stretch | schematic |
+| logic.failures / logic.cases | 0 / 49 | | | 0 max / 8 min | controller bench, model |
+| logic.reset_unknown_bits | 0 | | | 0 max | Icarus reset test |
 
-The measure array loaded coarse 7, 4 and 12 with fine 4, and the loop locked on total codes 61/62,
-32/33 and 98/99. With wire loads doubled (stretch rows) the loop locked at every corner, at +7.0,
-+11.3 and +4.0 ps, so ss misses ±8 ps, and the loaded code was 0.19, 0.44 and 0.81 steps from
-lock. The narrowest coarse-line pulse at ss with doubled wires is 57.2 ps, under 60 ps. Both misses
-are listed in `signoff/pending`.
+Each model figure is the worst of 100 fixed-seed random start phases a mode and frequency. At
+4.8 GHz the measurement run loaded coarse 7, 3 and 12 with fine 4 (counts of 5, 1 and 10), and the
+loop run locked on total codes 58/59, 29/30 and 96/97, against model lock codes of 58.7, 30.2 and
+96.7. Both planted faults were caught in R2: the majority filter that keeps its run count
+(logic.failures 3) and the measure element with an 11-fin balance gate (model.mcd_lock_cycles 243
+at ff and 3.2 GHz, 195 at tt).
 
-| Run | What ran |
-|---|---|
-| R1 | `signoff run` in `.ci/run` on a clean clone (`make test` took 5,999 s): the loop bench (`benches/corner.py loop`), the coarse bench (`benches/coarse.sp`, fine_line and outbuf as the load) and the replica bench (`benches/replica.sp`) at each corner. A `signoff sim` of the loop bench on the working tree before the commit gave the same loop figures at tt, ss and ff |
-| R5 | open-loop deck of rx, replica, outbuf, ref_delay, edge_shaper and bbpd, whose line output edge is swept to find the detector's balance point; dqs_out less the pad crossing there. It ran before the measure path moved to the shaper tap, and is a design check outside the project |
+The detector deck ran at each corner in R2 as a block run of the loop bench. Its figures are not
+judged by a row.
+
+| Detector deck | tt | ss | ff | Run |
+|---|---|---|---|---|
+| offset_ps, fb lag at the balance | −6.79 | −10.13 | −4.29 | R2 |
+| residual_ps, balance against a shaper driven from ref | −0.34 | −0.14 | −0.09 | R2 |
+| window_ps, balance after late less after early decisions | 0.0032 | 0.0111 | 0.0002 | R2 |
+| window_ps of the earlier sampling flop (plain saff) | 0.038 | 0.125 | 0.018 | R4 |
+| alternations of 8 at a fixed phase on the balance | 0 | 0 | 4 | R2 |
+| alternations of 8, earlier sampling flop | 8 | 8 | 8 | R4 |
+
+The doubled-wire configuration has no recorded run of this design yet (`make wire2`). The last
+doubled-wire runs, of the earlier design in R1, locked at ss with +11.3 ps and gave a narrowest
+coarse pulse of 57.2 ps at ss. Both are listed in `signoff/pending`.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transient above is the loop run at tt of R1, from preset code 58: the phase error of each
-dqs_out edge and the total code at each update, with lock marked. `doc/plots.py` makes it from that
-run's folder.
+The lock transient above is the loop run at tt of R2, from preset code 50, nine codes below the
+model's lock code: the phase error of each dqs_out edge and the total code at each update, with
+lock marked, and the model's response from the same preset in grey. `doc/plots.py` makes it from
+that run's folder.
+
+| Run | What ran |
+|---|---|
+| R2 | `.ci/run` on a clean clone of b4d2301 beside a copy of shared, with an empty HOME, on 8 cores: 2,052 s in all, of which `signoff run` took 1,770 s for the benches and 261 s for the faults. It ended in SIGNOFF OPEN with every failing item in `signoff/pending` |
+| R3 | The time-step convergence check: the loop run at tt from preset 50 for 150 cycles without the early stop, at ceilings of 1, 1.5 and 2 ps, by `benches/corner.py` on the circuits of R2 |
+| R4 | The detector deck with bbpd's sampling flop a plain saff, at tt, ss and ff, previous decisions forced ±1 ps |
+| R1 | The CI run of the earlier design (first closed loop), quoted here only for its doubled-wire figures |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the transistor loop at tt through `signoff sim` and prints its figures |
+| `make sim` | Runs the loop bench at tt through `signoff sim` and prints its figures |
 | `make test` | Runs everything CI runs: netlists, RTL lint, the controller's Icarus benches, the pytest tests and `signoff run` |
+| `make wire2` | Runs every bench again with wire loads doubled, outside CI (`sweeps/leidelaylock_wire2.toml`) |
+| `make logic-bench` | Runs the controller bench closed around the model, and the reset test |
 
 `bash .ci/run` installs the packages the build uses, runs `make test` and prints `signoff/pending`.
 
 ## Tools
 
 The project needs ngspice 45 with its OSDI loader, xschem, Icarus Verilog, Verilator, Python 3 with
-numpy and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run
-signoff/leidelaylock.toml` ends in one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is listed in `signoff/pending`, and that list is printed by CI.
+numpy and pytest (matplotlib for `doc/plots.py`), the ASAP7 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command. `signoff run signoff/leidelaylock.toml` ends in one line. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, and that
+list is printed by CI.
 
 ## Folder layout
 
@@ -83,12 +115,14 @@ every failing item is listed in `signoff/pending`, and that list is printed by C
 | `cells/` | xschem leaf cells and the ASAP7 device symbols |
 | `spice/` | SPICE levels above the leaf cells, up to `dll_analog` |
 | `rtl/` | the controller `dll_ctrl` and its d_cosim wrapper |
-| `tb/` | the controller's Icarus benches |
-| `benches/` | ngspice decks, the corner script and its measurement module |
+| `model/` | the real-number models of the analog blocks around the controller RTL |
+| `tb/` | the controller bench closed around the model, the smoke bench and the reset test |
+| `benches/` | ngspice decks, block-run templates, the corner script, its measurement module, the model driver and the bench list |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, the review table, the failure log and plots |
-| `tests/` | pytest tests, their cases and fixtures, and fault patches |
-| `model/`, `flow/` | the real-number model and the controller's flow, not built yet |
+| `sweeps/` | the doubled-wire configuration and its locked limits |
+| `doc/` | the review table, the failure log and plots |
+| `tests/` | pytest tests, their cases, and fault patches |
+| `flow/` | the controller's OpenROAD flow, not built yet |
 
 ## Design notes
 
@@ -96,77 +130,140 @@ The coarse line is 32 nand_step elements. Coarse code k turns the clock back at 
 sel[31:0] is a thermometer code (ones from bit k up), so one code move changes one element. Each
 element retimes its sel bit in a master-slave latch clocked by its own input, so the select changes
 only while the element's input is parked low. An element beyond the exit takes S = 1 at once, so
-the line comes up right from any power-up state.
+the line comes up right from any power-up state, and a load walks in at about two elements a cycle.
 
 The fine line is a driver into eight switched MOS-capacitor units and a restoring stage. Eight
 units on add one coarse step. The main line uses seven (fine codes 0 to 7), so a fine move past 7
 carries into the coarse code. trim[2:0] sets the driver strength, and a higher code gives a shorter
-span. fine_th is retimed inside the cell while the line output is low.
+span (2.74 to 1.64 ps a step at tt over trims 0 to 7). It also moves the delay at fine code 0 by
+4.0 ps at tt, which is listed. fine_th is retimed inside the cell while the line output is low.
 
-The detector is a sense-amp flop clocked by fb that samples the shaped reference, followed by a
-second flop that retimes the decision on ref. Two pull-up resistors in bbpd lift the shaped
-reference's common mode to about 0.47 V, so both input devices of the flop stay on through
-evaluation and the decision keeps no memory of the last one. The flop still samples about 5 ps
-after its clock crosses mid-rail. `ref_delay`, two inverters on ref ahead of the detector's
-edge_shaper, takes that out.
+The detector's sampling flop (`saff_isolated`) is clocked by fb and samples the shaped reference.
+It precharges its pair drains while fb is low and drives its SR latch through two inverters, so
+neither the sense nodes nor the latch keep a trace of the last decision. Two pull-up resistors in
+bbpd lift the shaped reference's common mode to about 0.47 V, so both input devices stay on through
+evaluation. Two saff stages retime the decision on ref, and bbpd reports late only for two late
+cycles in a row. A code whose decision alternated every cycle would otherwise show the same
+decision at each read, one cycle in eight, and the loop would never see four alternating
+decisions. The flop balances with fb about 6.8 ps ahead of the shaped reference at tt, and
+`ref_delay`, two inverters on ref skewed for a fast rise, takes that out.
 
 The measure array times fb against the next shaped reference edge. Its control cell takes the stop
-from the shaper's `tap`, the shaped edge while still at full swing, since the lifted legs swing too
-little for a CMOS gate, and the start from fb itself. The array's elements are coarse-line NAND
-steps, so the count is in coarse steps at every corner.
+from the shaper's `tap`, the shaped edge while still at full swing, and the start from fb itself.
+The array's elements are coarse-line NAND steps, so the count is in coarse steps at every corner.
 
-The controller `dll_ctrl` runs on ck_div. After reset it waits one update at the entry point
-(coarse 2, fine 0), arms the measure array for two updates, and loads coarse 2 + count with fine 4
-in one update. The next update passes without a decision, since the coarse line takes a load
-about two elements a cycle. The controller then walks the total code 8k + f on each late decision,
-two codes an update until the first reversal. Four alternating decisions declare lock and turn on
-the majority filter, which then moves the code only after three equal decisions. rst_n clears the
-controller directly, and hold from stop_sync freezes the codes for a clock stop.
+### Controller
+
+`dll_ctrl` runs on ck_div, one update a ck_div cycle. In measure-controlled mode it arms the
+measure array at the first update after reset, loads coarse 2 + count with fine 4 at the second,
+lets the third pass without a decision while the load walks in, and decides from the fourth. It
+then walks the total code 8k + f two codes an update until the first reversal and one code after
+that. Four alternating decisions declare lock and turn on the majority filter, which moves the code
+only after three equal decisions in a row.
+
+In fallback mode (mode_fallback = 1) the controller adds one coarse step an update from the entry
+point, ignores late until it has seen an early decision, steps back one coarse step at the first
+late after that, and walks the fine line. During acquisition the coarse code stays within 2 and 29.
+
+The trim search runs alongside both starts. It is a binary search from the top bit, starting at
+trim 4, with one cal_late decision an update, and it takes a fourth decision at the code it ends
+on. cal_fail is set only when
+that decision still says the span is out of reach, and the loop then runs on that code. cal_arm is
+high only in the high half of ck_div, so each decision the search reads was made with the trim it
+judges. Lock is not declared before the search ends.
+
+hold from stop_sync freezes every code and clears lock and the filter at once, and after the
+restart the filter stays off until lock. rst_n returns to the entry point and measures again.
+lock_lost rises after four filtered moves in one direction, after 56 updates without lock, or with
+the code at a bound and decisions pushing outward.
 
 | Port of dll_ctrl | Dir | Meaning |
 |---|---|---|
 | clk | in | ck_div, ref / 8 |
 | rst_n | in | asynchronous reset, released while ck_div is stopped |
 | hold | in | from stop_sync, clears lock and the filter and freezes the codes |
-| mode_fallback | in | register bit, fallback mode (not built, runs the measure-controlled start) |
+| mode_fallback | in | register bit, 1 selects fallback mode |
 | late, cal_late | in | detector and calibrator decisions |
 | meas_q[31:0] | in | measure array count, a thermometer code |
 | sel[31:0] | out | coarse exit, thermometer code |
-| fine_th[6:0], trim[2:0] | out | fine code and trim (trim held at 4 until calibration is built) |
+| fine_th[6:0], trim[2:0] | out | fine code and trim |
 | meas_arm, cal_arm | out | arm the measurement and the calibrator |
 | lock, lock_lost, cal_fail | out | status |
 
+### Model
+
+The model in `model/` is one SystemVerilog file a block around the controller RTL, run in Icarus.
+Edges pass between blocks as numbered events, each delayed by its block's equation. Each coarse
+element retimes its select on its own input, as the cell does. The model's parameters are in
+`model.params`, which the corner script writes in its run folder from four block runs at the corner:
+the closed-loop blocks with codes held at coarse 10 and at the entry point (d1, the line, the coarse
+step and forward delay, d2, the replica, the shaped reference and its tap), the fine line at every
+trim (fine step, the delay at fine 0, span_cal's offset), the measure array with five start-to-stop
+spacings (element delay and count offset), and the detector deck (its balance). The model asserts
+that the code stays within its bounds, that sel agrees with the coarse code, and that lock holds
+every edge within one fine step of the balance while nothing disturbs the loop.
+
+The model takes the clock-to-output delays of div8 and the controller as zero, so in R2 its
+updates fell one reference cycle before those of the transistor loop run. The model ran at 4,900
+to 9,900 reference cycles a second in R2, one Icarus process a frequency,
+while other runs shared the machine. The model bench runs 100 starts of each mode at each frequency
+in about 10 seconds.
+
+The controller bench (`tb/dll_bench.sv`) closes the loop around the model on a synthetic tt
+parameter set (`tests/cases/model_tt.params`, round numbers near the tt figures, not a measurement)
+and runs 49 cases: both modes with the first decision early and late at 3.2, 4.0 and 4.8 GHz, load
+residuals of ±4, ±12 and ±14 codes, the clock stop at each of the eight ref phases of ck_div at 3.2
+and 4.8 GHz, calibrations that end at trim 0 and on a span out of reach, a reset from lock followed
+by another frequency, a detector that alternates inside a window of 0.02 and 0.5 ps at two
+decision latencies, loss of lock by drift and by a pinned code, the majority filter, and frequency
+steps while locked.
+
 ### The loop bench
 
-`benches/corner.py loop` runs two transistor decks at 4.8 GHz with dll_ctrl in d_cosim under Icarus.
-The measurement run is the whole `dll_analog` from reset in measure-controlled mode (38 reference
-cycles). It gives the loaded code, and from fb and the shaped reference at the detector's input,
-before and after the load, an estimate of the lock code. The loop run starts the controller six fine
-steps below that estimate, so the start does not rest on the measured count, and runs 152 reference
-cycles. It uses the closed-loop blocks (`dll_loop`) with the measure array's control cell meas_ctrl
-as the array's load on start, ref_p and ref_n. The array's 32 elements and samplers behind that
-cell are left out of this run, because they are held still while meas_arm is low and would double
-its length. The loop is locked when lock rises and holds for one filter period (six updates, 48
-reference cycles). The phase error is taken from the pad crossing of ck_p and ck_n to dqs_out at
-vdd/2, averaged over that filter period. loop.mcd_code_error compares the loaded code with the mean
-code over the same period. Devices are noiseless and matched in these runs.
+`benches/corner.py loop` first makes the four block runs, three at a time, and writes
+`model.params`. It takes the model's lock code at 4.8 GHz and starts two transistor runs side by
+side, one ngspice thread and one folder each. The measurement run is the whole `dll_analog` with
+the controller released just after its first update, so the next update loads the count; it stops
+once the load has settled, after about 14 cycles. The loop run is `dll_loop` with the measure
+array's control cell as its load, preset nine fine steps below the model's lock code, with reset
+held for ten cycles so that the first decision comes from real edges. It stops once lock has held
+one filter period (six updates, 48 reference cycles), with a cap of 220 cycles. The corner script
+reads each raw file as ngspice writes it, reports the simulated time every 2 ns, and ends the run
+by that rule, so the result does not depend on the machine's speed.
 
-### Simulation cost
+loop.phase_error_ps is the mean over the filter period after lock, from the pad crossing of ck_p
+and ck_n to dqs_out at vdd/2. loop.mcd_code_error compares the loaded code with the loop run's
+locked codes over the same period. loop.step_agreement_pct runs the model from the same preset and
+takes the larger relative difference, against the transistors, of the time to the first reversal
+and of the area of |phase error − final phase error| until lock. At ff the preset is applied when
+reset releases while the line still holds the entry code, so the first update reads a decision
+made at the entry point, reverses at once and walks one code an update. The model does the same,
+and lock comes at cycle 123 in the model and 124 on transistors.
 
-ASAP7's BSIM-CMG devices cost 9 to 15 us each per Newton iteration in ngspice 45, and a 4.8 GHz
-cycle at the 1 ps step ceiling takes about 730 iterations. The figures below were measured on this
-machine (8 cores) while five to seven other ngspice runs shared it.
+Every transient of the corner script uses a 1.5 ps ceiling, chosen by the convergence check R3:
 
-| Run | Devices | Time per reference cycle |
+| Ceiling | CPU minutes | Newton iterations | Lock | Codes after lock | Phase error |
+|---|---|---|---|---|---|
+| 1 ps | 17.5 | 109,181 | cycle 84 | 58/59 | −1.18 ps |
+| 1.5 ps | 13.6 | 84,149 | cycle 84 | 58/59 | −0.97 ps (0.21 ps off) |
+| 2 ps | 11.1 | 67,060 | cycle 84 | 58/59 | −0.70 ps (0.48 ps off) |
+
+### CI time
+
+signoff runs at most eight benches at a time. The loop bench at one corner sets CI's wall time.
+In R2 the loop benches at tt and ss started with the coarse and model benches, and the ff loop
+bench started seven minutes later, when the first slots freed, and ended last. CI took 34 minutes.
+
+| Bench in R2 | ngspice CPU minutes a corner, tt / ss / ff | Wall minutes a corner |
 |---|---|---|
-| `make rate`: whole `dll_analog`, 10 cycles from reset at tt | 3,167 | 26.0 s (259.9 s, 7,272 iterations) |
-| loop run at tt, `dll_loop` and meas_ctrl, 136 cycles | 1,581 | 14.3 s (32.3 min, 99,468 iterations) |
-| coarse bench at tt, 32-element line, 29 ns | 1,024 | 23.9 min a run |
+| loop: block runs, then measurement and loop runs side by side | 23.7 / 21.9 / 28.8 | 19.7 / 18.5 / 22.4 |
+| of which the block runs (path, measure, fine, detector) | 8.3 / 8.2 / 7.9 | about 5 |
+| of which the measurement run and the loop run | 3.0 and 12.4 / 2.8 and 10.9 / 3.2 and 17.7 | |
+| model: block runs and 900 model runs | 8.4 / 8.3 / 8.6 | 7.1 / 7.4 / 7.2 |
+| coarse: one deck, 14.8 ns | about 9 (one process, its wall time under load) | 9.1 / 8.6 / 9.5 |
+| replica | under 0.3 | 0.3 |
+| logic (no corners) | Icarus, 3 s | 0.05 |
+| faults: the model bench at three corners, the controller bench once | about 25 in all | 4.4 |
 
-One loop bench is therefore about 20 minutes of measurement run and 36 minutes of loop run, about
-55 CPU minutes a corner, and the whole deck for the plan's 120-cycle hold would take over an hour.
-signoff starts at most eight runs at a time. In R1 the coarse bench's runs and three of the loop
-bench's took the first slots, the loop runs with doubled wires started as the coarse runs ended,
-and the whole `signoff run` took about 100 minutes on eight cores, against the 30 minutes CI aims at. The
-whole-deck rate above was measured before the measure path moved to the shaper tap, which left the
-deck two devices fewer.
+The detector deck is also a bench of its own in `benches/list.toml`, for `signoff sim`, but signoff
+runs no bench that no row uses, so in CI it runs only as a block run.

@@ -225,3 +225,11 @@ In the convergence check of the loop run at tt, a 2 ps ceiling first moved the l
 61/62 at +4.22 ps to 60/61 at +2.57 ps (earlier detector). With the final detector, 2 ps still
 differs from 1 ps by 0.48 ps, against 0.21 ps for 1.5 ps, so every transient of the corner script
 uses a 1.5 ps ceiling.
+
+## Loop run at ff reversed at its first update
+In the loop bench at ff (CI run R2), the first update read a late decision, the fast walk ended
+after one step, and the loop walked one code an update from code 86, locking at cycle 124 against
+84 at tt. The preset is written into the controller when reset releases, but during reset the line
+holds the entry code, where fb at ff lies in the detector's late half cycle, and the new code takes
+a few cycles to walk in. The model starts the same way and locks at cycle 123, so the agreement
+figure holds (10%). It is left as it is, and the lock time of the loop run at ff carries it.
