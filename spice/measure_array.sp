@@ -46,9 +46,10 @@ Cdecouple threshold vss {20f*cscale}
 * Chain the measure elements
 * Each element loops its forward output into its own return input, so the edge passes
 * both NANDs of one coarse step, and its flop samples the return output. A line element
-* puts its heavy load on the forward NAND and a measure element on the return NAND,
-* which makes the measure element about 7% fast for a rising edge. An nfin 1 gate and
-* 0.02 fF on each loop node bring it within 1% of the line step at tt and ff, 2% at ss.
+* puts its heavy load on the forward NAND and a measure element on the return NAND.
+* An nfin 1 gate and 0.02 fF load each loop node. In the corner script's measure block run
+* the element is 1.9% short of the coarse step at tt, 0.4% long at ss and 4.0% short at ff,
+* and without the balance load it is only 0.2% shorter at tt.
 Xelement0 launch loop0 vss vddl loop0 tap0 qb0 vddl vss nand_step
 Xflop0 clock0 tap0 threshold q0 q0_b vdd vss saff
 Nbalance0 vss loop0 vss vss nmos_rvt l=20n nfin=1

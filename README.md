@@ -248,6 +248,18 @@ Every transient of the corner script uses a 1.5 ps ceiling, chosen by the conver
 | 1.5 ps | 13.6 | 84,149 | cycle 84 | 58/59 | −0.97 ps (0.21 ps off) |
 | 2 ps | 11.1 | 67,060 | cycle 84 | 58/59 | −0.70 ps (0.48 ps off) |
 
+### The coarse bench
+
+`benches/coarse.sp` moves the code up from 0 to 31 and down again, one code a period with the
+4.8 GHz clock running, so each move meets the clock at a phase about one element delay later than
+the last and each sweep crosses the whole period. The deck prints the measured phase of every move
+and prints no pulse figure if a sweep leaves more than a tenth of the period without one. Each
+code's delay is read off an output edge whose falling edges before and after took the same code,
+which is not yet the edge of an input edge that entered after the new code had reached every
+element. At high codes that would take 51 more periods at ss, and the delays agree with those of
+the earlier two-period deck within 0.03 ps at every corner. A lost or added edge at the output
+gives min_pulse_ps = 0.
+
 ### CI time
 
 signoff runs at most eight benches at a time. The loop bench at one corner sets CI's wall time.
