@@ -254,10 +254,10 @@ Every transient of the corner script uses a 1.5 ps ceiling, chosen by the conver
 4.8 GHz clock running, so each move meets the clock at a phase about one element delay later than
 the last and each sweep crosses the whole period. The deck prints the measured phase of every move
 and prints no pulse figure if a sweep leaves more than a tenth of the period without one. Each
-code's delay is read off an output edge whose falling edges before and after took the same code,
-which is not yet the edge of an input edge that entered after the new code had reached every
-element. At high codes that would take 51 more periods at ss, and the delays agree with those of
-the earlier two-period deck within 0.03 ps at every corner. A lost or added edge at the output
+code's delay is read off an output edge whose falling edges before and after took the same code.
+At high codes that edge entered the line before the new code had reached every element it
+affects. Waiting for that would take 51 more periods at ss, and the delays agree within 0.03 ps at
+every corner with those of the earlier deck, which held each code almost two periods. A lost or added edge at the output
 gives min_pulse_ps = 0.
 
 ### CI time
