@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeasure as dm  # noqa: E402
+import dllmodel  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "blocks"
@@ -90,11 +91,7 @@ METER = [f"q{i}" for i in range(COARSE_BITS)]
 CTRL_IN = ["ck_div", "rst_n", "hold", "mode_fallback", "late", "cal_late"] + METER
 CTRL_OUT = SEL + FINE + TRIM + ["meas_arm", "cal_arm", "lock", "lock_lost", "cal_fail"]
 
-PARAM_NAMES = (["d1_ps", "line_entry_ps", "coarse_step_ps", "coarse_forward_ps"]
-               + [f"fine_step_ps_t{t}" for t in range(TRIM_CODES)]
-               + [f"fine_zero_ps_t{t}" for t in range(TRIM_CODES)]
-               + ["d2_ps", "replica_ps", "sref_ps", "tap_ps", "detector_offset_ps",
-                  "meas_element_ps", "meas_offset_ps", "cal_offset_ps"])
+PARAM_NAMES = dllmodel.KEYS
 
 
 class BenchError(RuntimeError):
@@ -887,7 +884,6 @@ def step_agreement(transistor, model, preset):
 
 
 def model_response(params, folder, preset):
-    dllmodel = import_model()
     response = dllmodel.step_response(params, folder, FREQUENCY, preset, MODEL_CYCLES,
                                       RESET_CYCLES)
     lock = response["lock_cycle"]
@@ -907,16 +903,7 @@ def model_response(params, folder, preset):
 
 # Benches
 
-def import_model():
-    try:
-        import dllmodel
-    except ImportError as error:
-        raise BenchError(f"the model driver can't be imported ({error})") from None
-    return dllmodel
-
-
 def read_model_params(path):
-    dllmodel = import_model()
     try:
         return dllmodel.read_params(path)
     except dllmodel.ModelError as error:
@@ -925,7 +912,6 @@ def read_model_params(path):
 
 def model_bench(env):
     """Block runs, then the model's lock times at 3.2, 4.0 and 4.8 GHz."""
-    dllmodel = import_model()
     params = read_model_params(block_runs(env))
     log("running the model")
     folder = env["run"] / "model"
@@ -952,7 +938,6 @@ def model_bench(env):
 
 def loop_bench(env):
     """Block runs, then the measurement and loop runs on transistors and the model's response."""
-    dllmodel = import_model()
     params = read_model_params(block_runs(env))
     lock = dllmodel.lock_code(params, FREQUENCY)
     preset = int(round(lock)) - PRESET_BELOW
@@ -1003,7 +988,7 @@ def main():
                 print(line, flush=True)
             return 0
         figures = loop_bench(env)
-    except (BenchError, dm.MeasureError, OSError, KeyError) as error:
+    except (BenchError, dm.MeasureError, dllmodel.ModelError, OSError, KeyError) as error:
         print(f"corner: FAILED: {error}", file=sys.stderr)
         return 1
 

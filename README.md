@@ -256,8 +256,9 @@ the last and each sweep crosses the whole period. The deck prints the measured p
 and prints no pulse figure if a sweep leaves more than a tenth of the period without one. Each
 code's delay is read off an output edge whose falling edges before and after took the same code.
 At high codes that edge entered the line before the new code had reached every element it
-affects. Waiting for that would take 51 more periods at ss, and the delays agree within 0.03 ps at
-every corner with those of the earlier deck, which held each code almost two periods. A lost or added edge at the output
+affects. Waiting for that would take 51 more periods at ss, counted from the schedule. In
+schematic runs of both decks at each corner before R2 (`signoff sim` of the new deck, scratch runs
+of the earlier one, which held each code almost two periods) the delays agreed within 0.03 ps. A lost or added edge at the output
 gives min_pulse_ps = 0.
 
 ### CI time
