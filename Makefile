@@ -6,7 +6,7 @@ RTL := rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
 CONFIG := signoff/leidelaylock.toml
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists lint logic logic-bench reset-test pytest sim signoff wire2 rate test clean
+.PHONY: all netlists lint logic logic-bench reset-test pytest sim signoff wire2 rate sweep coldstart crossings test clean
 all: netlists lint
 
 netlists: $(NETLISTS)
@@ -69,6 +69,10 @@ signoff: netlists
 wire2: netlists
 	signoff run sweeps/leidelaylock_wire2.toml
 
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlists
+	signoff run sweeps/leidelaylock_crossings.toml
+
 # Time the whole deck over ten reference cycles at tt
 rate: netlists
 	@mkdir -p build/rate
@@ -76,6 +80,22 @@ rate: netlists
 	for cell in $(CELLS); do echo ".include $(CURDIR)/build/cells/$$cell.spice"; done > build/rate/cells.spice
 	SIGNOFF_HEADER=$(CURDIR)/build/rate/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/rate/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/rate SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt python3 benches/corner.py rate
+
+# Measure at 3.2 and 4.0 GHz and close the loop at 3.2 GHz, at tt, ss and ff, outside CI
+sweep: netlists
+	@mkdir -p build/sweep
+	printf '* tt\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param wire=1\n' > build/sweep/header_tt.spice
+	printf '* ss\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_SS.pm\n.temp 125\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=1.2\n.param wire=1\n' > build/sweep/header_ss.spice
+	printf '* ff\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_FF.pm\n.temp -40\n.param vdd=0.735\n.param rscale=0.8\n.param cscale=0.8\n.param wire=1\n' > build/sweep/header_ff.spice
+	for cell in $(CELLS); do echo ".include $(CURDIR)/build/cells/$$cell.spice"; done > build/sweep/cells.spice
+	python3 benches/sweep.py sweep --folder build/sweep --slots $(or $(SLOTS),6)
+
+# Start from reset at tt and 4.8 GHz through measurement, load, trim search and lock, outside CI
+coldstart: netlists
+	@mkdir -p build/coldstart
+	printf '* tt\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param wire=1\n' > build/coldstart/header_tt.spice
+	for cell in $(CELLS); do echo ".include $(CURDIR)/build/cells/$$cell.spice"; done > build/coldstart/cells.spice
+	python3 benches/sweep.py coldstart --folder build/coldstart --slots $(or $(SLOTS),4)
 
 test: netlists lint logic pytest signoff
 

@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeasure as dm  # noqa: E402
 import dllmodel  # noqa: E402
+import mismatch  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "blocks"
@@ -48,6 +49,9 @@ CONTROL_EDGE = 10e-12
 # the filtered code can step away and back
 FILTER_PERIOD_UPDATES = 6
 
+# Edges this many cycles after an update are read as the new code's
+CODE_GUARD = 3
+
 # Hold reset long enough that the detector's first decision comes from real edges
 RESET_CYCLES = 10
 PRESET_BELOW = 9
@@ -79,6 +83,22 @@ MEASURE_ARM_FALL = PERIOD + 100e-12
 MEASURE_TAPS = 7
 THRESHOLD_RATIO = 0.65
 
+# Offset deck: the line output ramps later by OFFSET_RAMP a cycle over twice the half width
+# around its centre, read from cycle OFFSET_SETTLE on
+OFFSET_RAMP = 0.5e-12
+OFFSET_HALF_WIDTH = 8e-12
+OFFSET_SETTLE = 3
+OFFSET_TRIES = 3
+OFFSET_READ = 0.6
+OFFSET_LEVELS = ["spice/replica.sp", "spice/ref_delay.sp", "spice/bbpd.sp"]
+
+# Devices that carry an offset in the budget split, by the file that holds them
+OFFSET_GROUPS = {"rx": ["rx"], "outbuf": ["outbuf"], "shapers": ["edge_shaper", "ref_delay"],
+                 "detector": ["saff_isolated"]}
+
+# Time from the bench source's mid-swing to lout's, counted when the ramp is placed
+LINE_DRIVE = 8e-12
+
 LEVELS = ["spice/coarse_line.sp", "spice/replica.sp", "spice/ref_delay.sp", "spice/bbpd.sp",
           "spice/div8.sp", "spice/stop_sync.sp", "spice/measure_array.sp", "spice/span_cal.sp",
           "spice/dll_analog.sp"]
@@ -96,6 +116,16 @@ PARAM_NAMES = dllmodel.KEYS
 
 class BenchError(RuntimeError):
     """A simulation that did not run to its end, or a result that can't be read."""
+
+
+def set_frequency(frequency):
+    """Run every deck of this process at another clock frequency."""
+    global FREQUENCY, PERIOD, MEASURE_ARM_FALL
+    if not 3.0e9 <= frequency <= 5.0e9:
+        raise BenchError(f"{frequency / 1e9:.2f} GHz lies outside the DLL's range")
+    FREQUENCY = frequency
+    PERIOD = 1.0 / frequency
+    MEASURE_ARM_FALL = PERIOD + 100e-12
 
 
 def log(message):
@@ -156,8 +186,8 @@ def header_facts(text):
     return facts
 
 
-def write_spiceinit(folder, osdi):
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+def write_spiceinit(folder, osdi, extra=""):
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n{extra}")
 
 
 def levels():
@@ -197,8 +227,9 @@ class Run:
     """
 
     def __init__(self, folder, name, text, tstop=None, report_every=None, stop=None,
-                 check_every=None):
+                 check_every=None, init=""):
         self.folder = Path(folder)
+        self.init = init
         self.name = name
         self.text = text
         self.tstop = tstop
@@ -216,7 +247,7 @@ class Run:
 
     def start(self, osdi):
         self.folder.mkdir(parents=True, exist_ok=True)
-        write_spiceinit(self.folder, osdi)
+        write_spiceinit(self.folder, osdi, self.init)
         deck = self.folder / f"{self.name}.sp"
         deck.write_text(self.text)
         self.raw.unlink(missing_ok=True)
@@ -317,8 +348,12 @@ class Run:
         return waves
 
 
-def run_side_by_side(runs, osdi, slots=SLOTS):
-    """Run ngspice decks, at most slots at once, and return each run's result by name."""
+def run_side_by_side(runs, osdi, slots=SLOTS, follow_up=None):
+    """Run ngspice decks, at most slots at once, and return each run's result by name.
+
+    follow_up(run, result), where given, is called as each run ends and returns further runs
+    to queue.
+    """
     waiting = list(runs)
     active = []
     waves = {}
@@ -333,6 +368,8 @@ def run_side_by_side(runs, osdi, slots=SLOTS):
                 if run.poll():
                     active.remove(run)
                     waves[run.name] = run.finish()
+                    if follow_up:
+                        waiting.extend(follow_up(run, waves[run.name]))
     finally:
         for run in active:
             run.terminate()
@@ -635,6 +672,199 @@ def write_params(env, params):
     return path
 
 
+# Offset deck
+
+def offset_sources(env, folder, seed, stems=None):
+    """Cell netlist and levels of the offset deck, with device offsets drawn for a seed.
+
+    stems names the files whose devices carry an offset, every file when None. Without a seed
+    the repository's files are included as they are.
+    """
+    levels_text = "\n".join(f".include {ROOT / level}" for level in OFFSET_LEVELS)
+    if seed is None:
+        return env["netlist"], levels_text, 0
+
+    # Find the cell files the corner's netlist includes
+    cells = []
+    for line in Path(env["netlist"]).read_text().splitlines():
+        match = re.match(r'(?i)^\s*\.include\s+"?([^"\s]+)"?\s*$', line)
+        if match:
+            cells.append(Path(match.group(1)))
+        elif line.strip() and not line.lstrip().startswith("*"):
+            raise BenchError(f"{env['netlist']}: unparsed line {line.strip()!r}")
+    if not cells:
+        raise BenchError(f"{env['netlist']} includes no cell")
+
+    # Write each file with its offsets into the run folder
+    folder.mkdir(parents=True, exist_ok=True)
+    devices = 0
+    written = {}
+    for path in cells + [ROOT / level for level in OFFSET_LEVELS]:
+        text = path.read_text()
+        if stems is None or path.stem in stems:
+            try:
+                text, count = mismatch.with_mismatch(text)
+            except mismatch.MismatchError as error:
+                raise BenchError(f"{path}: {error}") from None
+            devices += count
+        target = folder / path.name
+        target.write_text(text)
+        written[path] = target
+    if stems is not None and not devices:
+        raise BenchError(f"no file among {', '.join(sorted(stems))} holds a device")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {written[path]}\n" for path in cells))
+    levels_text = "\n".join(f".include {written[ROOT / level]}" for level in OFFSET_LEVELS)
+    return netlist, levels_text, devices
+
+
+def offset_deck(env, netlist, levels_text, centre, d2, seed=None):
+    """The offset deck with its ramp placed so that dqs_out's error crosses centre midway."""
+    vdd = env["vdd"]
+    ramp_cycles = int(round(2 * OFFSET_HALF_WIDTH / OFFSET_RAMP)) + 1
+    line_period = PERIOD + OFFSET_RAMP
+
+    # Place the first read cycle's dqs_out at centre less the half width
+    first = centre - OFFSET_HALF_WIDTH - OFFSET_SETTLE * OFFSET_RAMP
+    delay = float(np.mod(first - d2 - LINE_DRIVE, PERIOD))
+    tstop = delay + (OFFSET_SETTLE + ramp_cycles + 1.5) * line_period
+    save = ["ck_p", "ck_n", "ref", "lout", "dqs_out", "fb", "xbbpd.decision"]
+    fields = {"header": env["header"], "netlist": netlist, "levels": levels_text,
+              "seed": "* matched devices" if seed is None else mismatch.seed_option(seed).strip(),
+              "vdd": f"{vdd:.4f}", "ramp": f"{OFFSET_RAMP / PS:g} ps",
+              "line_delay": f"{delay:.6e}", "line_edge": f"{PAD_EDGE:.4e}",
+              "line_width": f"{PERIOD / 2 - PAD_EDGE:.6e}", "line_period": f"{line_period:.6e}",
+              "save": " ".join(f"v({n})" for n in save),
+              "ceiling": f"{CEILING:.3e}", "tstop": f"{tstop:.6e}"}
+    fields.update(pad_fields(vdd))
+    return fill("offset.sp", fields), tstop
+
+
+def offset_balance(waves, vdd):
+    """Phase error at the detector's balance and the forward delays there."""
+    half = vdd / 2
+    t = waves["ck_p"][0]
+    pad = dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "rise")
+    rise = {name: dm.crossings(*waves[name], half, "rise")
+            for name in ("ref", "lout", "dqs_out", "fb")}
+
+    # Follow each ramp edge to dqs_out and fb, and read the decision fb took
+    lout = rise["lout"][OFFSET_SETTLE:]
+    lout = lout[lout + PERIOD < t[-1]]
+    fb = dm.follow(lout, rise["fb"], PERIOD, "lout to fb")
+    read = fb + OFFSET_READ * PERIOD
+    lout, fb, read = lout[read <= t[-1]], fb[read <= t[-1]], read[read <= t[-1]]
+    out = dm.follow(lout, rise["dqs_out"], PERIOD / 2, "lout to dqs_out")
+    errors = dm.phase_errors(pad, out, PERIOD)
+    late = (np.interp(read, *waves["xbbpd.decision"]) > half).astype(int)
+    balance = dm.ramp_balance(errors, late)
+
+    # Forward delays over the same cycles
+    pads = pad[(pad >= lout[0] - PERIOD) & (pad <= lout[-1] - PERIOD)]
+    d1 = dm.follow(pads, rise["ref"], PERIOD / 2, "pad to ref") - pads
+    return {"balance": balance, "d1": float(np.mean(d1)), "d2": float(np.mean(out - lout))}
+
+
+class QuietRun(Run):
+    """A run whose failure becomes its result, so the runs beside it go on."""
+
+    def finish(self):
+        try:
+            return super().finish()
+        except (BenchError, dm.MeasureError) as error:
+            return error
+
+
+class OffsetSweep:
+    """Offset deck runs, matched and for each seed, a ramp moved on until it finds its balance."""
+
+    def __init__(self, env, folder, d2, seeds=mismatch.SEEDS, stems=None, centre=0.0,
+                 matched=True):
+        self.env = env
+        self.folder = Path(folder)
+        self.d2 = d2
+        self.stems = stems
+        self.centre = centre
+        self.labels = (["matched"] if matched else []) + list(seeds)
+        self.results = {}
+        self.failures = {}
+        self.cpu = 0.0
+
+    def run(self, label, centre, attempt):
+        seed = None if label == "matched" else label
+        name = "matched" if seed is None else f"seed{seed}"
+        folder = self.folder / name
+        netlist, levels_text, devices = offset_sources(self.env, folder / "netlists", seed,
+                                                       self.stems)
+        text, tstop = offset_deck(self.env, netlist, levels_text, centre, self.d2, seed)
+        run = QuietRun(folder, name if attempt == 1 else f"{name}_{attempt}", text, tstop)
+        run.offset = (label, centre, attempt)
+        if attempt == 1 and devices:
+            log(f"offset {name}: offsets drawn on {devices} device lines of the cells and "
+                f"levels")
+        return run
+
+    def runs(self):
+        return [self.run(label, self.centre, 1) for label in self.labels]
+
+    def follow_up(self, run, waves):
+        """Read a finished offset run, and queue it again further along if its ramp missed."""
+        if not hasattr(run, "offset"):
+            return []
+        label, centre, attempt = run.offset
+        self.cpu += run.cpu or 0.0
+        try:
+            if isinstance(waves, Exception):
+                raise waves
+            result = offset_balance(waves, self.env["vdd"])
+        except dm.OutsideWindow as error:
+            if attempt >= OFFSET_TRIES:
+                self.failures[label] = f"{error}, after {attempt} ramps"
+                log(f"offset {run.name}: {self.failures[label]}")
+                return []
+            moved = centre + error.side * (2 * OFFSET_HALF_WIDTH - 2 * OFFSET_RAMP)
+            log(f"offset {run.name}: {error}, ramp moved to {moved / PS:+.1f} ps")
+            return [self.run(label, moved, attempt + 1)]
+        except (BenchError, dm.MeasureError) as error:
+            self.failures[label] = str(error)
+            log(f"offset {run.name}: FAILED: {error}")
+            return []
+        self.results[label] = result
+        log(f"offset {run.name}: balance at {result['balance'] / PS:+.2f} ps, d1 "
+            f"{result['d1'] / PS:.2f} ps, d2 {result['d2'] / PS:.2f} ps")
+        return []
+
+    def shifts(self):
+        """Each seed's balance less the matched balance."""
+        missing = [label for label in self.labels if label not in self.results]
+        if missing:
+            raise BenchError("offset deck: no balance for "
+                             + "; ".join(f"{label} ({self.failures.get(label, 'not run')})"
+                                         for label in missing))
+        matched = self.results["matched"]["balance"]
+        return {label: self.results[label]["balance"] - matched for label in self.labels
+                if label != "matched"}
+
+
+def seed_figures(sweep, grid, loop_error):
+    """Each seed's phase error, placed on the loop run's dither codes."""
+    low_code, low_error, step = dm.dither_grid(grid)
+    matched = sweep.results["matched"]["balance"]
+    log(f"loop dither codes {low_code}/{low_code + 1} at {low_error / PS:+.2f} and "
+        f"{(low_error + step) / PS:+.2f} ps, step {step / PS:.2f} ps; offset deck's matched "
+        f"balance {matched / PS:+.2f} ps")
+    if not low_error <= matched <= low_error + step:
+        log(f"note: the offset deck's matched balance lies outside the loop's dither pair, "
+            f"so it is taken at the nearer code")
+    errors = []
+    for seed, shift in sweep.shifts().items():
+        error, code = dm.seed_phase_error(loop_error, low_code, low_error, step, matched, shift)
+        log(f"seed {seed}: balance shift {shift / PS:+.2f} ps, dither codes {code}/{code + 1}, "
+            f"phase error {error / PS:+.2f} ps")
+        errors.append(error / PS)
+    return errors
+
+
 # Transistor runs
 
 def compile_controller(folder, name, defines):
@@ -842,11 +1072,13 @@ def loop_figures(waves, vdd, t_end, c_load=None):
     figures["phase_error_ps"] = mean / PS
     figures["worst_edge_error_ps"] = abs(dm.worst_edge_error(errors[inside])) / PS
 
-    # Codes over the same period
+    # Codes over the same period, and the error under each
     window = updates[(updates >= t_lock) & (updates < t_lock + filter_period)]
     codes = codes_at(waves, settled(window), vdd)
     response["final_ps"] = mean / PS
     response["locked_codes"] = codes
+    response["grid"] = dm.code_errors(out_edges[inside], errors[inside], window, codes,
+                                      CODE_GUARD * PERIOD)
     log(f"lock at cycle {response['lock_cycle']}, codes after lock: "
         f"{' '.join(str(c) for c in codes)}")
     if c_load is not None:
@@ -945,19 +1177,47 @@ def loop_bench(env):
     if not ENTRY_CODE <= preset <= FINE_CODES * 29:
         raise BenchError(f"preset {preset} lies outside the working codes")
 
-    # Run the measurement and the loop side by side
-    runs = [measurement_run(env, env["run"] / "measure"), loop_run(env, env["run"] / "loop", preset)]
-    waves = run_side_by_side(runs, env["osdi"])
-    measure, loop = runs
+    # Run the measurement, the loop and the offset deck side by side
+    sweep = OffsetSweep(env, env["run"] / "offset", params["d2_ps"] * PS)
+    measure = measurement_run(env, env["run"] / "measure")
+    loop = loop_run(env, env["run"] / "loop", preset)
+    waves = run_side_by_side([measure, loop] + sweep.runs(), env["osdi"],
+                             follow_up=sweep.follow_up)
+    log(f"offset deck: {sweep.cpu / 60:.1f} CPU minutes in all")
     c_load = loaded_code(waves["measure"], env["vdd"], measure.t_end)
     figures, response = loop_figures(waves["loop"], env["vdd"], loop.t_end, c_load)
     if not figures["locked"]:
         return figures
 
+    # Place each seed's balance on the loop's dither codes
+    matched = figures["phase_error_ps"]
+    figures["phase_error_ps"] = [matched] + seed_figures(sweep, response["grid"], matched * PS)
+
     # Compare the response with the model's from the same preset
     model = model_response(params, env["run"] / "model", preset)
     figures["step_agreement_pct"] = step_agreement(response, model, preset)
     return figures
+
+
+def offset_bench(env, groups, seeds, d2):
+    """The offset deck alone, matched and for each seed, with offsets on the chosen groups."""
+    stems = None
+    if groups:
+        stems = sorted({stem for group in groups for stem in OFFSET_GROUPS[group]})
+        log(f"offsets on {', '.join(groups)} ({', '.join(stems)}) only")
+    sweep = OffsetSweep(env, env["run"] / "offset", d2, seeds, stems)
+    run_side_by_side(sweep.runs(), env["osdi"], follow_up=sweep.follow_up)
+    shifts = np.array(list(sweep.shifts().values()))
+    log(f"offset deck: {sweep.cpu / 60:.1f} CPU minutes")
+    lines = [f"balance_ps = {sweep.results['matched']['balance'] / PS:.4g}",
+             f"d1_ps = {sweep.results['matched']['d1'] / PS:.4g}",
+             f"d2_ps = {sweep.results['matched']['d2'] / PS:.4g}"]
+    if shifts.size:
+        lines += [f"shift_sigma_ps = {np.std(shifts, ddof=1) / PS:.4g}" if shifts.size > 1 else
+                  f"shift_ps = {shifts[0] / PS:.4g}",
+                  f"shift_mean_ps = {np.mean(shifts) / PS:.4g}",
+                  f"shift_worst_ps = {dm.worst_edge_error(shifts) / PS:.4g}"]
+    return lines
 
 
 def rate(env, cycles):
@@ -973,8 +1233,14 @@ def rate(env, cycles):
 
 def main():
     parser = argparse.ArgumentParser(description="leidelaylock corner script")
-    parser.add_argument("bench", choices=["model", "loop", "rate"])
+    parser.add_argument("bench", choices=["model", "loop", "rate", "offset"])
     parser.add_argument("--rate-cycles", type=int, default=10)
+    parser.add_argument("--groups", nargs="*", choices=sorted(OFFSET_GROUPS), default=[],
+                        help="offset deck: devices that carry an offset, every device if none")
+    parser.add_argument("--seeds", nargs="*", type=int, default=mismatch.SEEDS,
+                        help="offset deck: seeds to run after the matched run")
+    parser.add_argument("--d2-ps", type=float, default=20.0,
+                        help="offset deck: lout to dqs_out estimate that places the ramp")
     args = parser.parse_args()
 
     try:
@@ -987,13 +1253,19 @@ def main():
             for line in model_bench(env):
                 print(line, flush=True)
             return 0
+        if args.bench == "offset":
+            for line in offset_bench(env, args.groups, args.seeds, args.d2_ps * PS):
+                print(line, flush=True)
+            return 0
         figures = loop_bench(env)
-    except (BenchError, dm.MeasureError, dllmodel.ModelError, OSError, KeyError) as error:
+    except (BenchError, dm.MeasureError, dllmodel.ModelError, mismatch.MismatchError, OSError,
+            KeyError) as error:
         print(f"corner: FAILED: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        for one in (value if isinstance(value, list) else [value]):
+            print(f"{name} = {one:.4g}" if isinstance(one, float) else f"{name} = {one}")
     return 0 if figures.get("locked") else 1
 
 

@@ -106,6 +106,9 @@ cw_late late vss {1f*wire*cscale}
 
 .option klu
 
+* Every run starts from zero
+* With the receiver's input pairs split into copies ngspice can miss the operating point at its
+* tail nodes. The first fb edge read comes three cycles after the pad clock starts.
 .control
 set numdgt=12
 let period = 208.333e-12
@@ -120,7 +123,7 @@ let good = 1
 alterparam fb_delay = 30e-12
 alterparam fb_prior = 30e-12
 reset
-tran $&step_max $&t_short 0 $&step_max
+tran $&step_max $&t_short 0 $&step_max uic
 let m_half = v(vdd)[0] / 2
 let m_shaped = -1
 let m_fb = -1
@@ -172,7 +175,7 @@ while stage < 3 and good > 0
   alterparam fb_delay = $&x
   alterparam fb_prior = $&prior
   reset
-  tran $&step_max $&t_short 0 $&step_max
+  tran $&step_max $&t_short 0 $&step_max uic
   let m_decision = -1
   let m_shaped = -1
   let m_fb = -1
@@ -239,7 +242,7 @@ if good > 0
   alterparam fb_delay = $&x
   alterparam fb_prior = $&prior
   reset
-  tran $&step_max $&t_short 0 $&step_max
+  tran $&step_max $&t_short 0 $&step_max uic
   let m_fb = -1
   let m_decision = -1
   meas tran m_fb when v(fb)=$&half rise=1 td=$&t_test
@@ -268,7 +271,7 @@ if good > 0
   alterparam fb_prior = $&middle
   reset
   let t_long = start + 11 * period + 2e-12
-  tran $&step_max $&t_long 0 $&step_max
+  tran $&step_max $&t_long 0 $&step_max uic
   let m_decisions = vector(9)
   let k = 0
   while k < 9

@@ -524,6 +524,106 @@ def relative_difference(value, reference):
     return abs(value - reference) / abs(reference) * 100.0
 
 
+class OutsideWindow(MeasureError):
+    """A phase ramp whose decisions never turned; side is +1 when every decision was early."""
+
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
+
+
+def ramp_balance(errors, late):
+    """Phase error at which a ramp's decisions turn from early to late.
+
+    errors is the phase error of each cycle of a ramp that grows later, and late the decision
+    taken at that cycle. The balance is the middle of the last early and the first late cycle.
+    """
+    errors = _as_values(errors, "ramp errors")
+    late = _as_bits(late, "ramp decisions")
+    if errors.shape != late.shape:
+        raise MeasureError(f"{errors.size} ramp errors and {late.size} decisions")
+    if errors.size < 2:
+        raise MeasureError("a ramp needs at least two cycles")
+    if (np.diff(errors) <= 0).any():
+        raise MeasureError("ramp errors do not grow from cycle to cycle")
+
+    # Bracket the turn
+    if not late.any():
+        raise OutsideWindow(f"every decision was early up to {errors[-1] * 1e12:+.2f} ps", +1)
+    if late.all():
+        raise OutsideWindow(f"every decision was late from {errors[0] * 1e12:+.2f} ps", -1)
+    turns = np.flatnonzero(np.diff(late) != 0)
+    if turns.size != 1:
+        raise MeasureError(f"decisions turn {turns.size} times over the ramp: {_pattern(late)}")
+    if late[0] != 0:
+        raise MeasureError(f"decisions run late first, then early: {_pattern(late)}")
+    return float((errors[turns[0]] + errors[turns[0] + 1]) / 2)
+
+
+def code_errors(edge_times, errors, update_times, codes, guard):
+    """Mean phase error of the edges under each code.
+
+    An edge belongs to the code of the last update at least guard before it, and edges within
+    guard of an update are left out, since the new code reaches the line over a cycle or two.
+    """
+    edges = _as_edges(edge_times, "output edges")
+    errors = _as_values(errors, "edge errors")
+    updates = _as_edges(update_times, "update times")
+    codes = _as_values(codes, "codes")
+    if edges.shape != errors.shape:
+        raise MeasureError(f"{edges.size} output edges and {errors.size} errors")
+    if updates.shape != codes.shape:
+        raise MeasureError(f"{updates.size} update times and {codes.size} codes")
+    if not (math.isfinite(guard) and guard >= 0):
+        raise MeasureError(f"guard must be a number of seconds, got {guard!r}")
+
+    # Group each update's edges under its code
+    sums = {}
+    for k, t_update in enumerate(updates):
+        t_next = updates[k + 1] if k + 1 < updates.size else math.inf
+        inside = (edges >= t_update + guard) & (edges < t_next)
+        if t_next < math.inf or inside.any():
+            code = int(round(codes[k]))
+            total, count = sums.get(code, (0.0, 0))
+            sums[code] = (total + errors[inside].sum(), count + int(inside.sum()))
+    grid = {code: total / count for code, (total, count) in sums.items() if count}
+    if not grid:
+        raise MeasureError("no edge lies under any code")
+    return grid
+
+
+def dither_grid(grid):
+    """Lower dither code, its error and the step, from the errors of exactly two adjacent codes."""
+    if len(grid) != 2:
+        raise MeasureError(f"the loop held {len(grid)} codes ({sorted(grid)}), two adjacent codes "
+                           f"are needed")
+    low, high = sorted(grid)
+    if high != low + 1:
+        raise MeasureError(f"the loop held codes {low} and {high}, which are not adjacent")
+    step = grid[high] - grid[low]
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"code {high} is not later than code {low} "
+                           f"({grid[low] * 1e12:+.2f} and {grid[high] * 1e12:+.2f} ps)")
+    return low, float(grid[low]), float(step)
+
+
+def seed_phase_error(loop_error, low_code, low_error, step, matched_balance, shift):
+    """Phase error and lower dither code of a seed whose balance moved by shift.
+
+    The matched balance is placed between the loop's two dither codes, clamped to that gap,
+    and the seed's balance is moved from there. The seed dithers on the pair of codes around
+    its balance, and its error is the loop's matched error moved by whole codes.
+    """
+    for value, what in ((loop_error, "loop error"), (low_error, "error of the lower code"),
+                        (matched_balance, "matched balance"), (shift, "shift")):
+        if not math.isfinite(value):
+            raise MeasureError(f"{what} is not finite: {value!r}")
+    _positive(step, "step")
+    position = min(max((matched_balance - low_error) / step, 0.0), math.nextafter(1.0, 0.0))
+    moved = math.floor(position + shift / step)
+    return loop_error + moved * step, int(low_code) + moved
+
+
 def format_params(values, title):
     """Text of a parameter file: a title comment, then one name = value line each."""
     lines = [f"# {title}"]

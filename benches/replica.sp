@@ -75,7 +75,11 @@ Nmeas_start_p vdd fb vdd vdd pmos_rvt l=20n nfin=5
 * Use KLU
 * The default sparse solver loses the time step at ss on the many gate-load devices.
 .option klu
-.tran 0.5p 2.3n 0 0.5p
+
+* Start from zero
+* With the receivers' input pairs split into copies ngspice can miss the operating point at
+* their tail nodes, so the run starts from zero volts and reads only settled edges.
+.tran 0.5p 2.3n 0 0.5p uic
 
 .control
 run

@@ -52,69 +52,131 @@ C {lab_pin.sym} 300 -670 0 1 {name=l18 lab=vss}
 C {wirecap.sym} 300 -460 0 0 {name=C2 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 300 -490 0 1 {name=l19 lab=sample_b}
 C {lab_pin.sym} 300 -430 0 1 {name=l20 lab=vss}
-T {driver and trim tail} 0 -200 0 0 0.3 0.3 {}
-C {pfet.sym} 0 -80 0 0 {name=N5 model=pmos_rvt nfin=3}
-T {3 fins, sets the falling-edge delay, untrimmed} 60 -90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -110 0 1 {name=l21 lab=ramp}
-C {lab_pin.sym} -20 -80 0 0 {name=l22 lab=in}
-C {lab_pin.sym} 20 -50 0 1 {name=l23 lab=vddl}
-C {lab_pin.sym} 20 -80 0 1 {name=l24 lab=vddl}
-C {nfet.sym} 0 60 0 0 {name=N6 model=nmos_rvt nfin=5}
-T {5 fins, with the tail gives one coarse step of span at trim 4} 60 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 30 0 1 {name=l25 lab=ramp}
-C {lab_pin.sym} -20 60 0 0 {name=l26 lab=in}
-C {lab_pin.sym} 20 90 0 1 {name=l27 lab=tail4}
-C {lab_pin.sym} 20 60 0 1 {name=l28 lab=vss}
-C {nfet.sym} 0 200 0 0 {name=N7 model=nmos_rvt nfin=4}
-T {4 fins, about four trim steps of resistance} 60 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 170 0 1 {name=l29 lab=tail4}
-C {lab_pin.sym} -20 200 0 0 {name=l30 lab=vddl}
-C {lab_pin.sym} 20 230 0 1 {name=l31 lab=tail2}
-C {lab_pin.sym} 20 200 0 1 {name=l32 lab=vss}
-C {nfet.sym} 240 200 0 0 {name=N8 model=nmos_rvt nfin=8}
-T {8 fins, shorts its stage} 300 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 260 170 0 1 {name=l33 lab=tail4}
-C {lab_pin.sym} 220 200 0 0 {name=l34 lab=trim2}
-C {lab_pin.sym} 260 230 0 1 {name=l35 lab=tail2}
-C {lab_pin.sym} 260 200 0 1 {name=l36 lab=vss}
-C {nfet.sym} 0 340 0 0 {name=N9 model=nmos_rvt nfin=7}
-T {7 fins, about two trim steps} 60 330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 310 0 1 {name=l37 lab=tail2}
-C {lab_pin.sym} -20 340 0 0 {name=l38 lab=vddl}
-C {lab_pin.sym} 20 370 0 1 {name=l39 lab=tail1}
-C {lab_pin.sym} 20 340 0 1 {name=l40 lab=vss}
-C {nfet.sym} 240 340 0 0 {name=N10 model=nmos_rvt nfin=12}
-T {12 fins, shorts its stage} 300 330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 260 310 0 1 {name=l41 lab=tail2}
-C {lab_pin.sym} 220 340 0 0 {name=l42 lab=trim1}
-C {lab_pin.sym} 260 370 0 1 {name=l43 lab=tail1}
-C {lab_pin.sym} 260 340 0 1 {name=l44 lab=vss}
-C {nfet.sym} 0 480 0 0 {name=N11 model=nmos_rvt nfin=12}
-T {12 fins, one trim step, about 8% of the span} 60 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 450 0 1 {name=l45 lab=tail1}
-C {lab_pin.sym} -20 480 0 0 {name=l46 lab=vddl}
-C {lab_pin.sym} 20 510 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 20 480 0 1 {name=l48 lab=vss}
-C {nfet.sym} 240 480 0 0 {name=N12 model=nmos_rvt nfin=16}
-T {16 fins, shorts its stage} 300 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 260 450 0 1 {name=l49 lab=tail1}
-C {lab_pin.sym} 220 480 0 0 {name=l50 lab=trim0}
-C {lab_pin.sym} 260 510 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 260 480 0 1 {name=l52 lab=vss}
-T {Note that trim sets the drive, not the unit load. A higher code shorts more of the tail and shortens the span.} 0 560 0 0 0.15 0.15 {}
-T {The tail is in series so that the span falls about linearly with the code. Parallel legs bunch the upper codes.} 0 590 0 0 0.15 0.15 {}
+T {driver} 0 -200 0 0 0.3 0.3 {}
+C {pfet.sym} 0 -80 0 0 {name=N5 model=pmos_rvt nfin=10}
+T {10 fins, lifts the ramp to vddl within half a period with every unit on at trim 0 and ss} 60 -90 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -110 0 1 {name=l341 lab=ramp}
+C {lab_pin.sym} -20 -80 0 0 {name=l342 lab=in}
+C {lab_pin.sym} 20 -50 0 1 {name=l343 lab=vddl}
+C {lab_pin.sym} 20 -80 0 1 {name=l344 lab=vddl}
+C {nfet.sym} 0 60 0 0 {name=N6 model=nmos_rvt nfin=1}
+T {1 fin each, four repeated devices give one coarse step of span at trim 4 and halve the spread of the span under mismatch} 60 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 30 0 1 {name=l345 lab=ramp}
+C {lab_pin.sym} -20 60 0 0 {name=l346 lab=in}
+C {lab_pin.sym} 20 90 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 20 60 0 1 {name=l348 lab=vss}
+C {nfet.sym} 240 60 0 0 {name=N7 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 260 30 0 1 {name=l349 lab=ramp}
+C {lab_pin.sym} 220 60 0 0 {name=l350 lab=in}
+C {lab_pin.sym} 260 90 0 1 {name=l351 lab=vss}
+C {lab_pin.sym} 260 60 0 1 {name=l352 lab=vss}
+C {nfet.sym} 0 200 0 0 {name=N8 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 170 0 1 {name=l353 lab=ramp}
+C {lab_pin.sym} -20 200 0 0 {name=l354 lab=in}
+C {lab_pin.sym} 20 230 0 1 {name=l355 lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l356 lab=vss}
+C {nfet.sym} 240 200 0 0 {name=N9 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 260 170 0 1 {name=l357 lab=ramp}
+C {lab_pin.sym} 220 200 0 0 {name=l358 lab=in}
+C {lab_pin.sym} 260 230 0 1 {name=l359 lab=vss}
+C {lab_pin.sym} 260 200 0 1 {name=l360 lab=vss}
 C {wirecap.sym} 500 60 0 0 {name=C3 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 500 30 0 1 {name=l53 lab=ramp}
 C {lab_pin.sym} 500 90 0 1 {name=l54 lab=vss}
-C {wirecap.sym} 500 200 0 0 {name=C4 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 500 170 0 1 {name=l55 lab=tail4}
-C {lab_pin.sym} 500 230 0 1 {name=l56 lab=vss}
-C {wirecap.sym} 500 340 0 0 {name=C5 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 500 310 0 1 {name=l57 lab=tail2}
-C {lab_pin.sym} 500 370 0 1 {name=l58 lab=vss}
-C {wirecap.sym} 500 480 0 0 {name=C6 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 500 450 0 1 {name=l59 lab=tail1}
-C {lab_pin.sym} 500 510 0 1 {name=l60 lab=vss}
+T {The driver is not trimmed, so the delay at fine code 0 stays put while calibration runs.} 0 300 0 0 0.15 0.15 {}
+T {trim rails} 0 1100 0 0 0.3 0.3 {}
+T {A soft rail follows the plates and hides their load, so each rail NMOS has four fins for every capacitor fin of one unit.} 0 1140 0 0 0.15 0.15 {}
+C {pfet.sym} 0 1260 0 0 {name=N10 model=pmos_rvt nfin=1}
+T {1 fin, a fan-out of six into the rail driver, so the rail settles within a quarter period at ss} 60 1250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1230 0 1 {name=l361 lab=trim_b0}
+C {lab_pin.sym} -20 1260 0 0 {name=l362 lab=trim0}
+C {lab_pin.sym} 20 1290 0 1 {name=l363 lab=vddl}
+C {lab_pin.sym} 20 1260 0 1 {name=l364 lab=vddl}
+C {nfet.sym} 0 1400 0 0 {name=N11 model=nmos_rvt nfin=1}
+T {1 fin, as its PMOS} 60 1390 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1370 0 1 {name=l365 lab=trim_b0}
+C {lab_pin.sym} -20 1400 0 0 {name=l366 lab=trim0}
+C {lab_pin.sym} 20 1430 0 1 {name=l367 lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l368 lab=vss}
+C {pfet.sym} 360 1260 0 0 {name=N12 model=pmos_rvt nfin=4}
+T {4 fins, its capacitors are off while the rail is high and draw little} 420 1250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 380 1230 0 1 {name=l369 lab=trim_rail0}
+C {lab_pin.sym} 340 1260 0 0 {name=l370 lab=trim_b0}
+C {lab_pin.sym} 380 1290 0 1 {name=l371 lab=vddl}
+C {lab_pin.sym} 380 1260 0 1 {name=l372 lab=vddl}
+C {nfet.sym} 360 1400 0 0 {name=N71 model=nmos_rvt nfin=8}
+T {8 fins, four for each of the unit's 2 capacitor fins on this rail} 420 1390 0 0 0.15 0.15 {}
+C {lab_pin.sym} 380 1370 0 1 {name=l373 lab=trim_rail0}
+C {lab_pin.sym} 340 1400 0 0 {name=l374 lab=trim_b0}
+C {lab_pin.sym} 380 1430 0 1 {name=l375 lab=vss}
+C {lab_pin.sym} 380 1400 0 1 {name=l376 lab=vss}
+C {wirecap.sym} 0 1540 0 0 {name=C31 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 0 1510 0 1 {name=l377 lab=trim_b0}
+C {lab_pin.sym} 0 1570 0 1 {name=l378 lab=vss}
+C {wirecap.sym} 360 1540 0 0 {name=C32 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 360 1510 0 1 {name=l379 lab=trim_rail0}
+C {lab_pin.sym} 360 1570 0 1 {name=l380 lab=vss}
+C {pfet.sym} 720 1260 0 0 {name=N72 model=pmos_rvt nfin=2}
+T {2 fins, a fan-out of six into the rail driver} 780 1250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 1230 0 1 {name=l381 lab=trim_b1}
+C {lab_pin.sym} 700 1260 0 0 {name=l382 lab=trim1}
+C {lab_pin.sym} 740 1290 0 1 {name=l383 lab=vddl}
+C {lab_pin.sym} 740 1260 0 1 {name=l384 lab=vddl}
+C {nfet.sym} 720 1400 0 0 {name=N73 model=nmos_rvt nfin=2}
+T {2 fins, as its PMOS} 780 1390 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 1370 0 1 {name=l385 lab=trim_b1}
+C {lab_pin.sym} 700 1400 0 0 {name=l386 lab=trim1}
+C {lab_pin.sym} 740 1430 0 1 {name=l387 lab=vss}
+C {lab_pin.sym} 740 1400 0 1 {name=l388 lab=vss}
+C {pfet.sym} 1080 1260 0 0 {name=N74 model=pmos_rvt nfin=8}
+T {8 fins, its capacitors are off while the rail is high and draw little} 1140 1250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 1230 0 1 {name=l389 lab=trim_rail1}
+C {lab_pin.sym} 1060 1260 0 0 {name=l390 lab=trim_b1}
+C {lab_pin.sym} 1100 1290 0 1 {name=l391 lab=vddl}
+C {lab_pin.sym} 1100 1260 0 1 {name=l392 lab=vddl}
+C {nfet.sym} 1080 1400 0 0 {name=N75 model=nmos_rvt nfin=16}
+T {16 fins, four for each of the unit's 4 capacitor fins on this rail} 1140 1390 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 1370 0 1 {name=l393 lab=trim_rail1}
+C {lab_pin.sym} 1060 1400 0 0 {name=l394 lab=trim_b1}
+C {lab_pin.sym} 1100 1430 0 1 {name=l395 lab=vss}
+C {lab_pin.sym} 1100 1400 0 1 {name=l396 lab=vss}
+C {wirecap.sym} 720 1540 0 0 {name=C33 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 720 1510 0 1 {name=l397 lab=trim_b1}
+C {lab_pin.sym} 720 1570 0 1 {name=l398 lab=vss}
+C {wirecap.sym} 1080 1540 0 0 {name=C34 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1080 1510 0 1 {name=l399 lab=trim_rail1}
+C {lab_pin.sym} 1080 1570 0 1 {name=l400 lab=vss}
+C {pfet.sym} 1440 1260 0 0 {name=N76 model=pmos_rvt nfin=4}
+T {4 fins, a fan-out of six into the rail driver} 1500 1250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1460 1230 0 1 {name=l401 lab=trim_b2}
+C {lab_pin.sym} 1420 1260 0 0 {name=l402 lab=trim2}
+C {lab_pin.sym} 1460 1290 0 1 {name=l403 lab=vddl}
+C {lab_pin.sym} 1460 1260 0 1 {name=l404 lab=vddl}
+C {nfet.sym} 1440 1400 0 0 {name=N77 model=nmos_rvt nfin=4}
+T {4 fins, as its PMOS} 1500 1390 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1460 1370 0 1 {name=l405 lab=trim_b2}
+C {lab_pin.sym} 1420 1400 0 0 {name=l406 lab=trim2}
+C {lab_pin.sym} 1460 1430 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 1460 1400 0 1 {name=l408 lab=vss}
+C {pfet.sym} 1800 1260 0 0 {name=N78 model=pmos_rvt nfin=16}
+T {16 fins, its capacitors are off while the rail is high and draw little} 1860 1250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 1230 0 1 {name=l409 lab=trim_rail2}
+C {lab_pin.sym} 1780 1260 0 0 {name=l410 lab=trim_b2}
+C {lab_pin.sym} 1820 1290 0 1 {name=l411 lab=vddl}
+C {lab_pin.sym} 1820 1260 0 1 {name=l412 lab=vddl}
+C {nfet.sym} 1800 1400 0 0 {name=N79 model=nmos_rvt nfin=32}
+T {32 fins, four for each of the unit's 8 capacitor fins on this rail} 1860 1390 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 1370 0 1 {name=l413 lab=trim_rail2}
+C {lab_pin.sym} 1780 1400 0 0 {name=l414 lab=trim_b2}
+C {lab_pin.sym} 1820 1430 0 1 {name=l415 lab=vss}
+C {lab_pin.sym} 1820 1400 0 1 {name=l416 lab=vss}
+C {wirecap.sym} 1440 1540 0 0 {name=C35 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1440 1510 0 1 {name=l417 lab=trim_b2}
+C {lab_pin.sym} 1440 1570 0 1 {name=l418 lab=vss}
+C {wirecap.sym} 1800 1540 0 0 {name=C36 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1800 1510 0 1 {name=l419 lab=trim_rail2}
+C {lab_pin.sym} 1800 1570 0 1 {name=l420 lab=vss}
+T {Note that trim sets the unit load. The capacitors on a rail at vss stay inverted while the plate falls, and those on a rail at vddl stay off, so a higher trim code takes load off every unit and shortens the span. An off unit's plate stays at vddl, so trim does not move the delay at fine code 0.} 900 880 0 0 0.15 0.15 {}
 T {restoring stage} 0 700 0 0 0.3 0.3 {}
 C {pfet.sym} 0 820 0 0 {name=N13 model=pmos_rvt nfin=8}
 T {8 fins, drives outbuf, the replica shaper and 1 fF of wire} 60 810 0 0 0.15 0.15 {}
@@ -167,12 +229,24 @@ C {lab_pin.sym} 920 -70 0 1 {name=l89 lab=plate0}
 C {lab_pin.sym} 880 -40 0 0 {name=l90 lab=latched0}
 C {lab_pin.sym} 920 -10 0 1 {name=l91 lab=vddl}
 C {lab_pin.sym} 920 -40 0 1 {name=l92 lab=vddl}
-C {nfet.sym} 900 100 0 0 {name=N21 model=nmos_rvt nfin=3}
-T {3 fins and the plate wire make one eighth of a coarse step at trim 4} 960 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 70 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 880 100 0 0 {name=l94 lab=plate0}
-C {lab_pin.sym} 920 130 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 920 100 0 1 {name=l96 lab=vss}
+C {nfet.sym} 900 100 0 0 {name=N21 model=nmos_rvt nfin=2}
+T {2 fins on trim_rail0, one trim step of load on each unit} 960 90 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 70 0 1 {name=l421 lab=trim_rail0}
+C {lab_pin.sym} 880 100 0 0 {name=l422 lab=plate0}
+C {lab_pin.sym} 920 130 0 1 {name=l423 lab=trim_rail0}
+C {lab_pin.sym} 920 100 0 1 {name=l424 lab=vss}
+C {nfet.sym} 900 620 0 0 {name=N80 model=nmos_rvt nfin=4}
+T {4 fins on trim_rail1, two trim steps} 960 610 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 590 0 1 {name=l425 lab=trim_rail1}
+C {lab_pin.sym} 880 620 0 0 {name=l426 lab=plate0}
+C {lab_pin.sym} 920 650 0 1 {name=l427 lab=trim_rail1}
+C {lab_pin.sym} 920 620 0 1 {name=l428 lab=vss}
+C {nfet.sym} 900 760 0 0 {name=N81 model=nmos_rvt nfin=8}
+T {8 fins on trim_rail2, four trim steps} 960 750 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 730 0 1 {name=l429 lab=trim_rail2}
+C {lab_pin.sym} 880 760 0 0 {name=l430 lab=plate0}
+C {lab_pin.sym} 920 790 0 1 {name=l431 lab=trim_rail2}
+C {lab_pin.sym} 920 760 0 1 {name=l432 lab=vss}
 C {wirecap.sym} 1100 220 0 0 {name=C7 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 1100 190 0 1 {name=l97 lab=latched0}
 C {lab_pin.sym} 1100 250 0 1 {name=l98 lab=vss}
@@ -213,11 +287,21 @@ C {lab_pin.sym} 1280 -70 0 1 {name=l123 lab=plate1}
 C {lab_pin.sym} 1240 -40 0 0 {name=l124 lab=latched1}
 C {lab_pin.sym} 1280 -10 0 1 {name=l125 lab=vddl}
 C {lab_pin.sym} 1280 -40 0 1 {name=l126 lab=vddl}
-C {nfet.sym} 1260 100 0 0 {name=N28 model=nmos_rvt nfin=3}
-C {lab_pin.sym} 1280 70 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 1240 100 0 0 {name=l128 lab=plate1}
-C {lab_pin.sym} 1280 130 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 1280 100 0 1 {name=l130 lab=vss}
+C {nfet.sym} 1260 100 0 0 {name=N28 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 1280 70 0 1 {name=l433 lab=trim_rail0}
+C {lab_pin.sym} 1240 100 0 0 {name=l434 lab=plate1}
+C {lab_pin.sym} 1280 130 0 1 {name=l435 lab=trim_rail0}
+C {lab_pin.sym} 1280 100 0 1 {name=l436 lab=vss}
+C {nfet.sym} 1260 620 0 0 {name=N82 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 1280 590 0 1 {name=l437 lab=trim_rail1}
+C {lab_pin.sym} 1240 620 0 0 {name=l438 lab=plate1}
+C {lab_pin.sym} 1280 650 0 1 {name=l439 lab=trim_rail1}
+C {lab_pin.sym} 1280 620 0 1 {name=l440 lab=vss}
+C {nfet.sym} 1260 760 0 0 {name=N83 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 1280 730 0 1 {name=l441 lab=trim_rail2}
+C {lab_pin.sym} 1240 760 0 0 {name=l442 lab=plate1}
+C {lab_pin.sym} 1280 790 0 1 {name=l443 lab=trim_rail2}
+C {lab_pin.sym} 1280 760 0 1 {name=l444 lab=vss}
 C {wirecap.sym} 1460 220 0 0 {name=C10 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 1460 190 0 1 {name=l131 lab=latched1}
 C {lab_pin.sym} 1460 250 0 1 {name=l132 lab=vss}
@@ -258,11 +342,21 @@ C {lab_pin.sym} 1640 -70 0 1 {name=l157 lab=plate2}
 C {lab_pin.sym} 1600 -40 0 0 {name=l158 lab=latched2}
 C {lab_pin.sym} 1640 -10 0 1 {name=l159 lab=vddl}
 C {lab_pin.sym} 1640 -40 0 1 {name=l160 lab=vddl}
-C {nfet.sym} 1620 100 0 0 {name=N35 model=nmos_rvt nfin=3}
-C {lab_pin.sym} 1640 70 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 1600 100 0 0 {name=l162 lab=plate2}
-C {lab_pin.sym} 1640 130 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 1640 100 0 1 {name=l164 lab=vss}
+C {nfet.sym} 1620 100 0 0 {name=N35 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 1640 70 0 1 {name=l445 lab=trim_rail0}
+C {lab_pin.sym} 1600 100 0 0 {name=l446 lab=plate2}
+C {lab_pin.sym} 1640 130 0 1 {name=l447 lab=trim_rail0}
+C {lab_pin.sym} 1640 100 0 1 {name=l448 lab=vss}
+C {nfet.sym} 1620 620 0 0 {name=N84 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 1640 590 0 1 {name=l449 lab=trim_rail1}
+C {lab_pin.sym} 1600 620 0 0 {name=l450 lab=plate2}
+C {lab_pin.sym} 1640 650 0 1 {name=l451 lab=trim_rail1}
+C {lab_pin.sym} 1640 620 0 1 {name=l452 lab=vss}
+C {nfet.sym} 1620 760 0 0 {name=N85 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 1640 730 0 1 {name=l453 lab=trim_rail2}
+C {lab_pin.sym} 1600 760 0 0 {name=l454 lab=plate2}
+C {lab_pin.sym} 1640 790 0 1 {name=l455 lab=trim_rail2}
+C {lab_pin.sym} 1640 760 0 1 {name=l456 lab=vss}
 C {wirecap.sym} 1820 220 0 0 {name=C13 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 1820 190 0 1 {name=l165 lab=latched2}
 C {lab_pin.sym} 1820 250 0 1 {name=l166 lab=vss}
@@ -303,11 +397,21 @@ C {lab_pin.sym} 2000 -70 0 1 {name=l191 lab=plate3}
 C {lab_pin.sym} 1960 -40 0 0 {name=l192 lab=latched3}
 C {lab_pin.sym} 2000 -10 0 1 {name=l193 lab=vddl}
 C {lab_pin.sym} 2000 -40 0 1 {name=l194 lab=vddl}
-C {nfet.sym} 1980 100 0 0 {name=N42 model=nmos_rvt nfin=3}
-C {lab_pin.sym} 2000 70 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 1960 100 0 0 {name=l196 lab=plate3}
-C {lab_pin.sym} 2000 130 0 1 {name=l197 lab=vss}
-C {lab_pin.sym} 2000 100 0 1 {name=l198 lab=vss}
+C {nfet.sym} 1980 100 0 0 {name=N42 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 2000 70 0 1 {name=l457 lab=trim_rail0}
+C {lab_pin.sym} 1960 100 0 0 {name=l458 lab=plate3}
+C {lab_pin.sym} 2000 130 0 1 {name=l459 lab=trim_rail0}
+C {lab_pin.sym} 2000 100 0 1 {name=l460 lab=vss}
+C {nfet.sym} 1980 620 0 0 {name=N86 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 2000 590 0 1 {name=l461 lab=trim_rail1}
+C {lab_pin.sym} 1960 620 0 0 {name=l462 lab=plate3}
+C {lab_pin.sym} 2000 650 0 1 {name=l463 lab=trim_rail1}
+C {lab_pin.sym} 2000 620 0 1 {name=l464 lab=vss}
+C {nfet.sym} 1980 760 0 0 {name=N87 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 2000 730 0 1 {name=l465 lab=trim_rail2}
+C {lab_pin.sym} 1960 760 0 0 {name=l466 lab=plate3}
+C {lab_pin.sym} 2000 790 0 1 {name=l467 lab=trim_rail2}
+C {lab_pin.sym} 2000 760 0 1 {name=l468 lab=vss}
 C {wirecap.sym} 2180 220 0 0 {name=C16 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 2180 190 0 1 {name=l199 lab=latched3}
 C {lab_pin.sym} 2180 250 0 1 {name=l200 lab=vss}
@@ -348,11 +452,21 @@ C {lab_pin.sym} 2360 -70 0 1 {name=l225 lab=plate4}
 C {lab_pin.sym} 2320 -40 0 0 {name=l226 lab=latched4}
 C {lab_pin.sym} 2360 -10 0 1 {name=l227 lab=vddl}
 C {lab_pin.sym} 2360 -40 0 1 {name=l228 lab=vddl}
-C {nfet.sym} 2340 100 0 0 {name=N49 model=nmos_rvt nfin=3}
-C {lab_pin.sym} 2360 70 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 2320 100 0 0 {name=l230 lab=plate4}
-C {lab_pin.sym} 2360 130 0 1 {name=l231 lab=vss}
-C {lab_pin.sym} 2360 100 0 1 {name=l232 lab=vss}
+C {nfet.sym} 2340 100 0 0 {name=N49 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 2360 70 0 1 {name=l469 lab=trim_rail0}
+C {lab_pin.sym} 2320 100 0 0 {name=l470 lab=plate4}
+C {lab_pin.sym} 2360 130 0 1 {name=l471 lab=trim_rail0}
+C {lab_pin.sym} 2360 100 0 1 {name=l472 lab=vss}
+C {nfet.sym} 2340 620 0 0 {name=N88 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 2360 590 0 1 {name=l473 lab=trim_rail1}
+C {lab_pin.sym} 2320 620 0 0 {name=l474 lab=plate4}
+C {lab_pin.sym} 2360 650 0 1 {name=l475 lab=trim_rail1}
+C {lab_pin.sym} 2360 620 0 1 {name=l476 lab=vss}
+C {nfet.sym} 2340 760 0 0 {name=N89 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 2360 730 0 1 {name=l477 lab=trim_rail2}
+C {lab_pin.sym} 2320 760 0 0 {name=l478 lab=plate4}
+C {lab_pin.sym} 2360 790 0 1 {name=l479 lab=trim_rail2}
+C {lab_pin.sym} 2360 760 0 1 {name=l480 lab=vss}
 C {wirecap.sym} 2540 220 0 0 {name=C19 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 2540 190 0 1 {name=l233 lab=latched4}
 C {lab_pin.sym} 2540 250 0 1 {name=l234 lab=vss}
@@ -393,11 +507,21 @@ C {lab_pin.sym} 2720 -70 0 1 {name=l259 lab=plate5}
 C {lab_pin.sym} 2680 -40 0 0 {name=l260 lab=latched5}
 C {lab_pin.sym} 2720 -10 0 1 {name=l261 lab=vddl}
 C {lab_pin.sym} 2720 -40 0 1 {name=l262 lab=vddl}
-C {nfet.sym} 2700 100 0 0 {name=N56 model=nmos_rvt nfin=3}
-C {lab_pin.sym} 2720 70 0 1 {name=l263 lab=vss}
-C {lab_pin.sym} 2680 100 0 0 {name=l264 lab=plate5}
-C {lab_pin.sym} 2720 130 0 1 {name=l265 lab=vss}
-C {lab_pin.sym} 2720 100 0 1 {name=l266 lab=vss}
+C {nfet.sym} 2700 100 0 0 {name=N56 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 2720 70 0 1 {name=l481 lab=trim_rail0}
+C {lab_pin.sym} 2680 100 0 0 {name=l482 lab=plate5}
+C {lab_pin.sym} 2720 130 0 1 {name=l483 lab=trim_rail0}
+C {lab_pin.sym} 2720 100 0 1 {name=l484 lab=vss}
+C {nfet.sym} 2700 620 0 0 {name=N90 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 2720 590 0 1 {name=l485 lab=trim_rail1}
+C {lab_pin.sym} 2680 620 0 0 {name=l486 lab=plate5}
+C {lab_pin.sym} 2720 650 0 1 {name=l487 lab=trim_rail1}
+C {lab_pin.sym} 2720 620 0 1 {name=l488 lab=vss}
+C {nfet.sym} 2700 760 0 0 {name=N91 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 2720 730 0 1 {name=l489 lab=trim_rail2}
+C {lab_pin.sym} 2680 760 0 0 {name=l490 lab=plate5}
+C {lab_pin.sym} 2720 790 0 1 {name=l491 lab=trim_rail2}
+C {lab_pin.sym} 2720 760 0 1 {name=l492 lab=vss}
 C {wirecap.sym} 2900 220 0 0 {name=C22 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 2900 190 0 1 {name=l267 lab=latched5}
 C {lab_pin.sym} 2900 250 0 1 {name=l268 lab=vss}
@@ -438,11 +562,21 @@ C {lab_pin.sym} 3080 -70 0 1 {name=l293 lab=plate6}
 C {lab_pin.sym} 3040 -40 0 0 {name=l294 lab=latched6}
 C {lab_pin.sym} 3080 -10 0 1 {name=l295 lab=vddl}
 C {lab_pin.sym} 3080 -40 0 1 {name=l296 lab=vddl}
-C {nfet.sym} 3060 100 0 0 {name=N63 model=nmos_rvt nfin=3}
-C {lab_pin.sym} 3080 70 0 1 {name=l297 lab=vss}
-C {lab_pin.sym} 3040 100 0 0 {name=l298 lab=plate6}
-C {lab_pin.sym} 3080 130 0 1 {name=l299 lab=vss}
-C {lab_pin.sym} 3080 100 0 1 {name=l300 lab=vss}
+C {nfet.sym} 3060 100 0 0 {name=N63 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 3080 70 0 1 {name=l493 lab=trim_rail0}
+C {lab_pin.sym} 3040 100 0 0 {name=l494 lab=plate6}
+C {lab_pin.sym} 3080 130 0 1 {name=l495 lab=trim_rail0}
+C {lab_pin.sym} 3080 100 0 1 {name=l496 lab=vss}
+C {nfet.sym} 3060 620 0 0 {name=N92 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 3080 590 0 1 {name=l497 lab=trim_rail1}
+C {lab_pin.sym} 3040 620 0 0 {name=l498 lab=plate6}
+C {lab_pin.sym} 3080 650 0 1 {name=l499 lab=trim_rail1}
+C {lab_pin.sym} 3080 620 0 1 {name=l500 lab=vss}
+C {nfet.sym} 3060 760 0 0 {name=N93 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 3080 730 0 1 {name=l501 lab=trim_rail2}
+C {lab_pin.sym} 3040 760 0 0 {name=l502 lab=plate6}
+C {lab_pin.sym} 3080 790 0 1 {name=l503 lab=trim_rail2}
+C {lab_pin.sym} 3080 760 0 1 {name=l504 lab=vss}
 C {wirecap.sym} 3260 220 0 0 {name=C25 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 3260 190 0 1 {name=l301 lab=latched6}
 C {lab_pin.sym} 3260 250 0 1 {name=l302 lab=vss}
@@ -483,11 +617,21 @@ C {lab_pin.sym} 3440 -70 0 1 {name=l327 lab=plate7}
 C {lab_pin.sym} 3400 -40 0 0 {name=l328 lab=latched7}
 C {lab_pin.sym} 3440 -10 0 1 {name=l329 lab=vddl}
 C {lab_pin.sym} 3440 -40 0 1 {name=l330 lab=vddl}
-C {nfet.sym} 3420 100 0 0 {name=N70 model=nmos_rvt nfin=3}
-C {lab_pin.sym} 3440 70 0 1 {name=l331 lab=vss}
-C {lab_pin.sym} 3400 100 0 0 {name=l332 lab=plate7}
-C {lab_pin.sym} 3440 130 0 1 {name=l333 lab=vss}
-C {lab_pin.sym} 3440 100 0 1 {name=l334 lab=vss}
+C {nfet.sym} 3420 100 0 0 {name=N70 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 3440 70 0 1 {name=l505 lab=trim_rail0}
+C {lab_pin.sym} 3400 100 0 0 {name=l506 lab=plate7}
+C {lab_pin.sym} 3440 130 0 1 {name=l507 lab=trim_rail0}
+C {lab_pin.sym} 3440 100 0 1 {name=l508 lab=vss}
+C {nfet.sym} 3420 620 0 0 {name=N94 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 3440 590 0 1 {name=l509 lab=trim_rail1}
+C {lab_pin.sym} 3400 620 0 0 {name=l510 lab=plate7}
+C {lab_pin.sym} 3440 650 0 1 {name=l511 lab=trim_rail1}
+C {lab_pin.sym} 3440 620 0 1 {name=l512 lab=vss}
+C {nfet.sym} 3420 760 0 0 {name=N95 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 3440 730 0 1 {name=l513 lab=trim_rail2}
+C {lab_pin.sym} 3400 760 0 0 {name=l514 lab=plate7}
+C {lab_pin.sym} 3440 790 0 1 {name=l515 lab=trim_rail2}
+C {lab_pin.sym} 3440 760 0 1 {name=l516 lab=vss}
 C {wirecap.sym} 3620 220 0 0 {name=C28 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 3620 190 0 1 {name=l335 lab=latched7}
 C {lab_pin.sym} 3620 250 0 1 {name=l336 lab=vss}

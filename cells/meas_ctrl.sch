@@ -31,20 +31,20 @@ C {lab_pin.sym} -20 100 0 0 {name=l14 lab=ref}
 C {lab_pin.sym} 20 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l16 lab=vss}
 C {pfet.sym} 0 260 0 0 {name=N5 model=pmos_rvt nfin=2}
-T {2 fins, drives the stop and ready gates} 110 250 0 0 0.12 0.12 {}
+T {2 fins, drives the stop and ready gates, four stages from ref} 110 250 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=ref_d}
-C {lab_pin.sym} -20 260 0 0 {name=l18 lab=ref_b}
+C {lab_pin.sym} -20 260 0 0 {name=l18 lab=ref_c_b}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vdd}
 C {nfet.sym} 0 420 0 0 {name=N6 model=nmos_rvt nfin=2}
 T {2 fins, as N5} 110 410 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 390 0 1 {name=l21 lab=ref_d}
-C {lab_pin.sym} -20 420 0 0 {name=l22 lab=ref_b}
+C {lab_pin.sym} -20 420 0 0 {name=l22 lab=ref_c_b}
 C {lab_pin.sym} 20 450 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 420 0 1 {name=l24 lab=vss}
 T {start inverters} 660 -600 0 0 0.3 0.3 {}
-T {start_e arms the latches, so start_b and start_d carry} 660 -565 0 0 0.15 0.15 {}
-T {the same loads as ref_b and ref_d.} 660 -543 0 0 0.15 0.15 {}
+T {start_e drives only the ready latch, so its fall reaches ready early.} 660 -565 0 0 0.15 0.15 {}
+T {start_b, start_c_b and start_d carry the loads of ref_b, ref_c_b and ref_d.} 660 -543 0 0 0.15 0.15 {}
 C {pfet.sym} 700 -380 0 0 {name=N7 model=pmos_rvt nfin=3}
 T {3 fins, as N1, so the go and stop paths match} 810 -390 0 0 0.12 0.12 {}
 C {lab_pin.sym} 720 -410 0 1 {name=l25 lab=start_b}
@@ -58,19 +58,19 @@ C {lab_pin.sym} 680 -220 0 0 {name=l30 lab=start}
 C {lab_pin.sym} 720 -190 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 720 -220 0 1 {name=l32 lab=vss}
 C {pfet.sym} 700 -60 0 0 {name=N9 model=pmos_rvt nfin=2}
-T {2 fins, as N5} 810 -70 0 0 0.12 0.12 {}
+T {2 fins, as N5, four stages from start} 810 -70 0 0 0.12 0.12 {}
 C {lab_pin.sym} 720 -90 0 1 {name=l33 lab=start_d}
-C {lab_pin.sym} 680 -60 0 0 {name=l34 lab=start_b}
+C {lab_pin.sym} 680 -60 0 0 {name=l34 lab=start_c_b}
 C {lab_pin.sym} 720 -30 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 720 -60 0 1 {name=l36 lab=vdd}
 C {nfet.sym} 700 100 0 0 {name=N10 model=nmos_rvt nfin=2}
 T {2 fins, as N9} 810 90 0 0 0.12 0.12 {}
 C {lab_pin.sym} 720 70 0 1 {name=l37 lab=start_d}
-C {lab_pin.sym} 680 100 0 0 {name=l38 lab=start_b}
+C {lab_pin.sym} 680 100 0 0 {name=l38 lab=start_c_b}
 C {lab_pin.sym} 720 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l40 lab=vss}
 C {pfet.sym} 700 260 0 0 {name=N11 model=pmos_rvt nfin=2}
-T {2 fins, arms the latches ahead of start_d, so a ref edge close behind start is still taken} 810 250 0 0 0.12 0.12 {}
+T {2 fins, sets ready three stages ahead of start_d} 810 250 0 0 0.12 0.12 {}
 C {lab_pin.sym} 720 230 0 1 {name=l41 lab=start_e}
 C {lab_pin.sym} 680 260 0 0 {name=l42 lab=start}
 C {lab_pin.sym} 720 290 0 1 {name=l43 lab=vdd}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1420 -380 0 1 {name=l60 lab=vdd}
 C {pfet.sym} 1400 -220 0 0 {name=N16 model=pmos_rvt nfin=2}
 T {2 fins, as N15} 1510 -230 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1420 -250 0 1 {name=l61 lab=armed_up}
-C {lab_pin.sym} 1380 -220 0 0 {name=l62 lab=start_e}
+C {lab_pin.sym} 1380 -220 0 0 {name=l62 lab=start_b}
 C {lab_pin.sym} 1420 -190 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1420 -220 0 1 {name=l64 lab=vdd}
 C {pfet.sym} 1400 -60 0 0 {name=N17 model=pmos_rvt nfin=2}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1420 -60 0 1 {name=l68 lab=vdd}
 C {nfet.sym} 1400 100 0 0 {name=N18 model=nmos_rvt nfin=2}
 T {2 fins, as N15} 1510 90 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1420 70 0 1 {name=l69 lab=armed_b}
-C {lab_pin.sym} 1380 100 0 0 {name=l70 lab=start_e}
+C {lab_pin.sym} 1380 100 0 0 {name=l70 lab=start_b}
 C {lab_pin.sym} 1420 130 0 1 {name=l71 lab=armed_dn}
 C {lab_pin.sym} 1420 100 0 1 {name=l72 lab=vss}
 C {nfet.sym} 1400 260 0 0 {name=N19 model=nmos_rvt nfin=2}
@@ -195,9 +195,11 @@ C {lab_pin.sym} 2120 770 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 2120 740 0 1 {name=l120 lab=vss}
 T {ready latch} 2760 -600 0 0 0.3 0.3 {}
 T {ready sets once start has risen while ref_d is still low,} 2760 -565 0 0 0.15 0.15 {}
-T {so stop takes the first ref edge after start. A ref edge} 2760 -543 0 0 0.15 0.15 {}
-T {too close behind start is read on the next one.} 2760 -521 0 0 0.15 0.15 {}
-T {An edge ahead of start is never taken.} 2760 -477 0 0 0.15 0.15 {}
+T {so stop takes the first ref edge after start. start_e reaches} 2760 -543 0 0 0.15 0.15 {}
+T {ready three stages ahead of ref_d, so an edge at zero lead is} 2760 -521 0 0 0.15 0.15 {}
+T {taken on its own timing and counts 0. An edge 2.5 ps ahead of start} 2760 -499 0 0 0.15 0.15 {}
+T {is taken too and counts 0 (5 ps at ss with doubled wires), which} 2760 -477 0 0 0.15 0.15 {}
+T {fine code 4 of the load covers.} 2760 -455 0 0 0.15 0.15 {}
 C {pfet.sym} 2800 -380 0 0 {name=N31 model=pmos_rvt nfin=4}
 T {4 fins, a short set time narrows the band of intervals read on the next ref edge} 2910 -390 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2820 -410 0 1 {name=l121 lab=ready_up}
@@ -319,6 +321,70 @@ C {lab_pin.sym} 3520 710 0 1 {name=l197 lab=stop}
 C {lab_pin.sym} 3480 740 0 0 {name=l198 lab=stop_b}
 C {lab_pin.sym} 3520 770 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 3520 740 0 1 {name=l200 lab=vss}
+T {stop path stages} 4160 -600 0 0 0.3 0.3 {}
+T {Two stages more on each matched path give ready time to set} 4160 -565 0 0 0.15 0.15 {}
+T {before ref_d rises, so a ref edge at zero lead stops the array.} 4160 -543 0 0 0.15 0.15 {}
+C {pfet.sym} 4200 -380 0 0 {name=N51 model=pmos_rvt nfin=2}
+T {2 fins, as N5} 4310 -390 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4220 -410 0 1 {name=l245 lab=ref_c}
+C {lab_pin.sym} 4180 -380 0 0 {name=l246 lab=ref_b}
+C {lab_pin.sym} 4220 -350 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 4220 -380 0 1 {name=l248 lab=vdd}
+C {nfet.sym} 4200 -220 0 0 {name=N52 model=nmos_rvt nfin=2}
+T {2 fins, as N5} 4310 -230 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4220 -250 0 1 {name=l249 lab=ref_c}
+C {lab_pin.sym} 4180 -220 0 0 {name=l250 lab=ref_b}
+C {lab_pin.sym} 4220 -190 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 4220 -220 0 1 {name=l252 lab=vss}
+C {pfet.sym} 4200 -60 0 0 {name=N53 model=pmos_rvt nfin=2}
+T {2 fins, as N5} 4310 -70 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4220 -90 0 1 {name=l253 lab=ref_c_b}
+C {lab_pin.sym} 4180 -60 0 0 {name=l254 lab=ref_c}
+C {lab_pin.sym} 4220 -30 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 4220 -60 0 1 {name=l256 lab=vdd}
+C {nfet.sym} 4200 100 0 0 {name=N54 model=nmos_rvt nfin=2}
+T {2 fins, as N5} 4310 90 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4220 70 0 1 {name=l257 lab=ref_c_b}
+C {lab_pin.sym} 4180 100 0 0 {name=l258 lab=ref_c}
+C {lab_pin.sym} 4220 130 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 4220 100 0 1 {name=l260 lab=vss}
+C {pfet.sym} 4200 260 0 0 {name=N59 model=pmos_rvt nfin=2}
+T {2 fins, dummy gate that loads ref_b as N16 loads start_b} 4310 250 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4220 230 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 4180 260 0 0 {name=l262 lab=ref_b}
+C {lab_pin.sym} 4220 290 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 4220 260 0 1 {name=l264 lab=vdd}
+C {nfet.sym} 4200 420 0 0 {name=N60 model=nmos_rvt nfin=2}
+T {2 fins, dummy gate, as N18} 4310 410 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4220 390 0 1 {name=l265 lab=vss}
+C {lab_pin.sym} 4180 420 0 0 {name=l266 lab=ref_b}
+C {lab_pin.sym} 4220 450 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 4220 420 0 1 {name=l268 lab=vss}
+T {start path stages} 4860 -600 0 0 0.3 0.3 {}
+C {pfet.sym} 4900 -380 0 0 {name=N55 model=pmos_rvt nfin=2}
+T {2 fins, as N51} 5010 -390 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4920 -410 0 1 {name=l269 lab=start_c}
+C {lab_pin.sym} 4880 -380 0 0 {name=l270 lab=start_b}
+C {lab_pin.sym} 4920 -350 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 4920 -380 0 1 {name=l272 lab=vdd}
+C {nfet.sym} 4900 -220 0 0 {name=N56 model=nmos_rvt nfin=2}
+T {2 fins, as N52} 5010 -230 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4920 -250 0 1 {name=l273 lab=start_c}
+C {lab_pin.sym} 4880 -220 0 0 {name=l274 lab=start_b}
+C {lab_pin.sym} 4920 -190 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 4920 -220 0 1 {name=l276 lab=vss}
+C {pfet.sym} 4900 -60 0 0 {name=N57 model=pmos_rvt nfin=2}
+T {2 fins, as N53} 5010 -70 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4920 -90 0 1 {name=l277 lab=start_c_b}
+C {lab_pin.sym} 4880 -60 0 0 {name=l278 lab=start_c}
+C {lab_pin.sym} 4920 -30 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 4920 -60 0 1 {name=l280 lab=vdd}
+C {nfet.sym} 4900 100 0 0 {name=N58 model=nmos_rvt nfin=2}
+T {2 fins, as N54} 5010 90 0 0 0.12 0.12 {}
+C {lab_pin.sym} 4920 70 0 1 {name=l281 lab=start_c_b}
+C {lab_pin.sym} 4880 100 0 0 {name=l282 lab=start_c}
+C {lab_pin.sym} 4920 130 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 4920 100 0 1 {name=l284 lab=vss}
 T {wire loads} -40 1700 0 0 0.3 0.3 {}
 C {wirecap.sym} 0 1820 0 0 {name=C1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 0 1790 0 1 {name=l201 lab=ref_b}
@@ -383,6 +449,18 @@ C {lab_pin.sym} 1800 2010 0 1 {name=l242 lab=vss}
 C {wirecap.sym} 2000 1980 0 0 {name=C22 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 2000 1950 0 1 {name=l243 lab=stop_dn}
 C {lab_pin.sym} 2000 2010 0 1 {name=l244 lab=vss}
+C {wirecap.sym} 2200 1980 0 0 {name=C23 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2200 1950 0 1 {name=l285 lab=ref_c}
+C {lab_pin.sym} 2200 2010 0 1 {name=l286 lab=vss}
+C {wirecap.sym} 2400 1980 0 0 {name=C24 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2400 1950 0 1 {name=l287 lab=ref_c_b}
+C {lab_pin.sym} 2400 2010 0 1 {name=l288 lab=vss}
+C {wirecap.sym} 2600 1980 0 0 {name=C25 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2600 1950 0 1 {name=l289 lab=start_c}
+C {lab_pin.sym} 2600 2010 0 1 {name=l290 lab=vss}
+C {wirecap.sym} 2800 1980 0 0 {name=C26 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2800 1950 0 1 {name=l291 lab=start_c_b}
+C {lab_pin.sym} 2800 2010 0 1 {name=l292 lab=vss}
 C {ipin.sym} -700 -380 0 0 {name=p1 lab=arm}
 C {ipin.sym} -700 -320 0 0 {name=p2 lab=start}
 C {ipin.sym} -700 -260 0 0 {name=p3 lab=ref}

@@ -14,14 +14,14 @@ C {lab_pin.sym} 20 570 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 630 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l4 lab=vss}
-C {nfet.sym} -200 400 0 0 {name=N2 model=nmos_rvt nfin=2}
-T {nfin 2 as in saff, so ref_p and ref_n keep their load} -160 435 0 0 0.12 0.12 {}
+C {nfet.sym} -200 400 0 0 {name=N2 model=nmos_rvt nfin=1}
+T {2 one-fin copies, 2 fins as in saff, so ref_p and ref_n keep their load} -160 435 0 0 0.12 0.12 {}
 C {lab_pin.sym} -180 370 0 1 {name=l5 lab=pair_d}
 C {lab_pin.sym} -220 400 0 0 {name=l6 lab=d}
 C {lab_pin.sym} -180 430 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} -180 400 0 1 {name=l8 lab=vss}
-C {nfet.sym} 200 400 0 0 {name=N3 model=nmos_rvt nfin=2}
-T {nfin 2, as N2} 240 435 0 0 0.12 0.12 {}
+C {nfet.sym} 200 400 0 0 {name=N3 model=nmos_rvt nfin=1}
+T {2 one-fin copies, as N2} 240 435 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 370 0 1 {name=l9 lab=pair_db}
 C {lab_pin.sym} 180 400 0 0 {name=l10 lab=db}
 C {lab_pin.sym} 220 430 0 1 {name=l11 lab=tail}
@@ -218,3 +218,15 @@ C {opin.sym} 3100 -180 0 0 {name=p4 lab=q}
 C {opin.sym} 3100 -140 0 0 {name=p5 lab=qb}
 C {iopin.sym} 3100 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 3100 -60 0 0 {name=p7 lab=vss}
+T {N2 repeated, each copy draws its own offset} 3120 -60 0 0 0.12 0.12 {}
+C {nfet.sym} 3120 0 0 0 {name=N2_1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3140 -30 0 1 {name=l135 lab=pair_d}
+C {lab_pin.sym} 3100 0 0 0 {name=l136 lab=d}
+C {lab_pin.sym} 3140 30 0 1 {name=l137 lab=tail}
+C {lab_pin.sym} 3140 0 0 1 {name=l138 lab=vss}
+T {N3 repeated, each copy draws its own offset} 3120 240 0 0 0.12 0.12 {}
+C {nfet.sym} 3120 300 0 0 {name=N3_1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3140 270 0 1 {name=l139 lab=pair_db}
+C {lab_pin.sym} 3100 300 0 0 {name=l140 lab=db}
+C {lab_pin.sym} 3140 330 0 1 {name=l141 lab=tail}
+C {lab_pin.sym} 3140 300 0 1 {name=l142 lab=vss}

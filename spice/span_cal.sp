@@ -28,17 +28,24 @@ Clong2_fwd long2_fwd vss {0.15f*wire*cscale}
 Clong2_ret long2_ret vss {0.15f*wire*cscale}
 Clong2_qb long2_qb vss {0.15f*wire*cscale}
 
-Xfine_none long2_ret long_out vss vss vss vss vss vss vss vss trim0 trim1 trim2 vddl vss fine_line
+Xlong3 long2_ret long3_fwd vss long2_qb long3_fwd long3_ret long3_qb vddl vss nand_step
+Ndummy_long3 vss long3_ret vss vss nmos_rvt l=20n nfin=2
+Clong3_fwd long3_fwd vss {0.15f*wire*cscale}
+Clong3_ret long3_ret vss {0.15f*wire*cscale}
+Clong3_qb long3_qb vss {0.15f*wire*cscale}
+
+Xfine_none1 long3_ret long_mid vss vss vss vss vss vss vss vss trim0 trim1 trim2 vddl vss fine_line
+Clong_mid long_mid vss {0.15f*wire*cscale}
+Xfine_none2 long_mid long_out vss vss vss vss vss vss vss vss trim0 trim1 trim2 vddl vss fine_line
 Clong_out long_out vss {0.15f*wire*cscale}
 
 * Short path
-Xshort1 launch short1_fwd vss vddl short1_fwd short1_ret short1_qb vddl vss nand_step
-Ndummy_short1 vss short1_ret vss vss nmos_rvt l=20n nfin=2
-Cshort1_fwd short1_fwd vss {0.15f*wire*cscale}
-Cshort1_ret short1_ret vss {0.15f*wire*cscale}
-Cshort1_qb short1_qb vss {0.15f*wire*cscale}
-
-Xfine_all short1_ret short_out vddl vddl vddl vddl vddl vddl vddl vddl trim0 trim1 trim2 vddl vss fine_line
+* The paths share long1, and two fine spans stand against two elements, so the mismatch of one
+* element or one fine line counts half in each step. Against a single element, one seed's
+* span_cal trimmed the main line to 1.284 coarse steps at tt.
+Xfine_all1 long1_ret short_mid vddl vddl vddl vddl vddl vddl vddl vddl trim0 trim1 trim2 vddl vss fine_line
+Cshort_mid short_mid vss {0.15f*wire*cscale}
+Xfine_all2 short_mid short_out vddl vddl vddl vddl vddl vddl vddl vddl trim0 trim1 trim2 vddl vss fine_line
 Cshort_out short_out vss {0.15f*wire*cscale}
 
 * Compare arrivals
@@ -47,6 +54,14 @@ Cshort_out short_out vss {0.15f*wire*cscale}
 * would count as span, more than 30 ps of it at tt.
 Xcompare long_out short_out long_out late late_b vdd vss saff
 Clate_b late_b vss {0.15f*wire*cscale}
+
+* Centre the threshold
+* The flop resolves a few ps after long_out crosses its clock threshold while short_out keeps
+* rising, and long3 drives a whole fine line, so span_cal calls a span short until it is over
+* one step. In the fine bench with mismatch, 1.25 fF left the mean trimmed span at 1.05 coarse
+* steps at tt, and 1.75 fF gives 1.00 at tt and ff and 0.97 at ss, where this load slows
+* short_out more than the step grows.
+Cskew short_out vss {1.75f*cscale}
 
 * Balance the path loads
 * short_out carries gates equal to the saff clock pin (8n, 3p) that long_out also drives.

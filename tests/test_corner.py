@@ -541,3 +541,109 @@ def test_run_failure_ends_the_others(tmp_path, osdi):
         corner.run_side_by_side(runs, osdi)
     assert runs[0].process.returncode is not None
     assert runs[0].cpu is not None
+
+
+# Offset deck
+
+def offset_env(tmp_path, cells):
+    """A corner whose netlist includes the given cell texts."""
+    lines = ["* the cells of a bench"]
+    for name, text in cells.items():
+        path = tmp_path / f"{name}.spice"
+        path.write_text(text)
+        lines.append(f'.include "{path}"')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.param vdd=0.7\n")
+    return {"header": header, "netlist": netlist, "run": tmp_path, "vdd": VDD}
+
+
+RX = ".subckt rx a b o vdd vss\nN1 o a vdd vdd pmos_rvt l=20n nfin=2\n.ends\n"
+OUTBUF = ".subckt outbuf i o vddl vss\nN1 o i vss vss nmos_rvt l=20n nfin=5\n.ends\n"
+
+
+def test_offset_sources_only_the_chosen_files(tmp_path):
+    env = offset_env(tmp_path, {"rx": RX, "outbuf": OUTBUF})
+    netlist, levels, devices = corner.offset_sources(env, tmp_path / "seed", 11, ["rx"])
+    print(f"{devices} devices with offsets")
+    assert (tmp_path / "seed" / "rx.spice").read_text().count("delvtrand") == 1
+    assert "delvtrand" not in (tmp_path / "seed" / "outbuf.spice").read_text()
+    assert "delvtrand" not in (tmp_path / "seed" / "bbpd.sp").read_text()
+    assert devices == 1
+    assert str(tmp_path / "seed" / "rx.spice") in Path(netlist).read_text()
+    assert str(tmp_path / "seed" / "replica.sp") in levels
+
+    # Every file of the deck carries offsets when no group is named
+    _, _, every = corner.offset_sources(env, tmp_path / "every", 11)
+    assert every > devices
+    assert "delvtrand" in (tmp_path / "every" / "bbpd.sp").read_text()
+
+    # Matched devices take the repository's files as they are
+    netlist, levels, devices = corner.offset_sources(env, tmp_path / "matched", None)
+    assert (netlist, devices) == (env["netlist"], 0)
+    assert str(corner.ROOT / "spice" / "bbpd.sp") in levels
+
+
+def test_offset_sources_garbled_netlist(tmp_path):
+    env = offset_env(tmp_path, {"rx": RX})
+    env["netlist"].write_text(env["netlist"].read_text() + "x1 a b rx\n")
+    with pytest.raises(corner.BenchError, match="unparsed line"):
+        corner.offset_sources(env, tmp_path / "seed", 11)
+    env["netlist"].write_text("* nothing\n")
+    with pytest.raises(corner.BenchError, match="includes no cell"):
+        corner.offset_sources(env, tmp_path / "seed", 11)
+    env = offset_env(tmp_path, {"rx": RX})
+    with pytest.raises(corner.BenchError, match="holds a device"):
+        corner.offset_sources(env, tmp_path / "seed", 11, ["edge_shaper"])
+
+
+def test_offset_deck_places_its_ramp_and_seed(tmp_path):
+    env = offset_env(tmp_path, {"rx": RX})
+    text, tstop = corner.offset_deck(env, env["netlist"], "* levels", 0.0, 18 * PS, 37)
+    lines = text.splitlines()
+    assert "$" not in text
+    assert lines.index(".options seed=37") < lines.index(f".include {env['header']}")
+    line = next(line for line in lines if line.startswith("vline "))
+    delay, period = float(line.split()[5]), float(line.split()[-1].rstrip(")"))
+    print(f"ramp source starts at {delay / PS:.2f} ps, period {period / PS:.3f} ps")
+    assert period == pytest.approx(PERIOD + corner.OFFSET_RAMP, rel=1e-5)
+
+    # dqs_out of the first read cycle lands the half width before the centre, the source's
+    # half edge and the pad's cancelling
+    error = delay + corner.OFFSET_SETTLE * period + corner.LINE_DRIVE + 18 * PS
+    error -= PERIOD * round(error / PERIOD)
+    assert error == pytest.approx(-corner.OFFSET_HALF_WIDTH, abs=0.01 * PS)
+    ramp_cycles = 2 * corner.OFFSET_HALF_WIDTH / corner.OFFSET_RAMP
+    assert tstop > delay + (corner.OFFSET_SETTLE + ramp_cycles + 1) * period
+    matched, _ = corner.offset_deck(env, env["netlist"], "* levels", 0.0, 18 * PS)
+    assert ".option seed" not in matched.split(".include")[0]
+
+
+def test_offset_sweep_moves_a_missed_ramp(tmp_path):
+    env = offset_env(tmp_path, {"rx": RX})
+    sweep = corner.OffsetSweep(env, tmp_path / "offset", 18 * PS, seeds=[11])
+    runs = sweep.runs()
+    assert [run.name for run in runs] == ["matched", "seed11"]
+    assert ".options seed=11" in runs[1].text and runs[1].init == ""
+    runs[1].cpu = 1.0
+
+    # A ramp whose decisions stayed early goes again further on, until the tries run out
+    def early(*_):
+        raise dm.OutsideWindow("every decision was early", +1)
+
+    original = corner.offset_balance
+    corner.offset_balance = early
+    try:
+        again = sweep.follow_up(runs[1], {})
+        assert [run.name for run in again] == ["seed11_2"]
+        assert again[0].offset[1] > runs[1].offset[1]
+        for _ in range(corner.OFFSET_TRIES - 1):
+            again[0].cpu = 1.0
+            last, again = again[0], sweep.follow_up(again[0], {})
+        assert again == [] and last.offset[2] == corner.OFFSET_TRIES
+        assert 11 in sweep.failures
+    finally:
+        corner.offset_balance = original
+    with pytest.raises(corner.BenchError, match="no balance for matched"):
+        sweep.shifts()

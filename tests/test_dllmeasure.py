@@ -12,11 +12,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from dllmeasure import (  # noqa: E402
     MeasureError,
+    OutsideWindow,
     cal_offset,
+    code_errors,
     count_offset,
     crossings,
     decode_thermometer,
     diff_crossings,
+    dither_grid,
     element_delay,
     first_reversal,
     follow,
@@ -27,11 +30,13 @@ from dllmeasure import (  # noqa: E402
     mean_over_whole_periods,
     nearest_cycles,
     phase_errors,
+    ramp_balance,
     raw_progress,
     read_raw,
     read_wrdata,
     relative_difference,
     sample_bus,
+    seed_phase_error,
     settling_area,
     total_code,
     worst_edge_error,
@@ -762,3 +767,143 @@ def test_format_params_bad_values():
         format_params({"d1_ps": float("nan")}, "title")
     with pytest.raises(MeasureError, match="one word"):
         format_params({"corner": "slow hot"}, "title")
+
+
+# ramp_balance
+
+RAMP = np.arange(-12.0, 12.01, 0.5) * PS
+
+
+def test_ramp_balance_known_turn():
+    late = (RAMP > 1.2 * PS).astype(int)
+    print(f"turn between {RAMP[late.argmax() - 1] / PS:+.2f} and {RAMP[late.argmax()] / PS:+.2f} ps")
+    assert ramp_balance(RAMP, late) == pytest.approx(1.25 * PS, abs=1e-3 * PS)
+
+    # A turn at the far side of zero moves the answer by the same amount
+    late = (RAMP > -3.8 * PS).astype(int)
+    assert ramp_balance(RAMP, late) == pytest.approx(-3.75 * PS, abs=1e-3 * PS)
+
+
+def test_ramp_balance_outside_the_window():
+    with pytest.raises(OutsideWindow) as early:
+        ramp_balance(RAMP, np.zeros(RAMP.size, dtype=int))
+    assert early.value.side == +1
+    with pytest.raises(OutsideWindow) as late:
+        ramp_balance(RAMP, np.ones(RAMP.size, dtype=int))
+    assert late.value.side == -1
+
+
+def test_ramp_balance_garbled():
+    # A decision that turns back, a ramp that runs backwards, and mismatched lengths
+    late = (RAMP > 0).astype(int)
+    late[5] = 1
+    with pytest.raises(MeasureError, match="turn 3 times"):
+        ramp_balance(RAMP, late)
+    with pytest.raises(MeasureError, match="late first"):
+        ramp_balance(RAMP, 1 - (RAMP > 0).astype(int))
+    with pytest.raises(MeasureError, match="do not grow"):
+        ramp_balance(RAMP[::-1], (RAMP > 0).astype(int))
+    with pytest.raises(MeasureError, match="errors and"):
+        ramp_balance(RAMP[:-1], (RAMP > 0).astype(int))
+    with pytest.raises(MeasureError, match="other than 0 and 1"):
+        ramp_balance(RAMP, np.full(RAMP.size, 0.5))
+
+
+# code_errors and dither_grid
+
+UPDATE_TIME = 8 * 208.333 * PS
+
+
+def locked_edges(codes, errors_by_code, guard_edges=3, settle_error=9 * PS):
+    """Edges a period apart, eight an update, the first three after each update off by settle_error."""
+    period = UPDATE_TIME / 8
+    updates = np.arange(len(codes)) * UPDATE_TIME + 0.3 * period
+    edges, errors = [], []
+    for k, code in enumerate(codes):
+        for n in range(8):
+            edges.append(updates[k] + (n + 0.5) * period)
+            errors.append(errors_by_code[code] + (settle_error if n < guard_edges else 0.0))
+    return updates, np.array(edges), np.array(errors), period
+
+
+def test_code_errors_known_grid():
+    updates, edges, errors, period = locked_edges([58, 58, 58, 59, 59, 59],
+                                                  {58: -2.0 * PS, 59: 0.5 * PS})
+    grid = code_errors(edges, errors, updates, [58, 58, 58, 59, 59, 59], 3 * period)
+    print(f"grid {dict((c, round(e / PS, 3)) for c, e in grid.items())}")
+    assert sorted(grid) == [58, 59]
+    assert grid[58] == pytest.approx(-2.0 * PS, abs=1e-6 * PS)
+    assert grid[59] == pytest.approx(0.5 * PS, abs=1e-6 * PS)
+
+    # Without the guard the settling edges pull each code late
+    grid = code_errors(edges, errors, updates, [58, 58, 58, 59, 59, 59], 0.0)
+    assert grid[58] > -2.0 * PS + 2 * PS
+
+
+def test_code_errors_garbled():
+    updates, edges, errors, period = locked_edges([58, 59], {58: -2.0 * PS, 59: 0.5 * PS})
+    with pytest.raises(MeasureError, match="update times and"):
+        code_errors(edges, errors, updates, [58], period)
+    with pytest.raises(MeasureError, match="output edges and"):
+        code_errors(edges, errors[:-1], updates, [58, 59], period)
+    with pytest.raises(MeasureError, match="no edge lies"):
+        code_errors(edges[:2], errors[:2], updates[-1:], [59], period)
+    with pytest.raises(MeasureError, match="not finite"):
+        code_errors(edges, np.full(edges.size, np.nan), updates, [58, 59], period)
+
+
+def test_dither_grid_known_and_garbled():
+    low, error, step = dither_grid({59: 0.5 * PS, 58: -2.0 * PS})
+    assert low == 58
+    assert error == pytest.approx(-2.0 * PS)
+    assert step == pytest.approx(2.5 * PS)
+    with pytest.raises(MeasureError, match="held 1 codes"):
+        dither_grid({58: 0.0})
+    with pytest.raises(MeasureError, match="held 3 codes"):
+        dither_grid({57: -4 * PS, 58: -2 * PS, 59: 0.5 * PS})
+    with pytest.raises(MeasureError, match="not adjacent"):
+        dither_grid({57: -4 * PS, 59: 0.5 * PS})
+    with pytest.raises(MeasureError, match="not later"):
+        dither_grid({58: 0.5 * PS, 59: -2.0 * PS})
+
+
+# seed_phase_error
+
+# ss-like grid: codes 32/33 at -1.5 and +1.5 ps, the loop's mean -0.2 ps, balance at +0.3 ps
+LOOP = dict(loop_error=-0.2 * PS, low_code=32, low_error=-1.5 * PS, step=3.0 * PS,
+            matched_balance=0.3 * PS)
+
+
+@pytest.mark.parametrize("shift_ps, error_ps, code", [
+    (0.0, -0.2, 32),      # matched, the loop's own figure
+    (1.1, -0.2, 32),      # stays inside the gap
+    (1.3, 2.8, 33),       # crosses code 33, one step later
+    (3.2, 2.8, 33),
+    (4.3, 5.8, 34),       # two codes later
+    (-1.7, -0.2, 32),
+    (-1.9, -3.2, 31),     # one code earlier
+    (-5.0, -6.2, 30),
+])
+def test_seed_lands_on_its_dither_pair(shift_ps, error_ps, code):
+    error, low = seed_phase_error(shift=shift_ps * PS, **LOOP)
+    print(f"shift {shift_ps:+.1f} ps: codes {low}/{low + 1}, {error / PS:+.2f} ps")
+    assert low == code
+    assert error == pytest.approx(error_ps * PS, abs=1e-6 * PS)
+
+
+def test_seed_placement_clamps_the_matched_balance():
+    # A deck balance beyond code 33 is taken just below it, so a zero shift keeps the pair
+    far = dict(LOOP, matched_balance=2.5 * PS)
+    assert seed_phase_error(shift=0.0, **far)[1] == 32
+    assert seed_phase_error(shift=0.01 * PS, **far)[1] == 33
+    near = dict(LOOP, matched_balance=-4.0 * PS)
+    assert seed_phase_error(shift=-0.01 * PS, **near)[1] == 31
+
+
+def test_seed_placement_garbled():
+    with pytest.raises(MeasureError, match="step must be a positive"):
+        seed_phase_error(shift=0.0, **dict(LOOP, step=0.0))
+    with pytest.raises(MeasureError, match="shift is not finite"):
+        seed_phase_error(shift=float("nan"), **LOOP)
+    with pytest.raises(MeasureError, match="matched balance is not finite"):
+        seed_phase_error(shift=0.0, **dict(LOOP, matched_balance=float("inf")))
