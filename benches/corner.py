@@ -857,10 +857,14 @@ def seed_figures(sweep, grid, loop_error):
         log(f"note: the offset deck's matched balance lies outside the loop's dither pair, "
             f"so it is taken at the nearer code")
     errors = []
+    reference = sweep.results["matched"]
     for seed, shift in sweep.shifts().items():
-        error, code = dm.seed_phase_error(loop_error, low_code, low_error, step, matched, shift)
-        log(f"seed {seed}: balance shift {shift / PS:+.2f} ps, dither codes {code}/{code + 1}, "
-            f"phase error {error / PS:+.2f} ps")
+        result = sweep.results[seed]
+        forward = (result["d1"] - reference["d1"]) + (result["d2"] - reference["d2"])
+        error, code = dm.seed_phase_error(loop_error, low_code, low_error, step, matched, shift,
+                                          forward)
+        log(f"seed {seed}: balance shift {shift / PS:+.2f} ps, of which {forward / PS:+.2f} ps in "
+            f"rx and outbuf, dither codes {code}/{code + 1}, phase error {error / PS:+.2f} ps")
         errors.append(error / PS)
     return errors
 

@@ -607,21 +607,25 @@ def dither_grid(grid):
     return low, float(grid[low]), float(step)
 
 
-def seed_phase_error(loop_error, low_code, low_error, step, matched_balance, shift):
+def seed_phase_error(loop_error, low_code, low_error, step, matched_balance, shift, forward):
     """Phase error and lower dither code of a seed whose balance moved by shift.
 
-    The matched balance is placed between the loop's two dither codes, clamped to that gap,
-    and the seed's balance is moved from there. The seed dithers on the pair of codes around
-    its balance, and its error is the loop's matched error moved by whole codes.
+    shift is the seed's phase error at the detector's balance less the matched one, and forward
+    the part of it that the seed's receiver and output buffer add to every code (their delays
+    less the matched ones). Only the rest moves the balance along the line, so only the rest
+    moves the dither pair. The matched balance is placed between the loop's two dither codes,
+    clamped to that gap, the seed dithers on the pair of codes around its moved balance, and its
+    error is the loop's matched error moved by whole codes and by the forward part.
     """
     for value, what in ((loop_error, "loop error"), (low_error, "error of the lower code"),
-                        (matched_balance, "matched balance"), (shift, "shift")):
+                        (matched_balance, "matched balance"), (shift, "shift"),
+                        (forward, "forward shift")):
         if not math.isfinite(value):
             raise MeasureError(f"{what} is not finite: {value!r}")
     _positive(step, "step")
     position = min(max((matched_balance - low_error) / step, 0.0), math.nextafter(1.0, 0.0))
-    moved = math.floor(position + shift / step)
-    return loop_error + moved * step, int(low_code) + moved
+    moved = math.floor(position + (shift - forward) / step)
+    return loop_error + moved * step + forward, int(low_code) + moved
 
 
 def format_params(values, title):

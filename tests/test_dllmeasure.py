@@ -885,7 +885,7 @@ LOOP = dict(loop_error=-0.2 * PS, low_code=32, low_error=-1.5 * PS, step=3.0 * P
     (-5.0, -6.2, 30),
 ])
 def test_seed_lands_on_its_dither_pair(shift_ps, error_ps, code):
-    error, low = seed_phase_error(shift=shift_ps * PS, **LOOP)
+    error, low = seed_phase_error(shift=shift_ps * PS, forward=0.0, **LOOP)
     print(f"shift {shift_ps:+.1f} ps: codes {low}/{low + 1}, {error / PS:+.2f} ps")
     assert low == code
     assert error == pytest.approx(error_ps * PS, abs=1e-6 * PS)
@@ -894,16 +894,32 @@ def test_seed_lands_on_its_dither_pair(shift_ps, error_ps, code):
 def test_seed_placement_clamps_the_matched_balance():
     # A deck balance beyond code 33 is taken just below it, so a zero shift keeps the pair
     far = dict(LOOP, matched_balance=2.5 * PS)
-    assert seed_phase_error(shift=0.0, **far)[1] == 32
-    assert seed_phase_error(shift=0.01 * PS, **far)[1] == 33
+    assert seed_phase_error(shift=0.0, forward=0.0, **far)[1] == 32
+    assert seed_phase_error(shift=0.01 * PS, forward=0.0, **far)[1] == 33
     near = dict(LOOP, matched_balance=-4.0 * PS)
-    assert seed_phase_error(shift=-0.01 * PS, **near)[1] == 31
+    assert seed_phase_error(shift=-0.01 * PS, forward=0.0, **near)[1] == 31
+
+
+@pytest.mark.parametrize("shift_ps, forward_ps, error_ps, code", [
+    (1.0, 1.0, 0.8, 32),    # a slower receiver moves every code, not the dither pair
+    (-1.0, -1.0, -1.2, 32),
+    (1.0, -2.0, 0.8, 33),   # the balance moved 3 ps along the line, less 2 ps in the buffers
+    (-2.5, 0.5, -2.7, 31),  # 3 ps the other way, plus 0.5 ps in the buffers
+])
+def test_seed_forward_shift_moves_every_code(shift_ps, forward_ps, error_ps, code):
+    error, low = seed_phase_error(shift=shift_ps * PS, forward=forward_ps * PS, **LOOP)
+    print(f"shift {shift_ps:+.1f} ps, forward {forward_ps:+.1f} ps: codes {low}/{low + 1}, "
+          f"{error / PS:+.2f} ps")
+    assert low == code
+    assert error == pytest.approx(error_ps * PS, abs=1e-6 * PS)
 
 
 def test_seed_placement_garbled():
     with pytest.raises(MeasureError, match="step must be a positive"):
-        seed_phase_error(shift=0.0, **dict(LOOP, step=0.0))
+        seed_phase_error(shift=0.0, forward=0.0, **dict(LOOP, step=0.0))
     with pytest.raises(MeasureError, match="shift is not finite"):
-        seed_phase_error(shift=float("nan"), **LOOP)
+        seed_phase_error(shift=float("nan"), forward=0.0, **LOOP)
+    with pytest.raises(MeasureError, match="forward shift is not finite"):
+        seed_phase_error(shift=0.0, forward=float("nan"), **LOOP)
     with pytest.raises(MeasureError, match="matched balance is not finite"):
-        seed_phase_error(shift=0.0, **dict(LOOP, matched_balance=float("inf")))
+        seed_phase_error(shift=0.0, forward=0.0, **dict(LOOP, matched_balance=float("inf")))

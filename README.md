@@ -134,9 +134,16 @@ the line comes up right from any power-up state, and a load walks in at about tw
 
 The fine line is a driver into eight switched MOS-capacitor units and a restoring stage. Eight
 units on add one coarse step. The main line uses seven (fine codes 0 to 7), so a fine move past 7
-carries into the coarse code. trim[2:0] sets the driver strength, and a higher code gives a shorter
-span (2.74 to 1.64 ps a step at tt over trims 0 to 7). It also moves the delay at fine code 0 by
-4.0 ps at tt, which is listed. fine_th is retimed inside the cell while the line output is low.
+carries into the coarse code. trim[2:0] sets the load of every unit: each unit carries 2, 4 and
+8-fin MOS capacitors whose source and drain sit on three trim rails, so a unit that is off adds no
+trimmed load and the delay at fine code 0 stays put. At tt a step runs from 2.70 ps at trim 0 to
+1.64 ps at trim 7, and code 0 moves by less than 0.005 of a step over the trim range. fine_th is
+retimed inside the cell while the line output is low.
+
+span_cal weighs two fine lines with every unit on against two coarse elements and two fine lines
+with every unit off, on paths that share their first element, so the mismatch of one element or one
+fine line counts half in each step. A saff decides which path arrives first, and late says the span
+is short. The controller's binary search of trim reads one decision a step.
 
 The detector's sampling flop (`saff_isolated`) is clocked by fb and samples the shaped reference.
 It precharges its pair drains while fb is low and drives its SR latch through two inverters, so
@@ -151,6 +158,18 @@ decisions. The flop balances with fb about 6.8 ps ahead of the shaped reference 
 The measure array times fb against the next shaped reference edge. Its control cell takes the stop
 from the shaper's `tap`, the shaped edge while still at full swing, and the start from fb itself.
 The array's elements are coarse-line NAND steps, so the count is in coarse steps at every corner.
+meas_ctrl passes one start edge after arm and the first tap edge behind it, however close. Its
+start and stop paths are four matched inverter stages each, and the stop side is enabled by the
+third start stage, so a tap edge that follows the start by 0 ps, or leads it by up to 2.5 ps (5 ps
+at ss with doubled wires), is still taken and counts 0. Fine code 4 of the load covers that lead.
+
+Mismatch is a 15 mV threshold offset on every device, whatever its size, so matching comes only
+from splitting a device into repeated instances. The receiver's p pair is six copies of four fins
+and its n pair ten copies of two fins, outbuf's first stage five copies of one fin and its output
+stage four copies of five fins, and the detector's sampling pair two copies of one fin. The
+receiver's p pair in two-fin copies left ngspice without an operating point, and splitting the
+edge shapers slowed the detector deck by half again for about 1 ps of sigma, so they keep their
+earlier sizes.
 
 ### Controller
 
@@ -239,6 +258,19 @@ and of the area of |phase error − final phase error| until lock. At ff the pre
 reset releases while the line still holds the entry code, so the first update reads a decision
 made at the entry point, reverses at once and walks one code an update. The model does the same,
 and lock comes at cycle 123 in the model and 124 on transistors.
+
+Beside these two runs the loop bench runs the open-loop offset deck once with matched devices
+and once for each of the 20 fixed mismatch seeds, in the same three slots. The deck drives lout
+from a 25 ps source through 100 ohm into a copy of the fine line's output stage, so lout has the
+edge rate it has in the loop, and moves it 0.5 ps later every cycle over ±8 ps. It holds the pad
+clock, rx, ref with the loads it has in `dll_loop`, ref_delay, the shaper, the replica, bbpd, and
+outbuf into its next stage, and finds the phase error at which the detector's decision turns,
+with the seed's rx and outbuf delays there. The part of a seed's shift that its rx and outbuf add
+to every code goes straight into its phase error. The rest moves the balance along the line, and
+is placed on the code grid that the loop run measured (its two locked codes and the error of
+each), so the seed's phase error is the error at the midpoint of the two codes the loop would
+dither between there. loop.phase_error_ps is printed for the matched loop run first and then once
+a seed.
 
 Every transient of the corner script uses a 1.5 ps ceiling, chosen by the convergence check R3:
 

@@ -233,3 +233,91 @@ after one step, and the loop walked one code an update from code 86, locking at 
 holds the entry code, where fb at ff lies in the detector's late half cycle, and the new code takes
 a few cycles to walk in. The model starts the same way and locks at cycle 123, so the agreement
 figure holds (10%). It is left as it is, and the lock time of the loop run at ff carries it.
+
+## Every mismatch seed drew the same offsets
+In the first offset runs at tt, seeds 11 and 23 both balanced at −2.70 ps with d1 at 24.10 ps. The
+seed had been set with rndseed in each run folder's .spiceinit, which ngspice 45 ignores for agauss,
+and the corner header carries a seed option of its own, of which ngspice keeps the first it reads.
+Every mismatch deck now puts `.options seed=N` ahead of the header. A two-device deck gives
+different draws for two seeds and the same draw for one seed run twice.
+
+## Mismatch spread past ±8 ps
+With 15 mV on every device, the offset deck on the earlier cells spread the balance with a sigma of
+4.11 ps at tt and placed seed 37 at +8.75 ps. The receiver alone gave 2.75 ps, the detector pair,
+the shapers and outbuf about 1 ps each. The receiver's pairs, outbuf and the detector's sampling
+pair are now split into repeated instances, each with its own offset. The loop bench at tt then
+placed every seed between −4.85 and +3.86 ps.
+
+## Two-fin p copies stalled the receiver
+With the receiver's p pair split into eleven two-fin copies, the replica bench found no operating
+point at tt and ff (node xrx.ptail), and a detector-deck transient took 5.6 times as long. The n
+pair in two-fin copies and the p pair in four-fin copies run normally, so the p pair is six copies
+of four fins. One seed still stopped with "timestep too small" at the same node, so the offset,
+replica and detector decks start from zero volts.
+
+## Offset read past the end of the run at ss
+The first ss offset sweep failed with "lout to fb: no edge follows", since the last lout edge's fb
+lands after the stop time when the replica takes 83 ps. Only lout edges with a full period after
+them are read.
+
+## Fine ramp did not reach vddl at ss
+In an ss fine block run of the first unit-load trim, the 3-fin PMOS driver lifted the ramp only to
+0.52 V with seven units on at trim 0, so the step stopped growing with load (2.15 ps at trim 3,
+2.13 ps at trim 0). The driver had been sized for the old, lighter units. It is now 10 fins, and
+the ss block run gives 2.47 to 3.57 ps a step over trims 7 to 0.
+
+## Trim rails hid part of the load
+With rail NMOS of 4, 8 and 16 fins, the tt fine block run gave 1.90 ps a step at trim 7 and
+2.35 ps at trim 0, against 2.07 and 2.56 ps with the rails tied to ideal sources. A shared rail
+follows the plates of every unit that is on. Each rail NMOS now has four fins for each capacitor
+fin of one unit (8, 16 and 32).
+
+## Trim rails switched too slowly for span_cal
+In the ss fine bench, seeds 71 and 97 decided late at trims 0 to 3 but early at 4, and four other
+seeds were late at 3 but early at 4. The 1-fin first inverters drove up to 48 fins of rail-driver
+gate, so a rail took over 100 ps to settle and span_cal judged a trim on moving rails. The first
+inverters are now 1, 2 and 4 fins, a rail settles about 40 ps after the trim edge, and every
+seed's decisions are ordered by trim.
+
+## Fine bench read the cycles after power-up
+In the first tt fine bench, four seeds read a first fine step of 17 to 20 ps with fine 0 16 ps
+short, and three read late at trim 0. With uic the coarse head's select latches start at zero, so
+the first edge took coarse 1. The sweep deck starts those latches at coarse 2, and the calibration
+deck skips two cycles.
+
+## span_cal trimmed one seed to 1.28 coarse steps
+span_cal compared one fine span against one coarse element. In a matched ss block run it called a
+26.3 ps span short against a 23.7 ps step. Three attempts followed: 0.4 fF on short_out left three
+ss seeds late at every trim (ratios up to 1.34); sharing span_cal's first element between the
+paths with 1 fF gave 0.865 to 1.284 at tt, 0.817 to 1.228 at ss and 0.883 to 1.268 at ff, seed 83
+worst each time, whose two first span_cal elements lay 3.8 ps further apart than matched. A split of
+span_cal's error at tt put about 0.74 ps a step in the single element, 0.75 ps in the pair of fine
+lines and 0.4 ps in the flop. In the fourth attempt span_cal weighs two fine spans against two
+elements, with 1.75 fF on short_out, and the seeds read give 0.867 to 1.115 at tt, 0.811 to 1.123
+at ss and 0.875 to 1.170 at ff. It costs 222 devices.
+
+## Coarse select latch lost a move under mismatch
+In the fine bench's sweep decks, seeds 41 and 101 at tt and ff and seed 101 at ss never took the
+move from coarse 2 to 3 in the main line's head, and seed 101 at ss read a coarse step of 0.04 ps.
+When in falls, element 2's slave pass device pulls sample_b low from qb = 0 against the master's
+1-fin keeper, the master flips back, q and qb hang near 0.35 V for about 60 ps, and the old select
+stays. This is open and listed. The fine bench reports those seeds as unread and fails.
+
+## Measurement skipped a stop close behind the start
+In a control-cell sweep at ss with doubled wires, meas_ctrl missed every stop from 0 to 15 ps
+behind the start (the case of an earlier CI run, where fb led ref_tap by 20.5 ps and the array
+counted 7 instead of 0). ready, set by start_e through a three-high pull-up, finished about 17 ps
+after ref_d had risen, and a risen ref_d blocks it. Two more inverters on each matched path put
+ref_d three stages behind start_e, and the armed latch now takes start_b, so start_e drives ready
+alone. The window deck then took every stop from 0 to 40 ps at tt and at ss with doubled wires.
+
+## No common release serves an odd exit at a carry
+The carry bench moved sel and the fine code together over one period at the two carries nearest
+lock. At tt and 4.8 GHz every release phase gave a mixed edge at element 7, while element 6 left a
+window of 26 ps. ss, ff and tt at 3.2 GHz gave the same picture. An edge through an odd exit uses
+the select taken when the edge before it passed, a full period earlier, and takes the fine code
+270 to 418 ps after that. Two ref-timed retimers of the bus were tried. The first wrote the old
+code back through a keeper fed from its loaded output. The second, with its own keeper inverter,
+kept a 191 ps window at element 6 but reached the line 86.5 ps after the pad edge, inside element
+7's setup. The fine code must lag sel by one period at an even exit and two at an odd one. This is
+open and listed.
