@@ -71,7 +71,7 @@ wire2: netlists
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists
-	signoff run sweeps/leidelaylock_crossings.toml
+	signoff run sweeps/leidelaylock_crossings.toml --only spec
 
 # Time the whole deck over ten reference cycles at tt
 rate: netlists

@@ -83,6 +83,10 @@ MEASURE_ARM_FALL = PERIOD + 100e-12
 MEASURE_TAPS = 7
 THRESHOLD_RATIO = 0.65
 
+# Bisection steps of the detector deck around its balance, and of its block run
+DETECTOR_FINE_STEPS = "    let steps = 9\n"
+DETECTOR_BLOCK_STEPS = "    let steps = 3\n"
+
 # Offset deck: the line output ramps later by OFFSET_RAMP a cycle over twice the half width
 # around its centre, read from cycle OFFSET_SETTLE on
 OFFSET_RAMP = 0.5e-12
@@ -611,12 +615,21 @@ def measure_params(waves, vdd):
 
 
 def detector_deck(env):
-    """The detector deck with the corner's header and cells included after its title."""
+    """The detector deck with the corner's header and cells included after its title.
+
+    The model needs the balance only, so the bisections after a late and after an early
+    decision stop at 75 fs instead of about 1 fs. That saves twelve of the deck's 34 transients.
+    The detector bench itself keeps the fine steps that resolve its window.
+    """
     path = ROOT / "benches" / "detector.sp"
     if not path.is_file():
         raise BenchError(f"missing {path}")
     title, _, body = path.read_text().partition("\n")
     body = body.replace("$ROOT", str(ROOT))
+    if body.count(DETECTOR_FINE_STEPS) != 1:
+        raise BenchError(f"the detector deck has no single line '{DETECTOR_FINE_STEPS.strip()}' "
+                         f"to shorten")
+    body = body.replace(DETECTOR_FINE_STEPS, DETECTOR_BLOCK_STEPS)
     return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{body}"
 
 

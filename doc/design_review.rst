@@ -135,7 +135,8 @@ Second review of the plan
      - Run the replica path, shapers and detector over the fixed mismatch seeds and add each
        seed's offset to the locked error.
      - loop.phase_error_ps with mismatch seeds
-     - open, the mismatch runs are not built
+     - built; the loop bench prints the phase error of each of the 20 seeds at every corner
+       (R5)
    * - S3
      - At a coarse carry, element 9 takes its new select at once while the fine code waits for
        the next edge to leave the line, so one edge sees (10,7) and is 7 LSB late.
@@ -143,8 +144,10 @@ Second review of the plan
      - Release sel and fine_th from one ref-timed event, and force carries both ways in the
        loop bench.
      - loop.worst_edge_error_ps with forced carries
-     - open, seen in the first tt loop run: one edge at -8.4 ps and one at +22.4 ps at a
-       carry between codes 63 and 64
+     - open. The carry bench showed that no common release serves an odd exit element, whose
+       edge uses the select taken a full period earlier: mixed_edges 8, 8, 6 and 10 at tt,
+       ss, ff and tt at 3.2 GHz. The fine code must lag sel by one period at an even exit and
+       two at an odd one
    * - S4
      - rst_n reaches only stop_sync, so the controller cannot tell a reset from a clock stop
        and keeps its code after a reset at a new frequency.
@@ -192,13 +195,13 @@ Review of the first loop
      - high
      - Centre the systematic part within ±2 ps, then split critical devices.
      - loop.phase_error_ps for every seed at every corner
-     - systematic part built (ref_delay re-centred on the detector bench); mismatch runs open
+     - built; the receiver, outbuf and detector pairs are split into repeated instances (R5)
    * - R15
      - Only 4.8 GHz had run on transistors.
      - medium
      - Recorded make targets at 3.2 and 4.0 GHz, model rows at three frequencies.
      - make sweep, model.*_cycles
-     - model rows built; make sweep open
+     - built; make sweep recorded as R6
    * - R16
      - The loop bench loaded the kit's OSDI file from a literal path.
      - medium
@@ -210,7 +213,8 @@ Review of the first loop
      - medium
      - Place each seed's balance on the loop run's code grid.
      - loop.phase_error_ps for every seed
-     - open, the mismatch runs are not built
+     - built; the part of a seed's shift in rx and outbuf is added to every code, and only the
+       rest moves the dither pair
    * - R18
      - A preset three codes from a rough estimate leaves no phase step to compare.
      - high
@@ -224,8 +228,8 @@ Review of the first loop
      - medium
      - Arm the measurement on the first update after reset, trim the unit load.
      - controller bench residual cases, model.mcd_lock_cycles
-     - arm built (14 LSB residual locks at 123 cycles in the controller bench); unit-load trim
-       open
+     - built; the fine line trims the unit load, and fine code 0 moves by under 0.005 of a step
+       over the trim range with matched devices (fine.trim_zero_shift_lsb)
    * - R20
      - The replica counted span_cal as a nand_step input on ref.
      - low
@@ -237,4 +241,5 @@ Review of the first loop
      - medium
      - Take every stop edge from zero lead, and sweep the interval from 0 to 40 ps.
      - a measure bench at each corner, make wire2
-     - open
+     - built; meas_ctrl's matched paths are four stages each, and the window bench takes every
+       stop from 0 to 40 ps (window.missed_stops)

@@ -96,6 +96,9 @@ that run's folder.
 | `make sim` | Runs the loop bench at tt through `signoff sim` and prints its figures |
 | `make test` | Runs everything CI runs: netlists, RTL lint, the controller's Icarus benches, the pytest tests and `signoff run` |
 | `make wire2` | Runs every bench again with wire loads doubled, outside CI (`sweeps/leidelaylock_wire2.toml`) |
+| `make sweep` | Runs the measurement at 3.2 and 4.0 GHz and the closed loop at 3.2 GHz on transistors at tt, ss and ff, outside CI, and writes `build/sweep/sweep.txt` |
+| `make coldstart` | Runs reset, measurement, load, trim search and lock in one transistor run at tt and 4.8 GHz, outside CI, and writes `build/coldstart/coldstart.txt` |
+| `make crossings` | Runs each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors), outside CI (`sweeps/leidelaylock_crossings.toml`) |
 | `make logic-bench` | Runs the controller bench closed around the model, and the reset test |
 
 `bash .ci/run` installs the packages the build uses, runs `make test` and prints `signoff/pending`.

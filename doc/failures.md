@@ -321,3 +321,12 @@ code back through a keeper fed from its loaded output. The second, with its own 
 kept a 191 ps window at element 6 but reached the line 86.5 ps after the pad edge, inside element
 7's setup. The fine code must lag sel by one period at an even exit and two at an odd one. This is
 open and listed.
+
+## Seed placement took a receiver shift as a code move
+The first placement moved each seed's dither pair by its whole balance shift. In the tt loop bench
+before CI run R5, seed 11's rx and outbuf were 2.35 ps faster than matched while its balance moved
++0.41 ps, so the line had to balance 2.76 ps further on, yet the seed kept the matched pair, and
+seed 71 printed −2.67 ps where its codes give −4.05 ps. A slower receiver moves every code's error
+and not the pair, so the part of the shift in rx and outbuf now goes straight into the seed's
+error and only the rest moves the pair. Worked again from the same run's log, the worst seed at tt
+went from −4.85 to −4.93 ps.
