@@ -29,51 +29,72 @@ edge_shaper copies cancel, and ref_delay cancels the detector flop's sampling de
 
 ## Results
 
-The figures below come from run R2, the CI run of this design. Transistor figures are schematic
-simulations in ngspice 45 with matched, noiseless devices. Model figures come from the real-number
-model in Icarus, whose parameters the corner script measured on transistors at the same corner in
-the same run. No noise estimate and no mismatch run is built yet. Rows not met or not built are in
-`signoff/pending`, and CI prints that list.
+The figures below come from run R5, the CI run of this design, unless a row names another run.
+Transistor figures are schematic simulations in ngspice 45 with noiseless devices, matched unless
+the row says mismatch. Mismatch is a 15 mV threshold offset on every device, drawn from 20 fixed
+seeds. Model figures come from the real-number model in Icarus, whose parameters the corner script
+measured on transistors at the same corner in the same run. No noise estimate is built yet. Rows
+not met or not built are in `signoff/pending`, and CI prints that list.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| model.mcd_lock_cycles, 3.2 / 4.0 / 4.8 GHz | 67 / 51 / 51 | 83 / 67 / 67 | 91 / 67 / 59 | 128 max | model |
-| model.fallback_lock_cycles, 3.2 / 4.0 / 4.8 GHz | 163 / 115 / 107 | 107 / 75 / 83 | 203 / 179 / 139 | 448 max | model |
-| model.relock_cycles, 3.2 / 4.0 / 4.8 GHz | 43 / 27 / 43 | 43 / 27 / 43 | 27 / 43 / 43 | 48 max | model |
+| model.mcd_lock_cycles, 3.2 / 4.0 / 4.8 GHz | 67 / 75 / 51 | 83 / 67 / 51 | 91 / 75 / 59 | 128 max | model |
+| model.fallback_lock_cycles, 3.2 / 4.0 / 4.8 GHz | 163 / 139 / 107 | 107 / 75 / 67 | 203 / 155 / 139 | 448 max | model |
+| model.relock_cycles, 3.2 / 4.0 / 4.8 GHz | 43 / 43 / 43 | 43 / 27 / 27 | 27 / 43 / 43 | 48 max | model |
 | loop.locked | 1 | 1 | 1 | 1 | schematic |
-| loop.phase_error_ps | −0.97 | −0.57 | −0.70 | −8 to +8 | schematic |
-| loop.worst_edge_error_ps | 2.06 | 1.99 | 1.54 | 10 max, stretch | schematic |
+| loop.phase_error_ps, matched | −0.49 | +0.31 | −0.32 | −8 to +8 | schematic |
+| loop.phase_error_ps, 20 mismatch seeds | −4.94 to +2.98 | −5.30 to +4.43 | −4.17 to +2.88 | −8 to +8 | schematic, mismatch |
+| loop.worst_edge_error_ps | 1.59 | 1.82 | 1.19 | 10 max, stretch | schematic |
 | loop.mcd_code_error (steps) | 0.20 | 0.18 | 0.43 | 1 max | schematic |
-| loop.step_agreement_pct | 4.4 | 9.5 | 10.0 | 20 max | schematic and model |
+| loop.step_agreement_pct | 4.4 | 5.1 | 10.0 | 20 max | schematic and model |
 | coarse.span_ps | 448.1 | 640.0 | 324.4 | 312.5 min | schematic |
 | coarse.step_min_ps / step_max_ps | 16.48 / 16.70 | 23.47 / 23.93 | 11.88 / 12.14 | | schematic |
-| coarse.min_pulse_ps | 85.2 | 76.1 | 90.3 | 60 min | schematic |
-| replica.offset_ps | +0.81 | +0.24 | +0.59 | −4.5 to +4.5, stretch | schematic |
+| coarse.min_pulse_ps | 86.3 | 76.1 | 91.4 | 60 min | schematic |
+| replica.offset_ps | +0.76 | +0.23 | +0.68 | −4.5 to +4.5, stretch | schematic |
+| fine.monotonic, seeds read | 1 (18 of 20) | 1 (20) | 1 (18 of 20) | 1 | schematic, mismatch |
+| fine.dnl_lsb, worst seed read | 0.109 | 0.129 | 0.094 | 0.5 max | schematic, mismatch |
+| fine.span_ratio, seeds read | 0.867 to 1.115 | 0.811 to 1.123, and 626.9 | 0.875 to 1.170 | 0.75 to 1.25 | schematic, mismatch |
+| fine.span_ratio_untrimmed, seeds read | 0.919 to 1.079 | 0.895 to 1.10, and 601.5 | 0.957 to 1.110 | stretch | schematic, mismatch |
+| fine.trim_zero_shift_lsb | 0.0003 | 0.0006 | 0.0042 | 1 max (own row) | schematic |
+| window.missed_stops | 0 | 0 | 0 | 0 max (own row) | schematic |
+| ripple.jitter_pp_ps | 5.18 | | | 10 max | schematic |
+| hold.power_mw | 0.518 | 0.407 | 0.689 | 2 max at tt | schematic |
+| hold.dcd_added_pct | 2.55 | 6.77 | 0.45 | 2 max, stretch | schematic |
 | logic.failures / logic.cases | 0 / 49 | | | 0 max / 8 min | controller bench, model |
 | logic.reset_unknown_bits | 0 | | | 0 max | Icarus reset test |
 
+The fine bench fails at tt and ff, and the fine rows and fine.trim_zero_shift_lsb stay in
+`signoff/pending`. In the main line's coarse head, seeds 41 and 101 at tt and ff never took the move
+from coarse 2 to 3, so their coarse step could not be read, and seed 101 at ss read a step of
+0.04 ps, which gives its ratio of 626.9. The cause is the coarse element's select latch under
+mismatch (see [Design failures](doc/failures.md), "Coarse select latch lost a move under
+mismatch"), not the fine line. Every seed that was read is monotonic with a DNL of at most 0.13 LSB
+and a trimmed span within 0.81 to 1.17 coarse steps.
+
 Each model figure is the worst of 100 fixed-seed random start phases a mode and frequency. At
-4.8 GHz the measurement run loaded coarse 7, 3 and 12 with fine 4 (counts of 5, 1 and 10), and the
-loop run locked on total codes 58/59, 29/30 and 96/97, against model lock codes of 58.7, 30.2 and
-96.7. Both planted faults were caught in R2: the majority filter that keeps its run count
-(logic.failures 3) and the measure element with an 11-fin balance gate (model.mcd_lock_cycles 243
-at ff and 3.2 GHz, 195 at tt).
+4.8 GHz the measurement run loaded coarse 7, 3 and 12 with fine 4 (counts of 5, 1 and
+10), and the loop run locked on total codes 58/59, 29/30 and 96/97, against model lock
+codes of 58.54, 29.62 and 96.30. The planted faults caught in R5 are listed under the runs below.
 
-The detector deck ran at each corner in R2 as a block run of the loop bench. Its figures are not
-judged by a row.
+The loop's phase error under mismatch is the matched loop run's error moved by each seed's shift
+of the detector balance in the offset deck, placed on the loop run's code grid:
 
-| Detector deck | tt | ss | ff | Run |
+| Static phase error, R5 | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| offset_ps, fb lag at the balance | −6.79 | −10.13 | −4.29 | R2 |
-| residual_ps, balance against a shaper driven from ref | −0.34 | −0.14 | −0.09 | R2 |
-| window_ps, balance after late less after early decisions | 0.0032 | 0.0111 | 0.0002 | R2 |
-| window_ps of the earlier sampling flop (plain saff) | 0.038 | 0.125 | 0.018 | R4 |
-| alternations of 8 at a fixed phase on the balance | 0 | 0 | 4 | R2 |
-| alternations of 8, earlier sampling flop | 8 | 8 | 8 | R4 |
+| Matched loop run (systematic and quantization) | −0.49 | +0.31 | −0.32 | ±2.0 and ±1.5 |
+| Sigma of the 20 seeds' phase errors | 2.28 | 3.00 | 1.77 | 1.7 |
+| Worst seed | −4.94 (seed 83) | −5.30 (seed 131) | −4.17 (seed 83) | ±8.0 |
+| Fine step at the dither pair | 2.18 | 2.97 | 1.72 | |
 
-The doubled-wire configuration has no recorded run of this design yet (`make wire2`). The last
-doubled-wire runs, of the earlier design in R1, locked at ss with +11.3 ps and gave a narrowest
-coarse pulse of 57.2 ps at ss. Both are listed in `signoff/pending`.
+The seeds' sigma includes the whole-code quantization of each placement. The split of the
+mismatch by block ran only on the earlier, unsplit cells at tt (offset deck alone, R10): rx and its
+replica copy 2.75 ps, the two shapers 1.01 ps, outbuf and its copy 0.95 ps and the detector pair
+0.92 ps, 4.11 ps together. Splitting the receiver's and outbuf's pairs and the detector pair
+brought the whole to 2.09 ps at tt in the offset deck.
+
+The doubled-wire configuration has no recorded run of this design (`make wire2`), and neither
+has `make crossings`. The last doubled-wire runs, of the earlier design in R1, locked at ss with
++11.3 ps and gave a narrowest coarse pulse of 57.2 ps at ss. Both are listed in `signoff/pending`.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -84,10 +105,42 @@ that run's folder.
 
 | Run | What ran |
 |---|---|
-| R2 | `.ci/run` on a clean clone of b4d2301 beside a copy of shared, with an empty HOME, on 8 cores: 2,052 s in all, of which `signoff run` took 1,770 s for the benches and 261 s for the faults. It ended in SIGNOFF OPEN with every failing item in `signoff/pending` |
-| R3 | The time-step convergence check: the loop run at tt from preset 50 for 150 cycles without the early stop, at ceilings of 1, 1.5 and 2 ps, by `benches/corner.py` on the circuits of R2 |
+| R5 | `.ci/run` on a clean clone of 5ad2a5f beside a copy of shared, with an empty HOME, on 8 cores: 3,573 s in all, of which `signoff run` took 3,202 s for the benches and 345 s for the faults. It ended in SIGNOFF OPEN with every failing item in `signoff/pending`. `make sweep` (R6) ran beside it at the lowest priority |
+| R6 | `make sweep` at tt, ss and ff, started on the tree of this stage before span_cal's last change (span_cal is idle in these runs after its search) and run beside CI R5 at the lowest priority, 141.7 minutes of wall time |
+| R7 | `make coldstart` at tt, on the same tree as R6, before span_cal's last change |
+| R10 | Scratch runs of this stage outside signoff: the fine bench at each step of its four span_cal attempts, the carry bench, the offset deck by block on the earlier cells, and the window control-cell sweep |
+| R2 | The CI run of the previous stage, on the cells before the pairs were split |
+| R3 | The time-step convergence check: the loop run at tt from preset 50 for 150 cycles without the early stop, at ceilings of 1, 1.5 and 2 ps, on the circuits of R2 |
 | R4 | The detector deck with bbpd's sampling flop a plain saff, at tt, ss and ff, previous decisions forced ±1 ps |
-| R1 | The CI run of the earlier design (first closed loop), quoted here only for its doubled-wire figures |
+| R1 | The CI run of the first closed loop, quoted only for its doubled-wire figures |
+
+The planted faults caught in R5 are the majority filter that keeps its run count (logic.failures)
+and the measure element with an 11-fin balance gate (model.mcd_lock_cycles). The fine unit
+switched by an NMOS (`tests/faults/fine_unit_switch_type.patch`) gave fine.monotonic = 0 on every
+seed read at tt in R10, but it is not a fault of the configuration yet, because the fine rows fail
+without it.
+
+### Measurement at 3.2 and 4.0 GHz, and the cold start
+
+`make sweep` (R6) measured at the entry point and loaded these codes, against the model's lock code
+from block runs at the same corner:
+
+| Total code, R6 | tt | ss | ff |
+|---|---|---|---|
+| 3.2 GHz: model lock code, loaded code, error in steps | 108.65, 108, −0.08 | 64.78, 68, +0.40 | 165.20, 172, +0.85 |
+| 4.0 GHz: model lock code, loaded code, error in steps | 78.52, 84, +0.68 | 43.69, 44, +0.04 | 123.76, 132, +1.03 |
+| 3.2 GHz loop from nine codes below the model | locked at cycle 124, −0.54 ps, codes 108/109, worst edge 1.62 ps | stopped one edge short of its reading window (see below) | stopped at 4.16 ns, time step too small at xrx.amp |
+
+At ff and 4.0 GHz the load lands just past one step from the model's lock code, since the measure
+element is about 4% short of the coarse step at ff. At ss the loop run was stopped by its own lock
+rule one output edge short of the filter period that its reading needs. Both are listed, with the
+ff failure, in `signoff/pending`.
+
+`make coldstart` (R7) ran reset, measurement, load, trim search and lock in one transistor run of
+`dll_analog` at tt and 4.8 GHz. Reset released at cycle 6, the array counted 5 and the controller
+loaded 60 (coarse 7, fine 4), the trim search went 4, 6, 5, 4 and kept trim 4, and lock came 51
+cycles after reset, as the model's worst of 100 starts (51). The loop locked on codes 58/59 with
+−0.49 ps, worst edge 1.59 ps. The run took 22.7 CPU minutes and its block runs 12.8.
 
 ## Commands
 
@@ -296,22 +349,57 @@ schematic runs of both decks at each corner before R2 (`signoff sim` of the new 
 of the earlier one, which held each code almost two periods) the delays agreed within 0.03 ps. A lost or added edge at the output
 gives min_pulse_ps = 0.
 
+### Fine, supply and window benches
+
+`benches/fine.py` runs each of the 20 mismatch seeds in two decks. The first is span_cal alone,
+stepped through every trim with one decision each, and dll_ctrl's binary search, with its fourth
+decision and cal_fail, is then applied to those decisions in the script. The second deck is a
+five-element coarse head, the main fine line, outbuf into its next stage and the replica, swept
+over fine codes 0 to 7 at the chosen trim and at trim 4, with a move from coarse 2 to 3 for the
+coarse step. A matched run gives fine.trim_zero_shift_lsb. The span_cal deck draws the seed's
+offsets and the main-line deck the next seed's, since two decks of different netlists with one
+seed give their first devices the same offsets.
+
+`benches/supply.py ripple` holds the code nearest the model's 4.8 GHz lock code in `dll_loop`,
+with vdd clean and 14 mV peak-to-peak of 50 MHz on vddl. The 96-cycle ripple period runs as four
+parts side by side, each starting four cycles early with the ripple phase continued and running
+two cycles into the next part, and the bench fails if the shared edges differ by more than 0.1 ps.
+`benches/supply.py hold` holds the same code in `dll_analog`, with the controller's outputs held
+by bench sources and its inputs loaded by one INVx1 input each, and averages the power of vdd and
+vddl over 16 cycles after 8 settling cycles. dcd_added_pct is the magnitude of the change in duty
+cycle from the pad to dqs_out, and its sign is logged.
+
+`benches/window.sp` drives meas_ctrl and the measure array from the replica and the reference
+shaper, moves fb 5 ps earlier against ref_tap every three cycles, for start-to-stop intervals
+from −10 to +40 ps, arms the array before each interval, and checks that the array took the first tap edge behind the start and
+counted within one of the interval over the element delay.
+
+`benches/carry.py` holds the four codes around a coarse carry near lock, then moves across the
+carry up and down at release phases spread over one period, with sel and fine_th driven together
+by bench sources, and counts the dqs_out edges that took a mixed code. It also times the design's
+own release, ck_div from div8 and the controller's outputs through the bridges. It is a bench of
+`benches/list.toml` for `signoff sim` with no row yet, since its figure still misses.
+
 ### CI time
 
-signoff runs at most eight benches at a time. The loop bench at one corner sets CI's wall time.
-In R2 the loop benches at tt and ss started with the coarse and model benches, and the ff loop
-bench started seven minutes later, when the first slots freed, and ended last. CI took 34 minutes.
+signoff runs at most eight benches at a time, and a bench may run several ngspice processes side by
+side. In R5 the loop benches at tt and ss started first, and the ff loop bench started ten minutes
+later, behind other benches, and ended last. CI took 59.6 minutes, just inside its bound of 60 and
+far over its aim of 30. The block runs, about 10 CPU minutes each, run in 13 benches (loop, model,
+hold and ripple, and the fault on the model bench), and the next stage must cut them or start the
+loop benches first.
 
-| Bench in R2 | ngspice CPU minutes a corner, tt / ss / ff | Wall minutes a corner |
-|---|---|---|
-| loop: block runs, then measurement and loop runs side by side | 23.7 / 21.9 / 28.8 | 19.7 / 18.5 / 22.4 |
-| of which the block runs (path, measure, fine, detector) | 8.3 / 8.2 / 7.9 | about 5 |
-| of which the measurement run and the loop run | 3.0 and 12.4 / 2.8 and 10.9 / 3.2 and 17.7 | |
-| model: block runs and 900 model runs | 8.4 / 8.3 / 8.6 | 7.1 / 7.4 / 7.2 |
-| coarse: one deck, 14.8 ns | about 9 (one process, its wall time under load) | 9.1 / 8.6 / 9.5 |
-| replica | under 0.3 | 0.3 |
-| logic (no corners) | Icarus, 3 s | 0.05 |
-| faults: the model bench at three corners, the controller bench once | about 25 in all | 4.4 |
+| Bench in R5 | ngspice CPU minutes a corner, tt / ss / ff |
+|---|---|
+| loop: block runs, measurement, loop and 21 offset runs | 41.4 / 39.5 / 46.3 |
+| of which the loop run | 17.0 / 15.4 / 22.3 |
+| of which the offset deck | 9.0 / 9.0 / 8.4 |
+| model: block runs and 900 model runs | 11.3 / 11.5 / 11.3 |
+| fine: 20 seeds, two decks each, and a matched run | 17.1 / 16.6 / 18.4 |
+| hold: block runs and the hold deck | 18.1 / 16.6 / 18.7 |
+| ripple at tt: block runs, four parts and a quiet run | 33.7 |
+| coarse, window, replica: one deck each | about 9, about 11, under 0.3 |
+| faults: the model bench at three corners, the controller bench once | about 35 in all |
 
 The detector deck is also a bench of its own in `benches/list.toml`, for `signoff sim`, but signoff
 runs no bench that no row uses, so in CI it runs only as a block run.

@@ -330,3 +330,25 @@ seed 71 printed −2.67 ps where its codes give −4.05 ps. A slower receiver mo
 and not the pair, so the part of the shift in rx and outbuf now goes straight into the seed's
 error and only the rest moves the pair. Worked again from the same run's log, the worst seed at tt
 went from −4.85 to −4.93 ps.
+
+## 3.2 GHz loop walked the wrong way first
+In a 24-cycle trial of the 3.2 GHz loop at tt from preset 100 (model lock code 108.85), the first
+update moved the code down to 98, and the loop then walked one code an update. The first decision
+was made while the line still walked in from the entry code, as in the ff loop run of R2, and the
+model does the same at tt and ff, holding lock for a filter period at about cycle 172. The 3.2 GHz
+loop of make sweep is capped at 256 cycles instead of the loop bench's 220.
+
+## ff loop at 3.2 GHz lost its time step in the receiver
+In make sweep (R6), the ff loop run at 3.2 GHz stopped at 4.16 ns with "Timestep too small" at
+node xdll.xrx.amp, the receiver's output stage input, with the receiver's pairs split into
+repeated instances. The same receiver ran through the ff loop bench at 4.8 GHz and the ff
+measurement at 3.2 GHz. This is open and listed, with the earlier operating-point failures of
+the split receiver in mind.
+
+## Hold and window benches timed out in CI
+In the first CI run of this stage, hold.power_mw and window.missed_stops were not measured at any
+corner. Both benches had time-outs of 20 and 15 minutes set from runs on a quiet machine (13 CPU
+minutes of block runs and 5 of the hold deck, 11 CPU minutes of the window deck), and under CI's
+load they took more than twice as long. Their time-outs are now 45 and 40 minutes, and the fine
+bench's 30. The detector deck's bisections after a late and an early decision stop at 75 fs in the
+block runs, which needs only the balance, so each block run takes twelve transients fewer.
