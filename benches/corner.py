@@ -382,6 +382,20 @@ def run_side_by_side(runs, osdi, slots=SLOTS, follow_up=None):
 
 # Block runs
 
+def select_latch_ic(coarse, elements, vdd, prefix=""):
+    """.ic lines that start the first elements' select latches at a coarse code.
+
+    prefix is the hierarchy of the coarse line's elements and of its qb nets, with its dot.
+    """
+    lines = []
+    for j in range(elements):
+        level = vdd * (j >= coarse)
+        for node, value in ((f"xstep{j}.q", level), (f"qb{j}", vdd - level),
+                            (f"xstep{j}.sample", level), (f"xstep{j}.sample_b", vdd - level)):
+            lines.append(f".ic v({prefix}{node})={value:.4f}")
+    return "\n".join(lines)
+
+
 def path_deck(env):
     """Closed-loop blocks with the codes held: coarse 10, then the entry point."""
     vdd = env["vdd"]
@@ -396,18 +410,13 @@ def path_deck(env):
     sources += [f"v{name} {name} 0 {vdd * ((TRIM_MID >> i) & 1):.4f}" for i, name in enumerate(TRIM)]
     # Start every element's select latch at coarse 10, since the line would walk there from
     # power-up two elements a cycle
-    ic = []
-    for j in range(COARSE_BITS):
-        level = vdd * (j >= PATH_HIGH_CODE)
-        for node, value in ((f"xstep{j}.q", level), (f"qb{j}", vdd - level),
-                            (f"xstep{j}.sample", level), (f"xstep{j}.sample_b", vdd - level)):
-            ic.append(f".ic v(xdll.xcoarse.{node})={value:.4f}")
+    ic = select_latch_ic(PATH_HIGH_CODE, COARSE_BITS, vdd, "xdll.xcoarse.")
     save = (["ck_p", "ck_n", "xdll.ref", "xdll.cout", "xdll.lout", "dqs_out", "fb", "ref_tap",
              "xdll.ref_p", "xdll.ref_n"]
             + [f"xdll.xcoarse.fwd{i}" for i in range(PATH_HIGH_CODE)])
     fields = {"header": env["header"], "netlist": env["netlist"], "levels": levels(),
               "vdd": f"{vdd:.4f}", "codes": "\n".join(sources), "sel": bus(SEL),
-              "fine": bus(FINE), "trim": bus(TRIM), "ic": "\n".join(ic),
+              "fine": bus(FINE), "trim": bus(TRIM), "ic": ic,
               "save": " ".join(f"v({n})" for n in save),
               "ceiling": f"{CEILING:.3e}", "tstop": f"{PATH_CYCLES * PERIOD:.6e}"}
     fields.update(pad_fields(vdd))

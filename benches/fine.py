@@ -290,13 +290,7 @@ def cal_run(env, paths, name, seed):
 
 def head_ic(vdd):
     """Select latches of the coarse head at the entry code, as the line holds them after a load."""
-    lines = []
-    for j in range(HEAD_ELEMENTS):
-        level = vdd * (j >= ENTRY_COARSE)
-        for node, value in ((f"xstep{j}.q", level), (f"qb{j}", vdd - level),
-                            (f"xstep{j}.sample", level), (f"xstep{j}.sample_b", vdd - level)):
-            lines.append(f".ic v({node})={value:.4f}")
-    return "\n".join(lines)
+    return corner.select_latch_ic(ENTRY_COARSE, HEAD_ELEMENTS, vdd)
 
 
 def sweep_run(env, paths, name, seed, rows):

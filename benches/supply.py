@@ -239,14 +239,7 @@ def code_sources(code, vdd):
 def latch_ic(code, vdd, prefix):
     """Every coarse select latch at the held code, since the line walks in only two
     elements a cycle from power-up."""
-    coarse = code // FINE_CODES
-    lines = []
-    for j in range(COARSE_BITS):
-        level = vdd * (j >= coarse)
-        for node, value in ((f"xstep{j}.q", level), (f"qb{j}", vdd - level),
-                            (f"xstep{j}.sample", level), (f"xstep{j}.sample_b", vdd - level)):
-            lines.append(f".ic v({prefix}.{node})={value:.4f}")
-    return "\n".join(lines)
+    return corner.select_latch_ic(code // FINE_CODES, COARSE_BITS, vdd, prefix + ".")
 
 
 def logic_loads(nets):

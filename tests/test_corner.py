@@ -647,3 +647,14 @@ def test_offset_sweep_moves_a_missed_ramp(tmp_path):
         corner.offset_balance = original
     with pytest.raises(corner.BenchError, match="no balance for matched"):
         sweep.shifts()
+
+
+# Select latches start at the code, with the hierarchy prefix on every node
+def test_select_latch_ic_known_answer():
+    lines = corner.select_latch_ic(1, 2, 0.7, "xdll.xcoarse.").splitlines()
+    assert lines == [
+        ".ic v(xdll.xcoarse.xstep0.q)=0.0000", ".ic v(xdll.xcoarse.qb0)=0.7000",
+        ".ic v(xdll.xcoarse.xstep0.sample)=0.0000", ".ic v(xdll.xcoarse.xstep0.sample_b)=0.7000",
+        ".ic v(xdll.xcoarse.xstep1.q)=0.7000", ".ic v(xdll.xcoarse.qb1)=0.0000",
+        ".ic v(xdll.xcoarse.xstep1.sample)=0.7000", ".ic v(xdll.xcoarse.xstep1.sample_b)=0.0000"]
+    assert corner.select_latch_ic(0, 1, 0.7).startswith(".ic v(xstep0.q)=0.7000")
