@@ -238,13 +238,7 @@ def sel_levels(coarse):
 
 def latch_ic(coarse, vdd):
     """Start every select latch at a coarse code, so the line needs no walk in."""
-    lines = []
-    for j, bit in enumerate(sel_levels(coarse)):
-        level = vdd * bit
-        for node, value in ((f"xstep{j}.q", level), (f"qb{j}", vdd - level),
-                            (f"xstep{j}.sample", level), (f"xstep{j}.sample_b", vdd - level)):
-            lines.append(f".ic v(xcoarse.{node})={value:.4f}")
-    return "\n".join(lines)
+    return cr.select_latch_ic(coarse, cr.COARSE_BITS, vdd, "xcoarse.")
 
 
 def bus_wires():

@@ -2,8 +2,11 @@
 """leidelaylock corner script"""
 
 import argparse
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -20,6 +23,9 @@ import mismatch  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "blocks"
+BLOCK_CACHE = ROOT / "build" / "blocks"
+BLOCK_SOURCES = [Path(__file__).resolve(), Path(__file__).resolve().parent / "dllmeasure.py"]
+INCLUDE_LINE = re.compile(r'(?i)^\s*\.include\s+"?([^\s"]+)"?')
 
 FREQUENCY = 4.8e9
 PERIOD = 1.0 / FREQUENCY
@@ -391,7 +397,9 @@ def select_latch_ic(coarse, elements, vdd, prefix=""):
     for j in range(elements):
         level = vdd * (j >= coarse)
         for node, value in ((f"xstep{j}.q", level), (f"qb{j}", vdd - level),
-                            (f"xstep{j}.sample", level), (f"xstep{j}.sample_b", vdd - level)):
+                            (f"xstep{j}.sample", level), (f"xstep{j}.sample_b", vdd - level),
+                            (f"xstep{j}.sample_drv", level),
+                            (f"xstep{j}.sample_drv_b", vdd - level)):
             lines.append(f".ic v({prefix}{node})={value:.4f}")
     return "\n".join(lines)
 
@@ -655,15 +663,83 @@ def detector_params(output):
     return {"detector_offset_ps": value}
 
 
-def block_runs(env):
-    """Measure the model's parameters at the corner and write model.params."""
-    vdd = env["vdd"]
-    folder = env["run"] / "blocks"
-    # Start the longest runs first
-    runs = [Run(folder / "detector", "detector", detector_deck(env))]
+def block_decks(env):
+    """The block runs' decks, longest first: (name, text, tstop)."""
+    decks = [("detector", detector_deck(env), None)]
     for name, deck in (("measure", measure_deck), ("path", path_deck), ("fine", fine_deck)):
         text, tstop = deck(env)
-        runs.append(Run(folder / name, name, text, tstop, report_every=1e-9))
+        decks.append((name, text, tstop))
+    return decks
+
+
+def digest_text(text, digest, seen):
+    """Feed a deck to a digest with each included file's text in place of its path, leaving
+    out comment lines, which name the bench that wrote the file."""
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        match = INCLUDE_LINE.match(line)
+        if not match:
+            digest.update(line.encode() + b"\n")
+            continue
+        path = Path(match.group(1)).resolve()
+        if not path.is_file():
+            raise BenchError(f"a block deck includes {path}, which is missing")
+        digest.update(b".include\n")
+        if path not in seen:
+            seen.add(path)
+            digest_text(path.read_text(errors="replace"), digest, seen)
+
+
+def block_key(env, decks):
+    """Digest of what decides the block runs: their decks with every included file, the OSDI
+    model, and the scripts that write the decks and read their results."""
+    digest = hashlib.sha256()
+    for name, text, tstop in decks:
+        digest.update(f"deck {name} {tstop}\n".encode())
+        digest_text(text, digest, set())
+    digest.update(Path(env["osdi"]).read_bytes())
+    for source in BLOCK_SOURCES:
+        digest.update(source.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def block_runs(env):
+    """The model's parameters at the corner, in the run's model.params.
+
+    The block runs are made once for each set of decks: the first bench at a corner to need them
+    runs them while it holds a lock in build/blocks/, and the others wait on that lock and copy
+    its model.params. A bench stopped while it holds the lock leaves nothing there, and the next
+    one runs them itself."""
+    decks = block_decks(env)
+    key = block_key(env, decks)
+    BLOCK_CACHE.mkdir(parents=True, exist_ok=True)
+    kept = BLOCK_CACHE / key / "model.params"
+    target = env["run"] / "model.params"
+    with open(BLOCK_CACHE / f"{key}.lock", "w") as lock:
+        if not kept.is_file():
+            log(f"block runs {key}: waiting for any other bench that runs them")
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            made_by = (BLOCK_CACHE / key / "made_by").read_text().strip()
+            log(f"block runs {key}: made by the {made_by} run at this corner, copied")
+            shutil.copyfile(kept, target)
+            return target
+        path = run_blocks(env, decks)
+        (BLOCK_CACHE / key).mkdir(exist_ok=True)
+        (BLOCK_CACHE / key / "made_by").write_text(f"{env['run']}\n")
+        partial = BLOCK_CACHE / key / "model.params.partial"
+        shutil.copyfile(path, partial)
+        partial.replace(kept)
+        return path
+
+
+def run_blocks(env, decks):
+    """Run the block decks side by side and write model.params from their results."""
+    vdd = env["vdd"]
+    folder = env["run"] / "blocks"
+    runs = [Run(folder / name, name, text, tstop, report_every=1e-9 if tstop else None)
+            for name, text, tstop in decks]
     results = run_side_by_side(runs, env["osdi"])
 
     params = {}

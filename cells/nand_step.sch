@@ -139,17 +139,44 @@ C {lab_pin.sym} 1620 570 0 1 {name=l93 lab=sample_b}
 C {lab_pin.sym} 1580 600 0 0 {name=l94 lab=sample}
 C {lab_pin.sym} 1620 630 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l96 lab=vss}
+T {sample buffers} 1760 -340 0 0 0.3 0.3 {}
+T {The retiming passes see these buffers, never the sample latch, so a slave holding} 1760 -320 0 0 0.15 0.15 {}
+T {the old select cannot write it back into the 1-fin keepers of the sample latch.} 1760 -305 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 -240 0 0 {name=N32 model=pmos_rvt nfin=1}
+T {1 fin, a high reaches the slave through its other side} 1860 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 -270 0 1 {name=l139 lab=sample_drv}
+C {lab_pin.sym} 1780 -240 0 0 {name=l140 lab=sample_b}
+C {lab_pin.sym} 1820 -210 0 1 {name=l141 lab=vddl}
+C {lab_pin.sym} 1820 -240 0 1 {name=l142 lab=vddl}
+C {nfet.sym} 1800 -120 0 0 {name=N33 model=nmos_rvt nfin=2}
+T {2 fins, with the 2-fin pass overwrites the 1-fin slave keeper} 1860 -130 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 -150 0 1 {name=l143 lab=sample_drv}
+C {lab_pin.sym} 1780 -120 0 0 {name=l144 lab=sample_b}
+C {lab_pin.sym} 1820 -90 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 1820 -120 0 1 {name=l146 lab=vss}
+C {pfet.sym} 1800 0 0 0 {name=N34 model=pmos_rvt nfin=1}
+T {as N32} 1860 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 -30 0 1 {name=l147 lab=sample_drv_b}
+C {lab_pin.sym} 1780 0 0 0 {name=l148 lab=sample}
+C {lab_pin.sym} 1820 30 0 1 {name=l149 lab=vddl}
+C {lab_pin.sym} 1820 0 0 1 {name=l150 lab=vddl}
+C {nfet.sym} 1800 120 0 0 {name=N35 model=nmos_rvt nfin=2}
+T {as N33} 1860 110 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 90 0 1 {name=l151 lab=sample_drv_b}
+C {lab_pin.sym} 1780 120 0 0 {name=l152 lab=sample}
+C {lab_pin.sym} 1820 150 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 1820 120 0 1 {name=l154 lab=vss}
 T {retimed select} 1960 -340 0 0 0.3 0.3 {}
 C {nfet.sym} 2000 -240 0 0 {name=N25 model=nmos_rvt nfin=2}
-T {2 fins, writes against a 1-fin pull-up} 2060 -250 0 0 0.15 0.15 {}
+T {2 fins, writes from the buffers against the 1-fin keepers} 2060 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -270 0 1 {name=l97 lab=q}
 C {lab_pin.sym} 1980 -240 0 0 {name=l98 lab=retime_enable}
-C {lab_pin.sym} 2020 -210 0 1 {name=l99 lab=sample}
+C {lab_pin.sym} 2020 -210 0 1 {name=l99 lab=sample_drv}
 C {lab_pin.sym} 2020 -240 0 1 {name=l100 lab=vss}
 C {nfet.sym} 2000 -120 0 0 {name=N26 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 2020 -150 0 1 {name=l101 lab=qb}
 C {lab_pin.sym} 1980 -120 0 0 {name=l102 lab=retime_enable}
-C {lab_pin.sym} 2020 -90 0 1 {name=l103 lab=sample_b}
+C {lab_pin.sym} 2020 -90 0 1 {name=l103 lab=sample_drv_b}
 C {lab_pin.sym} 2020 -120 0 1 {name=l104 lab=vss}
 C {pfet.sym} 2000 0 0 0 {name=N27 model=pmos_rvt nfin=1}
 T {minimum keeper} 2060 -10 0 0 0.15 0.15 {}

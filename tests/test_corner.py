@@ -655,6 +655,92 @@ def test_select_latch_ic_known_answer():
     assert lines == [
         ".ic v(xdll.xcoarse.xstep0.q)=0.0000", ".ic v(xdll.xcoarse.qb0)=0.7000",
         ".ic v(xdll.xcoarse.xstep0.sample)=0.0000", ".ic v(xdll.xcoarse.xstep0.sample_b)=0.7000",
+        ".ic v(xdll.xcoarse.xstep0.sample_drv)=0.0000",
+        ".ic v(xdll.xcoarse.xstep0.sample_drv_b)=0.7000",
         ".ic v(xdll.xcoarse.xstep1.q)=0.7000", ".ic v(xdll.xcoarse.qb1)=0.0000",
-        ".ic v(xdll.xcoarse.xstep1.sample)=0.7000", ".ic v(xdll.xcoarse.xstep1.sample_b)=0.0000"]
+        ".ic v(xdll.xcoarse.xstep1.sample)=0.7000", ".ic v(xdll.xcoarse.xstep1.sample_b)=0.0000",
+        ".ic v(xdll.xcoarse.xstep1.sample_drv)=0.7000",
+        ".ic v(xdll.xcoarse.xstep1.sample_drv_b)=0.0000"]
     assert corner.select_latch_ic(0, 1, 0.7).startswith(".ic v(xstep0.q)=0.7000")
+
+
+# Block runs are kept by what decides them, not by the bench that asked
+
+def block_env(tmp_path, bench, cell_text="M1 d g s b nmos_rvt\n"):
+    """Header and netlist as signoff writes them for a bench, in the bench's own folder."""
+    folder = tmp_path / bench
+    folder.mkdir()
+    cell = folder / "cell.spice"
+    cell.write_text(cell_text)
+    header = folder / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n.include \"{cell}\"\n")
+    osdi = tmp_path / "model.osdi"
+    osdi.write_bytes(b"osdi")
+    return {"header": str(header), "netlist": str(netlist), "osdi": osdi, "run": folder}
+
+
+def block_decks_of(env):
+    text = f"title\n.include {env['header']}\n.include {env['netlist']}\n.tran 1p 1n\n"
+    return [("path", text, 1e-9)]
+
+
+def test_block_key_same_for_every_bench(tmp_path):
+    loop = block_env(tmp_path, "loop")
+    hold = block_env(tmp_path, "hold")
+    assert corner.block_key(loop, block_decks_of(loop)) == \
+        corner.block_key(hold, block_decks_of(hold))
+
+
+def test_block_key_follows_an_included_cell(tmp_path):
+    base = block_env(tmp_path, "loop")
+    patched = block_env(tmp_path, "fault", "M1 d g s b pmos_rvt\n")
+    assert corner.block_key(base, block_decks_of(base)) != \
+        corner.block_key(patched, block_decks_of(patched))
+
+
+def test_block_key_follows_the_deck(tmp_path):
+    env = block_env(tmp_path, "loop")
+    name, text, tstop = block_decks_of(env)[0]
+    assert corner.block_key(env, [(name, text, tstop)]) != \
+        corner.block_key(env, [(name, text.replace("1n", "2n"), tstop)])
+
+
+def test_block_key_missing_include(tmp_path):
+    env = block_env(tmp_path, "loop")
+    Path(env["netlist"]).write_text(f".include {tmp_path / 'gone.spice'}\n")
+    with pytest.raises(corner.BenchError, match="missing"):
+        corner.block_key(env, block_decks_of(env))
+
+
+def test_block_runs_copied_for_the_second_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(corner, "BLOCK_CACHE", tmp_path / "blocks")
+    monkeypatch.setattr(corner, "block_decks", block_decks_of)
+    made = []
+
+    def run_blocks(env, decks):
+        made.append(env["run"].name)
+        path = env["run"] / "model.params"
+        path.write_text("coarse_step_ps = 17\n")
+        return path
+
+    monkeypatch.setattr(corner, "run_blocks", run_blocks)
+    first = corner.block_runs(block_env(tmp_path, "model"))
+    second = corner.block_runs(block_env(tmp_path, "loop"))
+    assert made == ["model"]
+    assert second == tmp_path / "loop" / "model.params"
+    assert second.read_text() == first.read_text()
+
+
+def test_block_runs_failure_leaves_nothing_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(corner, "BLOCK_CACHE", tmp_path / "blocks")
+    monkeypatch.setattr(corner, "block_decks", block_decks_of)
+
+    def run_blocks(env, decks):
+        raise corner.BenchError("detector deck printed offset_ps 0 times")
+
+    monkeypatch.setattr(corner, "run_blocks", run_blocks)
+    with pytest.raises(corner.BenchError):
+        corner.block_runs(block_env(tmp_path, "model"))
+    assert not list((tmp_path / "blocks").glob("*/model.params"))

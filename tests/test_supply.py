@@ -274,7 +274,7 @@ def test_latch_ic_sets_the_exit():
     assert ".ic v(xdll.xcoarse.xstep6.q)=0.0000" in lines
     assert ".ic v(xdll.xcoarse.xstep7.q)=0.7000" in lines
     assert ".ic v(xdll.xcoarse.qb7)=0.0000" in lines
-    assert len(lines) == 4 * 32
+    assert len(lines) == 6 * 32
 
 
 def test_ripple_deck_carries_the_ripple_and_the_code():

@@ -301,7 +301,18 @@ In the fine bench's sweep decks, seeds 41 and 101 at tt and ff and seed 101 at s
 move from coarse 2 to 3 in the main line's head, and seed 101 at ss read a coarse step of 0.04 ps.
 When in falls, element 2's slave pass device pulls sample_b low from qb = 0 against the master's
 1-fin keeper, the master flips back, q and qb hang near 0.35 V for about 60 ps, and the old select
-stays. This is open and listed. The fine bench reports those seeds as unread and fails.
+stays. The retiming passes now write the slave from two sample buffers (1-fin p, 2-fin n), so the
+slave never loads the sample latch. In the fine bench of R11 every seed took the move at tt, ss
+and ff, all 20 were monotonic with a DNL of at most 0.113 LSB, and the coarse bench at ss gave the
+span and narrowest pulse of R5 to the printed digit.
+
+## Calibrator mismatch widened the fine span
+With every seed read (R11), the fine bench's trimmed span ratios spread from 0.811 to 1.299 at tt
+against 0.874 to 1.210 untrimmed. Seed 157 is short in the main line's coarse step and long in its
+fine line (untrimmed 1.210, 1.215 and 1.232 at tt, ss and ff), and span_cal, with its own elements,
+fine lines and comparator drawn apart from the main line's, calls its span short and trims it to
+1.299 at tt and 1.342 at ss. The trim range would reach 1.0 for this seed; the calibrator's own
+mismatch is what misses. This is open and listed under fine_span, after four attempts.
 
 ## Measurement skipped a stop close behind the start
 In a control-cell sweep at ss with doubled wires, meas_ctrl missed every stop from 0 to 15 ps
