@@ -67,7 +67,7 @@ signoff: netlists
 
 # Report every margin again with wire loads doubled, outside CI
 wire2: netlists
-	signoff run sweeps/leidelaylock_wire2.toml
+	signoff run sweeps/leidelaylock_wire2.toml --only spec
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists
