@@ -500,7 +500,9 @@ def fine_deck(env):
     """Fine line with its driver and loads, and span_cal, through every trim."""
     vdd = env["vdd"]
     schedule = fine_schedule()
-    cycles = schedule[-1][0] + 1
+    # Run a cycle past the last one read, whose line edge lands after its cycle ends at ss
+    # with doubled wires
+    cycles = schedule[-1][0] + 2
     sources = []
     for i, name in enumerate(FINE):
         steps = [(0.0, 0)] + [(c * PERIOD + FINE_CHANGE, int(i < fine)) for c, _, fine in schedule]

@@ -261,7 +261,9 @@ def seed_option(seed):
 
 def deck(env, paths, template, rows, nets, save, seed, extra="", ic=""):
     vdd = env["vdd"]
-    cycles = rows[-1][0] + 1
+    # Run a cycle past the last row, whose line edge lands after its cycle ends at ss with
+    # doubled wires
+    cycles = rows[-1][0] + 2
     fields = {"header": env["header"], "netlist": str(paths["cells"]),
               "levels": "\n".join(f".include {paths[Path(level).stem]}" for level in LEVELS),
               "seed": seed_option(seed), "vdd": f"{vdd:.4f}",

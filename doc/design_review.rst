@@ -74,8 +74,10 @@ First review of the plan
      - high
      - sel is retimed inside nand_step so it changes only while the element's input is parked.
        A single latch left half written when sel moved just before the input rose, so the
-       retiming is master-slave.
-     - coarse.min_pulse_ps
+       retiming is master-slave. Under mismatch the slave's pass device wrote the old select
+       back into the master's 1-fin keeper, so the slave is written from two buffers of the
+       master.
+     - coarse.min_pulse_ps, fine bench (every seed takes the coarse move)
      - built
    * - R8
      - At a coarse carry one edge sees the old coarse code with the new fine code.

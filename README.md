@@ -185,8 +185,11 @@ list is printed by CI.
 The coarse line is 32 nand_step elements. Coarse code k turns the clock back at element k, and
 sel[31:0] is a thermometer code (ones from bit k up), so one code move changes one element. Each
 element retimes its sel bit in a master-slave latch clocked by its own input, so the select changes
-only while the element's input is parked low. An element beyond the exit takes S = 1 at once, so
-the line comes up right from any power-up state, and a load walks in at about two elements a cycle.
+only while the element's input is parked low. The slave is written from two buffers of the sample
+latch, never from its nodes: a slave that still held the old select once wrote it back through its
+pass device into the sample latch's 1-fin keepers under mismatch, and the move was lost. An element
+beyond the exit takes S = 1 at once, so the line comes up right from any power-up state, and a load
+walks in at about two elements a cycle.
 
 The fine line is a driver into eight switched MOS-capacitor units and a restoring stage. Eight
 units on add one coarse step. The main line uses seven (fine codes 0 to 7), so a fine move past 7

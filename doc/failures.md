@@ -363,3 +363,11 @@ minutes of block runs and 5 of the hold deck, 11 CPU minutes of the window deck)
 load they took more than twice as long. Their time-outs are now 45 and 40 minutes, and the fine
 bench's 30. The detector deck's bisections after a late and an early decision stop at 75 fs in the
 block runs, which needs only the balance, so each block run takes twelve transients fewer.
+
+## Fine runs ended before their last line edge
+In make wire2 (R8) at ss, the corner script's fine block run and the fine bench's sweep deck both
+failed on their last cycle, "no edge follows" at 7.13 ns and 3.17 ns: with doubled wires the line
+edge of the last cycle read lands after that cycle ends, and both runs stopped at its end. Both
+now run one cycle past the last cycle read. A rerun of the matched sweep deck at ff with the
+longer run gave every ref, cout and lout edge of the shorter run at the same time to the time
+step.
