@@ -298,8 +298,12 @@ steps while locked.
 
 ### The loop bench
 
-`benches/corner.py loop` first makes the four block runs, three at a time, and writes
-`model.params`. It takes the model's lock code at 4.8 GHz and starts two transistor runs side by
+`benches/corner.py loop` first takes the four block runs, three at a time, and writes
+`model.params`. The loop, model, hold, ripple and measure benches at one corner need the same
+block runs, so the first of them to start makes them while it holds a lock in `build/blocks/`,
+under a digest of the four decks with every file they include, the OSDI model and the scripts
+that write and read them. The others wait on that lock and copy its `model.params`, and a bench
+stopped while it holds the lock leaves nothing there. It takes the model's lock code at 4.8 GHz and starts two transistor runs side by
 side, one ngspice thread and one folder each. The measurement run is the whole `dll_analog` with
 the controller released just after its first update, so the next update loads the count; it stops
 once the load has settled, after about 14 cycles. The loop run is `dll_loop` with the measure
@@ -359,7 +363,8 @@ stepped through every trim with one decision each, and dll_ctrl's binary search,
 decision and cal_fail, is then applied to those decisions in the script. The second deck is a
 five-element coarse head, the main fine line, outbuf into its next stage and the replica, swept
 over fine codes 0 to 7 at the chosen trim and at trim 4, with a move from coarse 2 to 3 for the
-coarse step. A matched run gives fine.trim_zero_shift_lsb. The span_cal deck draws the seed's
+coarse step. Both decks run one cycle past the last cycle read, whose line edge lands after the
+cycle ends at ss with doubled wires. A matched run gives fine.trim_zero_shift_lsb. The span_cal deck draws the seed's
 offsets and the main-line deck the next seed's, since two decks of different netlists with one
 seed give their first devices the same offsets.
 

@@ -311,8 +311,14 @@ With every seed read (R11), the fine bench's trimmed span ratios spread from 0.8
 against 0.874 to 1.210 untrimmed. Seed 157 is short in the main line's coarse step and long in its
 fine line (untrimmed 1.210, 1.215 and 1.232 at tt, ss and ff), and span_cal, with its own elements,
 fine lines and comparator drawn apart from the main line's, calls its span short and trims it to
-1.299 at tt and 1.342 at ss. The trim range would reach 1.0 for this seed; the calibrator's own
-mismatch is what misses. This is open and listed under fine_span, after four attempts.
+1.299 at tt and 1.342 at ss. Runs at tt with mismatch on one group of span_cal at a time put the
+sigma of its balance at 1.37 ps, 0.046 in span ratio: long2 and long3 1.10 ps, the fine lines at
+full code 0.76 ps, at code 0 0.34 ps, and the saff 0.38 ps. None of it follows the main line's own
+coarse step and fine span (sigma 0.075), and one trim step is 0.078, so a fraction of a step of
+calibrator error costs a whole step. A model of the search built from those figures gives four
+spans against four elements no gain at tt, and a span_cal without mismatch at best leaves the
+untrimmed spread. The fix is to calibrate on the main line's own element and fine line. This is
+open and listed under fine_span, after four attempts.
 
 ## Measurement skipped a stop close behind the start
 In a control-cell sweep at ss with doubled wires, meas_ctrl missed every stop from 0 to 15 ps
