@@ -149,7 +149,8 @@ Second review of the plan
      - open. The carry bench showed that no common release serves an odd exit element, whose
        edge uses the select taken a full period earlier: mixed_edges 8, 8, 6 and 10 at tt,
        ss, ff and tt at 3.2 GHz. The fine code must lag sel by one period at an even exit and
-       two at an odd one
+       two at an odd one. With doubled wires (make wire2) the tt lock codes sit on carries, and
+       the loop run's worst edge came 20.69 ps late
    * - S4
      - rst_n reaches only stop_sync, so the controller cannot tell a reset from a clock stop
        and keeps its code after a reset at a new frequency.
@@ -244,4 +245,5 @@ Review of the first loop
      - Take every stop edge from zero lead, and sweep the interval from 0 to 40 ps.
      - a measure bench at each corner, make wire2
      - built; meas_ctrl's matched paths are four stages each, and the window bench takes every
-       stop from 0 to 40 ps (window.missed_stops)
+       stop from 0 to 40 ps (window.missed_stops), at wire 1 in CI, with doubled wires in
+       make wire2 and at the four crossings of make crossings

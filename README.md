@@ -29,7 +29,7 @@ edge_shaper copies cancel, and ref_delay cancels the detector flop's sampling de
 
 ## Results
 
-The figures below come from run R5, the CI run of this design, unless a row names another run.
+The figures below come from run R12, the CI run of this design, unless a row names another run.
 Transistor figures are schematic simulations in ngspice 45 with noiseless devices, matched unless
 the row says mismatch. Mismatch is a 15 mV threshold offset on every device, drawn from 20 fixed
 seeds. Model figures come from the real-number model in Icarus, whose parameters the corner script
@@ -38,52 +38,54 @@ not met or not built are in `signoff/pending`, and CI prints that list.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| model.mcd_lock_cycles, 3.2 / 4.0 / 4.8 GHz | 67 / 75 / 51 | 83 / 67 / 51 | 91 / 75 / 59 | 128 max | model |
+| model.mcd_lock_cycles, 3.2 / 4.0 / 4.8 GHz | 67 / 75 / 51 | 83 / 67 / 51 | 51 / 75 / 83 | 128 max | model |
 | model.fallback_lock_cycles, 3.2 / 4.0 / 4.8 GHz | 163 / 139 / 107 | 107 / 75 / 67 | 203 / 155 / 139 | 448 max | model |
 | model.relock_cycles, 3.2 / 4.0 / 4.8 GHz | 43 / 43 / 43 | 43 / 27 / 27 | 27 / 43 / 43 | 48 max | model |
 | loop.locked | 1 | 1 | 1 | 1 | schematic |
 | loop.phase_error_ps, matched | −0.49 | +0.31 | −0.32 | −8 to +8 | schematic |
-| loop.phase_error_ps, 20 mismatch seeds | −4.94 to +2.98 | −5.30 to +4.43 | −4.17 to +2.88 | −8 to +8 | schematic, mismatch |
-| loop.worst_edge_error_ps | 1.59 | 1.82 | 1.19 | 10 max, stretch | schematic |
+| loop.phase_error_ps, 20 mismatch seeds | −4.93 to +2.98 | −5.30 to +4.43 | −4.16 to +2.89 | −8 to +8 | schematic, mismatch |
+| loop.worst_edge_error_ps | 1.59 | 1.82 | 1.18 | 10 max, stretch | schematic |
 | loop.mcd_code_error (steps) | 0.20 | 0.18 | 0.43 | 1 max | schematic |
 | loop.step_agreement_pct | 4.4 | 5.1 | 10.0 | 20 max | schematic and model |
 | coarse.span_ps | 448.1 | 640.0 | 324.4 | 312.5 min | schematic |
-| coarse.step_min_ps / step_max_ps | 16.48 / 16.70 | 23.47 / 23.93 | 11.88 / 12.14 | | schematic |
+| coarse.step_min_ps / step_max_ps | 16.48 / 16.70 | 23.49 / 23.92 | 11.88 / 12.14 | | schematic |
 | coarse.min_pulse_ps | 86.3 | 76.1 | 91.4 | 60 min | schematic |
 | replica.offset_ps | +0.76 | +0.23 | +0.68 | −4.5 to +4.5, stretch | schematic |
-| fine.monotonic, seeds read | 1 (18 of 20) | 1 (20) | 1 (18 of 20) | 1 | schematic, mismatch |
-| fine.dnl_lsb, worst seed read | 0.109 | 0.129 | 0.094 | 0.5 max | schematic, mismatch |
-| fine.span_ratio, seeds read | 0.867 to 1.115 | 0.811 to 1.123, and 626.9 | 0.875 to 1.170 | 0.75 to 1.25 | schematic, mismatch |
-| fine.span_ratio_untrimmed, seeds read | 0.919 to 1.079 | 0.895 to 1.10, and 601.5 | 0.957 to 1.110 | stretch | schematic, mismatch |
-| fine.trim_zero_shift_lsb | 0.0003 | 0.0006 | 0.0042 | 1 max (own row) | schematic |
+| fine.monotonic, 20 seeds | 1 | 1 | 1 | 1 | schematic, mismatch |
+| fine.dnl_lsb, worst seed | 0.108 | 0.113 | 0.107 | 0.5 max | schematic, mismatch |
+| fine.span_ratio, 20 seeds | 0.811 to **1.299** | 0.788 to **1.342** | 0.831 to 1.232 | 0.75 to 1.25 | schematic, mismatch |
+| fine.span_ratio_untrimmed, 20 seeds | 0.874 to 1.210 | 0.846 to 1.215 | 0.913 to 1.232 | stretch | schematic, mismatch |
+| fine.trim_zero_shift_lsb | 0.0003 | 0.0005 | 0.0041 | 1 max (own row) | schematic |
 | window.missed_stops | 0 | 0 | 0 | 0 max (own row) | schematic |
 | ripple.jitter_pp_ps | 5.18 | | | 10 max | schematic |
-| hold.power_mw | 0.518 | 0.407 | 0.689 | 2 max at tt | schematic |
-| hold.dcd_added_pct | 2.55 | 6.77 | 0.45 | 2 max, stretch | schematic |
+| hold.power_mw | 0.518 | 0.408 | 0.689 | 2 max at tt | schematic |
+| hold.dcd_added_pct | **2.55** | **6.77** | 0.45 | 2 max, stretch | schematic |
 | logic.failures / logic.cases | 0 / 49 | | | 0 max / 8 min | controller bench, model |
 | logic.reset_unknown_bits | 0 | | | 0 max | Icarus reset test |
 
-The fine bench fails at tt and ff, and the fine rows and fine.trim_zero_shift_lsb stay in
-`signoff/pending`. In the main line's coarse head, seeds 41 and 101 at tt and ff never took the move
-from coarse 2 to 3, so their coarse step could not be read, and seed 101 at ss read a step of
-0.04 ps, which gives its ratio of 626.9. The cause is the coarse element's select latch under
-mismatch (see [Design failures](doc/failures.md), "Coarse select latch lost a move under
-mismatch"), not the fine line. Every seed that was read is monotonic with a DNL of at most 0.13 LSB
-and a trimmed span within 0.81 to 1.17 coarse steps.
+Every seed of the fine bench now takes its coarse move, is monotonic and has a DNL of at most
+0.12 LSB, but fine.span_ratio misses on seed 157 at tt and ss, and fine_span stays in
+`signoff/pending`. That seed is long on its own (untrimmed 1.21 to 1.23), and span_cal, whose
+elements, fine lines and comparator are drawn apart from the main line's, trims it the wrong way.
+Runs at tt with mismatch on one group of span_cal at a time (R11) put the sigma of its balance at
+0.046 in span ratio, against the main line's own 0.075 and a trim step of 0.078, so trimming
+widens the spread (0.811 to 1.299 against 0.874 to 1.210 untrimmed at tt in R11), and no change
+inside span_cal can bring it below the untrimmed spread. Calibrating on the main line's own element
+and fine line is the fix, and it is not built.
 
 Each model figure is the worst of 100 fixed-seed random start phases a mode and frequency. At
 4.8 GHz the measurement run loaded coarse 7, 3 and 12 with fine 4 (counts of 5, 1 and
 10), and the loop run locked on total codes 58/59, 29/30 and 96/97, against model lock
-codes of 58.54, 29.62 and 96.30. The planted faults caught in R5 are listed under the runs below.
+codes of 58.54, 29.62 and 96.30. The planted faults caught in R12 are listed under the runs below.
 
 The loop's phase error under mismatch is the matched loop run's error moved by each seed's shift
 of the detector balance in the offset deck, placed on the loop run's code grid:
 
-| Static phase error, R5 | tt | ss | ff | Budget |
+| Static phase error, R12 | tt | ss | ff | Budget |
 |---|---|---|---|---|
 | Matched loop run (systematic and quantization) | −0.49 | +0.31 | −0.32 | ±2.0 and ±1.5 |
 | Sigma of the 20 seeds' phase errors | 2.28 | 3.00 | 1.77 | 1.7 |
-| Worst seed | −4.94 (seed 83) | −5.30 (seed 131) | −4.17 (seed 83) | ±8.0 |
+| Worst seed | −4.93 (seed 83) | −5.30 (seed 131) | −4.16 (seed 83) | ±8.0 |
 | Fine step at the dither pair | 2.18 | 2.97 | 1.72 | |
 
 The seeds' sigma includes the whole-code quantization of each placement. The split of the
@@ -92,9 +94,70 @@ replica copy 2.75 ps, the two shapers 1.01 ps, outbuf and its copy 0.95 ps and t
 0.92 ps, 4.11 ps together. Splitting the receiver's and outbuf's pairs and the detector pair
 brought the whole to 2.09 ps at tt in the offset deck.
 
-The doubled-wire configuration has no recorded run of this design (`make wire2`), and neither
-has `make crossings`. The last doubled-wire runs, of the earlier design in R1, locked at ss with
-+11.3 ps and gave a narrowest coarse pulse of 57.2 ps at ss. Both are listed in `signoff/pending`.
+### Margins with doubled wires and at the crossings
+
+`make wire2` (R8) ran every row's bench again with every stated wire load doubled, at the three
+corners of the main configuration. Its rows are stretch rows and gate nothing. The table gives
+each row at wire 1 (R12, the CI run) and at wire 2 (R8). A dash is a figure that R8 could not
+measure, and the misses are in bold.
+
+| Row (figure) | Limit | wire 1, tt / ss / ff (R12) | wire 2, tt / ss / ff (R8) |
+|---|---|---|---|
+| coarse_span (coarse.span_ps) | 312.5 min | 448.1 / 640.0 / 324.4 | 556.6 / 831.9 / 383.5 |
+| glitch_free (coarse.min_pulse_ps) | 60 min | 86.3 / 76.1 / 91.4 | 78.9 / **54.5** / 88.0 |
+| mcd_lock (model.mcd_lock_cycles, 3.2, 4.0, 4.8 GHz) | 128 max | 67, 75, 51 / 83, 67, 51 / 51, 75, 83 | 59, 83, 83, and **40 failed lock checks at 4.0 GHz** / – / 51, 51, 67 |
+| fallback_lock (model.fallback_lock_cycles) | 448 max | 163, 139, 107 / 107, 75, 67 / 203, 155, 139 | 123, 99, 83 / – / 171, 147, 107 |
+| relock (model.relock_cycles) | 48 max | 43, 43, 43 / 43, 27, 27 / 27, 43, 43 | 43, 27, 27 / – / 27, 43, 27 |
+| lock_corners (loop.locked) | 1 | 1 / 1 / 1 | 1 / – / 1 |
+| mcd_code (loop.mcd_code_error) | 1 max | 0.20 / 0.18 / 0.43 | 0.58 / – / 0.05 |
+| phase_error (loop.phase_error_ps), matched | ±8 | −0.49 / +0.31 / −0.32 | −0.74 / – / −0.02 |
+| phase_error, 20 mismatch seeds | ±8 | −4.93 to +2.98 / −5.30 to +4.43 / −4.16 to +2.89 | −5.15 to +4.06 / – / −4.33 to +2.82 |
+| edge_error (loop.worst_edge_error_ps) | 10 max, stretch | 1.59 / 1.82 / 1.18 | **20.69** / – / 1.02 |
+| model_agreement (loop.step_agreement_pct) | 20 max | 4.4 / 5.1 / 10.0 | 9.8 / – / **310** |
+| fine_monotonic (fine.monotonic, 20 seeds) | 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| fine_dnl (fine.dnl_lsb, worst seed) | 0.5 max | 0.108 / 0.113 / 0.107 | 0.132 / 0.219 / 0.120 |
+| fine_span (fine.span_ratio, 20 seeds) | 0.75 to 1.25 | 0.811 to **1.299** / 0.788 to **1.342** / 0.831 to 1.232 | 0.944 to **1.454** / 0.872 to **1.532** / 0.939 to **1.367** |
+| trim_zero_shift (fine.trim_zero_shift_lsb) | 1 max | 0.0003 / 0.0005 / 0.0041 | 0.0003 / 0.0927 / 0.0036 |
+| measure_stop_window (window.missed_stops) | 0 max | 0 / 0 / 0 | 0 / 0 / 0 |
+| supply_jitter (ripple.jitter_pp_ps), tt | 10 max | 5.18 | 5.22 |
+| power (hold.power_mw), tt | 2 max | 0.518 | 0.546 |
+| dcd (hold.dcd_added_pct) | 2 max, stretch | **2.55** / **6.77** / 0.45 | 0.33 at tt |
+
+At ss with doubled wires R8 first failed in the fine block run and the fine bench, whose last
+cycle's line edge landed after the run ended. Both now run one cycle further (see
+[Design failures](doc/failures.md)), and the ss fine bench was run again on the mended bench
+through `signoff sim` (part of R8). The ss model, loop and hold benches still got no parameters:
+the detector block run found its steady balance at −15.25 ps of fb lag, but after an early
+decision the balance lay more than 0.42 ps later, outside the ±0.3 ps bracket of its second
+bisection. At wire 1 the two lie inside that bracket at every corner. The other misses at wire 2
+are the narrowest coarse pulse at ss, the fine span, which span_cal's mismatch and its centring
+capacitor (scaled by cscale, not by wire) set, the tt lock codes landing on coarse carries (39.77
+at 4.8 GHz, 55.98 at 4.0 GHz), where a mixed edge comes 20.69 ps late in the loop run and the model
+fails its own lock assertion at 4.0 GHz, and the ff loop's first update, which reverses ten cycles
+after release as in the 3.2 GHz loops. Each is a row of `signoff/pending`.
+
+`make crossings` (R9) ran each block's shortest bench, and the measurement run against the model's
+lock code, once at four corners beyond the main three: slow and cold (ss, 0.665 V, −40 C), fast and
+hot at low supply (ff, 0.665 V, 125 C), and passives at the far end of their spread from the
+transistors (ss, 0.665 V, 125 C with rscale and cscale 0.8; ff, 0.735 V, −40 C with 1.2). All at
+wire 1. It met every row but fine_span.
+
+| Figure, R9 | slow, cold | fast, hot, 0.665 V | slow, passives low | fast, passives high | Limit |
+|---|---|---|---|---|---|
+| measure.code_error (loaded against lock code) | +0.035 (28 / 27.72) | +0.016 (68 / 67.88) | −0.333 (36 / 38.66) | +0.042 (84 / 83.66) | −1 to +1 steps |
+| window.missed_stops | 0 | 0 | 0 | 0 | 0 max |
+| coarse.span_ps | 566.4 | 423.9 | 576.1 | 354.0 | 312.5 min |
+| coarse.min_pulse_ps | 80.5 | 87.6 | 81.0 | 89.7 | 60 min |
+| replica.offset_ps | +0.005 | −0.500 | −0.138 | +1.036 | ±4.5, stretch |
+| fine.monotonic, 20 seeds | 1 | 1 | 1 | 1 | 1 |
+| fine.dnl_lsb, worst seed | 0.137 | 0.088 | 0.093 | 0.111 | 0.5 max |
+| fine.span_ratio, 20 seeds | 0.822 to **1.322** | 0.801 to **1.346** | 0.830 to **1.346** | 0.849 to 1.247 | 0.75 to 1.25 |
+| fine.span_ratio_untrimmed | 0.777 to 1.111 | 0.869 to 1.246 | 0.835 to 1.201 | 0.928 to 1.248 | |
+| fine.trim_zero_shift_lsb | 0.0024 | 0.0031 | 0.0016 | 0.0016 | 1 max |
+| hold.power_mw | 0.456 | 0.547 | 0.451 | 0.605 | 2 max at tt |
+| hold.dcd_added_pct | 0.62 | **3.82** | **7.10** | **2.63** | 2 max, stretch |
+
+The crossings were not run with doubled wires.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -105,20 +168,23 @@ that run's folder.
 
 | Run | What ran |
 |---|---|
-| R5 | `.ci/run` on a clean clone of 5ad2a5f beside a copy of shared, with an empty HOME, on 8 cores: 3,573 s in all, of which `signoff run` took 3,202 s for the benches and 345 s for the faults. It ended in SIGNOFF OPEN with every failing item in `signoff/pending`. `make sweep` (R6) ran beside it at the lowest priority |
-| R6 | `make sweep` at tt, ss and ff, started on the tree of this stage before span_cal's last change (span_cal is idle in these runs after its search) and run beside CI R5 at the lowest priority, 141.7 minutes of wall time |
-| R7 | `make coldstart` at tt, on the same tree as R6, before span_cal's last change |
-| R10 | Scratch runs of this stage outside signoff: the fine bench at each step of its four span_cal attempts, the carry bench, the offset deck by block on the earlier cells, and the window control-cell sweep |
+| R12 | `.ci/run` on a clean clone of 98eb697 beside a copy of shared, with an empty HOME, on 8 cores, with nothing else running: about 3,110 s in all, of which `make test` took 3,102 s and `signoff run` 2,380 s for the benches and 705 s for the faults. It ended in SIGNOFF OPEN with every failing item in `signoff/pending` |
+| R8 | `make wire2` on ecde2a8, beside the R11 scratch runs of span_cal (one ngspice run at a time), 54 minutes of wall time; then the fine bench at ss with doubled wires through `signoff sim sweeps/leidelaylock_wire2.toml` on ca1d0da, after the fine decks were made to run one cycle further |
+| R9 | `make crossings` on ca1d0da, beside the last R11 scratch runs of span_cal, 25 minutes of wall time |
+| R11 | Scratch runs of this stage: `signoff sim` of the fine bench at tt, ss and ff and of the coarse bench at ss after nand_step gained its sample buffers, and span_cal's calibration deck at tt with mismatch on one group of devices at a time, over the 20 seeds, with a model of the trim search built from those figures |
+| R5 | The CI run of the previous stage, on 5ad2a5f: 3,573 s in all, SIGNOFF OPEN |
+| R6 | `make sweep` at tt, ss and ff, on the tree of the previous stage, before span_cal's last change (span_cal is idle in these runs after its search) and before nand_step's sample buffers, run beside CI R5 at the lowest priority, 141.7 minutes of wall time |
+| R7 | `make coldstart` at tt, on the same tree as R6 |
+| R10 | Scratch runs of the previous stage outside signoff: the fine bench at each step of its four span_cal attempts, the carry bench, the offset deck by block on the earlier cells, and the window control-cell sweep |
 | R2 | The CI run of the previous stage, on the cells before the pairs were split |
 | R3 | The time-step convergence check: the loop run at tt from preset 50 for 150 cycles without the early stop, at ceilings of 1, 1.5 and 2 ps, on the circuits of R2 |
 | R4 | The detector deck with bbpd's sampling flop a plain saff, at tt, ss and ff, previous decisions forced ±1 ps |
 | R1 | The CI run of the first closed loop, quoted only for its doubled-wire figures |
 
-The planted faults caught in R5 are the majority filter that keeps its run count (logic.failures)
-and the measure element with an 11-fin balance gate (model.mcd_lock_cycles). The fine unit
-switched by an NMOS (`tests/faults/fine_unit_switch_type.patch`) gave fine.monotonic = 0 on every
-seed read at tt in R10, but it is not a fault of the configuration yet, because the fine rows fail
-without it.
+The planted faults caught in R12 are the majority filter that keeps its run count
+(logic.failures), the measure element with an 11-fin balance gate (model.mcd_lock_cycles) and the
+fine unit switched by an NMOS (fine.monotonic 0 on all 20 seeds at tt, ss and ff, with a DNL of up
+to 1.91 LSB).
 
 ### Measurement at 3.2 and 4.0 GHz, and the cold start
 
@@ -391,23 +457,22 @@ own release, ck_div from div8 and the controller's outputs through the bridges. 
 ### CI time
 
 signoff runs at most eight benches at a time, and a bench may run several ngspice processes side by
-side. In R5 the loop benches at tt and ss started first, and the ff loop bench started ten minutes
-later, behind other benches, and ended last. CI took 59.6 minutes, just inside its bound of 60 and
-far over its aim of 30. The block runs, about 10 CPU minutes each, run in 13 benches (loop, model,
-hold and ripple, and the fault on the model bench), and the next stage must cut them or start the
-loop benches first.
+side. Since the block runs are now made once for each corner (see [The loop bench](#the-loop-bench)),
+the model benches end within minutes and the ff loop bench starts soon after, where in R5 it started
+ten minutes late behind benches that made their own block runs. CI took about 52 minutes in R12,
+inside its bound of 60 and over its aim of 30, with the fine fault's three fine benches added. The
+loop runs (one thread each, 16.5, 14.2 and 23.8 CPU minutes at tt, ss and ff) and the ripple
+bench remain the longest parts.
 
-| Bench in R5 | ngspice CPU minutes a corner, tt / ss / ff |
+| Bench in R12 | ngspice CPU minutes a corner, tt / ss / ff |
 |---|---|
-| loop: block runs, measurement, loop and 21 offset runs | 41.4 / 39.5 / 46.3 |
-| of which the loop run | 17.0 / 15.4 / 22.3 |
-| of which the offset deck | 9.0 / 9.0 / 8.4 |
-| model: block runs and 900 model runs | 11.3 / 11.5 / 11.3 |
-| fine: 20 seeds, two decks each, and a matched run | 17.1 / 16.6 / 18.4 |
-| hold: block runs and the hold deck | 18.1 / 16.6 / 18.7 |
-| ripple at tt: block runs, four parts and a quiet run | 33.7 |
+| loop: measurement, loop and 21 offset runs, and the block runs where it made them (ss) | 27.4 / 34.3 / 35.4 |
+| model: block runs where it made them (tt, ff) and 900 model runs | 9.3 / copied / 9.3 |
+| fine: 20 seeds, two decks each, and a matched run | 14.8 / 14.4 / 16.1 |
+| hold: the hold deck, block runs copied | 6.6 / 5.3 / 7.4 |
+| ripple at tt: four parts and a quiet run, block runs copied | 22.4 |
 | coarse, window, replica: one deck each | about 9, about 11, under 0.3 |
-| faults: the model bench at three corners, the controller bench once | about 35 in all |
+| faults: the model bench and the fine bench at three corners each, the controller bench once | 27.3 and 41.1 |
 
 The detector deck is also a bench of its own in `benches/list.toml`, for `signoff sim`, but signoff
 runs no bench that no row uses, so in CI it runs only as a block run.
