@@ -458,8 +458,9 @@ own release, ck_div from div8 and the controller's outputs through the bridges. 
 
 signoff runs at most eight benches at a time, and a bench may run several ngspice processes side by
 side. Since the block runs are now made once for each corner (see [The loop bench](#the-loop-bench)),
-the model benches end within minutes and the ff loop bench starts soon after, where in R5 it started
-ten minutes late behind benches that made their own block runs. CI took about 52 minutes in R12,
+the model benches end within minutes, and in R12 the ff loop bench started 5.7 minutes after the
+first benches and copied the ff block runs, where in R5 it started about ten minutes late and made
+its own. CI took about 52 minutes in R12,
 inside its bound of 60 and over its aim of 30, with the fine fault's three fine benches added. The
 loop runs (one thread each, 16.5, 14.2 and 23.8 CPU minutes at tt, ss and ff) and the ripple
 bench remain the longest parts.
