@@ -18,6 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeasure as dm  # noqa: E402
+import cores  # noqa: E402
 import dllmodel  # noqa: E402
 import mismatch  # noqa: E402
 
@@ -43,7 +44,8 @@ PS = 1e-12
 # at 2 ps by 0.5 ps.
 CEILING = 1.5e-12
 
-# At most three ngspice runs at once, one thread each
+# At most three ngspice runs of a bench at once, one thread each, and never more on the
+# machine than it has cores
 SLOTS = 3
 
 PAD_SWING = 0.075
@@ -237,8 +239,9 @@ class Run:
     """
 
     def __init__(self, folder, name, text, tstop=None, report_every=None, stop=None,
-                 check_every=None, init=""):
+                 check_every=None, init="", urgent=False):
         self.folder = Path(folder)
+        self.gate = cores.Gate(urgent, name)
         self.init = init
         self.name = name
         self.text = text
@@ -255,6 +258,12 @@ class Run:
         self.iterations = None
         self.points = None
 
+    def try_start(self, osdi):
+        """Start the run if the machine has a free core for it; True if it started."""
+        if self.gate.try_start(lambda: self.start(osdi)) is None:
+            return False
+        return True
+
     def start(self, osdi):
         self.folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.folder, osdi, self.init)
@@ -267,9 +276,12 @@ class Run:
             command[2:2] = ["-r", self.raw.name]
         self.process = subprocess.Popen(command, cwd=self.folder, stdout=self.handle,
                                         stderr=subprocess.STDOUT)
+        cores.set_nice(self.process.pid, self.gate.urgent)
         self.next_report = self.report_every
         self.next_check = self.check_every
-        log(f"{self.name}: started" + (f", {self.tstop * 1e9:.2f} ns at most" if self.tstop else ""))
+        log(f"{self.name}: started" + (f", {self.tstop * 1e9:.2f} ns at most" if self.tstop else "")
+            + (", urgent" if self.gate.urgent else ""))
+        return True
 
     def reap(self, flags):
         """Collect the ngspice process once it has ended, with its CPU time; True if it has."""
@@ -369,10 +381,7 @@ def run_side_by_side(runs, osdi, slots=SLOTS, follow_up=None):
     waves = {}
     try:
         while waiting or active:
-            while waiting and len(active) < slots:
-                run = waiting.pop(0)
-                run.start(osdi)
-                active.append(run)
+            start_waiting(waiting, active, slots, osdi)
             time.sleep(1.0)
             for run in list(active):
                 if run.poll():
@@ -383,7 +392,22 @@ def run_side_by_side(runs, osdi, slots=SLOTS, follow_up=None):
     finally:
         for run in active:
             run.terminate()
+        for run in waiting:
+            run.gate.release()
     return waves
+
+
+def start_waiting(waiting, active, slots, osdi, key=lambda run: run):
+    """Start waiting runs, urgent ones first, while the bench has slots and the machine cores.
+
+    key gives the Run of a waiting entry."""
+    for entry in sorted(waiting, key=lambda entry: not key(entry).gate.urgent):
+        if len(active) >= slots:
+            return
+        if not key(entry).try_start(osdi):
+            return
+        waiting.remove(entry)
+        active.append(entry)
 
 
 # Block runs
@@ -740,8 +764,8 @@ def run_blocks(env, decks):
     """Run the block decks side by side and write model.params from their results."""
     vdd = env["vdd"]
     folder = env["run"] / "blocks"
-    runs = [Run(folder / name, name, text, tstop, report_every=1e-9 if tstop else None)
-            for name, text, tstop in decks]
+    runs = [Run(folder / name, name, text, tstop, report_every=1e-9 if tstop else None,
+                urgent=True) for name, text, tstop in decks]
     results = run_side_by_side(runs, env["osdi"])
 
     params = {}
@@ -1139,7 +1163,7 @@ def loop_run(env, folder, preset, cycles=LOOP_CYCLES):
         return t_lock + filter_period + PERIOD if held else None
 
     return Run(folder, "loop", text, cycles * PERIOD, report_every=2e-9, stop=enough,
-               check_every=2e-9)
+               check_every=2e-9, urgent=True)
 
 
 def loop_figures(waves, vdd, t_end, c_load=None):

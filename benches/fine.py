@@ -354,7 +354,17 @@ def chip_figures(name, late, sweep):
         f"{sweep['coarse_step'] / ps:.2f} ps, span ratio {figures['span_ratio']:.3f} "
         f"(untrimmed {figures['span_ratio_untrimmed']:.3f}), DNL {dnl:.3f} LSB, fine 0 "
         f"{codes[0] / ps:.2f} ps at trim {trim} and {sweep['zero_mid'] / ps:.2f} ps at trim 4")
+    log(curve_line(name, trim, codes))
     return figures
+
+
+def curve_line(name, trim, delays):
+    """Log line of the delay at every fine code, for the tuning plot."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (FINE_CODES,) or not np.isfinite(delays).all():
+        raise FineError(f"{name}: need {FINE_CODES} finite delays at trim {trim}")
+    return (f"{name}: fine codes at trim {trim}: "
+            f"{' '.join(f'{d / corner.PS:.3f}' for d in delays)} ps")
 
 
 def run_chips(env, matched, varied):
@@ -369,10 +379,7 @@ def run_chips(env, matched, varied):
     lates, results, misses, cpu = {}, {}, {}, []
     try:
         while waiting or active:
-            while waiting and len(active) < SLOTS:
-                entry = waiting.pop(0)
-                entry[2].start(env["osdi"])
-                active.append(entry)
+            corner.start_waiting(waiting, active, SLOTS, env["osdi"], key=lambda entry: entry[2])
             time.sleep(1.0)
             for entry in list(active):
                 name, seed, run = entry
@@ -401,6 +408,8 @@ def run_chips(env, matched, varied):
     finally:
         for _, _, run in active:
             run.terminate()
+        for _, _, run in waiting:
+            run.gate.release()
     return results, misses, cpu
 
 
@@ -426,6 +435,7 @@ def main():
     ps = corner.PS
     log(f"matched line: fine 0 at trims 0 to 7 {' '.join(f'{d / ps:.2f}' for d in zero)} ps, "
         f"step {step / ps:.3f} ps at trim 4")
+    log(curve_line("matched", TRIM_MID, sweep))
 
     # Print every seed's figures
     for name in results:

@@ -39,12 +39,13 @@ RIPPLE_PP = 14e-3
 # The ripple period runs as four parts side by side, one thread each. Each part starts
 # SETTLE_CYCLES early with the ripple phase continued backwards, and runs OVERLAP_CYCLES past
 # its end into the next part's first cycles. Those shared cycles are compared, so a split that
-# does not give the edges of one continuous run fails the bench.
+# does not give the edges of one continuous run fails the bench. Only the first edge after
+# power-up is off, by about 17 ps at tt, and from the second on a part's edges agree with the
+# part before it within a few fs, so two settling cycles are enough.
 RIPPLE_PARTS = 4
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 2
 OVERLAP_CYCLES = 2
 SPLIT_TOLERANCE = 0.1 * PS
-QUIET_CYCLES = 12
 RIPPLE_SLOTS = 4
 
 # Power and duty cycle over two ck_div periods after the start-up of div8
@@ -158,6 +159,21 @@ def peak_to_peak(values):
     return float(values.max() - values.min())
 
 
+def fit_residual(supplies, delays):
+    """Slope of delay against supply, and the peak-to-peak of what a straight line leaves."""
+    supplies = np.atleast_1d(np.asarray(supplies, dtype=float))
+    delays = np.atleast_1d(np.asarray(delays, dtype=float))
+    if supplies.size < 3 or supplies.shape != delays.shape:
+        raise dm.MeasureError(f"a fit needs three or more pairs, got {supplies.size} supplies "
+                              f"and {delays.size} delays")
+    if not (np.isfinite(supplies).all() and np.isfinite(delays).all()):
+        raise dm.MeasureError("a fit input holds a value that is not finite")
+    if np.ptp(supplies) == 0:
+        raise dm.MeasureError("the supply does not move, so the delay has no slope against it")
+    slope, offset = np.polyfit(supplies, delays, 1)
+    return float(slope), peak_to_peak(delays - (slope * supplies + offset))
+
+
 def worst_difference(first, second):
     """Largest magnitude of the difference between two records of the same edges."""
     first = np.atleast_1d(np.asarray(first, dtype=float))
@@ -260,18 +276,13 @@ def common_fields(env, code):
     return fields
 
 
-def ripple_deck(env, code, part, cycles, ripple):
-    """dll_loop with codes held and vddl rippling, or flat when ripple is off."""
+def ripple_deck(env, code, part, cycles):
+    """dll_loop with codes held and vddl rippling."""
     vdd = env["vdd"]
     period = corner.PERIOD
-    if ripple:
-        phase = ripple_phase(part, cycles_per_part(), SETTLE_CYCLES, period)
-        vddl = (f"vvddl vddl 0 sin({vdd:.4f} {RIPPLE_PP / 2:.4e} {RIPPLE_HZ:.4e} 0 0 "
-                f"{phase:.6f})")
-        title = f"part {part + 1} of {RIPPLE_PARTS}, ripple phase {phase:.2f} degrees at time zero"
-    else:
-        vddl = f"vvddl vddl 0 {vdd:.4f}"
-        title = "no ripple"
+    phase = ripple_phase(part, cycles_per_part(), SETTLE_CYCLES, period)
+    vddl = f"vvddl vddl 0 sin({vdd:.4f} {RIPPLE_PP / 2:.4e} {RIPPLE_HZ:.4e} 0 0 {phase:.6f})"
+    title = f"part {part + 1} of {RIPPLE_PARTS}, ripple phase {phase:.2f} degrees at time zero"
     save = ["ck_p", "ck_n", "vddl", "xdll.ref", "xdll.cout", "xdll.lout", "dqs_out"]
     fields = common_fields(env, code)
     fields.update({"title": title, "vddl": vddl, "logic_loads": logic_loads(LOOP_OUTPUTS),
@@ -321,23 +332,23 @@ def run_delays(waves, vdd, settle, node="dqs_out"):
 
 
 def ripple_bench(env, code):
-    """jitter_pp_ps over one ripple period, and the same run without ripple."""
+    """jitter_pp_ps over one ripple period."""
     vdd = env["vdd"]
     period = corner.PERIOD
     part_cycles = cycles_per_part()
-    cycles = SETTLE_CYCLES + part_cycles + OVERLAP_CYCLES + 1
-    quiet_cycles = SETTLE_CYCLES + QUIET_CYCLES + 1
+
+    # End each part with the cycle of its last shared edge. An edge counts in the pad cycle
+    # whose crossing it lies within half a period of, so it lands before that cycle ends.
+    cycles = SETTLE_CYCLES + part_cycles + OVERLAP_CYCLES
     folder = env["run"] / "ripple"
     log(f"ripple: {RIPPLE_PP * 1e3:.0f} mV peak-to-peak at {RIPPLE_HZ / 1e6:.0f} MHz on vddl "
         f"about {vdd:.3f} V, code {code}, {RIPPLE_PARTS} parts of {part_cycles} cycles after "
         f"{SETTLE_CYCLES} settling cycles, ceiling {ripple_ceiling() / PS:.3f} ps")
 
-    runs = [corner.Run(folder / f"part{k}", f"part{k}", ripple_deck(env, code, k, cycles, True),
+    runs = [corner.Run(folder / f"part{k}", f"part{k}", ripple_deck(env, code, k, cycles),
                        cycles * period, report_every=1e-9) for k in range(RIPPLE_PARTS)]
-    quiet = corner.Run(folder / "quiet", "quiet", ripple_deck(env, code, 0, quiet_cycles, False),
-                       quiet_cycles * period, report_every=1e-9)
-    waves = corner.run_side_by_side(runs + [quiet], env["osdi"], slots=RIPPLE_SLOTS)
-    for run in runs + [quiet]:
+    waves = corner.run_side_by_side(runs, env["osdi"], slots=RIPPLE_SLOTS)
+    for run in runs:
         log(f"{run.name}: {run.cpu / 60:.2f} CPU minutes, "
             f"{run.points / (run.t_end / period):.0f} time points a cycle")
 
@@ -373,15 +384,11 @@ def ripple_bench(env, code):
         log(f"{node.split('.')[-1]}: {peak_to_peak(spread) / PS:.3f} ps peak-to-peak "
             f"against the pad crossings")
     supplies = np.concatenate(supplies)
-    slope = np.polyfit(supplies, delays, 1)[0]
+    slope, residual = fit_residual(supplies, delays)
     log(f"vddl at the dqs_out edges spans {peak_to_peak(supplies) * 1e3:.2f} mV, and the delay "
         f"moves {slope / PS * 1e-3:+.3f} ps a mV of vddl")
-
-    # Measure the same deck without ripple
-    cycle, delay = run_delays(waves["quiet"], vdd, SETTLE_CYCLES)
-    flat = window(cycle, delay, SETTLE_CYCLES, QUIET_CYCLES)
-    log(f"without ripple: {peak_to_peak(flat) / PS:.4f} ps peak-to-peak over {QUIET_CYCLES} "
-        f"cycles, mean delay {np.mean(flat) / PS:.3f} ps (a noiseless run, not random jitter)")
+    log(f"a straight line in vddl leaves {residual / PS:.4f} ps peak-to-peak of the delay (a "
+        f"noiseless run, not random jitter)")
     log(f"with ripple: {delays.size} edges, mean delay {np.mean(delays) / PS:.3f} ps")
     return {"jitter_pp_ps": peak_to_peak(delays) / PS}
 

@@ -194,3 +194,23 @@ def test_inline_includes(tmp_path):
     listing.write_text(f".include {tmp_path / 'missing.spice'}\n")
     with pytest.raises(corner.BenchError):
         fine.inline_includes(listing)
+
+
+# Tuning-curve log line
+
+def test_curve_line_reads_back_in_the_tuning_plot():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+    import tuning_plot
+    delays = (60 + 2.1 * np.arange(fine.FINE_CODES)) * corner.PS
+    lines = ["fine: " + fine.curve_line("matched", 4, delays),
+             "fine: " + fine.curve_line("seed_11", 5, delays + 0.4 * corner.PS)]
+    print("fine: two curve lines through the tuning plot's reader")
+    curves = tuning_plot.read_fine("\n".join(lines))
+    assert curves["seed_11"]["trim"] == 5
+    assert curves["matched"]["trimmed"] == pytest.approx(60 + 2.1 * np.arange(8), abs=1e-3)
+
+
+@pytest.mark.parametrize("delays", [np.arange(7) * 1e-12, np.full(8, np.nan)])
+def test_curve_line_refuses_a_short_or_garbled_sweep(delays):
+    with pytest.raises(fine.FineError):
+        fine.curve_line("seed_11", 4, delays)

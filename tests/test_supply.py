@@ -183,6 +183,42 @@ def test_worst_difference_refuses_unequal_records():
         worst_difference([1.0, float("nan")], [1.0, 2.0])
 
 
+# fit_residual
+
+def test_fit_residual_of_a_known_line():
+    # 0.2 ps a mV, with one edge 0.3 ps late and one 0.1 ps early of the line
+    supplies = np.linspace(0.693, 0.707, 15)
+    delays = 50 * PS + 0.2 * PS * (supplies - 0.7) * 1e3
+    delays[3] += 0.3 * PS
+    delays[11] -= 0.1 * PS
+    slope, residual = supply.fit_residual(supplies, delays)
+    assert slope / PS * 1e-3 == pytest.approx(0.2, rel=0.05)
+    assert residual == pytest.approx(0.4 * PS, rel=0.1)
+
+    # A falling line gives a negative slope and the same residual
+    slope, again = supply.fit_residual(supplies, 2 * delays[0] - delays)
+    assert slope < 0
+    assert again == pytest.approx(residual, rel=1e-6)
+
+
+def test_fit_residual_of_an_exact_line_is_zero():
+    supplies = np.array([0.69, 0.70, 0.71])
+    slope, residual = supply.fit_residual(supplies, 3e-9 * supplies)
+    assert slope == pytest.approx(3e-9)
+    assert residual == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("supplies, delays", [
+    ([0.69, 0.70], [1e-12, 2e-12]),
+    ([0.69, 0.70, 0.71], [1e-12, 2e-12]),
+    ([0.69, 0.70, float("nan")], [1e-12, 2e-12, 3e-12]),
+    ([0.70, 0.70, 0.70], [1e-12, 2e-12, 3e-12]),
+])
+def test_fit_residual_refuses_missing_or_garbled_input(supplies, delays):
+    with pytest.raises(MeasureError):
+        supply.fit_residual(supplies, delays)
+
+
 # duty_cycle
 
 def test_duty_cycle_of_known_edges():
@@ -280,13 +316,13 @@ def test_latch_ic_sets_the_exit():
 def test_ripple_deck_carries_the_ripple_and_the_code():
     supply.corner.set_frequency(4.8e9)
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
-    text = supply.ripple_deck(env, 59, 0, 31, True)
+    text = supply.ripple_deck(env, 59, 0, 30)
     assert "$" + "{" not in text
-    assert "vvddl vddl 0 sin(0.7000 7.0000e-03 5.0000e+07 0 0 345.000000)" in text
+    phase = (360 - 360 / 96 * supply.SETTLE_CYCLES) % 360
+    assert f"vvddl vddl 0 sin(0.7000 7.0000e-03 5.0000e+07 0 0 {phase:.6f})" in text
     assert "vsel7 sel7 0 0.7000" in text and "vsel6 sel6 0 0.0000" in text
     assert "vfine_th2 fine_th2 0 0.7000" in text and "vfine_th3 fine_th3 0 0.0000" in text
-    quiet = supply.ripple_deck(env, 59, 0, 17, False)
-    assert "vvddl vddl 0 0.7000" in quiet
+    assert f" {30 * supply.corner.PERIOD:.6e} " in text
 
 
 def test_hold_deck_keeps_the_loads_off_the_dll_supplies():
