@@ -6,7 +6,7 @@ RTL := rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
 CONFIG := signoff/leidelaylock.toml
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists lint logic logic-bench reset-test pytest sim signoff wire2 rate sweep coldstart crossings test clean
+.PHONY: all netlists lint logic logic-bench reset-test pytest sim signoff wire2 rate sweep coldstart crossings flow port-timing plots test clean
 all: netlists lint
 
 netlists: $(NETLISTS)
@@ -96,6 +96,24 @@ coldstart: netlists
 	printf '* tt\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param wire=1\n' > build/coldstart/header_tt.spice
 	for cell in $(CELLS); do echo ".include $(CURDIR)/build/cells/$$cell.spice"; done > build/coldstart/cells.spice
 	python3 benches/sweep.py coldstart --folder build/coldstart --slots $(or $(SLOTS),4)
+
+# Route the controller and time it at the slow and fast corners, then draw the layout
+flow:
+	python3 flow/run.py build/flow
+	python3 flow/layout.py build/flow
+
+# Time late and hold against ck_div on transistors, for the controller's constraints
+port-timing: netlists
+	python3 flow/port_timing.py build/port_timing
+
+# Draw the datasheet plots from a signoff run folder, named for the titles
+# make plots RUN=build/signoff/leidelaylock NAME=R14
+RUN ?= build/signoff/leidelaylock
+plots:
+	@test -n "$(NAME)" || (echo "plots: give NAME, the run's name"; exit 1)
+	python3 doc/tuning_plot.py $(RUN) $(NAME)
+	python3 doc/noise_plot.py $(RUN)
+	python3 flow/layout.py $(RUN)/spec/flow/tt
 
 test: netlists lint logic pytest signoff
 
