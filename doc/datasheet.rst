@@ -1,0 +1,1270 @@
+leidelaylock read-strobe DLL
+============================
+
+leidelaylock is the read-strobe delay-locked loop of a DRAM PHY on ASAP7 at 0.7 V. It delays the
+system clock so that the read strobe (dqs_out) leaves its output buffer aligned with the clock at
+the receiver input, at any clock frequency from 3.2 to 4.8 GHz. The delay is a 32-element NAND
+coarse line followed by a switched-load fine line that splits one coarse step into eight, and the
+controller addresses both as one total code 8k + f (coarse code k, fine code f).
+
+A replica of the receiver and the output buffer closes the loop around the line. The loop sets the
+line to N·tCK − (D1' + D2'), where D1' and D2' are the replica's copies of the receiver delay D1
+and the buffer delay D2, so the forward path D1 + line + D2 comes to N·tCK and dqs_out lines up
+with the pad clock.
+
+The loop starts by measurement. After reset a measure array of coarse elements times one clock
+period less the replica delay, and the controller loads the coarse code from that count in a
+single update (measure-controlled delay, MCD). A bang-bang phase detector then compares the replica
+output (fb) with the reference, and the controller walks the total code until the phase dithers
+about the balance point and declares lock. A fallback mode, selected by a register bit, skips the
+measurement and walks the coarse line up from the entry point. In both modes a trim search runs
+alongside and sets the fine line's span to one coarse step.
+
+Block diagram
+-------------
+
+::
+
+    ck_p ──┐                                                   vddl domain
+    ck_n ──┴─ rx ──ref──┬──> coarse_line ──> fine_line ──lout──> outbuf ──> dqs_out ──> next stage
+                        │      ^ sel[31:0]     ^ fine_th[6:0], trim[2:0]
+                        │      |               |          └──> replica: edge_shaper, rx, outbuf ──fb──┐
+                        ├──> ref_delay ──> edge_shaper ──ref_p/ref_n──> bbpd (d) <── fb (clock) ───────┤
+                        │                   └──ref_tap──> measure_array (stop)                         │
+                        │                                 measure_array (start) <── fb ────────────────┘
+                        ├──> div8 ──ck_div──> dll_ctrl (RTL) <── late, meas_q[31:0], cal_late
+                        ├──> span_cal (launch)
+    rst_n, ck_stop ──> stop_sync (clocked by ref) ──> div8 reset, dll_ctrl hold;  rst_n ──> dll_ctrl
+
+The receiver (rx) turns the complementary pad clock into the full-swing reference ref. Coarse code k
+turns the clock back at element k, and sel[31:0] is a thermometer code with ones from bit k up, so a
+code move changes exactly one element. Each element retimes its select bit in a master-slave latch
+clocked by its own input, so the select changes only while that input is parked low and a move
+never cuts a pulse. A load therefore walks into the line at about two elements a reference cycle.
+
+The fine line is a driver into eight switched MOS-capacitor units and a restoring stage. Eight
+units add one coarse step, and the line uses seven of them (fine codes 0 to 7), so a fine move past
+7 carries into the coarse code. trim[2:0] sets the load of every unit. A unit that is off adds no
+trimmed load, so the delay at fine code 0 stays put over the trim range. fine_th is retimed inside
+the cell while the line output is low.
+
+The replica passes an edge_shaper, a copy of rx loaded with a dummy of every load on ref, and a
+copy of outbuf loaded like the next stage. A second edge_shaper on the reference side feeds the
+detector and the measure stop, so the two shaper delays cancel, and ref_delay (two inverters on
+ref) cancels the sampling delay of the detector's flop. The detector (bbpd) samples the shaped
+reference on fb, retimes the decision on ref, and reports late only after two late cycles in a row.
+div8 clocks the controller at ref/8, and stop_sync handles clock stops. span_cal weighs two fine
+lines with every unit on against two coarse elements, and its decision (cal_late) says that the
+fine span is short at the trim under test.
+
+Supplies and operating range
+----------------------------
+
+The analog top has two supplies at the same voltage. vddl feeds the coarse line, the fine line,
+outbuf, the measure elements and span_cal's lines. vdd feeds the receiver, the replica, ref_delay
+and the reference shaper, the detector, div8, stop_sync and the flops of the measure array and
+span_cal. The controller dll_ctrl is logic, and the power figure leaves it out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Parameter
+     - Range
+   * - Clock frequency
+     - 3.2 to 4.8 GHz
+   * - vdd and vddl
+     - 0.7 V ± 5% (0.665 to 0.735 V)
+   * - Temperature
+     - −40 to 125 C
+   * - Resistors and capacitors
+     - ± 20% about nominal
+   * - Pad clock at ck_p and ck_n
+     - complementary, 300 mV differential peak to peak about vdd/2, 25 ps edges, from 100 ohm
+   * - Load on dqs_out
+     - 8 fF and one INVx4 input
+   * - Wire load
+     - 1 fF on each net between blocks and 0.15 fF on each local net
+   * - Controller clock ck_div
+     - ref/8, 400 to 600 MHz
+
+The benches run at three corners of process, supply and temperature, and the margins section
+adds the crossings of these ranges and a doubled wire load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 22
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 0.7 V
+     - 25 C
+     - nominal
+   * - ss
+     - slow
+     - 0.665 V
+     - 125 C
+     - 1.2 × nominal
+   * - ff
+     - fast
+     - 0.735 V
+     - −40 C
+     - 0.8 × nominal
+
+Operation
+---------
+
+Measure-controlled start
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+While rst_n is low the controller holds the entry point (coarse 2, fine 0) and stop_sync holds div8
+in reset. After rst_n is released, stop_sync keeps div8 stopped for a few more reference cycles, so
+the controller leaves reset while ck_div is stopped. It then makes one update per ck_div cycle, the
+first about eight reference cycles after the release.
+
+The first update arms the measure array. The array starts on an fb edge and stops on the first
+reference edge behind it, however close, and counts the coarse elements that fit in the interval, so
+the count is in coarse steps at every corner. The second update loads coarse 2 + count with fine 4.
+The third passes without a decision while the load walks in, and the controller decides from the
+fourth on.
+
+The controller then walks the total code two codes per update until the first reversal, and one
+code per update after that. Four alternating decisions declare lock, and from then on a majority
+filter moves the code only after three equal decisions in a row. Lock is not declared before the
+trim search has ended. During acquisition the total code stays within 16 and 239 (coarse 2 to 29),
+and after lock it may use the whole range of 0 to 255.
+
+Fallback start
+~~~~~~~~~~~~~~
+
+With mode_fallback set, the controller does not measure. It adds one coarse step per update from the
+entry point and ignores late decisions until it has seen an early one, because at the entry point
+fb can lag ref by less than half a cycle and the first decisions may then say late. At the first
+late decision after that it steps back one coarse step and walks the fine line to lock as above.
+A walk that still sees early decisions at coarse 29 goes on in fine steps from there.
+
+Trim
+~~~~
+
+The trim search runs alongside either start. It is a binary search from the top bit starting at
+trim 4, with one cal_late decision per update, and a fourth decision at the code it ends on.
+cal_fail is set only when that last decision still says that the span is out of reach, and the loop
+then runs on that trim. cal_arm is high only in the high half of ck_div, so every decision that the
+search reads was made with the trim it judges.
+
+Clock stop, reset and loss of lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Raise ck_stop at least four reference cycles before you stop the pad clock, and lower it once the
+clock runs again. stop_sync holds div8 while ck_div is low, and hold freezes every code and clears
+lock and the filter at once. After the clock restarts the filter stays off until lock is declared
+again. A reset (rst_n low) returns the codes to the entry point, and the controller measures again
+after its release.
+
+lock_lost rises after four filtered moves in one direction, after 56 updates without lock, or when
+the code sits at a bound with the decisions pushing outward. It stays high until reset. After
+four filtered moves in one direction, or at a bound, the controller also drops lock and
+reacquires from the code it holds.
+
+Ports and registers
+-------------------
+
+Analog top dll_analog
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 50
+
+   * - Port
+     - Dir
+     - Function
+   * - ck_p, ck_n
+     - in
+     - complementary pad clock
+   * - dqs_out
+     - out
+     - delayed strobe into the next stage
+   * - sel[31:0] (sel0 to sel31)
+     - in
+     - coarse exit from dll_ctrl, thermometer code
+   * - fine_th[6:0] (fine_th0 to fine_th6)
+     - in
+     - fine code from dll_ctrl, thermometer code
+   * - trim[2:0] (trim0 to trim2)
+     - in
+     - fine unit load from dll_ctrl
+   * - meas_arm
+     - in
+     - arms the measure array for one measurement
+   * - cal_arm
+     - in
+     - enables span_cal's launch
+   * - rst_n
+     - in
+     - reset, to stop_sync
+   * - ck_stop
+     - in
+     - clock-stop request, to stop_sync
+   * - ck_div
+     - out
+     - ref/8 from div8, the controller's clock
+   * - hold
+     - out
+     - from stop_sync, freezes the controller's codes
+   * - late
+     - out
+     - detector decision, high when fb lags
+   * - cal_late
+     - out
+     - span_cal decision, high when the fine span is short
+   * - q[31:0] (q0 to q31)
+     - out
+     - measure array count, a thermometer code, to meas_q[31:0]
+   * - vdd, vddl, vss
+     - supply
+     - receiver and control supply, line and buffer supply, ground
+
+Controller dll_ctrl
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 50
+
+   * - Port
+     - Dir
+     - Function
+   * - clk
+     - in
+     - ck_div
+   * - rst_n
+     - in
+     - asynchronous reset to the entry point, released while ck_div is stopped
+   * - hold
+     - in
+     - clears lock and the filter at once and freezes the codes
+   * - mode_fallback
+     - in
+     - register bit, 1 selects fallback mode
+   * - late, cal_late
+     - in
+     - detector and calibrator decisions
+   * - meas_q[31:0]
+     - in
+     - measure array count
+   * - sel[31:0]
+     - out
+     - coarse exit, thermometer code with ones from bit k up
+   * - fine_th[6:0], trim[2:0]
+     - out
+     - fine code (thermometer, f ones from bit 0) and trim
+   * - meas_arm, cal_arm
+     - out
+     - arm the measurement and the calibrator
+   * - lock, lock_lost, cal_fail
+     - out
+     - status
+
+The controller has one register bit. Everything else that you may want to read is controller
+state, visible on its outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 50
+
+   * - Name
+     - Kind
+     - Reset
+     - Meaning
+   * - mode_fallback
+     - register bit
+     - as set
+     - 0 starts by measurement, 1 by the coarse walk. It is read at the first update after the
+       release of rst_n, so set it before you release the reset.
+   * - coarse code k
+     - state on sel
+     - 2
+     - 0 to 31, ones of sel from bit k up
+   * - fine code f
+     - state on fine_th
+     - 0
+     - 0 to 7, the number of ones of fine_th
+   * - total code
+     - state
+     - 16
+     - 8k + f, 16 to 239 during acquisition and 0 to 255 after lock
+   * - trim
+     - state on trim
+     - 4
+     - 0 to 7, larger trims give a smaller fine step
+
+Performance
+-----------
+
+The figures below come from run R12, the CI run of this design, unless a row says otherwise (see
+Runs for every run named here). Schematic figures are ngspice transient runs of the transistor
+netlists with noiseless devices and estimated wire loads, matched unless the row says mismatch.
+Mismatch is a 15 mV threshold offset on every device, drawn from 20 fixed seeds. Model figures come
+from the real-number model around the controller RTL in Icarus, whose parameters were measured on
+transistors at the same corner in the same run. A noise estimate combines device noise with
+simulated delay sensitivities. Flow figures are static timing of the routed controller layout with
+its extracted parasitics. The limits are the specification's. Misses are in bold, and stretch rows
+gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 11 11 11 6 13 12
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+     - Source
+     - Status
+   * - coarse_span (coarse.span_ps)
+     - 312.5 ps min
+     - 448.1
+     - 640.0
+     - 324.4
+     - R12
+     - schematic
+     - met
+   * - glitch_free (coarse.min_pulse_ps)
+     - 60 ps min
+     - 86.3
+     - 76.1
+     - 91.4
+     - R12
+     - schematic
+     - met
+   * - mcd_lock (model.mcd_lock_cycles), 3.2, 4.0, 4.8 GHz
+     - 128 cycles max
+     - 67, 75, 51
+     - 83, 67, 51
+     - 51, 75, 83
+     - R12
+     - model
+     - met
+   * - mcd_code (loop.mcd_code_error), 4.8 GHz
+     - 1 step max
+     - 0.20
+     - 0.18
+     - 0.43
+     - R12
+     - schematic
+     - met
+   * - fallback_lock (model.fallback_lock_cycles), 3.2, 4.0, 4.8 GHz
+     - 448 cycles max
+     - 163, 139, 107
+     - 107, 75, 67
+     - 203, 155, 139
+     - R12
+     - model
+     - met
+   * - relock (model.relock_cycles), 3.2, 4.0, 4.8 GHz
+     - 48 cycles max
+     - 43, 43, 43
+     - 43, 27, 27
+     - 27, 43, 43
+     - R12
+     - model
+     - met
+   * - phase_error (loop.phase_error_ps), matched
+     - −8 to +8 ps
+     - −0.49
+     - +0.31
+     - −0.32
+     - R12
+     - schematic
+     - met
+   * - phase_error (loop.phase_error_ps), 20 seeds
+     - −8 to +8 ps
+     - −4.93 to +2.98
+     - −5.30 to +4.43
+     - −4.16 to +2.89
+     - R12
+     - schematic, mismatch
+     - met
+   * - fine_monotonic (fine.monotonic), 20 seeds
+     - 1
+     - 1
+     - 1
+     - 1
+     - R12
+     - schematic, mismatch
+     - met
+   * - fine_dnl (fine.dnl_lsb), worst seed
+     - 0.5 LSB max
+     - 0.108
+     - 0.113
+     - 0.107
+     - R12
+     - schematic, mismatch
+     - met
+   * - fine_span (fine.span_ratio), 20 seeds
+     - 0.75 to 1.25
+     - 0.811 to **1.299**
+     - 0.788 to **1.342**
+     - 0.831 to 1.232
+     - R12
+     - schematic, mismatch
+     - **miss** at tt and ss
+   * - fine_span_untrimmed (fine.span_ratio_untrimmed), 20 seeds
+     - reported
+     - 0.874 to 1.210
+     - 0.846 to 1.215
+     - 0.913 to 1.232
+     - R12
+     - schematic, mismatch
+     - stretch
+   * - supply_jitter (ripple.jitter_pp_ps)
+     - 10 ps max at tt
+     - 5.18
+     -
+     -
+     - R12
+     - schematic
+     - met
+   * - power (hold.power_mw)
+     - 2 mW max at tt
+     - 0.518
+     - 0.408
+     - 0.689
+     - R12
+     - schematic
+     - met
+   * - lock_tt (loop.locked)
+     - 1 at tt
+     - 1
+     -
+     -
+     - R12
+     - schematic
+     - met
+   * - lock_corners (loop.locked)
+     - 1
+     - 1
+     - 1
+     - 1
+     - R12
+     - schematic
+     - met
+   * - model_agreement (loop.step_agreement_pct)
+     - 20% max
+     - 4.4
+     - 5.1
+     - 10.0
+     - R12
+     - schematic and model
+     - met
+   * - logic_bench (logic.failures)
+     - 0 max
+     - 0
+     -
+     -
+     - R12
+     - model, controller bench
+     - met
+   * - logic_cases (logic.cases)
+     - 8 min
+     - 49
+     -
+     -
+     - R12
+     - model, controller bench
+     - met
+   * - logic_reset (logic.reset_unknown_bits)
+     - 0 max
+     - 0
+     -
+     -
+     - R12
+     - RTL reset test in Icarus
+     - met
+   * - flow_setup (flow.setup_slack_ns), worst of slow and fast
+     - 0 ns min
+     - **−0.0176**
+     -
+     -
+     - R16
+     - static timing of the routed layout
+     - **miss** at slow
+   * - flow_hold (flow.hold_slack_ns), worst of slow and fast
+     - 0 ns min
+     - **−0.0041**
+     -
+     -
+     - R16
+     - static timing of the routed layout
+     - **miss** at slow
+   * - flow_violations (flow.route_violations)
+     - 0 max
+     - 0
+     -
+     -
+     - R16
+     - routed layout
+     - met
+   * - random_jitter (noise.rj_rms_ps)
+     - 1.5 ps rms max
+     - 0.4242
+     - 0.6032
+     - 0.3211
+     - R14, R15
+     - noise estimate
+     - stretch, met
+   * - dcd (hold.dcd_added_pct)
+     - 2% max
+     - **2.55**
+     - **6.77**
+     - 0.45
+     - R12
+     - schematic
+     - stretch, **miss** at tt and ss
+   * - replica_offset (replica.offset_ps)
+     - −4.5 to +4.5 ps
+     - +0.76
+     - +0.23
+     - +0.68
+     - R12
+     - schematic
+     - stretch, met
+   * - edge_error (loop.worst_edge_error_ps)
+     - 10 ps max
+     - 1.59
+     - 1.82
+     - 1.18
+     - R12
+     - schematic
+     - stretch, met
+   * - trim_zero_shift (fine.trim_zero_shift_lsb)
+     - 1 LSB max
+     - 0.0003
+     - 0.0005
+     - 0.0041
+     - R12
+     - schematic
+     - met (project row)
+   * - measure_stop_window (window.missed_stops)
+     - 0 max
+     - 0
+     - 0
+     - 0
+     - R12
+     - schematic
+     - met (project row)
+
+The rows whose limit applies at tt alone were measured at tt only, except power, whose ss and ff
+figures are given for reference. The logic rows are run once, since the controller is logic. The
+flow runs once and times the kit's slow and fast Liberty corners itself, and its rows give the
+worst of the two in the tt column. The last two rows are project rows. trim_zero_shift keeps the
+delay at fine code 0 within one fine step over the trim range, so that the trim search running
+beside a measured load does not widen its residual. measure_stop_window checks that the
+measurement takes the first reference edge from 0 to 40 ps behind its start.
+
+R13 ran the loop bench at tt again through the machine-wide ngspice gate, with other runs sharing
+the machine. It locked and gave R12's figures to the digit, among them a phase error of −4.935 to
++2.982 ps over the 20 seeds, a worst edge of 1.589 ps, an mcd_code_error of 0.20 and a step
+agreement of 4.447%.
+
+The open rows have these reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62
+
+   * - Row
+     - Reason
+   * - fine_span
+     - Seed 157 is long in its fine line before trim (1.210 to 1.232 untrimmed), and span_cal,
+       whose elements, fine lines and comparator are drawn apart from the main line's, trims it
+       the wrong way. In R11 the balance of span_cal had a sigma of 0.046 in span ratio against
+       a trim step of 0.078, so trimming widens the spread of the seeds beyond the untrimmed one.
+       Calibrating on the main line's own element and fine line is the fix, and it is not built.
+       After four recorded attempts this is the best figure over all 20 seeds. Every seed is
+       still monotonic with a DNL of at most 0.12 LSB.
+   * - dcd
+     - The duty-cycle distortion added from the pad to dqs_out was 1.49% at tt on the cells
+       before the receiver's and outbuf's devices were split into repeated instances for
+       matching. R5 and R12 gave the figures above on the split cells, and no fix is built.
+   * - flow_setup, flow_hold
+     - In R16 the routed controller misses setup by 17.6 ps and hold by 4.1 ps at the slow
+       corner, both on paths from the hold input, whose window is the narrowest of any port.
+       The fast corner meets both. See Controller layout and timing.
+
+Static phase error
+~~~~~~~~~~~~~~~~~~
+
+The phase error is taken from the pad crossing of ck_p and ck_n to dqs_out at vdd/2, and averaged
+over one filter period (six updates) after lock. Under mismatch each seed's shift of the detector
+balance, found in an open-loop offset deck, is placed on the code grid that the matched loop run
+measured, and its phase error is the one at the midpoint of the two codes that the loop would
+dither between.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14
+
+   * - Static phase error in ps, R12
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - Matched loop run (systematic and quantization)
+     - −0.49
+     - +0.31
+     - −0.32
+     - ±2.0 and ±1.5
+   * - Sigma of the 20 seeds' phase errors
+     - 2.28
+     - 3.00
+     - 1.77
+     - 1.7
+   * - Worst seed
+     - −4.93 (seed 83)
+     - −5.30 (seed 131)
+     - −4.16 (seed 83)
+     - ±8.0
+   * - Fine step at the dither pair
+     - 2.18
+     - 2.97
+     - 1.72
+     -
+
+The seeds' sigma includes the whole-code quantization of each placement. It is above its budget
+share of 1.7 ps at every corner, while every seed stays within ±8 ps. The split of the mismatch
+by block was run only on the earlier cells at tt (offset deck alone, R10), where the receiver and
+its replica copy gave 2.75 ps, the two shapers 1.01 ps, outbuf and its copy 0.95 ps and the
+detector pair 0.92 ps. Splitting the receiver's and outbuf's pairs and the detector pair brought
+the whole to 2.09 ps at tt in the offset deck.
+
+.. figure:: lock_transient.png
+   :alt: phase error and total code of the transistor loop at tt against the model
+
+   The transistor loop at tt and 4.8 GHz in R2, from preset code 50, nine codes below the model's
+   lock code. The upper panel gives the phase error of each dqs_out edge and the lower one the
+   total code at each update, with lock marked by the dashed line and the model's response from
+   the same preset in grey. R2 ran on the cells before the matching pairs were split.
+
+Tuning curves
+~~~~~~~~~~~~~
+
+The coarse bench moves the code from 0 to 31 and back with a 4.8 GHz clock running, and reads each
+code's delay off an output edge whose falling edges before and after took the same code. The
+fine line follows as the coarse line's load, at fine code 0 and trim 4.
+
+.. figure:: coarse_tuning.png
+   :alt: coarse line delay against coarse code at each corner
+
+   Coarse line delay, line input to output, at every coarse code. The shaded codes 2 to 29 are the
+   working codes, and the legend gives the span over them at each corner. The title names the
+   run that the plot was drawn from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Coarse step in ps, R12
+     - tt
+     - ss
+     - ff
+   * - Smallest over codes 2 to 29 (coarse.step_min_ps)
+     - 16.48
+     - 23.49
+     - 11.88
+   * - Largest over codes 2 to 29 (coarse.step_max_ps)
+     - 16.70
+     - 23.92
+     - 12.14
+
+With matched devices at tt the fine step runs from 2.70 ps at trim 0 to 1.64 ps at trim 7, and the
+delay at fine code 0 moves by less than 0.005 of a step over the trim range. The fine bench sweeps
+fine codes 0 to 7 on the main fine line behind a five-element coarse head at coarse 2, for the
+matched line and for each of the 20 seeds at the trim that its calibration chose.
+
+.. figure:: fine_tuning.png
+   :alt: fine line delay against fine code, matched line and the seeds' spread
+
+   Fine line delay above fine code 0 at every fine code, from the fine bench. The matched line is
+   drawn at its calibrated trim, and the 20 mismatch seeds at the trims their calibration chose
+   (shaded) and at trim 4 (dashed outline). The title names the run.
+
+Both plots are drawn by ``doc/tuning_plot.py`` from a signoff run folder.
+
+Measure-controlled and fallback modes
+-------------------------------------
+
+The model compares both modes at the three corners and three frequencies. Each figure is the worst
+lock time, in reference cycles from the release of reset, over 100 fixed-seed random start phases,
+from R12.
+
+.. list-table::
+   :header-rows: 2
+   :widths: 12 11 11 11 11 11 11
+
+   * - Lock cycles, model, R12
+     - tt
+     -
+     - ss
+     -
+     - ff
+     -
+   * - Frequency
+     - MCD
+     - fallback
+     - MCD
+     - fallback
+     - MCD
+     - fallback
+   * - 3.2 GHz
+     - 67
+     - 163
+     - 83
+     - 107
+     - 51
+     - 203
+   * - 4.0 GHz
+     - 75
+     - 139
+     - 67
+     - 75
+     - 75
+     - 155
+   * - 4.8 GHz
+     - 51
+     - 107
+     - 51
+     - 67
+     - 83
+     - 139
+   * - Limit
+     - 128
+     - 448
+     - 128
+     - 448
+     - 128
+     - 448
+
+The measured start locks in at most 83 cycles and the fallback start in at most 203, both well
+inside their limits. The fallback walk is longest where the lock code is high, at ff and
+3.2 GHz, and shortest at ss and 4.8 GHz. The relock figure (model.relock_cycles in the
+performance table) starts from a measured lock with the codes held through a 1 µs clock stop, so
+it does not depend on the mode that reached lock.
+
+Fallback mode has been measured only in the model. The measure-controlled mode has also run on
+transistors, at 4.8 GHz in the loop bench of R12, in the cold start R7 and in the sweep R6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 20 20
+
+   * - Measure-controlled mode on transistors
+     - tt
+     - ss
+     - ff
+   * - 4.8 GHz, R12: count and loaded code
+     - count 5, coarse 7, fine 4
+     - count 1, coarse 3, fine 4
+     - count 10, coarse 12, fine 4
+   * - 4.8 GHz, R12: locked codes of the loop run, model lock code
+     - 58/59, 58.54
+     - 29/30, 29.62
+     - 96/97, 96.30
+   * - 4.8 GHz, R12: loaded against locked (loop.mcd_code_error)
+     - 0.20 steps
+     - 0.18 steps
+     - 0.43 steps
+   * - 3.2 GHz, R6: model lock code, loaded code, error
+     - 108.65, 108, −0.08 steps
+     - 64.78, 68, +0.40 steps
+     - 165.20, 172, +0.85 steps
+   * - 4.0 GHz, R6: model lock code, loaded code, error
+     - 78.52, 84, +0.68 steps
+     - 43.69, 44, +0.04 steps
+     - 123.76, 132, **+1.03 steps** (miss)
+   * - 3.2 GHz loop from nine codes below the model, R6
+     - locked at cycle 124, −0.54 ps, codes 108/109, worst edge 1.62 ps
+     - stopped one output edge short of its reading window
+     - stopped at 4.16 ns, time step too small in the receiver
+
+At ff and 4.0 GHz the load lands just past one step from the model's lock code, since the measure
+element is about 4% short of the coarse step at ff and the count is high. No 4.0 GHz loop ran, so
+the load is judged against the model's lock code there. The 3.2 GHz loop at ss was stopped by its
+lock rule one output edge before the filter period that its reading needs, and at ff it lost
+its time step at the receiver's output-stage input. R6 ran on the tree of the previous stage,
+before span_cal's last change and before the coarse elements gained their sample buffers.
+
+In the cold start R7 at tt and 4.8 GHz, one transistor run of the whole dll_analog went through
+reset, measurement, load, trim search and lock. Reset was released at cycle 6, the array counted 5
+and the controller loaded total code 60 (coarse 7, fine 4). The trim search visited 4, 6, 5 and 4
+and kept trim 4. Lock came 51 cycles after reset, the same as the model's worst of 100 starts, on
+codes 58/59 with −0.49 ps of phase error and a worst edge of 1.59 ps.
+
+Margins
+-------
+
+Doubled wire load
+~~~~~~~~~~~~~~~~~
+
+R8 ran every row's bench again with every stated wire load doubled, at the three corners. Those rows
+are stretch rows and gate nothing. The table gives each row at wire 1 (R12) and at wire 2 (R8). A
+dash is a figure that R8 could not measure, and misses are in bold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 26 26
+
+   * - Row (figure)
+     - Limit
+     - wire 1, tt / ss / ff (R12)
+     - wire 2, tt / ss / ff (R8)
+   * - coarse_span (coarse.span_ps)
+     - 312.5 min
+     - 448.1 / 640.0 / 324.4
+     - 556.6 / 831.9 / 383.5
+   * - glitch_free (coarse.min_pulse_ps)
+     - 60 min
+     - 86.3 / 76.1 / 91.4
+     - 78.9 / **54.5** / 88.0
+   * - mcd_lock (model.mcd_lock_cycles, 3.2, 4.0, 4.8 GHz)
+     - 128 max
+     - 67, 75, 51 / 83, 67, 51 / 51, 75, 83
+     - 59, 83, 83, and **40 failed lock checks at 4.0 GHz** / – / 51, 51, 67
+   * - fallback_lock (model.fallback_lock_cycles)
+     - 448 max
+     - 163, 139, 107 / 107, 75, 67 / 203, 155, 139
+     - 123, 99, 83 / – / 171, 147, 107
+   * - relock (model.relock_cycles)
+     - 48 max
+     - 43, 43, 43 / 43, 27, 27 / 27, 43, 43
+     - 43, 27, 27 / – / 27, 43, 27
+   * - lock_corners (loop.locked)
+     - 1
+     - 1 / 1 / 1
+     - 1 / – / 1
+   * - mcd_code (loop.mcd_code_error)
+     - 1 max
+     - 0.20 / 0.18 / 0.43
+     - 0.58 / – / 0.05
+   * - phase_error (loop.phase_error_ps), matched
+     - ±8
+     - −0.49 / +0.31 / −0.32
+     - −0.74 / – / −0.02
+   * - phase_error, 20 mismatch seeds
+     - ±8
+     - −4.93 to +2.98 / −5.30 to +4.43 / −4.16 to +2.89
+     - −5.15 to +4.06 / – / −4.33 to +2.82
+   * - edge_error (loop.worst_edge_error_ps)
+     - 10 max, stretch
+     - 1.59 / 1.82 / 1.18
+     - **20.69** / – / 1.02
+   * - model_agreement (loop.step_agreement_pct)
+     - 20 max
+     - 4.4 / 5.1 / 10.0
+     - 9.8 / – / **310**
+   * - fine_monotonic (fine.monotonic, 20 seeds)
+     - 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+   * - fine_dnl (fine.dnl_lsb, worst seed)
+     - 0.5 max
+     - 0.108 / 0.113 / 0.107
+     - 0.132 / 0.219 / 0.120
+   * - fine_span (fine.span_ratio, 20 seeds)
+     - 0.75 to 1.25
+     - 0.811 to **1.299** / 0.788 to **1.342** / 0.831 to 1.232
+     - 0.944 to **1.454** / 0.872 to **1.532** / 0.939 to **1.367**
+   * - trim_zero_shift (fine.trim_zero_shift_lsb)
+     - 1 max
+     - 0.0003 / 0.0005 / 0.0041
+     - 0.0003 / 0.0927 / 0.0036
+   * - measure_stop_window (window.missed_stops)
+     - 0 max
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - supply_jitter (ripple.jitter_pp_ps), tt
+     - 10 max
+     - 5.18
+     - 5.22
+   * - power (hold.power_mw), tt
+     - 2 max
+     - 0.518
+     - 0.546
+   * - dcd (hold.dcd_added_pct)
+     - 2 max, stretch
+     - **2.55** / **6.77** / 0.45
+     - 0.33 at tt
+
+At ss with doubled wires the model, loop and hold benches got no parameters. The detector block
+run found its steady balance at −15.25 ps of fb lag, but after an early decision the balance lay
+more than 0.42 ps later, outside the ±0.3 ps bracket of its second bisection. At wire 1 the two lie
+inside that bracket at every corner. The other misses at wire 2 have these causes.
+
+- The narrowest coarse pulse at ss is 54.5 ps.
+- The fine span spreads further, because span_cal's centring capacitor scales with the capacitor
+  spread and not with the wire load, so its balance moves with the wire. Seed 157 ends in
+  cal_fail at ss.
+- At tt the lock codes land on coarse carries (39.77 at 4.8 GHz, 55.98 at 4.0 GHz). A mixed edge
+  comes 20.69 ps late in the loop run, and the model fails its lock check at 4.0 GHz.
+- At ff the loop run's first update reverses ten cycles after release, as in the 3.2 GHz loops,
+  and the loop locks at cycle 132 against 67 in the model.
+
+Crossings of the ranges
+~~~~~~~~~~~~~~~~~~~~~~~
+
+R9 ran each block's shortest bench, and the measurement run against the model's lock code, once at
+four corners beyond the main three, all at wire 1. It met every row but fine_span.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 14 14
+
+   * - Figure, R9
+     - ss, 0.665 V, −40 C
+     - ff, 0.665 V, 125 C
+     - ss, 0.665 V, 125 C, passives 0.8
+     - ff, 0.735 V, −40 C, passives 1.2
+     - Limit
+   * - measure.code_error (loaded against lock code)
+     - +0.035 (28 / 27.72)
+     - +0.016 (68 / 67.88)
+     - −0.333 (36 / 38.66)
+     - +0.042 (84 / 83.66)
+     - −1 to +1 steps
+   * - window.missed_stops
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 max
+   * - coarse.span_ps
+     - 566.4
+     - 423.9
+     - 576.1
+     - 354.0
+     - 312.5 min
+   * - coarse.min_pulse_ps
+     - 80.5
+     - 87.6
+     - 81.0
+     - 89.7
+     - 60 min
+   * - replica.offset_ps
+     - +0.005
+     - −0.500
+     - −0.138
+     - +1.036
+     - ±4.5, stretch
+   * - fine.monotonic, 20 seeds
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - fine.dnl_lsb, worst seed
+     - 0.137
+     - 0.088
+     - 0.093
+     - 0.111
+     - 0.5 max
+   * - fine.span_ratio, 20 seeds
+     - 0.822 to **1.322**
+     - 0.801 to **1.346**
+     - 0.830 to **1.346**
+     - 0.849 to 1.247
+     - 0.75 to 1.25
+   * - fine.span_ratio_untrimmed
+     - 0.777 to 1.111
+     - 0.869 to 1.246
+     - 0.835 to 1.201
+     - 0.928 to 1.248
+     -
+   * - fine.trim_zero_shift_lsb
+     - 0.0024
+     - 0.0031
+     - 0.0016
+     - 0.0016
+     - 1 max
+   * - hold.power_mw
+     - 0.456
+     - 0.547
+     - 0.451
+     - 0.605
+     - 2 max at tt
+   * - hold.dcd_added_pct
+     - 0.62
+     - **3.82**
+     - **7.10**
+     - **2.63**
+     - 2 max, stretch
+
+The fine span misses there for the same reason as at the main corners, the mismatch of span_cal.
+The crossings were not run with doubled wires.
+
+Controller layout and timing
+----------------------------
+
+The controller dll_ctrl is taken through the kit's stock OpenROAD flow for ASAP7 by
+``flow/run.py``, with the configuration in ``flow/config.mk`` and the constraints in
+``flow/constraint.sdc``. Synthesis runs at the slow Liberty corner, since the platform's default
+fast corner would leave it blind to the paths that set setup. Timing repair sees the slow and
+fast corners together and aims 20 ps past zero in setup and 15 ps in hold. After the clock tree
+it runs again from the constraints read anew with the propagated clock (``flow/post_cts.tcl``).
+The routed layout is then timed with its extracted parasitics at each corner on its own, with a
+5% derate on cells and wires in both directions.
+
+ck_div is ref/8, 1667 ps at 4.8 GHz. The clock is constrained at 1500 ps, which keeps slack for
+the duty cycle and jitter of ck_div and for the half-cycle paths through the cal_arm register on
+the falling edge. A ref cycle is 208.4 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 16 10 46
+
+   * - Port
+     - Dir
+     - Max delay (ps)
+     - Min delay (ps)
+     - Reason
+   * - late, hold
+     - in
+     - 1355
+     - 9
+     - Launched on ref, so they hold still for less than one ref cycle around each ck_div edge.
+       The window was measured on transistors by ``flow/port_timing.py`` at 145 ps before the
+       edge and 9 ps after it at ss. The ff window (125 and 60 ps) is used at the fast corner.
+   * - meas_q[31:0]
+     - in
+     - 1041.9
+     - 0
+     - settles three ref cycles after meas_arm, which is given two
+   * - cal_late
+     - in
+     - 1270.9
+     - 0
+     - span_cal decides within one ref cycle of the end of cal_arm
+   * - mode_fallback
+     - in
+     - 750
+     - 0
+     - written while rst_n holds the controller
+   * - rst_n
+     - in
+     - 396.6 from the falling edge
+     - 0, removal not checked
+     - released while ck_div is stopped, one ref cycle ahead of hold
+   * - sel, fine_th, trim
+     - out
+     - 1083.3
+     - 0
+     - two ref cycles to the port, and retimed in the line cells
+   * - meas_arm
+     - out
+     - 1083.3
+     - 0
+     - two ref cycles, and taken on meas_ctrl's own edges
+   * - cal_arm
+     - out
+     - 437.4 from either edge
+     - 0
+     - one and a half ref cycles inside each half period
+   * - lock, lock_lost, cal_fail
+     - out
+     - 750
+     - 0
+     - read by slower logic
+
+The flow's repair loads both corners at once and takes the ss window for late and hold, because
+setup and hold through these inputs both bind at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30
+
+   * - Flow figure, R16 (static timing of the routed layout, 5% derate)
+     - Value
+   * - Setup slack at the slow corner
+     - **−17.6 ps** (miss)
+   * - Setup slack at the fast corner
+     - 47.4 ps
+   * - Hold slack at the slow corner
+     - **−4.1 ps** (miss)
+   * - Hold slack at the fast corner
+     - 14.9 ps
+   * - Detailed-route violations
+     - 0
+   * - Cells after synthesis
+     - 1024 (87 flops), 131.9 µm²
+   * - Instances after routing, without fill
+     - 1586, 157.6 µm²
+   * - Utilisation of the core
+     - 49% of 322.4 µm² (die 406.4 µm²)
+   * - Flow and timing, CPU and wall minutes
+     - 13.7 and 9.5
+
+Both misses lie on paths from the hold input at the slow corner. The three worst setup paths run
+from hold to sel[16], sel[20] and sel[25] through buffers that the hold repair inserted, and the
+worst hold path runs from hold to trim[0]. The flow's own final report counts 44 setup endpoints
+and one hold endpoint below zero.
+
+The controller took its present structure for this timing. late settles only about 145 ps before
+ck_div rises at ss, which is too little for the filter, the code arithmetic and the thermometer
+decode behind it. The controller therefore works out its next state for both decisions from its
+registered state, and late selects one of the two in front of the flops. Each of the 72 selected
+state bits passes a small module of its own (dll_ctrl_pick), which synthesis keeps whole, so that
+late stays one multiplexer from the flops however the logic ahead is mapped. The load takes its
+coarse code and its select straight from the end of the leading run of ones in meas_q, with no
+count or adder. Yosys proved the restructured RTL equivalent to the earlier one (equiv_make,
+equiv_simple and equiv_induct, 96 of 96 equivalence cells proven), and a controller bench run of it
+gave 49 cases and no failures. The logic and model figures of R12 come from the earlier RTL.
+
+.. figure:: controller_layout.png
+   :alt: routed layout of the controller dll_ctrl, routing layers M2 to M7
+
+   Routed layout of dll_ctrl from R16, drawn by ``flow/layout.py`` from the flow's final GDS.
+   Only the routing layers M2 to M7 are drawn, since the cells and the fill would hide the wires.
+
+Random jitter
+-------------
+
+The random jitter that the path from the pad to dqs_out adds is an estimate from simulated
+sensitivities and device noise, not a measured jitter. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the noise bench builds the estimate in two parts. One
+transient of the path at 4.8 GHz places small charge kicks (10 aC, and 40 aC on ref, lout and
+dqs_out) at four points around each node's transition, one kick a cycle, and reads each node's
+impulse sensitivity from the shift of the rising dqs_out edge. A .noise analysis at the bias
+point of every kick, taken from a kick-free run, gives the noise current of the kicked node. The
+product of the squared sensitivity and the noise density is integrated over each transition, and
+a fit of each density to a white floor and a 1/f part splits white noise from flicker. Flicker is
+integrated from 1 MHz to half the clock (2.4 GHz), because slower wander is a drift of the static
+phase. The path is built with a coarse head that exits at element 3 and stands for the whole
+line, and its nodes are weighted up to the number of transitions on the lock code's path.
+
+Each corner held the whole code nearest the model's lock code at trim 4, which was 30 at ss and
+96 at ff in R15. At every corner the transient carried 49 kicks in 56 cycles and the bias points
+took 48 .noise analyses. Doubling one kick's charge on fwd1 doubled its shift within 10% (−0.48% at
+tt, +0.01% at ss and −5.54% at ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14
+
+   * - Random jitter in ps rms, noise estimate
+     - tt, R14
+     - ss, R15
+     - ff, R15
+   * - rx (noise.rj_rx_ps)
+     - 0.1468
+     - 0.1811
+     - 0.1170
+   * - coarse (noise.rj_coarse_ps)
+     - 0.3741
+     - 0.4970
+     - 0.2944
+   * - fine (noise.rj_fine_ps)
+     - 0.1246
+     - 0.2759
+     - 0.04456
+   * - outbuf (noise.rj_outbuf_ps)
+     - 0.05321
+     - 0.08869
+     - 0.02828
+   * - Total (noise.rj_rms_ps)
+     - 0.4242
+     - 0.6032
+     - 0.3211
+   * - White (noise.rj_white_ps)
+     - 0.424
+     - 0.6029
+     - 0.321
+   * - Flicker, 1 MHz to 2.4 GHz (noise.rj_flicker_ps)
+     - 0.01191
+     - 0.01728
+     - 0.008823
+
+The coarse line contributes most at every corner, and white noise makes up nearly all of the
+total. The worst corner, ss, stays well inside the stretch limit of 1.5 ps rms.
+
+The estimate leaves out the replica, the shapers, ref_delay and the detector, whose noise reaches
+dqs_out only through the loop's code, which moves by whole fine steps after filtered decisions. It
+also leaves out the divider, stop_sync and span_cal, which do not time the edge, and the supplies
+and the pad clock, which belong to the system. Supply ripple has its own row, supply_jitter.
+
+.. figure:: phase_noise.png
+   :alt: phase noise at dqs_out by block
+
+   Single-sideband phase noise that the path adds at dqs_out, by block and in total, at 4.8 GHz.
+   It is a noise estimate, drawn by ``doc/noise_plot.py`` from the noise bench of one run. The
+   title names the run folder, and each panel names its corner and the code it held.
+
+Known limitations
+-----------------
+
+- At a coarse carry, sel and fine_th still take effect on different edges, and one dqs_out edge
+  can take the new coarse code with the old fine code. The carry bench counted 8, 8, 6 and 10
+  mixed edges at tt, ss, ff and tt at 3.2 GHz. An edge through an odd exit element uses the select
+  taken a full period earlier, so no common release phase serves it. The loop bench does not force
+  carries, so edge_error covers a carry only where the lock code happens to sit on one.
+- The split of the phase error's mismatch budget by block was run only on the earlier cells at tt.
+- meas_ctrl takes a stop edge from 2.5 ps ahead of its start (5 ps at ss with doubled wires), a
+  margin of 2.5 to 3 ps with matched devices, and the window bench has no mismatch run.
+- No transistor run applies the reset to div8 at each ref phase. The model and the controller bench
+  take div8 and stop_sync from their cycle counts.
+- At ss with doubled wires the first line edge after a down move at an even element comes 8 ps
+  early, and whether it reaches dqs_out is not analysed.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 72
+
+   * - Run
+     - What ran
+   * - R17
+     - The CI run of this design, ``make test`` with ``signoff run``, on 8 cores.
+   * - R16
+     - ``signoff sim signoff/leidelaylock.toml flow``, the controller flow alone, in 9.5 minutes
+       wall and 13.7 CPU minutes.
+   * - R15
+     - ``signoff sim signoff/leidelaylock.toml noise --corner ss,ff``, in 14.1 minutes wall and
+       42.5 CPU minutes with its block runs, of which the noise decks took 5.8.
+   * - R14
+     - ``signoff sim signoff/leidelaylock.toml noise --corner tt``, in 10.3 minutes wall and
+       17 CPU minutes with its block runs, of which the noise decks took 2.2. Its run folder has
+       since been emptied, and only its printed figures are kept.
+   * - R13
+     - ``signoff sim signoff/leidelaylock.toml loop --corner tt``, through the machine-wide ngspice
+       gate of ``benches/cores.py`` while other runs shared the machine, in 19.95 minutes wall and
+       34.5 CPU minutes. Its run folder is gone, and only its printed figures are kept.
+   * - R12
+     - The CI run of this design, ``make test`` with ``signoff run``, on 8 cores with nothing else
+       running. It ended in SIGNOFF OPEN with every failing item on the pending list.
+   * - R11
+     - Scratch runs of the fine bench at every corner and of span_cal's calibration deck at tt with
+       mismatch on one group of devices at a time.
+   * - R10
+     - Scratch runs of the previous stage, among them the offset deck by block on the earlier cells.
+   * - R9
+     - ``make crossings``, each block's shortest bench at four crossings of the ranges.
+   * - R8
+     - ``make wire2``, every bench with wire loads doubled, and the fine bench at ss again after
+       its decks were made to run one cycle further.
+   * - R7
+     - ``make coldstart`` at tt, on the tree of R6.
+   * - R6
+     - ``make sweep`` at tt, ss and ff, the measurement at 3.2 and 4.0 GHz and the loop at
+       3.2 GHz, on the tree of the previous stage.
+   * - R5
+     - The CI run of the previous stage.
+   * - R2
+     - An earlier CI run, on the cells before the matching pairs were split.

@@ -219,14 +219,18 @@ cycles after reset, as the model's worst of 100 starts (51). The loop locked on 
 | `make coldstart` | Runs reset, measurement, load, trim search and lock in one transistor run at tt and 4.8 GHz, outside CI, and writes `build/coldstart/coldstart.txt` |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors), outside CI (`sweeps/leidelaylock_crossings.toml`) |
 | `make logic-bench` | Runs the controller bench closed around the model, and the reset test |
+| `make flow` | Takes `dll_ctrl` through the kit's OpenROAD flow into `build/flow`, times it at the slow and fast corners and draws `doc/controller_layout.png` |
+| `make port-timing` | Times late and hold against ck_div on transistors at tt, ss and ff, for the window in `flow/constraint.sdc` |
+| `make plots RUN=… NAME=…` | Draws the tuning curves, the phase noise by block and the controller layout from a `signoff run` folder |
 
 `bash .ci/run` installs the packages the build uses, runs `make test` and prints `signoff/pending`.
 
 ## Tools
 
-The project needs ngspice 45 with its OSDI loader, xschem, Icarus Verilog, Verilator, Python 3 with
-numpy and pytest (matplotlib for `doc/plots.py`), the ASAP7 kit under `$PDK_ROOT`, and `signoff`,
-the sign-off command. `signoff run signoff/leidelaylock.toml` ends in one line. Only SIGNOFF PASS is
+The project needs ngspice 45 with its OSDI loader, xschem, Icarus Verilog, Verilator, Yosys with
+its slang frontend, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy,
+scipy and pytest (matplotlib for the plots in `doc/`, and KLayout's Python module for the layout
+image), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/leidelaylock.toml` ends in one line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, and that
 list is printed by CI.
 
@@ -242,9 +246,9 @@ list is printed by CI.
 | `benches/` | ngspice decks, block-run templates, the corner script, its measurement module, the model driver and the bench list |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `sweeps/` | the doubled-wire configuration and its locked limits |
-| `doc/` | the review table, the failure log and plots |
+| `doc/` | the datasheet, the review table, the failure log, the plots and the scripts that draw them |
 | `tests/` | pytest tests, their cases, and fault patches |
-| `flow/` | the controller's OpenROAD flow, not built yet |
+| `flow/` | the controller's OpenROAD flow: its configuration and constraints, the script that runs and times it, the layout image script and the port-timing deck |
 
 ## Design notes
 
@@ -315,6 +319,11 @@ on. cal_fail is set only when
 that decision still says the span is out of reach, and the loop then runs on that code. cal_arm is
 high only in the high half of ck_div, so each decision the search reads was made with the trim it
 judges. Lock is not declared before the search ends.
+
+late settles only about 145 ps before ck_div rises at ss, so the controller works out its next
+state for both decisions from its registers, and late only selects one of them in front of the
+flops, through dll_ctrl_pick, a one-bit select that synthesis keeps as a module. The load takes
+its code and select straight from the end of the leading run of meas_q.
 
 hold from stop_sync freezes every code and clears lock and the filter at once, and after the
 restart the filter stays off until lock. rst_n returns to the entry point and measures again.
@@ -432,12 +441,16 @@ over fine codes 0 to 7 at the chosen trim and at trim 4, with a move from coarse
 coarse step. Both decks run one cycle past the last cycle read, whose line edge lands after the
 cycle ends at ss with doubled wires. A matched run gives fine.trim_zero_shift_lsb. The span_cal deck draws the seed's
 offsets and the main-line deck the next seed's, since two decks of different netlists with one
-seed give their first devices the same offsets.
+seed give their first devices the same offsets. The log gives every seed's delay at each fine
+code at its trim, and the matched line's at trim 4, which `doc/tuning_plot.py` draws.
 
 `benches/supply.py ripple` holds the code nearest the model's 4.8 GHz lock code in `dll_loop`,
 with vdd clean and 14 mV peak-to-peak of 50 MHz on vddl. The 96-cycle ripple period runs as four
-parts side by side, each starting four cycles early with the ripple phase continued and running
+parts side by side, each starting two cycles early with the ripple phase continued and running
 two cycles into the next part, and the bench fails if the shared edges differ by more than 0.1 ps.
+Only the first edge after power-up is off, so two settling cycles suffice. The kick-free run that
+this bench once made beside the parts is gone, since no figure read it, and the log gives in its
+place what a straight line in vddl leaves of the delay.
 `benches/supply.py hold` holds the same code in `dll_analog`, with the controller's outputs held
 by bench sources and its inputs loaded by one INVx1 input each, and averages the power of vdd and
 vddl over 16 cycles after 8 settling cycles. dcd_added_pct is the magnitude of the change in duty

@@ -377,3 +377,53 @@ edge of the last cycle read lands after that cycle ends, and both runs stopped a
 now run one cycle past the last cycle read. A rerun of the matched sweep deck at ff with the
 longer run gave every ref, cout and lout edge of the shorter run at the same time to the time
 step.
+
+## Loop bench ran past its time-out under CI's own load
+A clean-clone CI run of the R12 design on 8 cores failed: the loop bench ran past its 55-minute
+time-out at tt, ss and ff, so mcd_code, phase_error, lock_tt, lock_corners and model_agreement
+gave no value, and the benches took 4,076 s against 2,380 s in R12. For most of that hour 24
+ngspice processes shared the 8 cores (the three loop runs, the fine bench's four slots at each
+corner, the four ripple parts, and the hold, window and coarse decks), so each loop run got about
+a third of a core. The same tt loop bench alone took 24.5 minutes and gave R12's figures to the
+digit. Every ngspice run of the benches' scripts now starts through one machine-wide gate
+(benches/cores.py) that holds the count of live ngspice processes to the cores the machine gives
+CI. The loop run and the block runs are urgent and keep their priority, and every other run waits
+while an urgent one waits, and runs at nice 10. The time-outs are set from CI's own load with
+twice the wall time in hand, and the ripple bench's kick-free run, which no figure read, is gone.
+
+## Controller missed setup by 0.6 ns behind late
+The first flow run of dll_ctrl missed setup at the slow corner by 0.63 ns on 129 endpoints, all
+behind the late input, and the repair after the tree could not close it. late comes from bbpd's
+retimer on a ref edge, so it is still for only about 145 ps before ck_div rises at ss, and the
+controller decoded it through the filter, the code arithmetic and the thermometer decode in the
+same cycle. The controller now works out the next state for both decisions from its registered
+state, and late only selects between the two in front of the flops. The two RTL versions were
+proven equivalent with Yosys (equiv_make, equiv_simple and equiv_induct, 96 of 96 equivalence
+cells proven), and the controller bench gave 49 cases and no failures. Flattened, the select was
+mapped back into the logic ahead of it and late still passed ten gates, so each bit's select is
+now a module (dll_ctrl_pick) that synthesis keeps whole. The load, which decoded meas_q through a
+32-step count and an adder into the select compares, now marks the end of the leading run of
+meas_q and takes the code and the select straight from that mark.
+
+## Controller outputs missed one ref cycle at the slow corner
+The next flow run met setup on every input but missed it by 63 ps on meas_arm, trim and the
+other register outputs, which the constraints gave one ref cycle (208 ps) to reach their ports,
+and by 89 ps on cal_arm. At the slow corner a register's output takes about 270 ps: 100 ps of
+clock tree, 108 ps of the reset flop and the port buffer. The codes and meas_arm are now given two
+ref cycles, since the line takes a code by the second ref edge, six ref cycles before the next
+update reads it, and meas_q is given one ref cycle more to match. cal_arm gets one and a half ref
+cycles, and cal_late as much more, since a scratch run of span_cal alone at ss put its decision
+167 ps after its last launch, inside the ref cycle that cal_late is given after the arm.
+
+## Hold repair on late and hold broke their setup
+late and hold both change on a rising edge of ref, so each may change as little as 9 ps after
+ck_div rises at ss and must settle 145 ps before the next rise. At the slow corner that leaves
+every path from them a window of about 100 ps, between the hold time behind 100 ps of clock tree
+and the setup time. The flow's repair at both corners took one window for both, the fast corner's
+hold repair put delay buffers on branches shared with setup-critical paths, and the routed
+layout missed setup by 18 ps at the slow corner with a hold miss of 4 ps beside it. Repairing only
+at the slow corner, where both sides bind, with no hold margin, and passing hold through the same
+kept select as late, so that every path from either ends in one mux, met both with 9 ps to spare.
+The enable on hold is now that select, proven equivalent to the earlier RTL as above. cal_arm then
+missed by 7 ps, and the half period that the arm, span_cal's decision and the calibration logic
+share was split again from the routed figures (one and three quarter ref cycles for the arm).
