@@ -112,7 +112,7 @@ RUN ?= build/signoff/leidelaylock
 plots:
 	@test -n "$(NAME)" || (echo "plots: give NAME, the run's name"; exit 1)
 	python3 doc/tuning_plot.py $(RUN) $(NAME)
-	python3 doc/noise_plot.py $(RUN)
+	python3 doc/noise_plot.py $(RUN) --name $(NAME)
 	python3 flow/layout.py $(RUN)/spec/flow/tt
 
 test: netlists lint logic pytest signoff

@@ -13,6 +13,7 @@ from pathlib import Path
 # Every process of a bench carries its run folder in SIGNOFF_DIR, and signoff's own deck runs
 # sit in it, so either names the bench and corner
 RUN_FOLDER = re.compile(r"/spec/([^/]+)/([^/]+)")
+FAULT_FOLDER = re.compile(r"/faults/([^/]+)/")
 PROGRAM = "ngspice"
 TICKS = os.sysconf("SC_CLK_TCK")
 
@@ -48,13 +49,21 @@ def run_folder(pid, proc):
 
 
 def bench_of(folder, root):
-    """(bench, corner, tree) of a run folder, tree being 'main' inside root, else 'copy'."""
+    """(bench, corner, tree) of a run folder.
+
+    tree is 'main' inside root, 'fault NAME' for the run of a planted fault, whose copy signoff
+    keeps under faults/NAME, and 'copy' elsewhere.
+    """
     if not folder:
         return None
     match = RUN_FOLDER.search(folder)
     if not match:
         return None
-    tree = "main" if folder.startswith(str(root) + "/") else "copy"
+    fault = FAULT_FOLDER.search(folder[:match.start() + 1])
+    if fault:
+        tree = f"fault {fault.group(1)}"
+    else:
+        tree = "main" if folder.startswith(str(root) + "/") else "copy"
     return match.group(1), match.group(2), tree
 
 
@@ -143,9 +152,9 @@ def report(path):
     rows, most = summarise(census)
     print(f"census: sampled every {census.get('every_s')} s; processes shorter than that are "
           f"missed, and wall is from the first to the last sample of a bench's processes")
-    print("census: tree   bench      corner  CPU min  wall min  ngspice runs")
+    print(f"census: {'tree':28} bench      corner  CPU min  wall min  ngspice runs")
     for bench, corner, tree, cpu, wall, runs in rows:
-        print(f"census: {tree:6} {bench:10} {corner:7} {cpu:7.1f}  {wall:8.1f}  {runs:5d}")
+        print(f"census: {tree:28} {bench:10} {corner:7} {cpu:7.1f}  {wall:8.1f}  {runs:5d}")
     total = sum(row[3] for row in rows)
     print(f"census: {total:.1f} CPU minutes in all benches, at most {most} ngspice processes "
           f"at once")

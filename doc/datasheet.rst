@@ -491,20 +491,20 @@ gate nothing.
      - met
    * - flow_setup (flow.setup_slack_ns), worst of slow and fast
      - 0 ns min
-     - **−0.0176**
+     - 0.0064
      -
      -
      - R16
      - static timing of the routed layout
-     - **miss** at slow
+     - met
    * - flow_hold (flow.hold_slack_ns), worst of slow and fast
      - 0 ns min
-     - **−0.0041**
+     - 0.0026
      -
      -
      - R16
      - static timing of the routed layout
-     - **miss** at slow
+     - met
    * - flow_violations (flow.route_violations)
      - 0 max
      - 0
@@ -595,10 +595,6 @@ The open rows have these reasons.
      - The duty-cycle distortion added from the pad to dqs_out was 1.49% at tt on the cells
        before the receiver's and outbuf's devices were split into repeated instances for
        matching. R5 and R12 gave the figures above on the split cells, and no fix is built.
-   * - flow_setup, flow_hold
-     - In R16 the routed controller misses setup by 17.6 ps and hold by 4.1 ps at the slow
-       corner, both on paths from the hold input, whose window is the narrowest of any port.
-       The fast corner meets both. See Controller layout and timing.
 
 Static phase error
 ~~~~~~~~~~~~~~~~~~
@@ -1015,9 +1011,10 @@ Controller layout and timing
 The controller dll_ctrl is taken through the kit's stock OpenROAD flow for ASAP7 by
 ``flow/run.py``, with the configuration in ``flow/config.mk`` and the constraints in
 ``flow/constraint.sdc``. Synthesis runs at the slow Liberty corner, since the platform's default
-fast corner would leave it blind to the paths that set setup. Timing repair sees the slow and
-fast corners together and aims 20 ps past zero in setup and 15 ps in hold. After the clock tree
-it runs again from the constraints read anew with the propagated clock (``flow/post_cts.tcl``).
+fast corner would leave it blind to the paths that set setup. Timing repair runs at the slow
+corner, where setup and hold through late and hold both bind, and aims 10 ps past zero in setup
+and at zero in hold, since the constraints carry the derate already. After the clock tree it runs
+again from the constraints read anew with the propagated clock (``flow/post_cts.tcl``).
 The routed layout is then timed with its extracted parasitics at each corner on its own, with a
 5% derate on cells and wires in both directions.
 
@@ -1048,7 +1045,7 @@ the falling edge. A ref cycle is 208.4 ps.
      - settles three ref cycles after meas_arm, which is given two
    * - cal_late
      - in
-     - 1270.9
+     - 1323.0
      - 0
      - span_cal decides within one ref cycle of the end of cal_arm
    * - mode_fallback
@@ -1073,17 +1070,19 @@ the falling edge. A ref cycle is 208.4 ps.
      - two ref cycles, and taken on meas_ctrl's own edges
    * - cal_arm
      - out
-     - 437.4 from either edge
+     - 385.3 from either edge
      - 0
-     - one and a half ref cycles inside each half period
+     - one and three quarter ref cycles inside each half period, since its negedge flop waits
+       for a clock inverter and an XOR follows
    * - lock, lock_lost, cal_fail
      - out
      - 750
      - 0
      - read by slower logic
 
-The flow's repair loads both corners at once and takes the ss window for late and hold, because
-setup and hold through these inputs both bind at the slow corner.
+The flow's repair takes the ss window for late and hold, because setup and hold through these
+inputs both bind at the slow corner. The arm, span_cal's decision and the calibration logic
+behind cal_late share the half period between the falling and the rising edge of ck_div.
 
 .. list-table::
    :header-rows: 1
@@ -1092,35 +1091,38 @@ setup and hold through these inputs both bind at the slow corner.
    * - Flow figure, R16 (static timing of the routed layout, 5% derate)
      - Value
    * - Setup slack at the slow corner
-     - **−17.6 ps** (miss)
+     - 6.4 ps
    * - Setup slack at the fast corner
-     - 47.4 ps
+     - 57.2 ps
    * - Hold slack at the slow corner
-     - **−4.1 ps** (miss)
+     - 9.8 ps
    * - Hold slack at the fast corner
-     - 14.9 ps
+     - 2.6 ps
    * - Detailed-route violations
      - 0
-   * - Cells after synthesis
-     - 1024 (87 flops), 131.9 µm²
+   * - Area after synthesis
+     - 136.0 µm², 81 flops
    * - Instances after routing, without fill
-     - 1586, 157.6 µm²
+     - 1638, 154.8 µm²
    * - Utilisation of the core
-     - 49% of 322.4 µm² (die 406.4 µm²)
+     - 46% of 338.1 µm² (die 417.8 µm²)
    * - Flow and timing, CPU and wall minutes
-     - 13.7 and 9.5
+     - 8.9 and 6.2
 
-Both misses lie on paths from the hold input at the slow corner. The three worst setup paths run
-from hold to sel[16], sel[20] and sel[25] through buffers that the hold repair inserted, and the
-worst hold path runs from hold to trim[0]. The flow's own final report counts 44 setup endpoints
-and one hold endpoint below zero.
+Setup binds at the slow corner on cal_arm and on the paths from late, and hold binds at the fast
+corner. late and hold leave every path from them a window of about 100 ps at the slow corner,
+between the hold time behind some 100 ps of clock tree and the setup time, and a hold buffer put on
+a branch shared with a setup-critical path closes it. Earlier runs of this flow missed for that
+reason, as the failure log records. With a route-iteration cap planted in a copy of the flow
+configuration, the router left 4 violations and flow_violations caught it.
 
 The controller took its present structure for this timing. late settles only about 145 ps before
 ck_div rises at ss, which is too little for the filter, the code arithmetic and the thermometer
 decode behind it. The controller therefore works out its next state for both decisions from its
-registered state, and late selects one of the two in front of the flops. Each of the 72 selected
-state bits passes a small module of its own (dll_ctrl_pick), which synthesis keeps whole, so that
-late stays one multiplexer from the flops however the logic ahead is mapped. The load takes its
+registered state, and late selects one of the two in front of the flops. Each of the 80 state
+bits passes a small module of its own (dll_ctrl_pick), which synthesis keeps whole, so that late
+and hold, which freezes the codes, stay one multiplexer from the flops however the logic ahead is
+mapped. The load takes its
 coarse code and its select straight from the end of the leading run of ones in meas_q, with no
 count or adder. Yosys proved the restructured RTL equivalent to the earlier one (equiv_make,
 equiv_simple and equiv_induct, 96 of 96 equivalence cells proven), and a controller bench run of it
@@ -1233,8 +1235,9 @@ Runs
    * - R17
      - The CI run of this design, ``make test`` with ``signoff run``, on 8 cores.
    * - R16
-     - ``signoff sim signoff/leidelaylock.toml flow``, the controller flow alone, in 9.5 minutes
-       wall and 13.7 CPU minutes.
+     - ``signoff sim signoff/leidelaylock.toml flow``, the controller flow alone, in 6.2 minutes
+       wall and 8.9 CPU minutes, on the RTL and constraints of R17. Four earlier runs of the flow
+       missed setup or hold on the way there, as the failure log records.
    * - R15
      - ``signoff sim signoff/leidelaylock.toml noise --corner ss,ff``, in 14.1 minutes wall and
        42.5 CPU minutes with its block runs, of which the noise decks took 5.8.

@@ -127,6 +127,7 @@ def main(argv=None):
                         help="signoff run or sim folder, the one that holds spec/noise")
     parser.add_argument("--output", type=Path, default=DOC / "phase_noise.png",
                         help="PNG file to write")
+    parser.add_argument("--name", help="the run's name, for the title (default the folder's)")
     args = parser.parse_args(argv)
 
     # Read every corner before drawing anything
@@ -138,7 +139,7 @@ def main(argv=None):
         print(f"noise_plot: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
 
-    draw(tables, args.run.resolve().name, args.output)
+    draw(tables, args.name or args.run.resolve().name, args.output)
     return 0
 
 

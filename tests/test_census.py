@@ -43,6 +43,8 @@ def test_bench_of_names_bench_corner_and_tree(tmp_path):
     assert census.bench_of("/elsewhere/build/signoff/x/spec/fine/ff", root) == ("fine", "ff",
                                                                                 "copy")
     assert census.bench_of(f"{root}/build/flow-work", root) is None
+    fault = f"{root}/build/signoff/x/faults/measure_balance_fins/run/spec/model/ff"
+    assert census.bench_of(fault, root) == ("model", "ff", "fault measure_balance_fins")
     assert census.bench_of(None, root) is None
 
 

@@ -33,8 +33,10 @@ The figures below come from run R12, the CI run of this design, unless a row nam
 Transistor figures are schematic simulations in ngspice 45 with noiseless devices, matched unless
 the row says mismatch. Mismatch is a 15 mV threshold offset on every device, drawn from 20 fixed
 seeds. Model figures come from the real-number model in Icarus, whose parameters the corner script
-measured on transistors at the same corner in the same run. No noise estimate is built yet. Rows
-not met or not built are in `signoff/pending`, and CI prints that list.
+measured on transistors at the same corner in the same run. The random jitter is a noise
+estimate from simulated sensitivities and device noise, and the flow rows are static timing of
+the routed controller. Rows not met or not built are in `signoff/pending`, and CI prints that
+list.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -62,6 +64,9 @@ not met or not built are in `signoff/pending`, and CI prints that list.
 | hold.dcd_added_pct | **2.55** | **6.77** | 0.45 | 2 max, stretch | schematic |
 | logic.failures / logic.cases | 0 / 49 | | | 0 max / 8 min | controller bench, model |
 | logic.reset_unknown_bits | 0 | | | 0 max | Icarus reset test |
+| flow.setup_slack_ns / hold_slack_ns, worst of slow and fast (R16) | 0.0064 / 0.0026 | | | 0 min | routed layout, static timing |
+| flow.route_violations (R16) | 0 | | | 0 max | routed layout |
+| noise.rj_rms_ps (R14, R15) | 0.424 | 0.603 | 0.321 | 1.5 max, stretch | noise estimate |
 
 Every seed of the fine bench now takes its coarse move, is monotonic and has a DNL of at most
 0.12 LSB, but fine.span_ratio misses on seed 157 at tt and ss, and fine_span stays in
@@ -207,6 +212,16 @@ ff failure, in `signoff/pending`.
 loaded 60 (coarse 7, fine 4), the trim search went 4, 6, 5, 4 and kept trim 4, and lock came 51
 cycles after reset, as the model's worst of 100 starts (51). The loop locked on codes 58/59 with
 −0.49 ps, worst edge 1.59 ps. The run took 22.7 CPU minutes and its block runs 12.8.
+
+## Datasheet
+
+`doc/datasheet.rst` is the product datasheet. It gives the design, its ports and registers, every
+figure of every row with its corner, its run and whether it comes from the model, the schematic,
+static timing or the noise estimate, both start modes side by side at 3.2, 4.0 and 4.8 GHz, the
+margins with doubled wires and at the crossings, the controller's layout and timing and the
+random-jitter estimate. Its plots are drawn by committed scripts from named runs: the tuning
+curves by `doc/tuning_plot.py`, the lock transient by `doc/plots.py`, the phase noise by block by
+`doc/noise_plot.py` and the controller layout by `flow/layout.py` (`make plots`).
 
 ## Commands
 

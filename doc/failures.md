@@ -427,3 +427,11 @@ kept select as late, so that every path from either ends in one mux, met both wi
 The enable on hold is now that select, proven equivalent to the earlier RTL as above. cal_arm then
 missed by 7 ps, and the half period that the arm, span_cal's decision and the calibration logic
 share was split again from the routed figures (one and three quarter ref cycles for the arm).
+
+## A planted fault stopped applying to the restructured controller
+In the clean-clone CI run R17 every row was measured and all but fine_span met, but signoff ended
+in SIGNOFF FAIL: the patch of the planted fault filter_run_kept no longer applied to the
+controller after its decision logic moved into the generate block that works out both outcomes.
+The patch was written again against the new RTL, and the controller bench of a patched copy gave
+3 failures in 49 cases, as before. Each fault patch is now tried with patch --dry-run after a
+change to the file it patches.
