@@ -307,8 +307,11 @@ state, visible on its outputs.
 Performance
 -----------
 
-The figures below come from run R12, the CI run of this design, unless a row says otherwise (see
-Runs for every run named here). Schematic figures are ngspice transient runs of the transistor
+The figures below come from run R12, the CI run of the design before its controller was
+restructured for timing, unless a row says otherwise (see Runs for every run named here). R17,
+the CI run of the restructured controller, measured every row again, and the least and greatest
+figure of every row that R12 had are R12's. Its flow and noise figures are those of R16, R14
+and R15. Schematic figures are ngspice transient runs of the transistor
 netlists with noiseless devices and estimated wire loads, matched unless the row says mismatch.
 Mismatch is a 15 mV threshold offset on every device, drawn from 20 fixed seeds. Model figures come
 from the real-number model around the controller RTL in Icarus, whose parameters were measured on
@@ -689,11 +692,11 @@ matched line and for each of the 20 seeds at the trim that its calibration chose
 .. figure:: fine_tuning.png
    :alt: fine line delay against fine code, matched line and the seeds' spread
 
-   Fine line delay above fine code 0 at every fine code, from the fine bench. The matched line is
-   drawn at its calibrated trim, and the 20 mismatch seeds at the trims their calibration chose
-   (shaded) and at trim 4 (dashed outline). The title names the run.
+   Fine line delay above fine code 0 at every fine code, from the fine bench of R17. The matched
+   line is drawn at trim 4, and the 20 mismatch seeds at the trims their calibration chose
+   (shaded). The title names the run.
 
-Both plots are drawn by ``doc/tuning_plot.py`` from a signoff run folder.
+Both plots are drawn by ``doc/tuning_plot.py`` from the run folder of R17.
 
 Measure-controlled and fallback modes
 -------------------------------------
@@ -1126,7 +1129,8 @@ mapped. The load takes its
 coarse code and its select straight from the end of the leading run of ones in meas_q, with no
 count or adder. Yosys proved the restructured RTL equivalent to the earlier one (equiv_make,
 equiv_simple and equiv_induct, 96 of 96 equivalence cells proven), and a controller bench run of it
-gave 49 cases and no failures. The logic and model figures of R12 come from the earlier RTL.
+gave 49 cases and no failures. R12 ran on the earlier RTL and R17 on this one, with the same
+figures.
 
 .. figure:: controller_layout.png
    :alt: routed layout of the controller dll_ctrl, routing layers M2 to M7
@@ -1232,8 +1236,17 @@ Runs
 
    * - Run
      - What ran
+   * - R18
+     - The CI run of this design after the fix of the planted filter fault's patch, ``make test``
+       with ``signoff run`` on a clean clone, on 8 cores with nothing else running. It took 91
+       minutes and ended in SIGNOFF OPEN, with every row but fine_span met and all four planted
+       faults caught.
    * - R17
-     - The CI run of this design, ``make test`` with ``signoff run``, on 8 cores.
+     - The CI run of the restructured controller, on a clean clone, on 8 cores with nothing else
+       running. It took 89 minutes. Every row was measured and every row but fine_span met, but it
+       ended in SIGNOFF FAIL, because the planted filter fault's patch no longer applied to the
+       restructured controller. The tuning curves, the phase noise plot and the layout image are
+       drawn from this run.
    * - R16
      - ``signoff sim signoff/leidelaylock.toml flow``, the controller flow alone, in 6.2 minutes
        wall and 8.9 CPU minutes, on the RTL and constraints of R17. Four earlier runs of the flow

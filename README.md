@@ -29,7 +29,9 @@ edge_shaper copies cancel, and ref_delay cancels the detector flop's sampling de
 
 ## Results
 
-The figures below come from run R12, the CI run of this design, unless a row names another run.
+The figures below come from R17, the CI run of this design, unless a row names another run. R17
+ran on the restructured controller, and the least and greatest figure of every row that R12 had,
+compared in its table of rows, are R12's.
 Transistor figures are schematic simulations in ngspice 45 with noiseless devices, matched unless
 the row says mismatch. Mismatch is a 15 mV threshold offset on every device, drawn from 20 fixed
 seeds. Model figures come from the real-number model in Icarus, whose parameters the corner script
@@ -64,9 +66,9 @@ list.
 | hold.dcd_added_pct | **2.55** | **6.77** | 0.45 | 2 max, stretch | schematic |
 | logic.failures / logic.cases | 0 / 49 | | | 0 max / 8 min | controller bench, model |
 | logic.reset_unknown_bits | 0 | | | 0 max | Icarus reset test |
-| flow.setup_slack_ns / hold_slack_ns, worst of slow and fast (R16) | 0.0064 / 0.0026 | | | 0 min | routed layout, static timing |
-| flow.route_violations (R16) | 0 | | | 0 max | routed layout |
-| noise.rj_rms_ps (R14, R15) | 0.424 | 0.603 | 0.321 | 1.5 max, stretch | noise estimate |
+| flow.setup_slack_ns / hold_slack_ns, worst of slow and fast | 0.0064 / 0.0026 | | | 0 min | routed layout, static timing |
+| flow.route_violations | 0 | | | 0 max | routed layout |
+| noise.rj_rms_ps | 0.424 | 0.603 | 0.321 | 1.5 max, stretch | noise estimate |
 
 Every seed of the fine bench now takes its coarse move, is monotonic and has a DNL of at most
 0.12 LSB, but fine.span_ratio misses on seed 157 at tt and ss, and fine_span stays in
@@ -484,24 +486,49 @@ own release, ck_div from div8 and the controller's outputs through the bridges. 
 
 ### CI time
 
-signoff runs at most eight benches at a time, and a bench may run several ngspice processes side by
-side. Since the block runs are now made once for each corner (see [The loop bench](#the-loop-bench)),
-the model benches end within minutes, and in R12 the ff loop bench started 5.7 minutes after the
-first benches and copied the ff block runs, where in R5 it started about ten minutes late and made
-its own. CI took about 52 minutes in R12,
-inside its bound of 60 and over its aim of 30, with the fine fault's three fine benches added. The
-loop runs (one thread each, 16.5, 14.2 and 23.8 CPU minutes at tt, ss and ff) and the ripple
-bench remain the longest parts.
+Every ngspice run that a bench script starts passes one machine-wide gate (`benches/cores.py`),
+which counts the live ngspice processes and starts a run only while fewer than the machine's
+cores are running. The loop run and the block runs are urgent: while one waits, no other run
+starts, and the others run at nice 10. signoff itself runs at most eight benches at a time, in
+the order of the rows. While `make test` runs, `benches/census.py` samples every process every
+2 s, and CI prints each bench's CPU and wall minutes and the most ngspice processes at once.
 
-| Bench in R12 | ngspice CPU minutes a corner, tt / ss / ff |
-|---|---|
-| loop: measurement, loop and 21 offset runs, and the block runs where it made them (ss) | 27.4 / 34.3 / 35.4 |
-| model: block runs where it made them (tt, ff) and 900 model runs | 9.3 / copied / 9.3 |
-| fine: 20 seeds, two decks each, and a matched run | 14.8 / 14.4 / 16.1 |
-| hold: the hold deck, block runs copied | 6.6 / 5.3 / 7.4 |
-| ripple at tt: four parts and a quiet run, block runs copied | 22.4 |
-| coarse, window, replica: one deck each | about 9, about 11, under 0.3 |
-| faults: the model bench and the fine bench at three corners each, the controller bench once | 27.3 and 41.1 |
+CI is not inside its bound yet. The final clean-clone run R18 (commit 74054a6, 8 cores, nothing
+else running, empty HOME) passed, ending in SIGNOFF OPEN with every failing item on the pending
+list, but took 91 minutes: `make test` 5,470 s, of which the benches took 4,010 s and the four
+faults, which signoff runs one after another once every bench has ended, 1,427 s. Its census
+counted 609 CPU minutes and saw 9 ngspice processes at once: the deck benches (coarse, replica,
+window) are started by signoff and do not pass the gate. Under full load each run took about 1.8
+times its CPU time alone (the tt loop run 1,660 CPU s in R17 against 924 s in R13), so eight busy
+cores give about four and a half cores of work, and the window decks, which signoff reaches only
+about 46 minutes in, end the benches. Both items stay in `signoff/pending` (ci_time,
+ngspice_at_once). The next steps are to pass the deck benches through the gate as well, start
+every bench at once with the longest runs first, and make the faults cheaper. The run before it,
+R17, took 89 minutes and ended in SIGNOFF FAIL, because the planted filter fault no longer applied
+to the restructured controller (see `doc/failures.md`).
+
+| Bench in R18, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
+|---|---|---|---|
+| coarse | 11.2 / 10.9 / 13.1 | 11.3 / 11.1 / 13.2 | 1 / 1 / 1 |
+| fine | 26.8 / 27.0 / 28.5 | 40.3 / 40.4 / 41.1 | 41 / 41 / 41 |
+| flow | 7.4 | 6.2 | 0 |
+| hold | 11.0 / 8.4 / 11.7 | 11.9 / 9.3 / 11.9 | 1 / 1 / 1 |
+| logic | 0.0 | 0.0 | 0 |
+| loop | 45.6 / 41.3 / 57.5 | 46.0 / 47.7 / 40.8 | 23 / 24 / 23 |
+| model | 18.7 / 19.5 / 18.4 | 10.6 / 13.3 / 9.7 | 4 / 4 / 4 |
+| noise | 2.3 / 2.3 / 2.3 | 2.6 / 2.1 / 4.0 | 3 / 3 / 3 |
+| replica | 0.9 / 0.9 / 1.1 | 0.9 / 0.9 / 1.1 | 1 / 1 / 1 |
+| ripple | 28.6 | 20.7 | 4 |
+| window | 17.4 / 17.9 / 19.0 | 17.4 / 17.9 / 19.0 | 1 / 1 / 1 |
+| fault fine_unit_switch_type (fine) | 31.6 / 30.4 / 29.7 | 15.7 / 16.1 / 8.0 | 41 / 41 / 41 |
+| fault flow_route_iterations (flow) | 8.4 | 6.8 | 0 |
+| fault filter_run_kept (logic) | 0.1 | 0.1 | 0 |
+| fault measure_balance_fins (model) | 19.4 / 19.9 / 20.0 | 11.1 / 11.9 / 10.3 | 4 / 4 / 4 |
+
+A bench's CPU minutes count every process of its run folder, the block runs it made among them,
+and its wall minutes run from its first to its last process. Each bench's time-out in
+`benches/list.toml` is at least twice its wall time in R18 (loop 100, fine 85, window 45,
+coarse 35 minutes), inside CI's hard limit of 120.
 
 The detector deck is also a bench of its own in `benches/list.toml`, for `signoff sim`, but signoff
 runs no bench that no row uses, so in CI it runs only as a block run.

@@ -435,3 +435,14 @@ controller after its decision logic moved into the generate block that works out
 The patch was written again against the new RTL, and the controller bench of a patched copy gave
 3 failures in 49 cases, as before. Each fault patch is now tried with patch --dry-run after a
 change to the file it patches.
+
+## CI took 89 minutes with the flow and the noise bench added
+The clean-clone run R17 kept every loop bench inside its time-out, but took 89 minutes in all.
+With eight ngspice runs busy, each ran at about 1.8 times its CPU time alone, so the machine gave
+about four and a half cores of work. signoff runs eight benches at a time in row order, so the
+window decks started 46 minutes in and ended the benches at 66 minutes, and the four faults then
+ran one after another for 23 minutes. The deck benches, which signoff starts itself, also took
+the count of ngspice processes to 9 for a moment, since only the benches' scripts pass the gate.
+The rerun R18 took 91 minutes, with the same split. This is not fixed yet. The deck benches must pass the gate, every bench start at once with the
+longest runs first, and the faults run on smaller benches. ci_time and ngspice_at_once stand in
+the pending list until then.
