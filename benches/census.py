@@ -10,11 +10,14 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cores  # noqa: E402
+
 # Every process of a bench carries its run folder in SIGNOFF_DIR, and signoff's own deck runs
 # sit in it, so either names the bench and corner
 RUN_FOLDER = re.compile(r"/spec/([^/]+)/([^/]+)")
 FAULT_FOLDER = re.compile(r"/faults/([^/]+)/")
-PROGRAM = "ngspice"
+PROGRAM = cores.PROGRAM
 TICKS = os.sysconf("SC_CLK_TCK")
 
 
@@ -24,13 +27,12 @@ class CensusError(ValueError):
 
 def stat_fields(text):
     """Name, state, CPU seconds and start tick of a /proc/PID/stat line."""
-    right = text.rindex(")")
-    name = text[text.index("(") + 1:right]
-    fields = text[right + 2:].split()
+    name, state = cores.process_state(text)
+    fields = text[text.rindex(")") + 2:].split()
     if len(fields) < 20:
         raise ValueError("a short stat line")
     cpu = (int(fields[11]) + int(fields[12])) / TICKS
-    return name, fields[0], cpu, int(fields[19])
+    return name, state, cpu, int(fields[19])
 
 
 def run_folder(pid, proc):

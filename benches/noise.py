@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner  # noqa: E402
 import dllmeasure as dm  # noqa: E402
 import dllmodel  # noqa: E402
+import supply  # noqa: E402
 
 FREQUENCY = 4.8e9
 PERIOD = 1.0 / FREQUENCY
@@ -23,7 +24,6 @@ AC = 1e-18
 FINE_BITS = 7
 FINE_CODES = 8
 TRIM_MID = 4
-CODE_LOW, CODE_HIGH = 16, 239
 
 # 200 time steps a cycle, as for every jitter run
 CEILING = PERIOD / 200
@@ -287,16 +287,6 @@ def node_crossing(t, v, after, period=PERIOD):
 
 
 # Decks
-
-def held_code(lock):
-    """Nearest whole total code to the model's lock code, within the working codes."""
-    if not math.isfinite(lock):
-        raise NoiseError(f"lock code {lock!r} is not a number")
-    code = int(round(lock))
-    if not CODE_LOW <= code <= CODE_HIGH:
-        raise NoiseError(f"lock code {lock:.2f} lies outside codes {CODE_LOW} to {CODE_HIGH}")
-    return code
-
 
 def coarse_head(exit_element):
     lines = []
@@ -651,10 +641,10 @@ def main():
         if args.code is None:
             params = dllmodel.read_params(corner.block_runs(env))
             lock = dllmodel.lock_code(params, FREQUENCY)
-            code = held_code(lock)
+            code = supply.held_code(lock)
             log(f"model lock code {lock:.2f}, held at {code}")
         else:
-            code = held_code(args.code)
+            code = supply.held_code(args.code)
             log(f"code {code} given on the command line, not the model's lock code")
         coarse, fine = divmod(code, FINE_CODES)
         log(f"coarse {coarse}, fine {fine}, trim {TRIM_MID}; the coarse head exits at element "
@@ -662,7 +652,8 @@ def main():
             f"transitions of coarse {coarse}")
 
         blocks = noise_bench(env, code)
-    except (NoiseError, corner.BenchError, dm.MeasureError, dllmodel.ModelError, OSError,
+    except (NoiseError, supply.SupplyError, corner.BenchError, dm.MeasureError,
+            dllmodel.ModelError, OSError,
             KeyError, IndexError, ValueError) as error:
         print(f"noise: FAILED: {error}", file=sys.stderr)
         return 1

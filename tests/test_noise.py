@@ -304,20 +304,6 @@ def test_node_crossing_bad_waves():
         noise.node_crossing(t, trapezoid(t, 50 * PS, 70 * PS, 150 * PS, 160 * PS), 600 * PS)
 
 
-# held_code
-
-def test_held_code_known():
-    assert noise.held_code(58.7) == 59
-    assert noise.held_code(16.0) == 16
-    assert noise.held_code(239.4) == 239
-
-
-@pytest.mark.parametrize("lock", [15.4, 239.6, float("nan"), float("inf")])
-def test_held_code_outside(lock):
-    with pytest.raises(NoiseError):
-        noise.held_code(lock)
-
-
 # coarse_head and path_nodes
 
 def test_coarse_head_exit_three():
