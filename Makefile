@@ -4,6 +4,10 @@ CELLS := rx nand_step fine_line outbuf edge_shaper saff saff_isolated tspc_div2 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
 CONFIG := signoff/leidelaylock.toml
+
+# signoff starts every bench at once, and the core gate in benches/cores.py decides which
+# ngspice run takes a free core
+BENCH_JOBS := 32
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists lint logic logic-bench reset-test pytest sim signoff wire2 rate sweep coldstart crossings flow port-timing plots test clean
@@ -63,15 +67,15 @@ sim: netlists
 
 # Sign off every row at every corner
 signoff: netlists
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(BENCH_JOBS)
 
 # Report every margin again with wire loads doubled, outside CI
 wire2: netlists
-	signoff run sweeps/leidelaylock_wire2.toml --only spec
+	signoff run sweeps/leidelaylock_wire2.toml --only spec -j $(BENCH_JOBS)
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists
-	signoff run sweeps/leidelaylock_crossings.toml --only spec
+	signoff run sweeps/leidelaylock_crossings.toml --only spec -j $(BENCH_JOBS)
 
 # Time the whole deck over ten reference cycles at tt
 rate: netlists

@@ -25,7 +25,6 @@ import mismatch  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "blocks"
 BLOCK_CACHE = ROOT / "build" / "blocks"
-BLOCK_SOURCES = [Path(__file__).resolve(), Path(__file__).resolve().parent / "dllmeasure.py"]
 INCLUDE_LINE = re.compile(r'(?i)^\s*\.include\s+"?([^\s"]+)"?')
 
 FREQUENCY = 4.8e9
@@ -239,9 +238,9 @@ class Run:
     """
 
     def __init__(self, folder, name, text, tstop=None, report_every=None, stop=None,
-                 check_every=None, init="", urgent=False):
+                 check_every=None, init="", rank=cores.SHORT, reservation=None):
         self.folder = Path(folder)
-        self.gate = cores.Gate(urgent, name)
+        self.gate = cores.Gate(rank, name, reservation)
         self.init = init
         self.name = name
         self.text = text
@@ -280,7 +279,7 @@ class Run:
         self.next_report = self.report_every
         self.next_check = self.check_every
         log(f"{self.name}: started" + (f", {self.tstop * 1e9:.2f} ns at most" if self.tstop else "")
-            + (", urgent" if self.gate.urgent else ""))
+            + (", urgent" if self.gate.urgent else f", rank {self.gate.rank}"))
         return True
 
     def reap(self, flags):
@@ -398,10 +397,10 @@ def run_side_by_side(runs, osdi, slots=SLOTS, follow_up=None):
 
 
 def start_waiting(waiting, active, slots, osdi, key=lambda run: run):
-    """Start waiting runs, urgent ones first, while the bench has slots and the machine cores.
+    """Start waiting runs, highest rank first, while the bench has slots and the machine cores.
 
     key gives the Run of a waiting entry."""
-    for entry in sorted(waiting, key=lambda entry: not key(entry).gate.urgent):
+    for entry in sorted(waiting, key=lambda entry: -key(entry).gate.rank):
         if len(active) >= slots:
             return
         if not key(entry).try_start(osdi):
@@ -657,23 +656,28 @@ def measure_params(waves, vdd):
     return {"meas_element_ps": element / PS, "meas_offset_ps": (low + high) / 2 / PS}
 
 
+def plain_deck(env, path):
+    """A plain bench deck with the corner's header and cells included after its title."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    title, _, body = path.read_text().partition("\n")
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{body}"
+
+
 def detector_deck(env):
-    """The detector deck with the corner's header and cells included after its title.
+    """The detector deck for the block runs.
 
     The model needs the balance only, so the bisections after a late and after an early
     decision stop at 75 fs instead of about 1 fs. That saves twelve of the deck's 34 transients.
     The detector bench itself keeps the fine steps that resolve its window.
     """
-    path = ROOT / "benches" / "detector.sp"
-    if not path.is_file():
-        raise BenchError(f"missing {path}")
-    title, _, body = path.read_text().partition("\n")
-    body = body.replace("$ROOT", str(ROOT))
-    if body.count(DETECTOR_FINE_STEPS) != 1:
+    text = plain_deck(env, ROOT / "benches" / "detector.sp")
+    if text.count(DETECTOR_FINE_STEPS) != 1:
         raise BenchError(f"the detector deck has no single line '{DETECTOR_FINE_STEPS.strip()}' "
                          f"to shorten")
-    body = body.replace(DETECTOR_FINE_STEPS, DETECTOR_BLOCK_STEPS)
-    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{body}"
+    return text.replace(DETECTOR_FINE_STEPS, DETECTOR_BLOCK_STEPS)
 
 
 def detector_params(output):
@@ -717,63 +721,88 @@ def digest_text(text, digest, seen):
             digest_text(path.read_text(errors="replace"), digest, seen)
 
 
-def block_key(env, decks):
-    """Digest of what decides the block runs: their decks with every included file, the OSDI
-    model, and the scripts that write the decks and read their results."""
+def block_key(env, deck):
+    """Digest of what decides one block run: its deck with every included file and the OSDI
+    model."""
+    name, text, tstop = deck
     digest = hashlib.sha256()
-    for name, text, tstop in decks:
-        digest.update(f"deck {name} {tstop}\n".encode())
-        digest_text(text, digest, set())
+    digest.update(f"deck {name} {tstop}\n".encode())
+    digest_text(text, digest, set())
     digest.update(Path(env["osdi"]).read_bytes())
-    for source in BLOCK_SOURCES:
-        digest.update(source.read_bytes())
     return digest.hexdigest()[:24]
+
+
+def kept_result(key, tstop):
+    """Where the block cache keeps a run's raw file, or its output for a deck that prints."""
+    return BLOCK_CACHE / key / ("result.raw" if tstop else "result.log")
 
 
 def block_runs(env):
     """The model's parameters at the corner, in the run's model.params.
 
-    The block runs are made once for each set of decks: the first bench at a corner to need them
-    runs them while it holds a lock in build/blocks/, and the others wait on that lock and copy
-    its model.params. A bench stopped while it holds the lock leaves nothing there, and the next
-    one runs them itself."""
+    Each block run is made once for each deck: the first bench at a corner to need it runs it
+    while it holds that deck's lock in build/blocks/, and the others wait on the lock and read
+    its kept result. A fault that changes one cell reruns only the decks that include it. A bench
+    stopped while it holds a lock leaves nothing there for that deck, and the next one runs it
+    itself."""
     decks = block_decks(env)
-    key = block_key(env, decks)
+    keys = {name: block_key(env, (name, text, tstop)) for name, text, tstop in decks}
     BLOCK_CACHE.mkdir(parents=True, exist_ok=True)
-    kept = BLOCK_CACHE / key / "model.params"
-    target = env["run"] / "model.params"
-    with open(BLOCK_CACHE / f"{key}.lock", "w") as lock:
-        if not kept.is_file():
-            log(f"block runs {key}: waiting for any other bench that runs them")
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.is_file():
-            made_by = (BLOCK_CACHE / key / "made_by").read_text().strip()
-            log(f"block runs {key}: made by the {made_by} run at this corner, copied")
-            shutil.copyfile(kept, target)
-            return target
-        path = run_blocks(env, decks)
-        (BLOCK_CACHE / key).mkdir(exist_ok=True)
-        (BLOCK_CACHE / key / "made_by").write_text(f"{env['run']}\n")
-        partial = BLOCK_CACHE / key / "model.params.partial"
-        shutil.copyfile(path, partial)
-        partial.replace(kept)
-        return path
+    handles = []
+    try:
+        # Take the locks in one order, so two benches never hold one each
+        for key in sorted(set(keys.values())):
+            handle = open(BLOCK_CACHE / f"{key}.lock", "w")
+            handles.append(handle)
+            fcntl.flock(handle, fcntl.LOCK_EX)
+
+        # Read what is kept and run the rest
+        results = {}
+        missing = []
+        for name, text, tstop in decks:
+            kept = kept_result(keys[name], tstop)
+            if not kept.is_file():
+                missing.append((name, text, tstop))
+                continue
+            made_by = (kept.parent / "made_by").read_text().strip()
+            log(f"block run {name} {keys[name]}: made by the {made_by} run at this corner, read")
+            results[name] = dm.read_raw(kept) if tstop else kept.read_text(errors="replace")
+        if missing:
+            results.update(run_blocks(env, missing, keys))
+    finally:
+        for handle in handles:
+            handle.close()
+    return write_params(env, block_params(results, env["vdd"]))
 
 
-def run_blocks(env, decks):
-    """Run the block decks side by side and write model.params from their results."""
-    vdd = env["vdd"]
+def run_blocks(env, decks, keys):
+    """Run block decks side by side, keep each result, and return them by name."""
     folder = env["run"] / "blocks"
     runs = [Run(folder / name, name, text, tstop, report_every=1e-9 if tstop else None,
-                urgent=True) for name, text, tstop in decks]
+                rank=cores.URGENT) for name, text, tstop in decks]
     results = run_side_by_side(runs, env["osdi"])
 
+    # Keep each result whole or not at all
+    for run in runs:
+        kept = kept_result(keys[run.name], run.tstop)
+        kept.parent.mkdir(exist_ok=True)
+        (kept.parent / "made_by").write_text(f"{env['run']}\n")
+        partial = kept.with_suffix(".partial")
+        if run.tstop:
+            shutil.copyfile(run.raw, partial)
+        else:
+            partial.write_text(results[run.name])
+        partial.replace(kept)
+    return results
+
+
+def block_params(results, vdd):
     params = {}
     params.update(path_params(results["path"], vdd))
     params.update(fine_params(results["fine"], vdd, params["coarse_step_ps"] * PS))
     params.update(measure_params(results["measure"], vdd))
     params.update(detector_params(results["detector"]))
-    return write_params(env, params)
+    return params
 
 
 def write_params(env, params):
@@ -1128,7 +1157,7 @@ def measurement_run(env, folder):
         return t_read if waves["ck_div"][0][-1] >= t_read else None
 
     return Run(folder, "measure", text, MEASURE_CYCLES * PERIOD, report_every=1e-9,
-               stop=enough, check_every=0.5e-9)
+               stop=enough, check_every=0.5e-9, rank=cores.LONG)
 
 
 def loaded_code(waves, vdd, t_end):
@@ -1144,7 +1173,7 @@ def loaded_code(waves, vdd, t_end):
     return code
 
 
-def loop_run(env, folder, preset, cycles=LOOP_CYCLES):
+def loop_run(env, folder, preset, cycles=LOOP_CYCLES, reservation=None):
     """Closed-loop deck from a preset code, until lock has held one filter period."""
     vvp = compile_controller(folder, "controller_preset",
                              {"PRESET_K": preset // FINE_CODES, "PRESET_F": preset % FINE_CODES})
@@ -1163,7 +1192,7 @@ def loop_run(env, folder, preset, cycles=LOOP_CYCLES):
         return t_lock + filter_period + PERIOD if held else None
 
     return Run(folder, "loop", text, cycles * PERIOD, report_every=2e-9, stop=enough,
-               check_every=2e-9, urgent=True)
+               check_every=2e-9, rank=cores.URGENT, reservation=reservation)
 
 
 def loop_figures(waves, vdd, t_end, c_load=None):
@@ -1298,6 +1327,8 @@ def model_bench(env):
 
 def loop_bench(env):
     """Block runs, then the measurement and loop runs on transistors and the model's response."""
+    # Hold a core for the loop run while the block runs go
+    reservation = cores.Reservation("loop")
     params = read_model_params(block_runs(env))
     lock = dllmodel.lock_code(params, FREQUENCY)
     preset = int(round(lock)) - PRESET_BELOW
@@ -1308,7 +1339,7 @@ def loop_bench(env):
     # Run the measurement, the loop and the offset deck side by side
     sweep = OffsetSweep(env, env["run"] / "offset", params["d2_ps"] * PS)
     measure = measurement_run(env, env["run"] / "measure")
-    loop = loop_run(env, env["run"] / "loop", preset)
+    loop = loop_run(env, env["run"] / "loop", preset, reservation=reservation)
     waves = run_side_by_side([measure, loop] + sweep.runs(), env["osdi"],
                              follow_up=sweep.follow_up)
     log(f"offset deck: {sweep.cpu / 60:.1f} CPU minutes in all")

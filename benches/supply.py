@@ -346,7 +346,8 @@ def ripple_bench(env, code):
         f"{SETTLE_CYCLES} settling cycles, ceiling {ripple_ceiling() / PS:.3f} ps")
 
     runs = [corner.Run(folder / f"part{k}", f"part{k}", ripple_deck(env, code, k, cycles),
-                       cycles * period, report_every=1e-9) for k in range(RIPPLE_PARTS)]
+                       cycles * period, report_every=1e-9, rank=corner.cores.LONG)
+            for k in range(RIPPLE_PARTS)]
     waves = corner.run_side_by_side(runs, env["osdi"], slots=RIPPLE_SLOTS)
     for run in runs:
         log(f"{run.name}: {run.cpu / 60:.2f} CPU minutes, "
@@ -399,7 +400,7 @@ def hold_bench(env, code):
     period = corner.PERIOD
     cycles = HOLD_SETTLE_CYCLES + HOLD_CYCLES + 1
     run = corner.Run(env["run"] / "hold", "hold", hold_deck(env, code, cycles),
-                     cycles * period, report_every=1e-9)
+                     cycles * period, report_every=1e-9, rank=corner.cores.LONG)
     waves = corner.run_side_by_side([run], env["osdi"], slots=1)["hold"]
     log(f"hold: {run.cpu / 60:.2f} CPU minutes")
 

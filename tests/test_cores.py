@@ -64,54 +64,90 @@ def test_running_sees_this_machine():
     assert cores.running() >= 0
 
 
-# urgent markers
+# markers
 
-def test_urgent_waiting_drops_markers_of_ended_processes(tmp_path):
-    (tmp_path / f"urgent-{os.getpid()}-1-1").touch()
-    (tmp_path / "urgent-999999999-1-1").touch()
-    (tmp_path / "urgent-garbled").touch()
-    assert cores.urgent_waiting(tmp_path) == 1
-    assert sorted(p.name for p in tmp_path.iterdir()) == [f"urgent-{os.getpid()}-1-1"]
+def test_live_markers_drop_markers_of_ended_processes(tmp_path):
+    (tmp_path / f"wait-2-{os.getpid()}-1-1").touch()
+    (tmp_path / "wait-3-999999999-1-1").touch()
+    (tmp_path / "wait-garbled").touch()
+    (tmp_path / f"reserve-{os.getpid()}-1-1").touch()
+    assert cores.highest_waiting(tmp_path) == 2
+    assert cores.reserved(tmp_path) == 1
+    assert sorted(p.name for p in tmp_path.iterdir()) == [f"reserve-{os.getpid()}-1-1",
+                                                         f"wait-2-{os.getpid()}-1-1"]
 
 
 # Gate
 
 def test_gate_starts_while_cores_are_free(pool):
     calls = []
-    assert cores.Gate(False, "a").try_start(lambda: calls.append(1) or True) is True
+    assert cores.Gate(cores.SHORT, "a").try_start(lambda: calls.append(1) or True) is True
     assert calls == [1]
+
+
+def test_gate_rejects_an_unknown_rank():
+    with pytest.raises(ValueError):
+        cores.Gate(7, "a")
 
 
 def test_gate_holds_a_run_when_every_core_is_busy(pool):
     pool["running"] = 2
     calls = []
-    assert cores.Gate(False, "a").try_start(lambda: calls.append(1) or True) is None
-    assert cores.Gate(True, "b").try_start(lambda: calls.append(2) or True) is None
+    assert cores.Gate(cores.SHORT, "a").try_start(lambda: calls.append(1) or True) is None
+    assert cores.Gate(cores.URGENT, "b").try_start(lambda: calls.append(2) or True) is None
     assert calls == []
 
 
-def test_gate_lets_a_waiting_urgent_run_go_first(pool):
+def test_gate_lets_the_highest_waiting_rank_go_first(pool):
     pool["running"] = 2
-    urgent = cores.Gate(True, "loop")
-    normal = cores.Gate(False, "fine")
+    urgent = cores.Gate(cores.URGENT, "loop")
+    long = cores.Gate(cores.LONG, "window")
+    short = cores.Gate(cores.SHORT, "fine")
+    assert long.try_start(lambda: True) is None
     assert urgent.try_start(lambda: True) is None
 
-    # A core frees: the normal run still waits, the urgent one takes it
+    # A core frees: only the urgent run may take it
     pool["running"] = 1
-    assert normal.try_start(lambda: True) is None
+    assert short.try_start(lambda: True) is None
+    assert long.try_start(lambda: True) is None
     assert urgent.try_start(lambda: True) is True
-    assert normal.try_start(lambda: True) is True
+
+    # The next core goes to the long run ahead of the short one
+    pool["running"] = 1
+    assert short.try_start(lambda: True) is None
+    assert long.try_start(lambda: True) is True
+    assert short.try_start(lambda: True) is True
 
 
 def test_gate_release_clears_the_marker(pool, tmp_path):
     pool["running"] = 2
-    urgent = cores.Gate(True, "loop")
+    urgent = cores.Gate(cores.URGENT, "loop")
     assert urgent.try_start(lambda: True) is None
-    assert list(tmp_path.glob("leidelaylock-cores/urgent-*"))
+    assert list(tmp_path.glob("leidelaylock-cores/wait-*"))
     urgent.release()
-    assert not list(tmp_path.glob("leidelaylock-cores/urgent-*"))
+    assert not list(tmp_path.glob("leidelaylock-cores/wait-*"))
     pool["running"] = 1
-    assert cores.Gate(False, "fine").try_start(lambda: True) is True
+    assert cores.Gate(cores.SHORT, "fine").try_start(lambda: True) is True
+
+
+def test_reservation_keeps_a_core_for_its_urgent_run(pool, tmp_path):
+    reservation = cores.Reservation("loop")
+    pool["running"] = 1
+
+    # The reserved core is not free to shorter runs, but is to urgent ones
+    assert cores.Gate(cores.LONG, "window").try_start(lambda: True) is None
+    loop = cores.Gate(cores.URGENT, "loop", reservation)
+    assert loop.try_start(lambda: True) is True
+    assert not list(tmp_path.glob("leidelaylock-cores/reserve-*"))
+
+
+def test_reservation_ends_on_release(pool, tmp_path):
+    reservation = cores.Reservation("loop")
+    gate = cores.Gate(cores.URGENT, "loop", reservation)
+    gate.release()
+    assert not list(tmp_path.glob("leidelaylock-cores/reserve-*"))
+    pool["running"] = 1
+    assert cores.Gate(cores.SHORT, "fine").try_start(lambda: True) is True
 
 
 # set_nice

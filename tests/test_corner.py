@@ -689,58 +689,72 @@ def block_decks_of(env):
 def test_block_key_same_for_every_bench(tmp_path):
     loop = block_env(tmp_path, "loop")
     hold = block_env(tmp_path, "hold")
-    assert corner.block_key(loop, block_decks_of(loop)) == \
-        corner.block_key(hold, block_decks_of(hold))
+    assert corner.block_key(loop, block_decks_of(loop)[0]) == \
+        corner.block_key(hold, block_decks_of(hold)[0])
 
 
 def test_block_key_follows_an_included_cell(tmp_path):
     base = block_env(tmp_path, "loop")
     patched = block_env(tmp_path, "fault", "M1 d g s b pmos_rvt\n")
-    assert corner.block_key(base, block_decks_of(base)) != \
-        corner.block_key(patched, block_decks_of(patched))
+    assert corner.block_key(base, block_decks_of(base)[0]) != \
+        corner.block_key(patched, block_decks_of(patched)[0])
 
 
 def test_block_key_follows_the_deck(tmp_path):
     env = block_env(tmp_path, "loop")
     name, text, tstop = block_decks_of(env)[0]
-    assert corner.block_key(env, [(name, text, tstop)]) != \
-        corner.block_key(env, [(name, text.replace("1n", "2n"), tstop)])
+    assert corner.block_key(env, (name, text, tstop)) != \
+        corner.block_key(env, (name, text.replace("1n", "2n"), tstop))
 
 
 def test_block_key_missing_include(tmp_path):
     env = block_env(tmp_path, "loop")
     Path(env["netlist"]).write_text(f".include {tmp_path / 'gone.spice'}\n")
     with pytest.raises(corner.BenchError, match="missing"):
-        corner.block_key(env, block_decks_of(env))
+        corner.block_key(env, block_decks_of(env)[0])
 
 
-def test_block_runs_copied_for_the_second_bench(tmp_path, monkeypatch):
+def printing_decks_of(env):
+    """Two decks that print their results: one reads the cells, the other the header only."""
+    return [("detector", f"title\n.include {env['header']}\n.include {env['netlist']}\n", None),
+            ("measure", f"title\n.include {env['header']}\n", None)]
+
+
+@pytest.fixture
+def blocks(tmp_path, monkeypatch):
+    """Block runs that print their deck's name, with every run counted."""
     monkeypatch.setattr(corner, "BLOCK_CACHE", tmp_path / "blocks")
-    monkeypatch.setattr(corner, "block_decks", block_decks_of)
+    monkeypatch.setattr(corner, "block_decks", printing_decks_of)
+    monkeypatch.setattr(corner, "block_params", lambda results, vdd: results)
+    monkeypatch.setattr(corner, "write_params", lambda env, params: params)
     made = []
 
-    def run_blocks(env, decks):
-        made.append(env["run"].name)
-        path = env["run"] / "model.params"
-        path.write_text("coarse_step_ps = 17\n")
-        return path
+    def run_side_by_side(runs, osdi):
+        made.extend((run.folder.parents[1].name, run.name) for run in runs)
+        return {run.name: f"made {run.name}" for run in runs}
 
-    monkeypatch.setattr(corner, "run_blocks", run_blocks)
-    first = corner.block_runs(block_env(tmp_path, "model"))
-    second = corner.block_runs(block_env(tmp_path, "loop"))
-    assert made == ["model"]
-    assert second == tmp_path / "loop" / "model.params"
-    assert second.read_text() == first.read_text()
+    monkeypatch.setattr(corner, "run_side_by_side", run_side_by_side)
+    return made
 
 
-def test_block_runs_failure_leaves_nothing_kept(tmp_path, monkeypatch):
-    monkeypatch.setattr(corner, "BLOCK_CACHE", tmp_path / "blocks")
-    monkeypatch.setattr(corner, "block_decks", block_decks_of)
+def test_block_runs_read_by_the_second_bench(tmp_path, blocks):
+    first = corner.block_runs({**block_env(tmp_path, "model"), "vdd": 0.7})
+    second = corner.block_runs({**block_env(tmp_path, "loop"), "vdd": 0.7})
+    assert blocks == [("model", "detector"), ("model", "measure")]
+    assert first == second == {"detector": "made detector", "measure": "made measure"}
 
-    def run_blocks(env, decks):
+
+def test_block_runs_rerun_only_a_changed_deck(tmp_path, blocks):
+    corner.block_runs({**block_env(tmp_path, "model"), "vdd": 0.7})
+    corner.block_runs({**block_env(tmp_path, "fault", "M1 d g s b pmos_rvt\n"), "vdd": 0.7})
+    assert blocks == [("model", "detector"), ("model", "measure"), ("fault", "detector")]
+
+
+def test_block_runs_failure_leaves_nothing_kept(tmp_path, monkeypatch, blocks):
+    def run_side_by_side(runs, osdi):
         raise corner.BenchError("detector deck printed offset_ps 0 times")
 
-    monkeypatch.setattr(corner, "run_blocks", run_blocks)
+    monkeypatch.setattr(corner, "run_side_by_side", run_side_by_side)
     with pytest.raises(corner.BenchError):
-        corner.block_runs(block_env(tmp_path, "model"))
-    assert not list((tmp_path / "blocks").glob("*/model.params"))
+        corner.block_runs({**block_env(tmp_path, "model"), "vdd": 0.7})
+    assert not list((tmp_path / "blocks").glob("*/result.*"))

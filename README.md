@@ -486,12 +486,22 @@ own release, ck_div from div8 and the controller's outputs through the bridges. 
 
 ### CI time
 
-Every ngspice run that a bench script starts passes one machine-wide gate (`benches/cores.py`),
-which counts the live ngspice processes and starts a run only while fewer than the machine's
-cores are running. The loop run and the block runs are urgent: while one waits, no other run
-starts, and the others run at nice 10. signoff itself runs at most eight benches at a time, in
-the order of the rows. While `make test` runs, `benches/census.py` samples every process every
-2 s, and CI prints each bench's CPU and wall minutes and the most ngspice processes at once.
+Every ngspice run passes one machine-wide gate (`benches/cores.py`), which counts the live
+ngspice processes and starts a run only while fewer than the machine's cores are running. The
+deck benches (coarse, replica, detector, window) pass it too: `benches/deck.py` runs each plain
+deck through the gate and prints its output for signoff. Runs have three ranks: urgent (the loop
+run and the block runs, which set the wall time of the loop and model benches), long (the coarse
+and window decks, the hold run and the four ripple parts) and short (the rest). A run waits while
+one of a higher rank waits, so the longest runs take the cores first, and every run that is not
+urgent runs at nice 10. The loop bench reserves a core for its loop run from its start, while
+its block runs and measurement run go first, so that no later run can take that core. signoff
+starts up to 32 benches at once (`-j 32` in the Makefile), and the gate, not signoff's order of
+rows, decides which ngspice run takes a free core. Each block run (path, measure, fine,
+detector) is made once for each deck at a corner and kept in `build/blocks/` under a digest of
+its deck with every file it includes and the OSDI model, so the loop and model benches share
+them, and a fault that changes one cell reruns only the decks that include it. While `make test`
+runs, `benches/census.py` samples every process every 2 s, and CI prints each bench's CPU and
+wall minutes and the most ngspice processes at once.
 
 CI is not inside its bound yet. The final clean-clone run R18 (commit 74054a6, 8 cores, nothing
 else running, empty HOME) passed, ending in SIGNOFF OPEN with every failing item on the pending
