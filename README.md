@@ -503,7 +503,7 @@ them, and a fault that changes one cell reruns only the decks that include it. W
 runs, `benches/census.py` samples every process every 2 s, and CI prints each bench's CPU and
 wall minutes and the most ngspice processes at once.
 
-CI is not inside its bound yet. The final clean-clone run R18 (commit 74054a6, 8 cores, nothing
+CI is not inside its bound yet. The scheduling above (gate ranks, the loop run's reserved core, the deck benches through the gate, the per-deck block cache and `-j 32`) has not yet been timed in a clean-clone CI run: the run started for it (R19) was stopped within a minute, at the end of the session, so the figures below are still R18's, made before it. What was run on it: the pytest tests (446 passed), and the model bench at tt through `signoff sim` twice, the first making the four block runs (4.6 minutes of wall time, 8.5 CPU minutes, the same lock figures as before: mcd_lock 51 to 75, fallback_lock 107 to 163, relock 43 cycles) and the second reading all four kept results (5 s). The final clean-clone run R18 (commit 74054a6, 8 cores, nothing
 else running, empty HOME) passed, ending in SIGNOFF OPEN with every failing item on the pending
 list, but took 91 minutes: `make test` 5,470 s, of which the benches took 4,010 s and the four
 faults, which signoff runs one after another once every bench has ended, 1,427 s. Its census
