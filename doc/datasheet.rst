@@ -1236,6 +1236,13 @@ Runs
 
    * - Run
      - What ran
+   * - R19
+     - The CI run of the scheduling that passes every ngspice run through the core gate, ``make
+       test`` with ``signoff run`` on a clean clone of commit c4a30c6, on 8 cores with nothing
+       else running and an empty HOME. It took 38.8 minutes and 284 CPU minutes, with at most 8
+       ngspice processes at once, and ended in SIGNOFF OPEN with every row but fine_span met and
+       all four planted faults caught. Every figure of the README's results table, which R17
+       and R12 made, came out the same to its printed digit.
    * - R18
      - The CI run of this design after the fix of the planted filter fault's patch, ``make test``
        with ``signoff run`` on a clean clone, on 8 cores with nothing else running. It took 91

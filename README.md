@@ -29,7 +29,8 @@ edge_shaper copies cancel, and ref_delay cancels the detector flop's sampling de
 
 ## Results
 
-The figures below come from R17, the CI run of this design, unless a row names another run. R17
+The figures below come from R17, the CI run of this design, unless a row names another run; the
+final CI run R19 gave every figure of this table again to the printed digit. R17
 ran on the restructured controller, and the least and greatest figure of every row that R12 had,
 compared in its table of rows, are R12's.
 Transistor figures are schematic simulations in ngspice 45 with noiseless devices, matched unless
@@ -503,42 +504,53 @@ them, and a fault that changes one cell reruns only the decks that include it. W
 runs, `benches/census.py` samples every process every 2 s, and CI prints each bench's CPU and
 wall minutes and the most ngspice processes at once.
 
-CI is not inside its bound yet. The scheduling above (gate ranks, the loop run's reserved core, the deck benches through the gate, the per-deck block cache and `-j 32`) has not yet been timed in a clean-clone CI run: the run started for it (R19) was stopped within a minute, at the end of the session, so the figures below are still R18's, made before it. What was run on it: the pytest tests (446 passed), and the model bench at tt through `signoff sim` twice, the first making the four block runs (4.6 minutes of wall time, 8.5 CPU minutes, the same lock figures as before: mcd_lock 51 to 75, fallback_lock 107 to 163, relock 43 cycles) and the second reading all four kept results (5 s). The final clean-clone run R18 (commit 74054a6, 8 cores, nothing
-else running, empty HOME) passed, ending in SIGNOFF OPEN with every failing item on the pending
-list, but took 91 minutes: `make test` 5,470 s, of which the benches took 4,010 s and the four
-faults, which signoff runs one after another once every bench has ended, 1,427 s. Its census
-counted 609 CPU minutes and saw 9 ngspice processes at once: the deck benches (coarse, replica,
-window) are started by signoff and do not pass the gate. Under full load each run took about 1.8
-times its CPU time alone (the tt loop run 1,660 CPU s in R17 against 924 s in R13), so eight busy
-cores give about four and a half cores of work, and the window decks, which signoff reaches only
-about 46 minutes in, end the benches. Both items stay in `signoff/pending` (ci_time,
-ngspice_at_once). The next steps are to pass the deck benches through the gate as well, start
-every bench at once with the longest runs first, and make the faults cheaper. The run before it,
-R17, took 89 minutes and ended in SIGNOFF FAIL, because the planted filter fault no longer applied
-to the restructured controller (see `doc/failures.md`).
+The final clean-clone run R19 (commit c4a30c6, 8 cores, nothing else running, empty HOME) passed
+in 38.8 minutes, inside CI's bound of 60, and ended in SIGNOFF OPEN with every failing item on
+the pending list (fine_span only) and all four planted faults caught. `make test` took 2,310 s:
+signoff's benches 1,810 s and the four faults 481 s. Its census counted 284 CPU minutes in all
+benches and faults, against 609 in R18, and at most 8 ngspice processes at once on the 8 cores.
+The loop runs took their cores first and ran at about their CPU time alone (the tt loop run 837
+CPU s, the ss loop run 718 CPU s), so each loop bench ended in 28 to 30 minutes, with more than
+three times its wall time in hand before its 100-minute time-out. Every figure of the results
+table above came out to the printed digit as in R17 and R12. The tables above still name R17
+and R12, since R19 changed no figure.
 
-| Bench in R18, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
+| Bench in R19, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
 |---|---|---|---|
-| coarse | 11.2 / 10.9 / 13.1 | 11.3 / 11.1 / 13.2 | 1 / 1 / 1 |
-| fine | 26.8 / 27.0 / 28.5 | 40.3 / 40.4 / 41.1 | 41 / 41 / 41 |
-| flow | 7.4 | 6.2 | 0 |
-| hold | 11.0 / 8.4 / 11.7 | 11.9 / 9.3 / 11.9 | 1 / 1 / 1 |
+| coarse | 5.5 / 5.1 / 5.9 | 10.7 / 10.2 / 7.8 | 1 / 1 / 1 |
+| fine | 12.9 / 12.0 / 13.8 | 26.3 / 28.9 / 30.1 | 41 / 41 / 41 |
+| flow | 3.5 | 3.3 | 0 |
+| hold | 6.5 / 13.2 / 6.2 | 24.3 / 21.8 / 14.1 | 1 / 5 / 1 |
 | logic | 0.0 | 0.0 | 0 |
-| loop | 45.6 / 41.3 / 57.5 | 46.0 / 47.7 / 40.8 | 23 / 24 / 23 |
-| model | 18.7 / 19.5 / 18.4 | 10.6 / 13.3 / 9.7 | 4 / 4 / 4 |
-| noise | 2.3 / 2.3 / 2.3 | 2.6 / 2.1 / 4.0 | 3 / 3 / 3 |
-| replica | 0.9 / 0.9 / 1.1 | 0.9 / 0.9 / 1.1 | 1 / 1 / 1 |
-| ripple | 28.6 | 20.7 | 4 |
-| window | 17.4 / 17.9 / 19.0 | 17.4 / 17.9 / 19.0 | 1 / 1 / 1 |
-| fault fine_unit_switch_type (fine) | 31.6 / 30.4 / 29.7 | 15.7 / 16.1 / 8.0 | 41 / 41 / 41 |
-| fault flow_route_iterations (flow) | 8.4 | 6.8 | 0 |
-| fault filter_run_kept (logic) | 0.1 | 0.1 | 0 |
-| fault measure_balance_fins (model) | 19.4 / 19.9 / 20.0 | 11.1 / 11.9 / 10.3 | 4 / 4 / 4 |
+| loop | 23.5 / 21.2 / 38.5 | 27.9 / 29.7 / 29.7 | 23 / 24 / 27 |
+| model | 0.1 / 0.1 / 0.2 | 5.0 / 5.1 / 5.8 | 0 / 0 / 0 |
+| noise | 1.3 / 1.2 / 1.3 | 23.9 / 22.6 / 26.4 | 3 / 3 / 3 |
+| replica | 0.5 / 0.7 / 0.6 | 0.6 / 20.7 / 22.2 | 1 / 1 / 1 |
+| ripple | 23.2 | 21.5 | 8 |
+| window | 10.6 / 11.1 / 11.1 | 19.3 / 21.5 / 13.1 | 1 / 1 / 1 |
+| fault fine_unit_switch_type (fine) | 12.9 / 11.8 / 13.8 | 6.5 / 8.0 / 6.9 | 41 / 41 / 41 |
+| fault flow_route_iterations (flow) | 3.7 | 3.5 | 0 |
+| fault filter_run_kept (logic) | 0.0 | 0.0 | 0 |
+| fault measure_balance_fins (model) | 4.1 / 3.7 / 4.5 | 2.3 / 2.1 / 3.4 | 3 / 3 / 3 |
+| all benches and faults | 284.2 | 38.8 (the CI run) | at most 8 at once |
 
-A bench's CPU minutes count every process of its run folder, the block runs it made among them,
-and its wall minutes run from its first to its last process. Each bench's time-out in
-`benches/list.toml` is at least twice its wall time in R18 (loop 100, fine 85, window 45,
-coarse 35 minutes), inside CI's hard limit of 120.
+A bench's CPU minutes count every process of its run folder and its wall minutes run from its
+first to its last process, sampled every 2 s. The block runs (path, measure, fine, detector) count
+under the bench that made them first, usually the loop bench, and the model bench reads them from
+the block cache, so its own CPU is small; a count of 0 ngspice runs for the model bench means it
+made none itself. A short run waits at the gate behind the long ones, so the wall minutes of the
+replica and noise benches are mostly waiting. Each bench's time-out in `benches/list.toml` is at
+least twice its wall time in R19 (loop 100, fine 85, hold 60, ripple 60, noise 60, replica 50,
+window 45, model 40, coarse 35 minutes), inside CI's hard limit of 120; the replica and noise
+time-outs were raised after R19 (commit fbc9775), as their wall time with the wait came to 22 and
+26 minutes.
+
+CI on a machine of this kind with 2 cores is not yet run. At R19's 284 CPU minutes it would need
+about 142 minutes of wall time at full load, past CI's hard limit of 120; bringing the CPU minutes
+toward 200 is part of a later issue. The run before R19, R18 (commit 74054a6), took 91 minutes
+and 609 CPU minutes with 9 ngspice processes at once, since signoff started eight benches at a
+time in row order, the deck benches did not pass the gate, and under that load each ngspice run
+took about 1.8 times its CPU time alone (see `doc/failures.md`).
 
 The detector deck is also a bench of its own in `benches/list.toml`, for `signoff sim`, but signoff
 runs no bench that no row uses, so in CI it runs only as a block run.

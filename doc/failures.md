@@ -443,6 +443,10 @@ about four and a half cores of work. signoff runs eight benches at a time in row
 window decks started 46 minutes in and ended the benches at 66 minutes, and the four faults then
 ran one after another for 23 minutes. The deck benches, which signoff starts itself, also took
 the count of ngspice processes to 9 for a moment, since only the benches' scripts pass the gate.
-The rerun R18 took 91 minutes, with the same split. This is not fixed yet. The deck benches must pass the gate, every bench start at once with the
-longest runs first, and the faults run on smaller benches. ci_time and ngspice_at_once stand in
-the pending list until then.
+The rerun R18 took 91 minutes, with the same split. Fix (commit 169ab59): every ngspice run,
+the deck benches' too, passes the gate of benches/cores.py, which ranks runs (the loop and block
+runs first, then the long decks, then the rest at nice 10) and keeps a core for each loop run;
+each block run is kept once per deck in build/blocks/, so the model bench reads the loop bench's
+and the model fault reruns only the decks its patch changes; and signoff starts every bench at once (-j 32), leaving the order to the gate. The
+clean-clone run R19 then took 38.8 minutes and 284 CPU minutes with at most 8 ngspice processes
+at once, every figure unchanged, and ci_time and ngspice_at_once left the pending list.
