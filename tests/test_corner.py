@@ -531,8 +531,14 @@ def test_step_agreement_model_without_lock():
         corner.step_agreement(transistor, model, 40)
 
 
-def test_run_failure_ends_the_others(tmp_path, osdi):
-    # A deck that fails at once stops a long one running beside it
+def test_run_failure_ends_the_others(tmp_path, osdi, monkeypatch):
+    # A deck that fails at once stops a long one running beside it. The machine-wide gate is
+    # replaced by an idle one of two cores, so that both decks start together however busy the
+    # machine is; on a machine whose cores were all taken the broken deck waited until the long
+    # one had ended
+    monkeypatch.setattr(corner.cores, "folder", lambda: tmp_path)
+    monkeypatch.setattr(corner.cores, "running", lambda: 0)
+    monkeypatch.setattr(corner.cores, "cores", lambda: 2)
     broken = "broken deck\nx1 a 0 missing_cell\nr1 a 0 1k\n.tran 1p 10p\n.end\n"
     long = "long deck\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\nc1 a 0 1f\n.tran 1p 2000n 0 1p\n.end\n"
     runs = [corner.Run(tmp_path / "long", "long", long, 2000e-9),

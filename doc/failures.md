@@ -450,3 +450,11 @@ each block run is kept once per deck in build/blocks/, so the model bench reads 
 and the model fault reruns only the decks its patch changes; and signoff starts every bench at once (-j 32), leaving the order to the gate. The
 clean-clone run R19 then took 38.8 minutes and 284 CPU minutes with at most 8 ngspice processes
 at once, every figure unchanged, and ci_time and ngspice_at_once left the pending list.
+
+## A corner test failed while the machine was busy
+With a signoff run holding all eight cores, the pytest test that has a broken deck stop a long
+one beside it failed: the machine-wide core gate let the long deck start and held the broken one
+until the long one had ended, so no failure stopped it. The test depended on the load of the
+machine it ran on. Fix: the test replaces the gate with an idle one of two cores in a folder of
+its own, so both decks start together however busy the machine is. CI runs pytest before signoff,
+so CI run R19 did not meet it.
