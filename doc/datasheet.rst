@@ -1236,6 +1236,12 @@ Runs
 
    * - Run
      - What ran
+   * - R20
+     - The release check, ``signoff run signoff/leidelaylock.toml --release -j 32`` on a clean
+       clone of commit fbc9775, on 8 cores. It ended in SIGNOFF FAIL, as the release bars allow
+       no open item and fine_span is open, a part still to be built. Every other row passed, all
+       four planted faults were caught, and every printed figure came out as in R19. It took
+       41.8 minutes and 309 CPU minutes.
    * - R19
      - The CI run of the scheduling that passes every ngspice run through the core gate, ``make
        test`` with ``signoff run`` on a clean clone of commit c4a30c6, on 8 cores with nothing

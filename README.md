@@ -540,10 +540,22 @@ under the bench that made them first, usually the loop bench, and the model benc
 the block cache, so its own CPU is small; a count of 0 ngspice runs for the model bench means it
 made none itself. A short run waits at the gate behind the long ones, so the wall minutes of the
 replica and noise benches are mostly waiting. Each bench's time-out in `benches/list.toml` is at
-least twice its wall time in R19 (loop 100, fine 85, hold 60, ripple 60, noise 60, replica 50,
-window 45, model 40, coarse 35 minutes), inside CI's hard limit of 120; the replica and noise
-time-outs were raised after R19 (commit fbc9775), as their wall time with the wait came to 22 and
-26 minutes.
+least twice its wall time in R19 and in the release run R20 below (loop 100, fine 85, window 65,
+hold 60, ripple 60, noise 60, replica 50, coarse 45, model 40 minutes), inside CI's hard limit of
+120. The replica and noise time-outs were raised after R19 (commit fbc9775), as their wall time
+with the wait came to 22 and 26 minutes, and the window and coarse time-outs after R20, where
+window at ss took 31.7 minutes and coarse at tt 21.8.
+
+The release check R20, `signoff run signoff/leidelaylock.toml --release -j 32` on a clean clone of
+commit fbc9775 beside shared, with an empty HOME, on 8 cores, ran once and ended in SIGNOFF FAIL,
+as it must while any item is open: the release bars allow nothing on the pending list, and
+fine_span (1.3416 at ss, seed 157) is open, a part still to be built (the calibration on the main
+line). Every other row passed, all four planted faults were caught, and every printed figure came
+out as in R19 (the fine bench's seeds in another order, as they end side by side). It took 41.8 minutes (the benches 2,045 s, the faults 464 s) and 309 CPU minutes. Its
+census saw 9 ngspice processes at once twice, at 32 and 36 minutes, when two pytest runs started
+on the same machine beside it ran the side-by-side failure test, whose two small decks pass an
+idle gate of their own; the benches themselves kept to 8. Every row still in `signoff/pending`
+says that it is a part still to be built, and what part; none is yet put as out of reach.
 
 CI on a machine of this kind with 2 cores is not yet run. At R19's 284 CPU minutes it would need
 about 142 minutes of wall time at full load, past CI's hard limit of 120; bringing the CPU minutes
