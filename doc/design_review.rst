@@ -182,7 +182,8 @@ Review of the first loop
        by side, the coarse bench is cut to one settled edge a code, and a convergence check
        chooses the time-step ceiling.
      - the measured CPU table and CI wall time in the README
-     - built
+     - built; the clean-clone CI run R19, with every ngspice run through the core gate, took 38.8
+       minutes and 284 CPU minutes on eight cores
    * - R13
      - The detector's flop kept about 0.02 ps of its last decision, so a code inside that window
        decided late and early on alternate cycles and the loop dithered without lock.
