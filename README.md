@@ -176,6 +176,9 @@ that run's folder.
 
 | Run | What ran |
 |---|---|
+| R20 | The release check, `signoff run signoff/leidelaylock.toml --release -j 32` on a clean clone of fbc9775 beside shared, with an empty HOME, on 8 cores: 41.8 minutes, 309 CPU minutes, SIGNOFF FAIL with fine_span the only open item (see CI time) |
+| R19 | `.ci/run` on a clean clone of c4a30c6 beside a copy of shared, with an empty HOME, on 8 cores, with nothing else running: 38.8 minutes in all, `make test` 2,310 s, of which `signoff run` took 1,810 s for the benches and 481 s for the faults, 284 CPU minutes; SIGNOFF OPEN with every failing item in `signoff/pending`, every figure as in R17 |
+| R17 | `.ci/run` on a clean clone of the restructured controller, 89 minutes, SIGNOFF FAIL on a planted fault's patch that no longer applied; every row measured (see `doc/failures.md`) |
 | R12 | `.ci/run` on a clean clone of 98eb697 beside a copy of shared, with an empty HOME, on 8 cores, with nothing else running: about 3,110 s in all, of which `make test` took 3,102 s and `signoff run` 2,380 s for the benches and 705 s for the faults. It ended in SIGNOFF OPEN with every failing item in `signoff/pending` |
 | R8 | `make wire2` on ecde2a8, beside the R11 scratch runs of span_cal (one ngspice run at a time), 54 minutes of wall time; then the fine bench at ss with doubled wires through `signoff sim sweeps/leidelaylock_wire2.toml` on ca1d0da, after the fine decks were made to run one cycle further |
 | R9 | `make crossings` on ca1d0da, beside the last R11 scratch runs of span_cal, 25 minutes of wall time |
