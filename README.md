@@ -512,11 +512,10 @@ in 38.8 minutes, inside CI's bound of 60, and ended in SIGNOFF OPEN with every f
 the pending list (fine_span only) and all four planted faults caught. `make test` took 2,310 s:
 signoff's benches 1,810 s and the four faults 481 s. Its census counted 284 CPU minutes in all
 benches and faults, against 609 in R18, and at most 8 ngspice processes at once on the 8 cores.
-The loop runs took their cores first and ran at about their CPU time alone (the tt loop run 837
-CPU s, the ss loop run 718 CPU s), so each loop bench ended in 28 to 30 minutes, with more than
-three times its wall time in hand before its 100-minute time-out. Every figure of the results
-table above came out to the printed digit as in R17 and R12. The tables above still name R17
-and R12, since R19 changed no figure.
+The loop runs took their cores first: the tt loop run took 837 CPU s, against 924 s alone in
+R13 and 1,660 s in R17, so each loop bench ended in 28 to 30 minutes, with more than three times
+its wall time in hand before its 100-minute time-out. R19 changed no figure of the results table
+(see Results).
 
 | Bench in R19, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
 |---|---|---|---|
@@ -554,8 +553,8 @@ commit fbc9775 beside shared, with an empty HOME, on 8 cores, ran once and ended
 as it must while any item is open: the release bars allow nothing on the pending list, and
 fine_span (1.3416 at ss, seed 157) is open, a part still to be built (the calibration on the main
 line). Every other row passed, all four planted faults were caught, and every printed figure came
-out as in R19 (the fine bench's seeds in another order, as they end side by side). It took 41.8 minutes (the benches 2,045 s, the faults 464 s) and 309 CPU minutes. Its
-census saw 9 ngspice processes at once twice, at 32 and 36 minutes, when two pytest runs started
+out as in R19 (the fine bench's seeds in another order, as they end side by side). It took 41.8
+minutes (the benches 2,045 s, the faults 464 s) and 309 CPU minutes. Its census saw 9 ngspice processes at once twice, at 32 and 36 minutes, when two pytest runs started
 on the same machine beside it ran the side-by-side failure test, whose two small decks pass an
 idle gate of their own; the benches themselves kept to 8. Every row still in `signoff/pending`
 says that it is a part still to be built, and what part; none is yet put as out of reach.

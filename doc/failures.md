@@ -447,8 +447,8 @@ The rerun R18 took 91 minutes, with the same split. Fix (commit 169ab59): every 
 the deck benches' too, passes the gate of benches/cores.py, which ranks runs (the loop and block
 runs first, then the long decks, then the rest at nice 10) and keeps a core for each loop run;
 each block run is kept once per deck in build/blocks/, so the model bench reads the loop bench's
-and the model fault reruns only the decks its patch changes; and signoff starts every bench at once (-j 32), leaving the order to the gate. The
-clean-clone run R19 then took 38.8 minutes and 284 CPU minutes with at most 8 ngspice processes
+and the model fault reruns only the decks its patch changes; and signoff starts every bench at
+once (-j 32), leaving the order to the gate. The clean-clone run R19 then took 38.8 minutes and 284 CPU minutes with at most 8 ngspice processes
 at once, every figure unchanged, and ci_time and ngspice_at_once left the pending list.
 
 ## A corner test failed while the machine was busy
