@@ -2,11 +2,8 @@
 """leidelaylock corner script"""
 
 import argparse
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import signal
 import subprocess
 import sys
@@ -24,8 +21,6 @@ import mismatch  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "blocks"
-BLOCK_CACHE = ROOT / "build" / "blocks"
-INCLUDE_LINE = re.compile(r'(?i)^\s*\.include\s+"?([^\s"]+)"?')
 
 FREQUENCY = 4.8e9
 PERIOD = 1.0 / FREQUENCY
@@ -93,6 +88,8 @@ THRESHOLD_RATIO = 0.65
 # Bisection steps of the detector deck around its balance, and of its block run
 DETECTOR_FINE_STEPS = "    let steps = 9\n"
 DETECTOR_BLOCK_STEPS = "    let steps = 3\n"
+DETECTOR_EVERY_FIGURE = "let every_figure = 1\n"
+DETECTOR_BALANCE_ONLY = "let every_figure = 0\n"
 
 # Offset deck: the line output ramps later by OFFSET_RAMP a cycle over twice the half width
 # around its centre, read from cycle OFFSET_SETTLE on
@@ -510,19 +507,19 @@ def path_params(waves, vdd):
             "sref_ps": entry["sref"] / PS, "tap_ps": entry["tap"] / PS}
 
 
-def fine_schedule():
+def fine_schedule(trims):
     """(cycle, trim, fine) for every cycle of the fine run after the start."""
     schedule = []
-    for trim in range(TRIM_CODES):
+    for position, trim in enumerate(trims):
         for k, fine in enumerate(FINE_SEQUENCE):
-            schedule.append((FINE_START + len(FINE_SEQUENCE) * trim + k, trim, fine))
+            schedule.append((FINE_START + len(FINE_SEQUENCE) * position + k, trim, fine))
     return schedule
 
 
-def fine_deck(env):
-    """Fine line with its driver and loads, and span_cal, through every trim."""
+def fine_deck(env, trims):
+    """Fine line with its driver and loads, and span_cal, through the given trims."""
     vdd = env["vdd"]
-    schedule = fine_schedule()
+    schedule = fine_schedule(list(trims))
     # Run a cycle past the last one read, whose line edge lands after its cycle ends at ss
     # with doubled wires
     cycles = schedule[-1][0] + 2
@@ -542,8 +539,10 @@ def fine_deck(env):
     return fill("fine.sp", fields), cycles * PERIOD
 
 
-def fine_params(waves, vdd, coarse_step):
-    """Fine step and zero-code delay at each trim, and the calibrator's offset."""
+def fine_params(waves, vdd, coarse_step, trims=range(TRIM_CODES)):
+    """Fine step and zero-code delay at each trim of the run, and the calibrator's offset when
+    the run went through every trim."""
+    trims = list(trims)
     half = vdd / 2
     ref = dm.crossings(*waves["ref"], half, "rise")
     lout = dm.crossings(*waves["lout"], half, "rise")
@@ -564,8 +563,8 @@ def fine_params(waves, vdd, coarse_step):
     # Take the second cycle of each code, since fine_th waits for cout to fall before it
     # is taken and trim acts at once
     zero, step, late = {}, {}, {}
-    for trim in range(TRIM_CODES):
-        first = FINE_START + len(FINE_SEQUENCE) * trim
+    for position, trim in enumerate(trims):
+        first = FINE_START + len(FINE_SEQUENCE) * position
         zero[trim], full = delay(first + 1), delay(first + 3)
         step[trim] = (full - zero[trim]) / (FINE_CODES - 1)
         decisions = [decision(first + 2), decision(first + 3)]
@@ -578,10 +577,12 @@ def fine_params(waves, vdd, coarse_step):
             raise BenchError(f"fine run, trim {trim}: fine 7 is not later than fine 0")
 
     params = {}
-    for trim in range(TRIM_CODES):
+    for trim in trims:
         params[f"fine_step_ps_t{trim}"] = step[trim] / PS
-    for trim in range(TRIM_CODES):
+    for trim in trims:
         params[f"fine_zero_ps_t{trim}"] = (zero[trim] - zero[TRIM_MID]) / PS
+    if trims != list(range(TRIM_CODES)):
+        return params
     excess = np.array([FINE_CODES * step[t] - coarse_step for t in range(TRIM_CODES)])
     params["cal_offset_ps"] = dm.cal_offset(excess, [late[t] for t in range(TRIM_CODES)]) / PS
     return params
@@ -670,14 +671,17 @@ def detector_deck(env):
     """The detector deck for the block runs.
 
     The model needs the balance only, so the bisections after a late and after an early
-    decision stop at 75 fs instead of about 1 fs. That saves twelve of the deck's 34 transients.
-    The detector bench itself keeps the fine steps that resolve its window.
+    decision stop at 75 fs instead of about 1 fs, and the resolve and alternation runs, which
+    no parameter reads, are left out. That saves 14 of the deck's 34 transients. The detector
+    bench itself keeps the fine steps that resolve its window.
     """
     text = plain_deck(env, ROOT / "benches" / "detector.sp")
-    if text.count(DETECTOR_FINE_STEPS) != 1:
-        raise BenchError(f"the detector deck has no single line '{DETECTOR_FINE_STEPS.strip()}' "
-                         f"to shorten")
-    return text.replace(DETECTOR_FINE_STEPS, DETECTOR_BLOCK_STEPS)
+    for old, new in ((DETECTOR_FINE_STEPS, DETECTOR_BLOCK_STEPS),
+                     (DETECTOR_EVERY_FIGURE, DETECTOR_BALANCE_ONLY)):
+        if text.count(old) != 1:
+            raise BenchError(f"the detector deck has no single line '{old.strip()}' to change")
+        text = text.replace(old, new)
+    return text
 
 
 def detector_params(output):
@@ -693,107 +697,44 @@ def detector_params(output):
     return {"detector_offset_ps": value}
 
 
-def block_decks(env):
-    """The block runs' decks, longest first: (name, text, tstop)."""
+def block_decks(env, lock_only=False):
+    """The block runs' decks, longest first: (name, text, tstop).
+
+    lock_only keeps the decks that set the lock code: the path, the fine line at the middle trim
+    and the detector's balance.
+    """
     decks = [("detector", detector_deck(env), None)]
-    for name, deck in (("measure", measure_deck), ("path", path_deck), ("fine", fine_deck)):
-        text, tstop = deck(env)
-        decks.append((name, text, tstop))
+    if not lock_only:
+        decks.append(("measure",) + measure_deck(env))
+    decks.append(("path",) + path_deck(env))
+    decks.append(("fine",) + fine_deck(env, [TRIM_MID] if lock_only else range(TRIM_CODES)))
     return decks
 
 
-def digest_text(text, digest, seen):
-    """Feed a deck to a digest with each included file's text in place of its path, leaving
-    out comment lines, which name the bench that wrote the file."""
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        match = INCLUDE_LINE.match(line)
-        if not match:
-            digest.update(line.encode() + b"\n")
-            continue
-        path = Path(match.group(1)).resolve()
-        if not path.is_file():
-            raise BenchError(f"a block deck includes {path}, which is missing")
-        digest.update(b".include\n")
-        if path not in seen:
-            seen.add(path)
-            digest_text(path.read_text(errors="replace"), digest, seen)
-
-
-def block_key(env, deck):
-    """Digest of what decides one block run: its deck with every included file and the OSDI
-    model."""
-    name, text, tstop = deck
-    digest = hashlib.sha256()
-    digest.update(f"deck {name} {tstop}\n".encode())
-    digest_text(text, digest, set())
-    digest.update(Path(env["osdi"]).read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def kept_result(key, tstop):
-    """Where the block cache keeps a run's raw file, or its output for a deck that prints."""
-    return BLOCK_CACHE / key / ("result.raw" if tstop else "result.log")
-
-
-def block_runs(env):
-    """The model's parameters at the corner, in the run's model.params.
-
-    Each block run is made once for each deck: the first bench at a corner to need it runs it
-    while it holds that deck's lock in build/blocks/, and the others wait on the lock and read
-    its kept result. A fault that changes one cell reruns only the decks that include it. A bench
-    stopped while it holds a lock leaves nothing there for that deck, and the next one runs it
-    itself."""
-    decks = block_decks(env)
-    keys = {name: block_key(env, (name, text, tstop)) for name, text, tstop in decks}
-    BLOCK_CACHE.mkdir(parents=True, exist_ok=True)
-    handles = []
-    try:
-        # Take the locks in one order, so two benches never hold one each
-        for key in sorted(set(keys.values())):
-            handle = open(BLOCK_CACHE / f"{key}.lock", "w")
-            handles.append(handle)
-            fcntl.flock(handle, fcntl.LOCK_EX)
-
-        # Read what is kept and run the rest
-        results = {}
-        missing = []
-        for name, text, tstop in decks:
-            kept = kept_result(keys[name], tstop)
-            if not kept.is_file():
-                missing.append((name, text, tstop))
-                continue
-            made_by = (kept.parent / "made_by").read_text().strip()
-            log(f"block run {name} {keys[name]}: made by the {made_by} run at this corner, read")
-            results[name] = dm.read_raw(kept) if tstop else kept.read_text(errors="replace")
-        if missing:
-            results.update(run_blocks(env, missing, keys))
-    finally:
-        for handle in handles:
-            handle.close()
-    return write_params(env, block_params(results, env["vdd"]))
-
-
-def run_blocks(env, decks, keys):
-    """Run block decks side by side, keep each result, and return them by name."""
+def run_blocks(env, decks):
+    """Run block decks side by side in this bench's run folder, and return them by name."""
     folder = env["run"] / "blocks"
     runs = [Run(folder / name, name, text, tstop, report_every=1e-9 if tstop else None,
                 rank=cores.URGENT) for name, text, tstop in decks]
     results = run_side_by_side(runs, env["osdi"])
-
-    # Keep each result whole or not at all
-    for run in runs:
-        kept = kept_result(keys[run.name], run.tstop)
-        kept.parent.mkdir(exist_ok=True)
-        (kept.parent / "made_by").write_text(f"{env['run']}\n")
-        partial = kept.with_suffix(".partial")
-        if run.tstop:
-            shutil.copyfile(run.raw, partial)
-        else:
-            partial.write_text(results[run.name])
-        partial.replace(kept)
+    log(f"block runs: {sum(run.cpu for run in runs) / 60:.1f} CPU minutes")
     return results
+
+
+def block_runs(env):
+    """Every block run of the corner, and the model's parameters from them in model.params."""
+    results = run_blocks(env, block_decks(env))
+    return write_params(env, block_params(results, env["vdd"]))
+
+
+def lock_runs(env, frequency=None):
+    """The block runs that set the lock code, and the model's lock code from them."""
+    results = run_blocks(env, block_decks(env, lock_only=True))
+    params = path_params(results["path"], env["vdd"])
+    params.update(fine_params(results["fine"], env["vdd"], params["coarse_step_ps"] * PS,
+                              [TRIM_MID]))
+    params.update(detector_params(results["detector"]))
+    return dllmodel.lock_code(params, frequency or FREQUENCY)
 
 
 def block_params(results, vdd):

@@ -118,6 +118,7 @@ let t_test = start + 3 * period
 let t_read = start + 4 * period
 let t_short = t_read + 2e-12
 let good = 1
+let every_figure = 1
 
 * Place fb on the shaped reference crossing
 alterparam fb_delay = 30e-12
@@ -235,7 +236,7 @@ while stage < 3 and good > 0
 end
 
 * Time the decision 1 ps past the balance, after an early decision
-if good > 0
+if good > 0 and every_figure > 0
   let middle = (balance[1] + balance[2]) / 2
   let x = middle + 1e-12
   let prior = centre - 1e-12
@@ -266,7 +267,7 @@ if good > 0
 end
 
 * Count alternations over nine decisions at a steady phase on the balance
-if good > 0
+if good > 0 and every_figure > 0
   alterparam fb_delay = $&middle
   alterparam fb_prior = $&middle
   reset
@@ -300,7 +301,11 @@ if good > 0
 end
 
 * Print the figures only if every run found its edges
-if good > 0
+if good > 0 and every_figure < 1
+  let offset_ps = (balance_lag[1] + balance_lag[2]) / 2 * 1e12
+  echo "offset_ps = $&offset_ps"
+end
+if good > 0 and every_figure > 0
   let offset_ps = (balance_lag[1] + balance_lag[2]) / 2 * 1e12
   let window_ps = abs(balance_lag[1] - balance_lag[2]) * 1e12
   let resolve_ps = resolve * 1e12

@@ -6,6 +6,7 @@ import sys
 # Keep the bench's writes inside its run folder
 sys.dont_write_bytecode = True
 
+import argparse  # noqa: E402
 import time  # noqa: E402
 from pathlib import Path  # noqa: E402
 
@@ -367,13 +368,13 @@ def curve_line(name, trim, delays):
             f"{' '.join(f'{d / corner.PS:.3f}' for d in delays)} ps")
 
 
-def run_chips(env, matched, varied):
+def run_chips(env, matched, varied, seeds):
     """The matched line's trim run, then each seed's calibration and sweep, at most SLOTS runs
     at once. A seed's sweep starts as soon as its calibration has been read, and a seed whose run
     or waveform can't be read is returned among the misses."""
     vdd = env["vdd"]
     waiting = [("matched", None, sweep_run(env, matched, "matched", None, zero_rows()))]
-    for seed in mismatch.SEEDS:
+    for seed in seeds:
         waiting.append((f"seed_{seed}", seed, cal_run(env, varied, f"seed_{seed}", seed)))
     active = []
     lates, results, misses, cpu = {}, {}, {}, []
@@ -414,13 +415,19 @@ def run_chips(env, matched, varied):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="leidelaylock fine bench")
+    parser.add_argument("--seeds", nargs="+", type=int, default=mismatch.SEEDS,
+                        choices=mismatch.SEEDS, metavar="SEED",
+                        help="mismatch seeds to run, from the fixed list; all of them if none")
+    seeds = parser.parse_args().seeds
+
     try:
         env = corner.environment()
-        log(f"corner {env['corner']}, {len(mismatch.SEEDS)} seeds and the matched line, "
+        log(f"corner {env['corner']}, {len(seeds)} seeds and the matched line, "
             f"{SLOTS} runs at a time, {CEILING / corner.PS:.1f} ps ceiling")
         matched = write_netlists(env, True)
         varied = write_netlists(env, False)
-        results, misses, cpu = run_chips(env, matched, varied)
+        results, misses, cpu = run_chips(env, matched, varied, seeds)
         zero, sweep = results.pop("matched")
         if not results:
             raise FineError("no seed could be read")
@@ -460,7 +467,7 @@ def main():
     if misses:
         for name, reason in misses.items():
             log(f"miss at {name}: {reason}")
-        print(f"fine: FAILED: {len(misses)} of {len(mismatch.SEEDS)} seeds could not be read "
+        print(f"fine: FAILED: {len(misses)} of {len(seeds)} seeds could not be read "
               f"({', '.join(misses)})", flush=True)
         return 1
     return 0

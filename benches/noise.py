@@ -639,8 +639,7 @@ def main():
 
         # Hold the model's lock code at the corner
         if args.code is None:
-            params = dllmodel.read_params(corner.block_runs(env))
-            lock = dllmodel.lock_code(params, FREQUENCY)
+            lock = corner.lock_runs(env, FREQUENCY)
             code = supply.held_code(lock)
             log(f"model lock code {lock:.2f}, held at {code}")
         else:

@@ -464,9 +464,8 @@ def main():
         log(f"{args.bench} at corner {env['corner']}, vdd {env['vdd']} V, "
             f"{FREQUENCY / 1e9:.1f} GHz, run in {env['run']}")
 
-        # Hold the model's lock code at the corner
-        params = dllmodel.read_params(corner.block_runs(env))
-        lock = dllmodel.lock_code(params, FREQUENCY)
+        # Hold the model's lock code at the corner, from this bench's own block runs
+        lock = corner.lock_runs(env, FREQUENCY)
         code = held_code(lock)
         log(f"model lock code {lock:.2f}, held at {code} (coarse {code // FINE_CODES}, "
             f"fine {code % FINE_CODES}, trim {TRIM_MID})")

@@ -641,8 +641,7 @@ def measure_bench():
     """Block runs, then the measurement run at 4.8 GHz, at the sign-off tool's corner."""
     env = corner.environment()
     corner.log(f"corner {env['corner']}, vdd {env['vdd']} V, run in {env['run']}")
-    params = corner.read_model_params(corner.block_runs(env))
-    lock = dllmodel.lock_code(params, corner.FREQUENCY)
+    lock = corner.lock_runs(env)
     corner.log(f"model lock code {lock:.2f} at {corner.FREQUENCY / 1e9:.1f} GHz")
 
     run = corner.measurement_run(env, env["run"] / "measure")

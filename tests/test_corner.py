@@ -306,9 +306,9 @@ def fine_zero(trim):
     return (20.0 - 0.5 * (trim - corner.TRIM_MID)) * PS
 
 
-def fine_waves(late_from=4, swap=False):
+def fine_waves(late_from=4, swap=False, trims=range(corner.TRIM_CODES)):
     """Fine-run nets whose line adds fine_zero(trim) + fine * fine_step(trim) after cout."""
-    schedule = corner.fine_schedule()
+    schedule = corner.fine_schedule(trims)
     cycles = schedule[-1][0] + 1
     t = np.arange(0.0, cycles * PERIOD, STEP)
     codes = {cycle: (trim, fine) for cycle, trim, fine in schedule}
@@ -341,6 +341,13 @@ def test_fine_params_known():
 def test_fine_params_later_turn():
     params = corner.fine_params(fine_waves(late_from=6), VDD, 16.5 * PS)
     assert params["cal_offset_ps"] == pytest.approx(-1.5, abs=0.01)
+
+
+def test_fine_params_middle_trim_alone():
+    params = corner.fine_params(fine_waves(trims=[corner.TRIM_MID]), VDD, 16.5 * PS,
+                                [corner.TRIM_MID])
+    assert params == pytest.approx({"fine_step_ps_t4": fine_step(4) / PS,
+                                    "fine_zero_ps_t4": 0.0}, abs=0.01)
 
 
 def test_fine_params_swapped_codes():
@@ -670,66 +677,31 @@ def test_select_latch_ic_known_answer():
     assert corner.select_latch_ic(0, 1, 0.7).startswith(".ic v(xstep0.q)=0.7000")
 
 
-# Block runs are kept by what decides them, not by the bench that asked
+# Each bench makes the block runs it reads, in its own run folder
 
-def block_env(tmp_path, bench, cell_text="M1 d g s b nmos_rvt\n"):
+def block_env(tmp_path, bench):
     """Header and netlist as signoff writes them for a bench, in the bench's own folder."""
     folder = tmp_path / bench
     folder.mkdir()
     cell = folder / "cell.spice"
-    cell.write_text(cell_text)
+    cell.write_text("N1 d g s b nmos_rvt l=20n nfin=1\n")
     header = folder / "header.spice"
     header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
     netlist = folder / "cells.spice"
     netlist.write_text(f"* The cells of bench {bench}\n.include \"{cell}\"\n")
-    osdi = tmp_path / "model.osdi"
-    osdi.write_bytes(b"osdi")
-    return {"header": str(header), "netlist": str(netlist), "osdi": osdi, "run": folder}
+    return {"header": str(header), "netlist": str(netlist), "osdi": tmp_path / "model.osdi",
+            "run": folder, "vdd": 0.7}
 
 
-def block_decks_of(env):
-    text = f"title\n.include {env['header']}\n.include {env['netlist']}\n.tran 1p 1n\n"
-    return [("path", text, 1e-9)]
-
-
-def test_block_key_same_for_every_bench(tmp_path):
-    loop = block_env(tmp_path, "loop")
-    hold = block_env(tmp_path, "hold")
-    assert corner.block_key(loop, block_decks_of(loop)[0]) == \
-        corner.block_key(hold, block_decks_of(hold)[0])
-
-
-def test_block_key_follows_an_included_cell(tmp_path):
-    base = block_env(tmp_path, "loop")
-    patched = block_env(tmp_path, "fault", "M1 d g s b pmos_rvt\n")
-    assert corner.block_key(base, block_decks_of(base)[0]) != \
-        corner.block_key(patched, block_decks_of(patched)[0])
-
-
-def test_block_key_follows_the_deck(tmp_path):
-    env = block_env(tmp_path, "loop")
-    name, text, tstop = block_decks_of(env)[0]
-    assert corner.block_key(env, (name, text, tstop)) != \
-        corner.block_key(env, (name, text.replace("1n", "2n"), tstop))
-
-
-def test_block_key_missing_include(tmp_path):
-    env = block_env(tmp_path, "loop")
-    Path(env["netlist"]).write_text(f".include {tmp_path / 'gone.spice'}\n")
-    with pytest.raises(corner.BenchError, match="missing"):
-        corner.block_key(env, block_decks_of(env)[0])
-
-
-def printing_decks_of(env):
-    """Two decks that print their results: one reads the cells, the other the header only."""
-    return [("detector", f"title\n.include {env['header']}\n.include {env['netlist']}\n", None),
-            ("measure", f"title\n.include {env['header']}\n", None)]
+def printing_decks_of(env, lock_only=False):
+    """Decks that print their results, named as the block runs."""
+    names = ["detector", "path", "fine"] if lock_only else ["detector", "measure", "path", "fine"]
+    return [(name, f"title\n.include {env['header']}\n", None) for name in names]
 
 
 @pytest.fixture
-def blocks(tmp_path, monkeypatch):
-    """Block runs that print their deck's name, with every run counted."""
-    monkeypatch.setattr(corner, "BLOCK_CACHE", tmp_path / "blocks")
+def blocks(monkeypatch):
+    """Block runs that print their deck's name, with every run and its folder counted."""
     monkeypatch.setattr(corner, "block_decks", printing_decks_of)
     monkeypatch.setattr(corner, "block_params", lambda results, vdd: results)
     monkeypatch.setattr(corner, "write_params", lambda env, params: params)
@@ -737,30 +709,69 @@ def blocks(tmp_path, monkeypatch):
 
     def run_side_by_side(runs, osdi):
         made.extend((run.folder.parents[1].name, run.name) for run in runs)
-        return {run.name: f"made {run.name}" for run in runs}
+        for run in runs:
+            run.cpu = 1.0
+        return {run.name: f"made {run.name} in {run.folder}" for run in runs}
 
     monkeypatch.setattr(corner, "run_side_by_side", run_side_by_side)
     return made
 
 
-def test_block_runs_read_by_the_second_bench(tmp_path, blocks):
-    first = corner.block_runs({**block_env(tmp_path, "model"), "vdd": 0.7})
-    second = corner.block_runs({**block_env(tmp_path, "loop"), "vdd": 0.7})
-    assert blocks == [("model", "detector"), ("model", "measure")]
-    assert first == second == {"detector": "made detector", "measure": "made measure"}
+def test_block_runs_made_again_by_each_bench(tmp_path, blocks):
+    first = corner.block_runs(block_env(tmp_path, "model"))
+    second = corner.block_runs(block_env(tmp_path, "loop"))
+    every = ["detector", "measure", "path", "fine"]
+    assert blocks == [("model", name) for name in every] + [("loop", name) for name in every]
+    assert first["detector"] == f"made detector in {tmp_path / 'model' / 'blocks' / 'detector'}"
+    assert second["detector"] == f"made detector in {tmp_path / 'loop' / 'blocks' / 'detector'}"
+    assert not (tmp_path / "build").exists()
 
 
-def test_block_runs_rerun_only_a_changed_deck(tmp_path, blocks):
-    corner.block_runs({**block_env(tmp_path, "model"), "vdd": 0.7})
-    corner.block_runs({**block_env(tmp_path, "fault", "M1 d g s b pmos_rvt\n"), "vdd": 0.7})
-    assert blocks == [("model", "detector"), ("model", "measure"), ("fault", "detector")]
+def test_lock_runs_make_only_the_lock_code_decks(tmp_path, blocks, monkeypatch):
+    monkeypatch.setattr(corner, "path_params", lambda waves, vdd: {"coarse_step_ps": 16.5})
+    monkeypatch.setattr(corner, "fine_params", lambda waves, vdd, step, trims: {"trims": trims})
+    monkeypatch.setattr(corner, "detector_params", lambda output: {"detector_offset_ps": 1.0})
+    seen = {}
+
+    def lock_code(params, frequency):
+        seen.update(params, frequency=frequency)
+        return 61.5
+
+    monkeypatch.setattr(corner.dllmodel, "lock_code", lock_code)
+    assert corner.lock_runs(block_env(tmp_path, "hold")) == 61.5
+    assert blocks == [("hold", "detector"), ("hold", "path"), ("hold", "fine")]
+    assert seen["trims"] == [corner.TRIM_MID]
+    assert seen["frequency"] == corner.FREQUENCY
 
 
-def test_block_runs_failure_leaves_nothing_kept(tmp_path, monkeypatch, blocks):
+def test_block_runs_failure_fails_the_bench(tmp_path, monkeypatch, blocks):
     def run_side_by_side(runs, osdi):
         raise corner.BenchError("detector deck printed offset_ps 0 times")
 
     monkeypatch.setattr(corner, "run_side_by_side", run_side_by_side)
-    with pytest.raises(corner.BenchError):
-        corner.block_runs({**block_env(tmp_path, "model"), "vdd": 0.7})
-    assert not list((tmp_path / "blocks").glob("*/result.*"))
+    with pytest.raises(corner.BenchError, match="offset_ps 0 times"):
+        corner.block_runs(block_env(tmp_path, "model"))
+
+
+# The lock code decks run the fine line at the middle trim alone
+def test_lock_only_decks(tmp_path):
+    env = block_env(tmp_path, "noise")
+    decks = {name: (text, tstop) for name, text, tstop in corner.block_decks(env, True)}
+    assert list(decks) == ["detector", "path", "fine"]
+    whole = {name: (text, tstop) for name, text, tstop in corner.block_decks(env)}
+    assert list(whole) == ["detector", "measure", "path", "fine"]
+    assert decks["fine"][1] < whole["fine"][1] / 3
+    assert decks["path"] == whole["path"]
+
+
+# The detector's block run keeps the balance alone
+def test_detector_deck_balance_only(tmp_path):
+    text = corner.detector_deck(block_env(tmp_path, "model"))
+    assert "let every_figure = 0\n" in text and "let every_figure = 1\n" not in text
+    assert corner.DETECTOR_BLOCK_STEPS in text and corner.DETECTOR_FINE_STEPS not in text
+
+
+def test_detector_deck_missing_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(corner, "DETECTOR_EVERY_FIGURE", "let every_result = 1\n")
+    with pytest.raises(corner.BenchError, match="every_result"):
+        corner.detector_deck(block_env(tmp_path, "model"))
