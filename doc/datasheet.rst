@@ -54,7 +54,9 @@ detector and the measure stop, so the two shaper delays cancel, and ref_delay (t
 ref) cancels the sampling delay of the detector's flop. The detector (bbpd) samples the shaped
 reference on fb, retimes the decision on ref, and reports late only after two late cycles in a row.
 div8 clocks the controller at ref/8, and stop_sync handles clock stops. span_cal weighs two fine
-lines with every unit on against two coarse elements, and its decision (cal_late) says that the
+lines with every unit on against two coarse elements and two fine lines with every unit off, on
+paths that share their first element, so the mismatch of one element or one fine line counts half
+in each step. A saff decides which path arrives first, and its decision (cal_late) says that the
 fine span is short at the trim under test.
 
 Supplies and operating range
@@ -311,14 +313,17 @@ The figures below come from run R12, the CI run of the design before its control
 restructured for timing, unless a row says otherwise (see Runs for every run named here). R17,
 the CI run of the restructured controller, measured every row again, and the least and greatest
 figure of every row that R12 had are R12's. Its flow and noise figures are those of R16, R14
-and R15. Schematic figures are ngspice transient runs of the transistor
-netlists with noiseless devices and estimated wire loads, matched unless the row says mismatch.
-Mismatch is a 15 mV threshold offset on every device, drawn from 20 fixed seeds. Model figures come
-from the real-number model around the controller RTL in Icarus, whose parameters were measured on
-transistors at the same corner in the same run. A noise estimate combines device noise with
-simulated delay sensitivities. Flow figures are static timing of the routed controller layout with
-its extracted parasitics. The limits are the specification's. Misses are in bold, and stretch rows
-gate nothing.
+and R15. The final CI run R19 gave every figure that R17 printed again to the printed digit. The
+README's section Results gives the worst figure of each row.
+
+Schematic figures are ngspice 45 transient runs of the transistor netlists with noiseless devices
+and estimated wire loads, matched unless the row says mismatch. Mismatch is a 15 mV threshold
+offset on every device, drawn from 20 fixed seeds. Model figures come from the real-number model
+around the controller RTL in Icarus, whose parameters the corner script measured on transistors at
+the same corner in the same run. A noise estimate combines device noise with simulated delay
+sensitivities. Flow figures are static timing of the routed controller layout with its extracted
+parasitics. The limits are the specification's. Misses are in bold, and stretch rows gate nothing.
+Rows not met or not built are in ``signoff/pending``, and CI prints that list.
 
 .. list-table::
    :header-rows: 1
@@ -587,13 +592,17 @@ The open rows have these reasons.
    * - Row
      - Reason
    * - fine_span
-     - Seed 157 is long in its fine line before trim (1.210 to 1.232 untrimmed), and span_cal,
-       whose elements, fine lines and comparator are drawn apart from the main line's, trims it
-       the wrong way. In R11 the balance of span_cal had a sigma of 0.046 in span ratio against
-       a trim step of 0.078, so trimming widens the spread of the seeds beyond the untrimmed one.
-       Calibrating on the main line's own element and fine line is the fix, and it is not built.
-       After four recorded attempts this is the best figure over all 20 seeds. Every seed is
-       still monotonic with a DNL of at most 0.12 LSB.
+     - Every seed of the fine bench takes its coarse move, is monotonic and has a DNL of at
+       most 0.12 LSB. Seed 157 is long in its fine line before trim (1.210 to 1.232 untrimmed),
+       and span_cal, whose elements, fine lines and comparator are drawn apart from the main
+       line's, trims it the wrong way. Runs at tt with mismatch on one group of span_cal at a
+       time (R11) put the sigma of its balance at 0.046 in span ratio, against the main line's
+       own 0.075 and a trim step of 0.078. Trimming therefore widens the spread of the seeds
+       beyond the untrimmed one (0.811 to 1.299 against 0.874 to 1.210 at tt in R11), and no
+       change inside span_cal can bring it below the untrimmed spread. Calibrating on the main
+       line's own element and fine line is the fix, and it is not built. After four recorded
+       attempts this is the best figure over all 20 seeds, and fine_span stays in
+       ``signoff/pending``.
    * - dcd
      - The duty-cycle distortion added from the pad to dqs_out was 1.49% at tt on the cells
        before the receiver's and outbuf's devices were split into repeated instances for
@@ -640,10 +649,10 @@ dither between.
 
 The seeds' sigma includes the whole-code quantization of each placement. It is above its budget
 share of 1.7 ps at every corner, while every seed stays within ±8 ps. The split of the mismatch
-by block was run only on the earlier cells at tt (offset deck alone, R10), where the receiver and
-its replica copy gave 2.75 ps, the two shapers 1.01 ps, outbuf and its copy 0.95 ps and the
-detector pair 0.92 ps. Splitting the receiver's and outbuf's pairs and the detector pair brought
-the whole to 2.09 ps at tt in the offset deck.
+by block was run only on the earlier, unsplit cells at tt (offset deck alone, R10), where the
+receiver and its replica copy gave 2.75 ps, the two shapers 1.01 ps, outbuf and its copy 0.95 ps
+and the detector pair 0.92 ps, 4.11 ps together. Splitting the receiver's and outbuf's pairs and
+the detector pair brought the whole to 2.09 ps at tt in the offset deck.
 
 .. figure:: lock_transient.png
    :alt: phase error and total code of the transistor loop at tt against the model
@@ -652,6 +661,7 @@ the whole to 2.09 ps at tt in the offset deck.
    lock code. The upper panel gives the phase error of each dqs_out edge and the lower one the
    total code at each update, with lock marked by the dashed line and the model's response from
    the same preset in grey. R2 ran on the cells before the matching pairs were split.
+   ``doc/plots.py`` draws it from that run's folder.
 
 Tuning curves
 ~~~~~~~~~~~~~
@@ -794,18 +804,22 @@ transistors, at 4.8 GHz in the loop bench of R12, in the cold start R7 and in th
      - stopped one output edge short of its reading window
      - stopped at 4.16 ns, time step too small in the receiver
 
-At ff and 4.0 GHz the load lands just past one step from the model's lock code, since the measure
-element is about 4% short of the coarse step at ff and the count is high. No 4.0 GHz loop ran, so
-the load is judged against the model's lock code there. The 3.2 GHz loop at ss was stopped by its
-lock rule one output edge before the filter period that its reading needs, and at ff it lost
-its time step at the receiver's output-stage input. R6 ran on the tree of the previous stage,
-before span_cal's last change and before the coarse elements gained their sample buffers.
+``make sweep`` (R6) measured at the entry point and loaded the codes above, against the model's
+lock code from block runs at the same corner. At ff and 4.0 GHz the load lands just past one step
+from the model's lock code, since the measure element is about 4% short of the coarse step at ff
+and the count is high. No 4.0 GHz loop ran, so the load is judged against the model's lock code
+there. The 3.2 GHz loop at ss was stopped by its lock rule one output edge before the filter
+period that its reading needs, and at ff it lost its time step at the receiver's output-stage
+input (xrx.amp). The load at ff and 4.0 GHz and the 3.2 GHz loops at ss and ff are listed in
+``signoff/pending``. R6 ran on the tree of the previous stage, before span_cal's last change and
+before the coarse elements gained their sample buffers.
 
-In the cold start R7 at tt and 4.8 GHz, one transistor run of the whole dll_analog went through
-reset, measurement, load, trim search and lock. Reset was released at cycle 6, the array counted 5
-and the controller loaded total code 60 (coarse 7, fine 4). The trim search visited 4, 6, 5 and 4
-and kept trim 4. Lock came 51 cycles after reset, the same as the model's worst of 100 starts, on
-codes 58/59 with −0.49 ps of phase error and a worst edge of 1.59 ps.
+In the cold start R7 (``make coldstart``) at tt and 4.8 GHz, one transistor run of the whole
+dll_analog went through reset, measurement, load, trim search and lock. Reset was released at cycle
+6, the array counted 5 and the controller loaded total code 60 (coarse 7, fine 4). The trim search
+visited 4, 6, 5 and 4 and kept trim 4. Lock came 51 cycles after reset, the same as the model's
+worst of 100 starts, on codes 58/59 with −0.49 ps of phase error and a worst edge of 1.59 ps. The
+run took 22.7 CPU minutes and its block runs 12.8.
 
 Margins
 -------
@@ -813,9 +827,10 @@ Margins
 Doubled wire load
 ~~~~~~~~~~~~~~~~~
 
-R8 ran every row's bench again with every stated wire load doubled, at the three corners. Those rows
-are stretch rows and gate nothing. The table gives each row at wire 1 (R12) and at wire 2 (R8). A
-dash is a figure that R8 could not measure, and misses are in bold.
+``make wire2`` (R8) ran every row's bench again with every stated wire load doubled, at the three
+corners of the main configuration. Those rows are stretch rows and gate nothing. The table gives
+each row at wire 1 (R12, the CI run) and at wire 2 (R8). A dash is a figure that R8 could not
+measure, and misses are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -902,25 +917,34 @@ dash is a figure that R8 could not measure, and misses are in bold.
      - **2.55** / **6.77** / 0.45
      - 0.33 at tt
 
-At ss with doubled wires the model, loop and hold benches got no parameters. The detector block
-run found its steady balance at −15.25 ps of fb lag, but after an early decision the balance lay
-more than 0.42 ps later, outside the ±0.3 ps bracket of its second bisection. At wire 1 the two lie
-inside that bracket at every corner. The other misses at wire 2 have these causes.
+At ss with doubled wires R8 first failed in the fine block run and the fine bench, whose last
+cycle's line edge landed after the run ended. Both now run one cycle further (see the failure
+log, Design failures), and the ss fine bench was run again on the mended bench through
+``signoff sim`` (part of R8). The model, loop and hold benches at ss still got no parameters. The
+detector block run found its steady balance at −15.25 ps of fb lag, but after an early decision
+the balance lay more than 0.42 ps later, outside the ±0.3 ps bracket of its second bisection. At
+wire 1 the two lie inside that bracket at every corner. The other misses at wire 2 have these
+causes.
 
 - The narrowest coarse pulse at ss is 54.5 ps.
-- The fine span spreads further, because span_cal's centring capacitor scales with the capacitor
-  spread and not with the wire load, so its balance moves with the wire. Seed 157 ends in
-  cal_fail at ss.
+- The fine span spreads further. span_cal's mismatch and its centring capacitor set it, and the
+  capacitor scales with the capacitor spread (cscale) and not with the wire load, so its balance
+  moves with the wire. Seed 157 ends in cal_fail at ss.
 - At tt the lock codes land on coarse carries (39.77 at 4.8 GHz, 55.98 at 4.0 GHz). A mixed edge
   comes 20.69 ps late in the loop run, and the model fails its lock check at 4.0 GHz.
 - At ff the loop run's first update reverses ten cycles after release, as in the 3.2 GHz loops,
   and the loop locks at cycle 132 against 67 in the model.
 
+Each of these misses is a row of ``signoff/pending``.
+
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-R9 ran each block's shortest bench, and the measurement run against the model's lock code, once at
-four corners beyond the main three, all at wire 1. It met every row but fine_span.
+``make crossings`` (R9) ran each block's shortest bench, and the measurement run against the
+model's lock code, once at four corners beyond the main three. They are slow and cold (ss,
+0.665 V, −40 C), fast and hot at low supply (ff, 0.665 V, 125 C), and passives at the far end of
+their spread from the transistors (ss, 0.665 V, 125 C with rscale and cscale 0.8, and ff, 0.735 V,
+−40 C with 1.2), all at wire 1. It met every row but fine_span.
 
 .. list-table::
    :header-rows: 1
@@ -1227,6 +1251,368 @@ Known limitations
 - At ss with doubled wires the first line edge after a down move at an even element comes 8 ps
   early, and whether it reaches dqs_out is not analysed.
 
+Design notes
+------------
+
+Coarse and fine lines
+~~~~~~~~~~~~~~~~~~~~~
+
+The coarse line is 32 nand_step elements. The slave latch of each element is written from two
+buffers of the sample latch, never from its nodes. A slave that still held the old select once
+wrote it back through its pass device into the sample latch's 1-fin keepers under mismatch, and
+the move was lost. An element beyond the exit takes S = 1 at once, so the line comes up right from
+any power-up state.
+
+trim[2:0] drives three trim rails, which hold the source and drain of the 2, 4 and 8-fin MOS
+capacitors in every fine unit.
+
+Detector
+~~~~~~~~
+
+The detector's sampling flop (``saff_isolated``) is clocked by fb and samples the shaped
+reference. It precharges its pair drains while fb is low and drives its SR latch through two
+inverters, so neither the sense nodes nor the latch keep a trace of the last decision. Two pull-up
+resistors in bbpd lift the shaped reference's common mode to about 0.47 V, so both input devices
+stay on through evaluation. Two saff stages retime the decision on ref. bbpd reports late only for
+two late cycles in a row because a code whose decision alternated every cycle would otherwise show
+the same decision at each read, one cycle in eight, and the loop would never see four alternating
+decisions. The flop balances with fb about 6.8 ps ahead of the shaped reference at tt, and
+``ref_delay``, whose two inverters on ref are skewed for a fast rise, takes that out.
+
+Measure array
+~~~~~~~~~~~~~
+
+The measure array times fb against the next shaped reference edge. Its control cell (meas_ctrl)
+takes the stop from the shaper's ``tap``, the shaped edge while still at full swing, and the start
+from fb itself. The array's elements are coarse-line NAND steps. meas_ctrl passes one start edge
+after arm and the first tap edge behind it, however close. Its start and stop paths are four
+matched inverter stages each, and the stop side is enabled by the third start stage, so a tap edge
+that follows the start by 0 ps, or leads it by up to 2.5 ps (5 ps at ss with doubled wires), is
+still taken and counts 0. Fine code 4 of the load covers that lead.
+
+Matching
+~~~~~~~~
+
+Mismatch is a 15 mV threshold offset on every device, whatever its size, so matching comes only
+from splitting a device into repeated instances. The receiver's p pair is six copies of four fins
+and its n pair ten copies of two fins, outbuf's first stage five copies of one fin and its output
+stage four copies of five fins, and the detector's sampling pair two copies of one fin. The
+receiver's p pair in two-fin copies left ngspice without an operating point, and splitting the
+edge shapers slowed the detector deck by half again for about 1 ps of sigma, so they keep their
+earlier sizes.
+
+Model
+~~~~~
+
+The model in ``model/`` is one SystemVerilog file a block around the controller RTL, run in
+Icarus. Edges pass between blocks as numbered events, each delayed by its block's equation. Each
+coarse element retimes its select on its own input, as the cell does. The model's parameters are
+in ``model.params``, which the corner script writes in its run folder from four block runs at the
+corner.
+
+- The closed-loop blocks with codes held at coarse 10 and at the entry point give d1, the line,
+  the coarse step and forward delay, d2, the replica, the shaped reference and its tap.
+- The fine line at every trim gives the fine step, the delay at fine 0 and span_cal's offset.
+- The measure array with five start-to-stop spacings gives the element delay and the count offset.
+- The detector deck gives its balance.
+
+The model asserts that the code stays within its bounds, that sel agrees with the coarse code, and
+that lock holds every edge within one fine step of the balance while nothing disturbs the loop.
+
+The model takes the clock-to-output delays of div8 and the controller as zero, so in R2 its
+updates fell one reference cycle before those of the transistor loop run. The model ran at 4,900
+to 9,900 reference cycles a second in R2, one Icarus process a frequency, while other runs shared
+the machine. The model bench runs 100 starts of each mode at each frequency in about 10 seconds.
+
+Verification
+------------
+
+Controller bench
+~~~~~~~~~~~~~~~~
+
+The controller bench (``tb/dll_bench.sv``) closes the loop around the model on a synthetic tt
+parameter set (``tests/cases/model_tt.params``, round numbers near the tt figures, not a
+measurement) and runs 49 cases. They cover both modes with the first decision early and late at
+3.2, 4.0 and 4.8 GHz, load residuals of ±4, ±12 and ±14 codes, the clock stop at each of the eight
+ref phases of ck_div at 3.2 and 4.8 GHz, calibrations that end at trim 0 and on a span out of
+reach, a reset from lock followed by another frequency, a detector that alternates inside a window
+of 0.02 and 0.5 ps at two decision latencies, loss of lock by drift and by a pinned code, the
+majority filter, and frequency steps while locked.
+
+Loop bench
+~~~~~~~~~~
+
+``benches/corner.py loop`` first makes the four block runs, three at a time, and writes
+``model.params``. Each bench makes the block runs it reads in its own run folder. The loop and
+model benches run all four (path, measure, fine, detector), while hold, ripple, noise and the
+measurement bench run only the decks that set the lock code (path, the fine line at the middle
+trim, and the detector's balance).
+
+The loop bench then takes the model's lock code at 4.8 GHz and starts two transistor runs side by
+side, one ngspice thread and one folder each. The measurement run is the whole ``dll_analog`` with
+the controller released just after its first update, so the next update loads the count. It stops
+once the load has settled, after about 14 cycles. The loop run is ``dll_loop`` with the measure
+array's control cell as its load, preset nine fine steps below the model's lock code, with reset
+held for ten cycles so that the first decision comes from real edges. It stops once lock has held
+one filter period (six updates, 48 reference cycles), with a cap of 220 cycles. The corner script
+reads each raw file as ngspice writes it, reports the simulated time every 2 ns, and ends the run
+by that rule, so the result does not depend on the machine's speed.
+
+loop.phase_error_ps is the mean over the filter period after lock, from the pad crossing of ck_p
+and ck_n to dqs_out at vdd/2. loop.mcd_code_error compares the loaded code with the loop run's
+locked codes over the same period. loop.step_agreement_pct runs the model from the same preset and
+takes the larger relative difference, against the transistors, of the time to the first reversal
+and of the area of \|phase error − final phase error\| until lock. At ff the preset is applied
+when reset releases while the line still holds the entry code, so the first update reads a
+decision made at the entry point, reverses at once and walks one code an update. The model does
+the same, and lock comes at cycle 123 in the model and 124 on transistors.
+
+Beside these two runs the loop bench runs the open-loop offset deck once with matched devices and
+once for each of the 20 fixed mismatch seeds, in the same three slots. The deck drives lout from a
+25 ps source through 100 ohm into a copy of the fine line's output stage, so lout has the edge rate
+it has in the loop, and moves it 0.5 ps later every cycle over ±8 ps. It holds the pad clock, rx,
+ref with the loads it has in ``dll_loop``, ref_delay, the shaper, the replica, bbpd, and outbuf into
+its next stage, and finds the phase error at which the detector's decision turns, with the seed's
+rx and outbuf delays there. The part of a seed's shift that its rx and outbuf add to every code
+goes straight into its phase error. The rest moves the balance along the line, and is placed on
+the code grid that the loop run measured (its two locked codes and the error of each), so the
+seed's phase error is the error at the midpoint of the two codes the loop would dither between
+there. loop.phase_error_ps is printed for the matched loop run first and then once a seed.
+
+Every transient of the corner script uses a 1.5 ps ceiling, chosen by the convergence check R3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 10 14 20
+
+   * - Ceiling
+     - CPU minutes
+     - Newton iterations
+     - Lock
+     - Codes after lock
+     - Phase error
+   * - 1 ps
+     - 17.5
+     - 109,181
+     - cycle 84
+     - 58/59
+     - −1.18 ps
+   * - 1.5 ps
+     - 13.6
+     - 84,149
+     - cycle 84
+     - 58/59
+     - −0.97 ps (0.21 ps off)
+   * - 2 ps
+     - 11.1
+     - 67,060
+     - cycle 84
+     - 58/59
+     - −0.70 ps (0.48 ps off)
+
+Coarse bench
+~~~~~~~~~~~~
+
+``benches/coarse.sp`` moves the code one code a period, up and down, so each move meets the clock
+at a phase about one element delay later than the last and each sweep crosses the whole period.
+The deck prints the measured phase of every move and prints no pulse figure if a sweep leaves more
+than a tenth of the period without one. At high codes the edge that a code's delay is read off
+entered the line before the new code had reached every element it affects. Waiting for that would
+take 51 more periods at ss, counted from the schedule. In schematic runs of both decks at each
+corner before R2 (``signoff sim`` of the new deck, scratch runs of the earlier one, which held each
+code almost two periods) the delays agreed within 0.03 ps. A lost or added edge at the output
+gives min_pulse_ps = 0.
+
+Fine, supply and window benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/fine.py`` runs each of the 20 mismatch seeds in two decks. The first is span_cal alone,
+stepped through every trim with one decision each, and dll_ctrl's binary search, with its fourth
+decision and cal_fail, is then applied to those decisions in the script. The second deck is a
+five-element coarse head, the main fine line, outbuf into its next stage and the replica, swept
+over fine codes 0 to 7 at the chosen trim and at trim 4, with a move from coarse 2 to 3 for the
+coarse step. Both decks run one cycle past the last cycle read, whose line edge lands after the
+cycle ends at ss with doubled wires. A matched run gives fine.trim_zero_shift_lsb. The span_cal
+deck draws the seed's offsets and the main-line deck the next seed's, since two decks of different
+netlists with one seed give their first devices the same offsets. The log gives every seed's delay
+at each fine code at its trim, and the matched line's at trim 4, which ``doc/tuning_plot.py``
+draws.
+
+``benches/supply.py ripple`` holds the code nearest the model's 4.8 GHz lock code in
+``dll_loop``, with vdd clean and 14 mV peak-to-peak of 50 MHz on vddl. The 96-cycle ripple period
+runs as four parts side by side, each starting two cycles early with the ripple phase continued
+and running two cycles into the next part, and the bench fails if the shared edges differ by more
+than 0.1 ps. Only the first edge after power-up is off, so two settling cycles suffice. The
+kick-free run that this bench once made beside the parts is gone, since no figure read it, and the
+log gives in its place what a straight line in vddl leaves of the delay.
+
+``benches/supply.py hold`` holds the same code in ``dll_analog``, with the controller's outputs
+held by bench sources and its inputs loaded by one INVx1 input each, and averages the power of vdd
+and vddl over 16 cycles after 8 settling cycles. dcd_added_pct is the magnitude of the change in
+duty cycle from the pad to dqs_out, and its sign is logged.
+
+``benches/window.sp`` drives meas_ctrl and the measure array from the replica and the reference
+shaper, moves fb 5 ps earlier against ref_tap every three cycles, for start-to-stop intervals from
+−10 to +40 ps, arms the array before each interval, and checks that the array took the first tap
+edge behind the start and counted within one of the interval over the element delay.
+
+Carry bench
+~~~~~~~~~~~
+
+``benches/carry.py`` holds the four codes around a coarse carry near lock, then moves across the
+carry up and down at release phases spread over one period, with sel and fine_th driven together
+by bench sources, and counts the dqs_out edges that took a mixed code. It also times the design's
+own release, ck_div from div8 and the controller's outputs through the bridges. It is a bench of
+``benches/list.toml`` for ``signoff sim`` with no row yet, since its figure still misses.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+The planted faults caught in R12 are the majority filter that keeps its run count
+(logic.failures), the measure element with an 11-fin balance gate (model.mcd_lock_cycles) and the
+fine unit switched by an NMOS (fine.monotonic 0 on all 20 seeds at tt, ss and ff, with a DNL of up
+to 1.91 LSB).
+
+CI time
+~~~~~~~
+
+Every ngspice run passes one machine-wide gate (``benches/cores.py``), which counts the live
+ngspice processes and starts a run only while fewer than the machine's cores are running. The deck
+benches (coarse, replica, detector, window) pass it too, since ``benches/deck.py`` runs each plain
+deck through the gate and prints its output for signoff. Runs have three ranks: urgent (the loop
+run and the block runs, which set the wall time of the loop and model benches), long (the coarse
+and window decks, the hold run and the four ripple parts) and short (the rest). A run waits while
+one of a higher rank waits, so the longest runs take the cores first, and every run that is not
+urgent runs at nice 10. The loop bench reserves a core for its loop run from its start, while its
+block runs and measurement run go first, so that no later run can take that core. signoff starts
+up to 32 benches at once (``-j 32`` in the Makefile), and the gate, not signoff's order of rows,
+decides which ngspice run takes a free core. Each bench makes the block runs it reads in its own
+run folder (see Loop bench).
+
+The final clean-clone CI run R19 passed inside CI's bound of 60 minutes and ended in SIGNOFF OPEN
+with every failing item on the pending list (fine_span only) and all four planted faults caught.
+The README's section CI time gives its CPU and wall minutes bench by bench and in total, and the
+most ngspice processes at once. ``make test`` took 2,310 s, of which signoff's benches took
+1,810 s and the four faults 481 s. The loop runs took their cores first. The tt loop run took
+837 CPU s, against 924 s alone in R13 and 1,660 s in R17, so each loop bench ended with more than
+three times its wall time in hand before its 100-minute time-out.
+
+Each bench's time-out in ``benches/list.toml`` is at least twice its wall time in R19 and in the
+release check R20 below (loop 100, fine 85, window 65, hold 60, ripple 60, noise 60, replica 50,
+coarse 45, model 40 minutes), inside CI's hard limit of 120. The replica and noise time-outs were
+raised after R19 (commit fbc9775) for their wall time with the wait, which the README's CI table
+gives, and the window and coarse time-outs after R20, where window at ss took 31.7 minutes and
+coarse at tt 21.8.
+
+The release check R20, ``signoff run signoff/leidelaylock.toml --release -j 32`` on a clean clone
+of commit fbc9775 beside shared, with an empty HOME, on 8 cores, ran once and ended in SIGNOFF
+FAIL. It must, while any item is open, because the release bars allow nothing on the pending list
+and fine_span (1.3416 at ss, seed 157) is open, a part still to be built (the calibration on the
+main line). Every other row passed, all four planted faults were caught, and every printed figure
+came out as in R19 (the fine bench's seeds in another order, as they end side by side). It took
+41.8 minutes (the benches 2,045 s, the faults 464 s) and 309 CPU minutes. Its census saw 9 ngspice
+processes at once twice, at 32 and 36 minutes, when two pytest runs started on the same machine
+beside it ran the side-by-side failure test, whose two small decks pass an idle gate of their own.
+The benches themselves kept to 8. Every row still in ``signoff/pending`` says that it is a part
+still to be built, and what part, and none is yet put as out of reach.
+
+CI on a machine of this kind with 2 cores is not yet run. At R19's CPU minutes (see the README's
+section CI time) it would need about 142 minutes of wall time at full load, past CI's hard limit
+of 120, and bringing the CPU minutes toward 200 is later work. The run before R19, R18 (commit 74054a6), took 91 minutes and 609 CPU
+minutes with 9 ngspice processes at once, since signoff started eight benches at a time in row
+order, the deck benches did not pass the gate, and under that load each ngspice run took about
+1.8 times its CPU time alone (see the failure log, Design failures).
+
+The detector deck is also a bench of its own in ``benches/list.toml``, for ``signoff sim``, but
+signoff runs no bench that no row uses, so in CI it runs only as a block run.
+
+Tools and files
+---------------
+
+Tools
+~~~~~
+
+Besides ``signoff``, the sign-off command, the project needs ngspice 45 with its OSDI loader,
+xschem, Icarus Verilog, Verilator, Yosys with its slang frontend, OpenROAD and the OpenROAD flow
+scripts under ``$FLOW_HOME``, Python 3 with numpy, scipy and pytest (matplotlib for the plots in
+``doc/``, and KLayout's Python module for the layout image), and the ASAP7 kit under
+``$PDK_ROOT``.
+
+Commands
+~~~~~~~~
+
+The README's section Commands gives ``make sim`` and ``make test``. You can run these targets on
+their own, and the sweeps among them run outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 56
+
+   * - Command
+     - What it does
+   * - ``make wire2``
+     - Runs every bench again with wire loads doubled, outside CI
+       (``sweeps/leidelaylock_wire2.toml``)
+   * - ``make sweep``
+     - Runs the measurement at 3.2 and 4.0 GHz and the closed loop at 3.2 GHz on transistors at
+       tt, ss and ff, outside CI, and writes ``build/sweep/sweep.txt``
+   * - ``make coldstart``
+     - Runs reset, measurement, load, trim search and lock in one transistor run at tt and
+       4.8 GHz, outside CI, and writes ``build/coldstart/coldstart.txt``
+   * - ``make crossings``
+     - Runs each block's shortest bench at the crossings of the ranges (slow and cold, fast and
+       hot at low supply, passives against transistors), outside CI
+       (``sweeps/leidelaylock_crossings.toml``)
+   * - ``make logic-bench``
+     - Runs the controller bench closed around the model, and the reset test
+   * - ``make flow``
+     - Takes ``dll_ctrl`` through the kit's OpenROAD flow into ``build/flow``, times it at the
+       slow and fast corners and draws ``doc/controller_layout.png``
+   * - ``make port-timing``
+     - Times late and hold against ck_div on transistors at tt, ss and ff, for the window in
+       ``flow/constraint.sdc``
+   * - ``make plots RUN=… NAME=…``
+     - Draws the tuning curves, the phase noise by block and the controller layout from a
+       ``signoff run`` folder
+
+The plots of this datasheet are drawn by committed scripts from named runs: the tuning curves by
+``doc/tuning_plot.py``, the lock transient by ``doc/plots.py``, the phase noise by block by
+``doc/noise_plot.py`` and the controller layout by ``flow/layout.py``.
+
+Folder layout
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 66
+
+   * - Folder
+     - Contents
+   * - ``cells/``
+     - xschem leaf cells and the ASAP7 device symbols
+   * - ``spice/``
+     - SPICE levels above the leaf cells, up to ``dll_analog``
+   * - ``rtl/``
+     - the controller ``dll_ctrl`` and its d_cosim wrapper
+   * - ``model/``
+     - the real-number models of the analog blocks around the controller RTL
+   * - ``tb/``
+     - the controller bench closed around the model, the smoke bench and the reset test
+   * - ``benches/``
+     - ngspice decks, block-run templates, the corner script, its measurement module, the model
+       driver and the bench list
+   * - ``signoff/``
+     - the sign-off configuration, the locked limits and the pending list
+   * - ``sweeps/``
+     - the doubled-wire configuration and its locked limits
+   * - ``doc/``
+     - the datasheet, the review table, the failure log, the plots and the scripts that draw them
+   * - ``tests/``
+     - pytest tests, their cases, and fault patches
+   * - ``flow/``
+     - the controller's OpenROAD flow, with its configuration and constraints, the script that
+       runs and times it, the layout image script and the port-timing deck
+
 Runs
 ----
 
@@ -1238,28 +1624,26 @@ Runs
      - What ran
    * - R20
      - The release check, ``signoff run signoff/leidelaylock.toml --release -j 32`` on a clean
-       clone of commit fbc9775, on 8 cores. It ended in SIGNOFF FAIL, as the release bars allow
-       no open item and fine_span is open, a part still to be built. Every other row passed, all
-       four planted faults were caught, and every printed figure came out as in R19. It took
-       41.8 minutes and 309 CPU minutes.
+       clone of commit fbc9775 beside shared, with an empty HOME, on 8 cores. It ended in SIGNOFF
+       FAIL with fine_span the only open item, as CI time describes.
    * - R19
-     - The CI run of the scheduling that passes every ngspice run through the core gate, ``make
-       test`` with ``signoff run`` on a clean clone of commit c4a30c6, on 8 cores with nothing
-       else running and an empty HOME. It took 38.8 minutes and 284 CPU minutes, with at most 8
-       ngspice processes at once, and ended in SIGNOFF OPEN with every row but fine_span met and
-       all four planted faults caught. Every figure of the README's results table, which R17
-       and R12 made, came out the same to its printed digit.
+     - The CI run of the scheduling that passes every ngspice run through the core gate,
+       ``.ci/run`` (``make test`` with ``signoff run``) on a clean clone of commit c4a30c6 beside
+       a copy of shared, on 8 cores with nothing else running and an empty HOME. It ended in
+       SIGNOFF OPEN with every failing item in ``signoff/pending``, every row but fine_span met
+       and all four planted faults caught, and every figure came out as R17 printed it. CI time
+       and the README's section CI time give its times.
    * - R18
      - The CI run of this design after the fix of the planted filter fault's patch, ``make test``
-       with ``signoff run`` on a clean clone, on 8 cores with nothing else running. It took 91
-       minutes and ended in SIGNOFF OPEN, with every row but fine_span met and all four planted
-       faults caught.
+       with ``signoff run`` on a clean clone of commit 74054a6, on 8 cores with nothing else
+       running. It ended in SIGNOFF OPEN, with every row but fine_span met and all four planted
+       faults caught. CI time gives its times.
    * - R17
-     - The CI run of the restructured controller, on a clean clone, on 8 cores with nothing else
-       running. It took 89 minutes. Every row was measured and every row but fine_span met, but it
-       ended in SIGNOFF FAIL, because the planted filter fault's patch no longer applied to the
-       restructured controller. The tuning curves, the phase noise plot and the layout image are
-       drawn from this run.
+     - The CI run of the restructured controller, ``.ci/run`` on a clean clone, on 8 cores with
+       nothing else running. It took 89 minutes. Every row was measured and every row but
+       fine_span met, but it ended in SIGNOFF FAIL, because the planted filter fault's patch no
+       longer applied to the restructured controller (see the failure log, Design failures).
+       The tuning curves, the phase noise plot and the layout image are drawn from this run.
    * - R16
      - ``signoff sim signoff/leidelaylock.toml flow``, the controller flow alone, in 6.2 minutes
        wall and 8.9 CPU minutes, on the RTL and constraints of R17. Four earlier runs of the flow
@@ -1276,24 +1660,46 @@ Runs
        gate of ``benches/cores.py`` while other runs shared the machine, in 19.95 minutes wall and
        34.5 CPU minutes. Its run folder is gone, and only its printed figures are kept.
    * - R12
-     - The CI run of this design, ``make test`` with ``signoff run``, on 8 cores with nothing else
-       running. It ended in SIGNOFF OPEN with every failing item on the pending list.
+     - The CI run of this design, ``.ci/run`` (``make test`` with ``signoff run``) on a clean
+       clone of commit 98eb697 beside a copy of shared, with an empty HOME, on 8 cores with
+       nothing else running. It took about 3,110 s in all, of which ``make test`` took 3,102 s
+       and ``signoff run`` 2,380 s for the benches and 705 s for the faults. It ended in SIGNOFF
+       OPEN with every failing item on the pending list.
    * - R11
-     - Scratch runs of the fine bench at every corner and of span_cal's calibration deck at tt with
-       mismatch on one group of devices at a time.
+     - Scratch runs of this stage. ``signoff sim`` ran the fine bench at tt, ss and ff and the
+       coarse bench at ss after nand_step gained its sample buffers, and span_cal's calibration
+       deck ran at tt with mismatch on one group of devices at a time, over the 20 seeds, with a
+       model of the trim search built from those figures.
    * - R10
-     - Scratch runs of the previous stage, among them the offset deck by block on the earlier cells.
+     - Scratch runs of the previous stage outside signoff, which were the fine bench at each step
+       of its four span_cal attempts, the carry bench, the offset deck by block on the earlier
+       cells, and the window control-cell sweep.
    * - R9
-     - ``make crossings``, each block's shortest bench at four crossings of the ranges.
+     - ``make crossings``, each block's shortest bench at four crossings of the ranges, on commit
+       ca1d0da beside the last R11 scratch runs of span_cal, in 25 minutes of wall time.
    * - R8
-     - ``make wire2``, every bench with wire loads doubled, and the fine bench at ss again after
-       its decks were made to run one cycle further.
+     - ``make wire2``, every bench with wire loads doubled, on commit ecde2a8 beside the R11
+       scratch runs of span_cal (one ngspice run at a time), in 54 minutes of wall time. The
+       fine bench at ss with doubled wires then ran again through ``signoff sim
+       sweeps/leidelaylock_wire2.toml`` on commit ca1d0da, after its decks were made to run one
+       cycle further.
    * - R7
      - ``make coldstart`` at tt, on the tree of R6.
    * - R6
      - ``make sweep`` at tt, ss and ff, the measurement at 3.2 and 4.0 GHz and the loop at
-       3.2 GHz, on the tree of the previous stage.
+       3.2 GHz, on the tree of the previous stage, before span_cal's last change (span_cal is
+       idle in these runs after its search) and before nand_step's sample buffers. It ran beside
+       CI R5 at the lowest priority, in 141.7 minutes of wall time.
    * - R5
-     - The CI run of the previous stage.
+     - The CI run of the previous stage, on commit 5ad2a5f. It took 3,573 s in all and ended in
+       SIGNOFF OPEN.
+   * - R4
+     - The detector deck with bbpd's sampling flop a plain saff, at tt, ss and ff, with the
+       previous decisions forced ±1 ps.
+   * - R3
+     - The time-step convergence check, the loop run at tt from preset 50 for 150 cycles without
+       the early stop, at ceilings of 1, 1.5 and 2 ps, on the circuits of R2.
    * - R2
      - An earlier CI run, on the cells before the matching pairs were split.
+   * - R1
+     - The CI run of the first closed loop, quoted only for its doubled-wire figures.
