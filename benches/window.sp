@@ -7,10 +7,10 @@ Measure stop window at 4.8 GHz
 
 * Sweep plan
 * The start clock runs slide faster than the reference, so fb gains slide on ref_tap each
-* cycle and 5 ps every three cycles, from a lead of -10 ps at cycle first. start_delay and
+* cycle and 5 ps every three cycles, from a lead of 0 ps at cycle first. start_delay and
 * ref_phase are set by the calibration run.
 .param period=208.333p edge=25p swing=150m pad_start=150p
-.param slide={5p/3} first=4 lead0=-10p
+.param slide={5p/3} first=4 lead0=0
 .param start_delay=80p ref_phase=200p
 .param start_at={ref_phase-start_delay+first*slide-lead0}
 .param arm_lead={period/4} arm_hold={1.6*period}
@@ -81,12 +81,11 @@ xbbpd ref_p ref_n fb ref late vdd vss bbpd
 cw_late late vss {1f*wire*cscale}
 
 * Arm each measurement a quarter period before its start edge
-* Measurement j takes start edge first+3j, which leads its reference edge by 5j-10 ps.
+* Measurement j takes start edge first+3j, which leads its reference edge by 5j ps.
 .param f0={start_at+first*(period-slide)+start_delay}
 .param f1={f0+3*(period-slide)} f2={f0+6*(period-slide)} f3={f0+9*(period-slide)}
 .param f4={f0+12*(period-slide)} f5={f0+15*(period-slide)} f6={f0+18*(period-slide)}
-.param f7={f0+21*(period-slide)} f8={f0+24*(period-slide)} f9={f0+27*(period-slide)}
-.param f10={f0+30*(period-slide)}
+.param f7={f0+21*(period-slide)} f8={f0+24*(period-slide)}
 vmeas_arm meas_arm vss pwl(0 0
 + {f0-arm_lead} 0 {f0-arm_lead+10p} {vdd} {f0+arm_hold} {vdd} {f0+arm_hold+10p} 0
 + {f1-arm_lead} 0 {f1-arm_lead+10p} {vdd} {f1+arm_hold} {vdd} {f1+arm_hold+10p} 0
@@ -96,9 +95,7 @@ vmeas_arm meas_arm vss pwl(0 0
 + {f5-arm_lead} 0 {f5-arm_lead+10p} {vdd} {f5+arm_hold} {vdd} {f5+arm_hold+10p} 0
 + {f6-arm_lead} 0 {f6-arm_lead+10p} {vdd} {f6+arm_hold} {vdd} {f6+arm_hold+10p} 0
 + {f7-arm_lead} 0 {f7-arm_lead+10p} {vdd} {f7+arm_hold} {vdd} {f7+arm_hold+10p} 0
-+ {f8-arm_lead} 0 {f8-arm_lead+10p} {vdd} {f8+arm_hold} {vdd} {f8+arm_hold+10p} 0
-+ {f9-arm_lead} 0 {f9-arm_lead+10p} {vdd} {f9+arm_hold} {vdd} {f9+arm_hold+10p} 0
-+ {f10-arm_lead} 0 {f10-arm_lead+10p} {vdd} {f10+arm_hold} {vdd} {f10+arm_hold+10p} 0)
++ {f8-arm_lead} 0 {f8-arm_lead+10p} {vdd} {f8+arm_hold} {vdd} {f8+arm_hold+10p} 0)
 cw_meas_arm meas_arm vss {1f*wire*cscale}
 
 * Measure array
@@ -152,9 +149,8 @@ cw_q31 q31 vss {1f*wire*cscale}
 let period = 208.333e-12
 let slide = 5e-12 / 3
 let first = 4
-let lead0 = -10e-12
-let count_of = 11
-let judged_from = 2
+let lead0 = 0
+let count_of = 9
 
 * Calibrate the start delay and the reference phase
 * Each delay is read at the first measurement's cycle, under the same loads, while nothing
@@ -225,8 +221,8 @@ echo "window: element delay $&element_ps ps"
 * Judge each measurement
 * A count is right within one step of the interval over the element delay, rounded down,
 * since the array's offset lies within one element. A stop a period late counts about seven
-* steps more at ss with doubled wires and eighteen at ff. Intervals below zero are printed but not judged, as
-* either edge then gives a lock point within reach.
+* steps more at ss with doubled wires and eighteen at ff. The sweep starts at zero, since below
+* it either edge gives a lock point within reach.
 let intervals = vector(count_of)
 let taken = vector(count_of)
 let found = 1
@@ -288,21 +284,17 @@ while j < count_of
   if t_stop < 0
     let lag_ps = -1
   end
-  if j < judged_from
-    echo "window: interval $&interval_ps ps, not judged, stop $&lag_ps ps after ref_tap, count $&count"
+  if good > 0
+    echo "window: interval $&interval_ps ps, stop $&lag_ps ps after ref_tap, count $&count, taken"
   else
-    if good > 0
-      echo "window: interval $&interval_ps ps, stop $&lag_ps ps after ref_tap, count $&count, taken"
-    else
-      let missed = missed + 1
-      echo "window: interval $&interval_ps ps, stop $&lag_ps ps after ref_tap, count $&count, missed"
-    end
+    let missed = missed + 1
+    echo "window: interval $&interval_ps ps, stop $&lag_ps ps after ref_tap, count $&count, missed"
   end
   let j = j + 1
 end
 
 * Print the figures only if every edge was found
-* window_ps is the smallest judged interval from which every longer one was taken.
+* window_ps is the smallest interval from which every longer one was taken.
 if found < 1
   echo "window: measurement $&j found no arm, fb or ref_tap edge, no figures printed"
   quit
@@ -311,7 +303,7 @@ echo "missed_stops = $&missed"
 if taken[count_of - 1] > 0
   let window = intervals[count_of - 1]
   let j = count_of - 2
-  while j >= judged_from
+  while j >= 0
     if taken[j] < 1
       break
     end

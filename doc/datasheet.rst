@@ -1453,8 +1453,10 @@ duty cycle from the pad to dqs_out, and its sign is logged.
 
 ``benches/window.sp`` drives meas_ctrl and the measure array from the replica and the reference
 shaper, moves fb 5 ps earlier against ref_tap every three cycles, for start-to-stop intervals from
-−10 to +40 ps, arms the array before each interval, and checks that the array took the first tap
-edge behind the start and counted within one of the interval over the element delay.
+0 to +40 ps, arms the array before each interval, and checks that the array took the first tap
+edge behind the start and counted within one of the interval over the element delay. Up to R20 the
+sweep also ran the intervals of −10 and −5 ps, which no figure read, and the margin of the stop
+edge below zero in the pending list comes from those runs.
 
 Carry bench
 ~~~~~~~~~~~
