@@ -8,16 +8,16 @@ module dll_ctrl (
   input  logic        hold,
   input  logic        mode_fallback,
   input  logic        late,
-  input  logic        cal_late,
   input  logic [31:0] meas_q,
   output logic [31:0] sel,
-  output logic [6:0]  fine_th,
+  output logic [15:0] fine_th,
   output logic [2:0]  trim,
   output logic        meas_arm,
-  output logic        cal_arm,
   output logic        lock,
   output logic        lock_lost,
-  output logic        cal_fail
+  output logic        cal_done,
+  output logic        cal_fail,
+  output logic        ready
 );
 
   typedef enum logic [2:0] {
@@ -28,40 +28,45 @@ module dll_ctrl (
     TRACK  = 3'd4
   } phase_t;
 
-  // Each state names the decision that the next update reads
+  // Each state names what the next update does
   typedef enum logic [2:0] {
-    CAL_IDLE  = 3'd0,
-    CAL_BIT2  = 3'd1,
-    CAL_BIT1  = 3'd2,
-    CAL_BIT0  = 3'd3,
-    CAL_CHECK = 3'd4,
-    CAL_DONE  = 3'd5
-  } cal_state_t;
+    CAL_IDLE   = 3'd0,
+    CAL_START  = 3'd1,
+    CAL_FIRST  = 3'd2,
+    CAL_SECOND = 3'd3,
+    CAL_FOLLOW = 3'd4,
+    CAL_CENTRE = 3'd5,
+    CAL_RELOCK = 3'd6,
+    CAL_DONE   = 3'd7
+  } cal_phase_t;
 
   // Codes and limits
   localparam logic [4:0] ENTRY_COARSE    = 5'd2;
   localparam logic [4:0] LOAD_COARSE_MAX = 5'd29;
   localparam logic [4:0] WALK_COARSE_MAX = 5'd29;
-  localparam logic [2:0] LOAD_FINE       = 3'd4;
+  localparam logic [4:0] ACQUIRE_MIN     = 5'd2;
+  localparam logic [4:0] ACQUIRE_MAX     = 5'd29;
+  localparam logic [4:0] COARSE_MIN      = 5'd0;
+  localparam logic [4:0] COARSE_MAX      = 5'd31;
+  localparam logic [4:0] LOAD_FINE       = 5'd4;
+  localparam logic [4:0] FINE_MAX        = 5'd16;
+  localparam logic [3:0] CENTRE_LOW      = 4'd4;
+  localparam logic [3:0] CENTRE_HIGH     = 4'd11;
   localparam logic [2:0] TRIM_MID        = 3'd4;
   localparam logic [2:0] TRIM_MIN        = 3'd0;
   localparam logic [2:0] TRIM_MAX        = 3'd7;
-  localparam logic [7:0] ACQUIRE_MIN     = 8'd16;
-  localparam logic [7:0] ACQUIRE_MAX     = 8'd239;
-  localparam logic [7:0] CODE_MIN        = 8'd0;
-  localparam logic [7:0] CODE_MAX        = 8'd255;
   localparam logic [2:0] LOCK_DECISIONS  = 3'd4;
   localparam logic [1:0] FILTER_RUN      = 2'd3;
   localparam logic [2:0] DRIFT_MOVES     = 3'd4;
   localparam logic [5:0] NO_LOCK_UPDATES = 6'd56;
 
-  function automatic logic [31:0] coarse_thermometer(input logic [4:0] coarse);
-    coarse_thermometer = 32'hFFFF_FFFF << coarse;
+  function automatic logic [31:0] coarse_thermometer(input logic [4:0] coarse_code);
+    coarse_thermometer = 32'hFFFF_FFFF << coarse_code;
   endfunction
 
-  function automatic logic [6:0] fine_thermometer(input logic [2:0] fine);
-    for (int i = 0; i < 7; i++)
-      fine_thermometer[i] = (3'(i) < fine);
+  function automatic logic [15:0] fine_thermometer(input logic [4:0] fine_code);
+    for (int i = 0; i < 16; i++)
+      fine_thermometer[i] = (5'(i) < fine_code);
   endfunction
 
   // Leading run of ones from bit 0 of the count
@@ -96,10 +101,42 @@ module dll_ctrl (
       load_select[j] = (j >= int'(LOAD_COARSE_MAX)) || !run[j - 2];
   endfunction
 
+  // Move the fine code by step, within coarse codes low to high
+  // Only a move past fine 16 or below 0 carries, and a carry keeps the total code 8k + f, so
+  // one past 16 lands on (k + 1, 9) and one below 0 on (k - 1, 7). At the last coarse code the
+  // move stops at the end of the fine range. Returns {blocked, coarse, fine}.
+  function automatic logic [10:0] fine_move(input logic [4:0] coarse_code,
+                                            input logic [4:0] fine_code, input logic down,
+                                            input logic [4:0] step, input logic [4:0] low,
+                                            input logic [4:0] high);
+    fine_move = {1'b0, coarse_code, fine_code};
+    if (!down) begin
+      if (fine_code + step <= FINE_MAX)
+        fine_move = {1'b0, coarse_code, fine_code + step};
+      else if (coarse_code < high)
+        fine_move = {1'b0, coarse_code + 5'd1, fine_code + step - 5'd8};
+      else if (fine_code < FINE_MAX)
+        fine_move = {1'b0, coarse_code, FINE_MAX};
+      else
+        fine_move[10] = 1'b1;
+    end else begin
+      if (fine_code >= step)
+        fine_move = {1'b0, coarse_code, fine_code - step};
+      else if (coarse_code > low)
+        fine_move = {1'b0, coarse_code - 5'd1, fine_code + 5'd8 - step};
+      else if (fine_code != 5'd0)
+        fine_move = {1'b0, coarse_code, 5'd0};
+      else
+        fine_move[10] = 1'b1;
+    end
+  endfunction
+
   phase_t      phase, phase_update;
-  logic [7:0]  code, code_update;
-  logic [31:0] sel_update;
-  logic [6:0]  fine_th_update;
+  logic [4:0]  coarse, coarse_update;
+  logic [4:0]  fine, fine_update;
+  logic [31:0] sel_code, sel_update;
+  logic [15:0] fine_th_code, fine_th_update;
+  logic [2:0]  trim_code, trim_update;
   logic        meas_arm_update;
   logic        fast, fast_update;
   logic        seen_early, seen_early_update;
@@ -108,15 +145,15 @@ module dll_ctrl (
   logic        run_late, run_late_update;
   logic        drift_late, drift_late_update;
 
-  cal_state_t  cal_state, cal_state_next;
-  logic [2:0]  trim_next;
-  logic        cal_fail_next;
-  cal_state_t  cal_state_update;
-  logic [2:0]  trim_update;
+  cal_phase_t  cal_phase, cal_phase_update;
+  logic [1:0]  cal_step, cal_step_update;
   logic        cal_fail_update;
-  logic        cal_arm_rise_update;
-  logic        cal_arming;
-  logic        cal_arm_rise, cal_arm_fall;
+  logic        calibrating, calibrating_update;
+  logic        first_late, first_late_update;
+  logic [4:0]  kept_coarse, kept_coarse_update;
+  logic [3:0]  kept_fine, kept_fine_update;
+  logic [2:0]  kept_trim, kept_trim_update;
+  logic [1:0]  kept_step, kept_step_update;
 
   logic        lock_update;
   logic [2:0]  alternations, alternations_update;
@@ -124,62 +161,73 @@ module dll_ctrl (
   logic [2:0]  drift_count, drift_count_update;
   logic [5:0]  no_lock_count, no_lock_count_update;
 
-  logic [4:0]  coarse;
   logic        clear_n;
+  logic        restore_request;
+  logic        restore;
+  logic        restoring;
 
-  assign coarse  = code[7:3];
-  assign clear_n = rst_n & ~hold;
+  // Codes as the line sees them
+  logic [4:0]  coarse_now;
+  logic [4:0]  fine_now;
+  logic [2:0]  trim_now;
+  logic [31:0] sel_now;
+  logic [15:0] fine_th_now;
+  cal_phase_t  cal_phase_now;
+  logic [1:0]  cal_step_now;
+  logic        fast_now;
 
-  // Search trim from the top bit down
-  // late from span_cal says the fine span is short, so the bit under test is cleared to
-  // lengthen it. The search ends on the highest code whose span is not short, and a fourth
-  // decision is taken there. Trim 0 is reached untested, so its decision settles whether the
-  // span is out of reach. Trim 7 is reached only after an early decision at 7, so it ends in
-  // cal_fail unless the fourth decision finds the span short.
-  always_comb begin
-    cal_state_next = cal_state;
-    trim_next      = trim;
-    cal_fail_next  = cal_fail;
-    cal_arming     = 1'b0;
+  // Comparison points of the kept lock point
+  // Both differ from the lock point by one coarse step less eight fine steps. From a lock
+  // point at fine 8 or more they lie on the next coarse element, below 8 on the one before.
+  logic        from_above;
+  logic        point_reachable;
+  logic [4:0]  point_coarse;
+  logic [4:0]  point_fine;
+  logic        centred;
 
-    case (cal_state)
-      CAL_IDLE: begin
-        cal_state_next = CAL_BIT2;
-        trim_next      = TRIM_MID;
-        cal_arming     = 1'b1;
-      end
+  assign clear_n  = rst_n & ~hold;
+  assign cal_done = (cal_phase == CAL_DONE);
+  assign ready    = lock & cal_done;
 
-      CAL_BIT2: begin
-        cal_state_next = CAL_BIT1;
-        trim_next      = {~cal_late, 2'b10};
-        cal_arming     = 1'b1;
-      end
+  assign from_above      = kept_fine[3];
+  assign point_reachable = from_above ? (kept_coarse != COARSE_MAX) : (kept_coarse != COARSE_MIN);
+  assign point_coarse    = from_above ? kept_coarse + 5'd1 : kept_coarse - 5'd1;
+  assign point_fine      = from_above ? {1'b0, kept_fine} - 5'd8 : {1'b0, kept_fine} + 5'd8;
+  assign centred         = (kept_fine >= CENTRE_LOW) && (kept_fine <= CENTRE_HIGH);
 
-      CAL_BIT1: begin
-        cal_state_next = CAL_BIT0;
-        trim_next      = (trim & 3'b100) | {1'b0, ~cal_late, 1'b1};
-        cal_arming     = 1'b1;
-      end
+  // Return the line to the kept lock point under a clock stop during calibration
+  // hold stops ck_div, so no edge can load the kept codes before the clock stops. The
+  // restore flag is set by hold itself, and while it is set the line's codes and trim are
+  // driven from the kept lock point, with no clock edge. Every code bit is retimed inside the
+  // line cells on their own input's low phase, so the change is taken cleanly once the pad
+  // clock has run about four reference cycles past ck_stop (two for stop_sync, one for the
+  // cells and one for the line's own delay). The first ck_div edge after hold falls loads the
+  // kept codes into the registers and clears the flag. A flag left set by a stop that met the
+  // end of the calibration is ignored, since the codes follow it only while calibrating.
+  assign restore_request = hold & calibrating;
+  assign restoring       = restore & calibrating;
 
-      CAL_BIT0: begin
-        cal_state_next = CAL_CHECK;
-        trim_next      = (trim & 3'b110) | {2'b00, ~cal_late};
-        cal_arming     = 1'b1;
-      end
-
-      CAL_CHECK: begin
-        cal_state_next = CAL_DONE;
-        cal_fail_next  = ((trim == TRIM_MIN) && cal_late) || ((trim == TRIM_MAX) && !cal_late);
-      end
-
-      CAL_DONE: ;
-
-      default:
-        cal_state_next = CAL_IDLE;
-    endcase
+  always_ff @(posedge clk or posedge restore_request) begin
+    if (restore_request)
+      restore <= 1'b1;
+    else
+      restore <= 1'b0;
   end
 
-  // Step the phase, the codes and the lock state for either decision
+  assign coarse_now    = restoring ? kept_coarse : coarse;
+  assign fine_now      = restoring ? {1'b0, kept_fine} : fine;
+  assign trim_now      = restoring ? kept_trim : trim_code;
+  assign sel_now       = restoring ? coarse_thermometer(kept_coarse) : sel_code;
+  assign fine_th_now   = restoring ? fine_thermometer({1'b0, kept_fine}) : fine_th_code;
+  assign cal_phase_now = restoring ? CAL_RELOCK : cal_phase;
+  assign cal_step_now  = restoring ? kept_step : cal_step;
+  assign fast_now      = restoring ? 1'b0 : fast;
+
+  assign sel     = sel_now;
+  assign fine_th = fine_th_now;
+  assign trim    = trim_now;
+
+  // Step the phase, the codes, the calibration and the lock state for either decision
   // late settles only about 145 ps before ck_div rises at ss, too little for the code
   // arithmetic behind it. Both outcomes are therefore worked out from the registered state,
   // and late only picks one of them in front of the flops.
@@ -187,10 +235,12 @@ module dll_ctrl (
     localparam logic assumed_late = 1'(d);
 
     phase_t      phase_next;
-    logic [7:0]  code_next;
-    logic [7:0]  code_loaded;
+    logic [4:0]  coarse_next;
+    logic [4:0]  fine_next;
+    logic [4:0]  coarse_loaded;
+    logic [4:0]  fine_loaded;
     logic [31:0] sel_next;
-    logic [6:0]  fine_th_next;
+    logic [15:0] fine_th_next;
     logic        meas_arm_next;
     logic        fast_next;
     logic        seen_early_next;
@@ -203,24 +253,40 @@ module dll_ctrl (
     logic [1:0]  run_count_next;
     logic [2:0]  drift_count_next;
     logic [5:0]  no_lock_count_next;
+    cal_phase_t  cal_phase_next;
+    logic [1:0]  cal_step_next;
+    logic [2:0]  trim_next;
+    logic        cal_fail_next;
+    logic        calibrating_next;
+    logic        first_late_next;
+    logic [4:0]  kept_coarse_next;
+    logic [3:0]  kept_fine_next;
+    logic [2:0]  kept_trim_next;
+    logic [1:0]  kept_step_next;
 
-    logic [4:0]  coarse_next;
-    logic [2:0]  fine_next;
     logic        decide;
+    logic        comparing;
     logic        reversal;
     logic        move;
-    logic [7:0]  step;
-    logic [7:0]  code_low, code_high;
+    logic        turned;
+    logic        pair_found;
+    logic [4:0]  step;
+    logic [4:0]  coarse_low, coarse_high;
+    logic [10:0] moved;
     logic        blocked;
     logic        drifted;
     logic        timed_out;
+    logic        span_short;
+    logic        span_long;
+    logic        search_over;
     logic        sel_good;
 
     always_comb begin
       phase_next         = phase;
-      code_next          = code;
+      coarse_next        = coarse_now;
+      fine_next          = fine_now;
       meas_arm_next      = meas_arm;
-      fast_next          = fast;
+      fast_next          = fast_now;
       seen_early_next    = seen_early;
       lock_lost_next     = lock_lost;
       last_late_next     = last_late;
@@ -231,15 +297,32 @@ module dll_ctrl (
       run_count_next     = run_count;
       drift_count_next   = drift_count;
       no_lock_count_next = no_lock_count;
+      cal_phase_next     = cal_phase_now;
+      cal_step_next      = cal_step_now;
+      trim_next          = trim_now;
+      cal_fail_next      = cal_fail;
+      first_late_next    = first_late;
+      kept_coarse_next   = kept_coarse;
+      kept_fine_next     = kept_fine;
+      kept_trim_next     = kept_trim;
+      kept_step_next     = kept_step;
       decide             = 1'b0;
       reversal           = 1'b0;
       move               = 1'b0;
-      step               = 8'd1;
-      code_low           = lock ? CODE_MIN : ACQUIRE_MIN;
-      code_high          = lock ? CODE_MAX : ACQUIRE_MAX;
+      turned             = 1'b0;
+      pair_found         = 1'b0;
+      step               = 5'd1;
+      coarse_low         = lock ? COARSE_MIN : ACQUIRE_MIN;
+      coarse_high        = lock ? COARSE_MAX : ACQUIRE_MAX;
+      moved              = '0;
       blocked            = 1'b0;
       drifted            = 1'b0;
       timed_out          = 1'b0;
+      span_short         = 1'b0;
+      span_long          = 1'b0;
+      search_over        = 1'b0;
+      comparing          = lock && ((cal_phase_now == CAL_START) || (cal_phase_now == CAL_FIRST)
+                                    || (cal_phase_now == CAL_SECOND));
 
       // Arm the measurement on the first update
       if ((phase == WAIT) && !mode_fallback) begin
@@ -255,15 +338,17 @@ module dll_ctrl (
         phase_next = WALK;
         if (!assumed_late)
           seen_early_next = 1'b1;
-        if (assumed_late && seen_early && (coarse > ENTRY_COARSE)) begin
-          phase_next = TRACK;
-          code_next  = {coarse - 5'd1, 3'd0};
-          fast_next  = 1'b1;
-        end else if (coarse < WALK_COARSE_MAX) begin
-          code_next = {coarse + 5'd1, 3'd0};
+        if (assumed_late && seen_early && (coarse_now > ENTRY_COARSE)) begin
+          phase_next  = TRACK;
+          coarse_next = coarse_now - 5'd1;
+          fine_next   = 5'd0;
+          fast_next   = 1'b1;
+        end else if (coarse_now < WALK_COARSE_MAX) begin
+          coarse_next = coarse_now + 5'd1;
+          fine_next   = 5'd0;
         end else if (!assumed_late) begin
           phase_next = TRACK;
-          code_next  = code + 8'd2;
+          fine_next  = fine_now + 5'd2;
           fast_next  = 1'b1;
         end else begin
           blocked = 1'b1;
@@ -290,7 +375,86 @@ module dll_ctrl (
         phase_next = WAIT;
       end
 
-      if (decide) begin
+      // Compare eight fine steps with the coarse step
+      // The update that leaves the lock point and the one at the first point read nothing for
+      // the filter, and the update at the second point reads both decisions. Two late ones
+      // from above mean the span is short and trim goes down, which adds load to every unit.
+      // From below the signs swap, and one of each means the span is within a fine step.
+      if (decide && comparing) begin
+        run_count_next   = 2'd0;
+        drift_count_next = 3'd0;
+
+        if (cal_phase_now == CAL_START) begin
+          if (point_reachable) begin
+            coarse_next    = point_coarse;
+            fine_next      = point_fine;
+            cal_phase_next = CAL_FIRST;
+          end else begin
+            coarse_next    = kept_coarse;
+            fine_next      = {1'b0, kept_fine};
+            cal_fail_next  = 1'b1;
+            cal_phase_next = CAL_CENTRE;
+          end
+
+        end else if (cal_phase_now == CAL_FIRST) begin
+          first_late_next = assumed_late;
+          coarse_next     = point_coarse;
+          fine_next       = point_fine + 5'd1;
+          cal_phase_next  = CAL_SECOND;
+
+        end else begin
+          span_short = from_above ? (first_late && assumed_late) : (!first_late && !assumed_late);
+          span_long  = from_above ? (!first_late && !assumed_late) : (first_late && assumed_late);
+
+          // Search trim from its middle code, two, one and one codes a comparison
+          // The search ends on the highest code whose span is not short, so an odd code
+          // whose span is short steps down once more. Trim 0 is reached untested and takes a
+          // fourth comparison. An end code that still finds the span out of reach sets
+          // cal_fail, and the loop runs on it.
+          search_over = 1'b1;
+          if (span_short || span_long) begin
+            case (cal_step_now)
+              2'd0: begin
+                trim_next     = span_short ? trim_now - 3'd2 : trim_now + 3'd2;
+                cal_step_next = 2'd1;
+                search_over   = 1'b0;
+              end
+              2'd1: begin
+                trim_next     = span_short ? trim_now - 3'd1 : trim_now + 3'd1;
+                cal_step_next = 2'd2;
+                search_over   = 1'b0;
+              end
+              2'd2: begin
+                if (span_short)
+                  trim_next = trim_now - 3'd1;
+                if (span_short && (trim_now == TRIM_MIN + 3'd1)) begin
+                  cal_step_next = 2'd3;
+                  search_over   = 1'b0;
+                end
+                if (span_long && (trim_now == TRIM_MAX))
+                  cal_fail_next = 1'b1;
+              end
+              default:
+                if (span_short)
+                  cal_fail_next = 1'b1;
+            endcase
+          end
+
+          // Return to the lock point, or end on its centred form
+          // The centred form has the dither pair within fine 4 to 12, so that drift of half a
+          // coarse step either way needs no carry.
+          if (search_over) begin
+            coarse_next    = centred ? kept_coarse : point_coarse;
+            fine_next      = centred ? {1'b0, kept_fine} : point_fine;
+            cal_phase_next = CAL_CENTRE;
+          end else begin
+            coarse_next    = kept_coarse;
+            fine_next      = {1'b0, kept_fine};
+            cal_phase_next = CAL_FOLLOW;
+          end
+        end
+
+      end else if (decide) begin
         // late is used at the edge with no synchronizer. bbpd retimes it on the rising edge of
         // ref, half a ref cycle before ck_div rises, and two ck_div flops would delay each
         // decision by two updates so that the decisions came in pairs and never alternated.
@@ -304,8 +468,8 @@ module dll_ctrl (
           alternations_next = alternations + 3'd1;
 
         // Walk two codes an update until the first reversal
-        if (fast && !reversal)
-          step = 8'd2;
+        if (fast_now && !reversal)
+          step = 5'd2;
         if (reversal)
           fast_next = 1'b0;
 
@@ -324,21 +488,12 @@ module dll_ctrl (
           run_count_next = 2'd1;
         end
 
-        // Move the total code within its limits
-        if (move && assumed_late) begin
-          if (code <= code_low)
-            blocked = 1'b1;
-          else if ({1'b0, code} < {1'b0, code_low} + {1'b0, step})
-            code_next = code_low;
-          else
-            code_next = code - step;
-        end else if (move) begin
-          if (code >= code_high)
-            blocked = 1'b1;
-          else if ({1'b0, code} + {1'b0, step} > {1'b0, code_high})
-            code_next = code_high;
-          else
-            code_next = code + step;
+        // Move the fine code, carrying only past its ends
+        if (move) begin
+          moved       = fine_move(coarse_now, fine_now, assumed_late, step, coarse_low, coarse_high);
+          blocked     = moved[10];
+          coarse_next = moved[9:5];
+          fine_next   = moved[4:0];
         end
 
         // Count filtered moves in one direction
@@ -347,14 +502,33 @@ module dll_ctrl (
             drift_count_next = drift_count + 3'd1;
             drifted          = (drift_count_next == DRIFT_MOVES);
           end else begin
+            turned           = (drift_count != 3'd0);
             drift_late_next  = assumed_late;
             drift_count_next = 3'd1;
           end
         end
 
-        // Declare lock once calibration has ended
-        if (!lock && (alternations_next == LOCK_DECISIONS) && (cal_state_next == CAL_DONE))
+        // Declare lock
+        if (!lock && (alternations_next == LOCK_DECISIONS))
           lock_next = 1'b1;
+
+        // Take the dither pair at lock, or where the filter reverses after a trim change
+        // The pair is the code before and after the last move, and the lower one is kept in
+        // the form of the code after it, where both codes lie within fine 0 to 16.
+        if (lock_next && !lock && ((cal_phase_now == CAL_IDLE) || (cal_phase_now == CAL_RELOCK)))
+          pair_found = 1'b1;
+        if (turned && !blocked && (cal_phase_now == CAL_FOLLOW))
+          pair_found = 1'b1;
+        if (turned && !blocked && (cal_phase_now == CAL_CENTRE))
+          cal_phase_next = CAL_DONE;
+
+        if (pair_found) begin
+          kept_coarse_next = coarse_next;
+          kept_fine_next   = assumed_late ? fine_next[3:0] : 4'(fine_next - 5'd1);
+          kept_trim_next   = trim_now;
+          kept_step_next   = cal_step_now;
+          cal_phase_next   = CAL_START;
+        end
       end
 
       // Time out an acquisition without lock
@@ -370,6 +544,8 @@ module dll_ctrl (
         lock_lost_next = 1'b1;
 
       // Drop lock and reacquire from the present code
+      // A calibration under way goes back to the trim and step of its kept lock point, and
+      // takes the search up again at the next lock.
       if (lock && (drifted || blocked)) begin
         lock_next          = 1'b0;
         fast_next          = 1'b1;
@@ -377,31 +553,37 @@ module dll_ctrl (
         run_count_next     = 2'd0;
         drift_count_next   = 3'd0;
         no_lock_count_next = 6'd0;
+        if (calibrating) begin
+          cal_phase_next = CAL_RELOCK;
+          trim_next      = kept_trim;
+          cal_step_next  = kept_step;
+        end
       end
+
+      calibrating_next = (cal_phase_next != CAL_IDLE) && (cal_phase_next != CAL_DONE);
     end
 
     // Take the load apart from the moves
     // meas_q then reaches the flops through the count alone, and not through the compares of
     // the select logic.
-    assign code_loaded = (phase == LOAD) ? {load_coarse(meas_q), LOAD_FINE} : code_next;
-    assign coarse_next = code_next[7:3];
-    assign fine_next   = (phase == LOAD) ? LOAD_FINE : code_next[2:0];
+    assign coarse_loaded = (phase == LOAD) ? load_coarse(meas_q) : coarse_next;
+    assign fine_loaded   = (phase == LOAD) ? LOAD_FINE : fine_next;
 
     // Check the exit register against the coarse code
     always_comb begin
-      sel_good = (sel == coarse_thermometer(coarse));
+      sel_good = (sel_now == coarse_thermometer(coarse_now));
       if (phase == LOAD)
         sel_next = load_select(meas_q);
-      else if (sel_good && (coarse_next == coarse))
-        sel_next = sel;
-      else if (sel_good && ({1'b0, coarse_next} == {1'b0, coarse} + 6'd1))
-        sel_next = sel << 1;
-      else if (sel_good && ({1'b0, coarse_next} + 6'd1 == {1'b0, coarse}))
-        sel_next = (sel >> 1) | 32'h8000_0000;
+      else if (sel_good && (coarse_next == coarse_now))
+        sel_next = sel_now;
+      else if (sel_good && ({1'b0, coarse_next} == {1'b0, coarse_now} + 6'd1))
+        sel_next = sel_now << 1;
+      else if (sel_good && ({1'b0, coarse_next} + 6'd1 == {1'b0, coarse_now}))
+        sel_next = (sel_now >> 1) | 32'h8000_0000;
       else
         sel_next = coarse_thermometer(coarse_next);
 
-      fine_th_next = fine_thermometer(fine_next);
+      fine_th_next = fine_thermometer(fine_loaded);
     end
 
   end
@@ -411,27 +593,37 @@ module dll_ctrl (
   // hold stay one mux from the flops however the logic behind them is mapped. Both settle only
   // about 145 ps before ck_div rises at ss and may change 9 ps after it, so every path from
   // them must fit that window.
-  localparam int STEP_BITS = 57;
+  localparam int STEP_BITS = 93;
   localparam int LOCK_BITS = 15;
-  localparam int CAL_BITS  = 8;
 
   logic [STEP_BITS-1:0] step_kept, step_if_late, step_if_early, step_picked;
   logic [LOCK_BITS-1:0] lock_kept, lock_if_late, lock_if_early, lock_picked;
-  logic [CAL_BITS-1:0]  cal_kept, cal_next, cal_picked;
-  logic [2:0]           phase_picked, cal_state_picked;
+  logic [2:0]           phase_picked, cal_phase_picked;
 
-  assign step_kept     = {phase, code, sel, fine_th, meas_arm, fast, seen_early, lock_lost,
-                          last_late, run_late, drift_late};
-  assign step_if_late  = {outcome[1].phase_next, outcome[1].code_loaded, outcome[1].sel_next,
-                          outcome[1].fine_th_next, outcome[1].meas_arm_next,
-                          outcome[1].fast_next, outcome[1].seen_early_next,
-                          outcome[1].lock_lost_next, outcome[1].last_late_next,
-                          outcome[1].run_late_next, outcome[1].drift_late_next};
-  assign step_if_early = {outcome[0].phase_next, outcome[0].code_loaded, outcome[0].sel_next,
-                          outcome[0].fine_th_next, outcome[0].meas_arm_next,
-                          outcome[0].fast_next, outcome[0].seen_early_next,
-                          outcome[0].lock_lost_next, outcome[0].last_late_next,
-                          outcome[0].run_late_next, outcome[0].drift_late_next};
+  assign step_kept     = {phase, coarse, fine, sel_code, fine_th_code, trim_code, meas_arm, fast,
+                          seen_early, lock_lost, last_late, run_late, drift_late, cal_phase,
+                          cal_step, cal_fail, calibrating, first_late, kept_coarse, kept_fine,
+                          kept_trim, kept_step};
+  assign step_if_late  = {outcome[1].phase_next, outcome[1].coarse_loaded,
+                          outcome[1].fine_loaded, outcome[1].sel_next, outcome[1].fine_th_next,
+                          outcome[1].trim_next, outcome[1].meas_arm_next, outcome[1].fast_next,
+                          outcome[1].seen_early_next, outcome[1].lock_lost_next,
+                          outcome[1].last_late_next, outcome[1].run_late_next,
+                          outcome[1].drift_late_next, outcome[1].cal_phase_next,
+                          outcome[1].cal_step_next, outcome[1].cal_fail_next,
+                          outcome[1].calibrating_next, outcome[1].first_late_next,
+                          outcome[1].kept_coarse_next, outcome[1].kept_fine_next,
+                          outcome[1].kept_trim_next, outcome[1].kept_step_next};
+  assign step_if_early = {outcome[0].phase_next, outcome[0].coarse_loaded,
+                          outcome[0].fine_loaded, outcome[0].sel_next, outcome[0].fine_th_next,
+                          outcome[0].trim_next, outcome[0].meas_arm_next, outcome[0].fast_next,
+                          outcome[0].seen_early_next, outcome[0].lock_lost_next,
+                          outcome[0].last_late_next, outcome[0].run_late_next,
+                          outcome[0].drift_late_next, outcome[0].cal_phase_next,
+                          outcome[0].cal_step_next, outcome[0].cal_fail_next,
+                          outcome[0].calibrating_next, outcome[0].first_late_next,
+                          outcome[0].kept_coarse_next, outcome[0].kept_fine_next,
+                          outcome[0].kept_trim_next, outcome[0].kept_step_next};
   assign lock_kept     = {lock, alternations, run_count, drift_count, no_lock_count};
   assign lock_if_late  = {outcome[1].lock_next, outcome[1].alternations_next,
                           outcome[1].run_count_next, outcome[1].drift_count_next,
@@ -439,8 +631,6 @@ module dll_ctrl (
   assign lock_if_early = {outcome[0].lock_next, outcome[0].alternations_next,
                           outcome[0].run_count_next, outcome[0].drift_count_next,
                           outcome[0].no_lock_count_next};
-  assign cal_kept      = {cal_state, trim, cal_fail, cal_arm_rise};
-  assign cal_next      = {cal_state_next, trim_next, cal_fail_next, cal_arm_fall ^ cal_arming};
 
   for (genvar i = 0; i < STEP_BITS; i++) begin : step_pick
     dll_ctrl_pick pick (
@@ -465,34 +655,25 @@ module dll_ctrl (
     );
   end
 
-  // The calibration does not read late
-  for (genvar i = 0; i < CAL_BITS; i++) begin : cal_pick
-    dll_ctrl_pick pick (
-      .hold     (hold),
-      .late     (1'b0),
-      .kept     (cal_kept[i]),
-      .if_late  (cal_next[i]),
-      .if_early (cal_next[i]),
-      .picked   (cal_picked[i])
-    );
-  end
-
-  assign {phase_picked, code_update, sel_update, fine_th_update, meas_arm_update, fast_update,
-          seen_early_update, lock_lost_update, last_late_update, run_late_update,
-          drift_late_update} = step_picked;
+  assign {phase_picked, coarse_update, fine_update, sel_update, fine_th_update, trim_update,
+          meas_arm_update, fast_update, seen_early_update, lock_lost_update, last_late_update,
+          run_late_update, drift_late_update, cal_phase_picked, cal_step_update, cal_fail_update,
+          calibrating_update, first_late_update, kept_coarse_update, kept_fine_update,
+          kept_trim_update, kept_step_update} = step_picked;
   assign {lock_update, alternations_update, run_count_update, drift_count_update,
           no_lock_count_update} = lock_picked;
-  assign {cal_state_picked, trim_update, cal_fail_update, cal_arm_rise_update} = cal_picked;
   assign phase_update     = phase_t'(phase_picked);
-  assign cal_state_update = cal_state_t'(cal_state_picked);
+  assign cal_phase_update = cal_phase_t'(cal_phase_picked);
 
   // Codes, calibration and start-up
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase        <= WAIT;
-      code         <= {ENTRY_COARSE, 3'd0};
-      sel          <= coarse_thermometer(ENTRY_COARSE);
-      fine_th      <= '0;
+      coarse       <= ENTRY_COARSE;
+      fine         <= 5'd0;
+      sel_code     <= coarse_thermometer(ENTRY_COARSE);
+      fine_th_code <= '0;
+      trim_code    <= TRIM_MID;
       meas_arm     <= 1'b0;
       fast         <= 1'b0;
       seen_early   <= 1'b0;
@@ -500,15 +681,22 @@ module dll_ctrl (
       last_late    <= 1'b0;
       run_late     <= 1'b0;
       drift_late   <= 1'b0;
-      cal_state    <= CAL_IDLE;
-      trim         <= TRIM_MID;
+      cal_phase    <= CAL_IDLE;
+      cal_step     <= 2'd0;
       cal_fail     <= 1'b0;
-      cal_arm_rise <= 1'b0;
+      calibrating  <= 1'b0;
+      first_late   <= 1'b0;
+      kept_coarse  <= ENTRY_COARSE;
+      kept_fine    <= 4'd0;
+      kept_trim    <= TRIM_MID;
+      kept_step    <= 2'd0;
     end else begin
       phase        <= phase_update;
-      code         <= code_update;
-      sel          <= sel_update;
-      fine_th      <= fine_th_update;
+      coarse       <= coarse_update;
+      fine         <= fine_update;
+      sel_code     <= sel_update;
+      fine_th_code <= fine_th_update;
+      trim_code    <= trim_update;
       meas_arm     <= meas_arm_update;
       fast         <= fast_update;
       seen_early   <= seen_early_update;
@@ -516,26 +704,17 @@ module dll_ctrl (
       last_late    <= last_late_update;
       run_late     <= run_late_update;
       drift_late   <= drift_late_update;
-      cal_state    <= cal_state_update;
-      trim         <= trim_update;
+      cal_phase    <= cal_phase_update;
+      cal_step     <= cal_step_update;
       cal_fail     <= cal_fail_update;
-      cal_arm_rise <= cal_arm_rise_update;
+      calibrating  <= calibrating_update;
+      first_late   <= first_late_update;
+      kept_coarse  <= kept_coarse_update;
+      kept_fine    <= kept_fine_update;
+      kept_trim    <= kept_trim_update;
+      kept_step    <= kept_step_update;
     end
   end
-
-  // Arm span_cal for the high half of ck_div only
-  // span_cal's flop is clocked by the slow path, so its decision lands close to the next
-  // rising edge of ck_div. Ending the arm at the falling edge leaves that decision still for
-  // four ref cycles before it is read. Each decision read was therefore made by the edges
-  // of the update that set the trim under test.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
-      cal_arm_fall <= 1'b0;
-    else
-      cal_arm_fall <= cal_arm_rise;
-  end
-
-  assign cal_arm = cal_arm_rise ^ cal_arm_fall;
 
   // Lock and filter state. hold clears it asynchronously because stop_sync
   // stops ck_div at the same time, so no clock edge would see hold.

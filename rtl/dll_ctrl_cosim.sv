@@ -9,16 +9,17 @@
 // | 2      | hold           | sel[2]         |
 // | 3      | mode_fallback  | sel[3]         |
 // | 4      | late           | sel[4]         |
-// | 5      | cal_late       | sel[5]         |
-// | 6..31  | meas_q[0..25]  | sel[6..31]     |
-// | 32..37 | meas_q[26..31] | fine_th[0..5]  |
-// | 38     |                | fine_th[6]     |
-// | 39..41 |                | trim[0..2]     |
-// | 42     |                | meas_arm       |
-// | 43     |                | cal_arm        |
-// | 44     |                | lock           |
-// | 45     |                | lock_lost      |
-// | 46     |                | cal_fail       |
+// | 5..30  | meas_q[0..25]  | sel[5..30]     |
+// | 31     | meas_q[26]     | sel[31]        |
+// | 32..36 | meas_q[27..31] | fine_th[0..4]  |
+// | 37..47 |                | fine_th[5..15] |
+// | 48..50 |                | trim[0..2]     |
+// | 51     |                | meas_arm       |
+// | 52     |                | lock           |
+// | 53     |                | lock_lost      |
+// | 54     |                | cal_done       |
+// | 55     |                | cal_fail       |
+// | 56     |                | ready          |
 //
 // Each vector is split into ports of at most 32 bits, because the Icarus
 // shim (ivlng) keeps one 32-bit word a port and hangs on a wider one. The
@@ -29,22 +30,23 @@
 
 /* verilator lint_off ASCRANGE */
 module dll_ctrl_cosim (
-  input  logic [0:5]  control,
+  input  logic [0:4]  control,
   input  logic [0:31] meas_q,
   output logic [0:31] sel,
-  output logic [0:14] status
+  output logic [0:24] status
 );
 /* verilator lint_on ASCRANGE */
 
   logic [31:0] core_meas_q;
   logic [31:0] core_sel;
-  logic [6:0]  fine_th;
+  logic [15:0] fine_th;
   logic [2:0]  trim;
   logic        meas_arm;
-  logic        cal_arm;
   logic        lock;
   logic        lock_lost;
+  logic        cal_done;
   logic        cal_fail;
+  logic        ready;
 
   dll_ctrl core (
     .clk           (control[0]),
@@ -52,16 +54,16 @@ module dll_ctrl_cosim (
     .hold          (control[2]),
     .mode_fallback (control[3]),
     .late          (control[4]),
-    .cal_late      (control[5]),
     .meas_q        (core_meas_q),
     .sel           (core_sel),
     .fine_th       (fine_th),
     .trim          (trim),
     .meas_arm      (meas_arm),
-    .cal_arm       (cal_arm),
     .lock          (lock),
     .lock_lost     (lock_lost),
-    .cal_fail      (cal_fail)
+    .cal_done      (cal_done),
+    .cal_fail      (cal_fail),
+    .ready         (ready)
   );
 
   // Map pins to bits by index
@@ -70,15 +72,16 @@ module dll_ctrl_cosim (
       core_meas_q[j] = meas_q[j];
       sel[j]         = core_sel[j];
     end
-    for (int i = 0; i < 7; i++)
+    for (int i = 0; i < 16; i++)
       status[i] = fine_th[i];
     for (int i = 0; i < 3; i++)
-      status[7 + i] = trim[i];
-    status[10] = meas_arm;
-    status[11] = cal_arm;
-    status[12] = lock;
-    status[13] = lock_lost;
-    status[14] = cal_fail;
+      status[16 + i] = trim[i];
+    status[19] = meas_arm;
+    status[20] = lock;
+    status[21] = lock_lost;
+    status[22] = cal_done;
+    status[23] = cal_fail;
+    status[24] = ready;
   end
 
 endmodule
