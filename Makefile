@@ -33,20 +33,21 @@ logic:
 	$(MAKE) -s reset-test
 
 # Controller bench around the model, then the reset test
-# tests/cases/model_tt.params is a synthetic set near the tt figures. A corner file from the
+# tests/cases/model_tt.params and model_ff.params are synthetic sets near the tt and ff
+# figures, the ff set read only for the search residual cases. A corner file from the
 # corner script runs the same way through +params. The bench exits 0 with its failures
 # counted, so the last line it prints is checked to catch a run that stopped early.
 logic-bench:
 	@mkdir -p build/tb
-	iverilog -g2012 -Wall -s dll_bench -o build/tb/dll_bench.vvp \
+	iverilog -g2012 -Wall -I benches -s dll_bench -o build/tb/dll_bench.vvp \
 	  model/pad_clock.sv model/model_params.sv model/rx_model.sv model/coarse_element_model.sv \
 	  model/coarse_line_model.sv model/fine_line_model.sv model/outbuf_model.sv \
 	  model/replica_model.sv model/shaper_model.sv model/bbpd_model.sv model/meas_ctrl_model.sv \
-	  model/measure_array_model.sv model/span_cal_model.sv model/div8_model.sv \
+	  model/measure_array_model.sv model/div8_model.sv \
 	  model/stop_sync_model.sv model/dll_model.sv rtl/dll_ctrl.sv tb/dll_bench.sv
 	@echo "logic-bench: synthetic tt parameters from tests/cases/model_tt.params"
 	bash -o pipefail -c 'vvp -n build/tb/dll_bench.vvp +params=tests/cases/model_tt.params \
-	  | tee build/tb/dll_bench.log'
+	  +ff_params=tests/cases/model_ff.params | tee build/tb/dll_bench.log'
 	@grep -q '^dll_bench: done$$' build/tb/dll_bench.log \
 	  || (echo "logic-bench: dll_bench stopped before its last case"; exit 1)
 	$(MAKE) -s reset-test

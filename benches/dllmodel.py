@@ -20,21 +20,21 @@ PRESET = ROOT / "benches" / "dll_ctrl_preset.svh"
 
 BLOCKS = ["pad_clock", "model_params", "rx_model", "coarse_element_model", "coarse_line_model",
           "fine_line_model", "outbuf_model", "replica_model", "shaper_model", "bbpd_model",
-          "meas_ctrl_model", "measure_array_model", "span_cal_model", "div8_model",
-          "stop_sync_model", "dll_model"]
+          "meas_ctrl_model", "measure_array_model", "div8_model", "stop_sync_model",
+          "dll_model"]
 BENCHES = {"figures": "dll_figures_tb", "step": "dll_step_tb"}
 
 KEYS = (["d1_ps", "line_entry_ps", "coarse_step_ps", "coarse_forward_ps"]
         + [f"fine_step_ps_t{t}" for t in range(8)]
         + [f"fine_zero_ps_t{t}" for t in range(8)]
         + ["d2_ps", "replica_ps", "sref_ps", "tap_ps", "detector_offset_ps", "meas_element_ps",
-           "meas_offset_ps", "cal_offset_ps"])
+           "meas_offset_ps"])
 INFORMATIONAL = ["vdd_v", "temp_c", "wire"]
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 WORD = re.compile(r"[^\s=]+")
 
 FREQUENCIES = (3.2e9, 4.0e9, 4.8e9)
-FIGURES = ("mcd_lock_cycles", "fallback_lock_cycles", "relock_cycles")
+FIGURES = ("mcd_lock_cycles", "fallback_lock_cycles", "relock_cycles", "cal_cycles")
 SEED = 1
 # Give up on a start after this many reference cycles without lock
 CAP_CYCLES = 1024
@@ -254,11 +254,12 @@ def report_progress(run, line, starts):
 
 
 def figures(params, run_dir, starts=100, seed=SEED):
-    """Worst lock times over fixed-seed start phases at 3.2, 4.0 and 4.8 GHz.
+    """Worst lock and calibration times over fixed-seed start phases at 3.2, 4.0 and 4.8 GHz.
 
-    Returns (name, frequency_hz, value) rows: the three lock figures in reference cycles
-    (math.inf where a start did not lock within CAP_CYCLES), the number of starts, and the
-    model's speed in reference cycles a second.
+    Returns (name, frequency_hz, value) rows: the three lock figures and cal_cycles (from lock
+    to ready after each reset start) in reference cycles (math.inf where a start did not lock
+    or reach ready within CAP_CYCLES), the number of starts, and the model's speed in
+    reference cycles a second.
     """
     if starts < 1:
         raise ModelError(f"{starts} starts")
@@ -304,15 +305,18 @@ def figures(params, run_dir, starts=100, seed=SEED):
     return rows
 
 
-def step_response(params, run_dir, frequency_hz, preset_code, cycles, reset_cycles):
+def step_response(params, run_dir, frequency_hz, preset_code, cycles, reset_cycles,
+                  trim=TRIM_MID):
     """Run the model as the transistor loop run starts, from a preset total code.
 
-    The first pad crossing is reference cycle 0, rst_n rises at crossing reset_cycles, and
-    the run goes on for cycles reference cycles after that. Each dqs_out edge belongs to
-    the cycle of its nearest pad crossing.
+    The controller starts calibrated at trim, with the total code split as 8k + f with f
+    below 8. The first pad crossing is reference cycle 0, rst_n rises at crossing
+    reset_cycles, and the run goes on for cycles reference cycles after that. Each dqs_out
+    edge belongs to the cycle of its nearest pad crossing.
     """
-    if not 0 <= preset_code <= 255 or cycles < 1 or reset_cycles < 1:
-        raise ModelError(f"preset {preset_code}, {cycles} cycles, {reset_cycles} reset cycles")
+    if not 0 <= preset_code <= 255 or not 0 <= trim <= 7 or cycles < 1 or reset_cycles < 1:
+        raise ModelError(f"preset {preset_code} trim {trim}, {cycles} cycles, "
+                         f"{reset_cycles} reset cycles")
     params = as_params(params)
     run_dir = Path(run_dir).resolve()
     vvp = compile_bench(run_dir, "step")
@@ -320,8 +324,9 @@ def step_response(params, run_dir, frequency_hz, preset_code, cycles, reset_cycl
     write_params(params, params_file)
     command = ["vvp", "-n", str(vvp), f"+params={params_file}",
                f"+period_ps={1e12 / frequency_hz:.6f}", f"+preset_code={int(preset_code)}",
-               f"+cycles={int(cycles)}", f"+reset_cycles={int(reset_cycles)}"]
-    log(f"step response at {frequency_hz / 1e9:g} GHz from code {preset_code}, "
+               f"+cycles={int(cycles)}", f"+reset_cycles={int(reset_cycles)}",
+               f"+preset_trim={int(trim)}"]
+    log(f"step response at {frequency_hz / 1e9:g} GHz from code {preset_code} trim {trim}, "
         f"{cycles} cycles after {reset_cycles} in reset")
     result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).splitlines()
@@ -366,6 +371,7 @@ def main():
     step_parser.add_argument("--frequency", type=float, default=4.8e9)
     step_parser.add_argument("--cycles", type=int, default=150)
     step_parser.add_argument("--reset-cycles", type=int, default=10)
+    step_parser.add_argument("--trim", type=int, default=TRIM_MID)
     args = parser.parse_args()
 
     try:
@@ -379,7 +385,7 @@ def main():
         else:
             log(f"lock code: {lock_code(params, args.frequency):.2f}")
             response = step_response(params, args.run_dir, args.frequency, args.preset,
-                                     args.cycles, args.reset_cycles)
+                                     args.cycles, args.reset_cycles, args.trim)
             for cycle, code in zip(response["update_cycles"], response["codes"]):
                 print(f"update {cycle} code {code}")
             print(f"lock_cycle = {response['lock_cycle']}")

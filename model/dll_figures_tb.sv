@@ -11,9 +11,11 @@ module dll_figures_tb;
   localparam int  UPDATE_CYCLES = 16;
 
   logic       lock;
+  logic       ready;
   int         ref_cycles;
   /* verilator lint_off UNUSEDSIGNAL */
   logic       lock_lost;
+  logic       cal_done;
   logic       cal_fail;
   logic [2:0] trim;
   int         code;
@@ -32,6 +34,9 @@ module dll_figures_tb;
   /* verilator lint_on UNUSEDSIGNAL */
   int    cap;
   real   lock_ps;
+  real   ready_ps;
+  int    cal_worst;
+  bit    cal_missed;
 
   // Draw a fraction of a period from the fixed seed
   function automatic real fraction();
@@ -40,6 +45,9 @@ module dll_figures_tb;
 
   always @(posedge lock)
     lock_ps = $realtime;
+
+  always @(posedge ready)
+    ready_ps = $realtime;
 
   // Wait for lock, at most cap reference cycles, and count the cycles since from_ps
   task automatic wait_lock(input real from_ps, output int cycles);
@@ -52,6 +60,21 @@ module dll_figures_tb;
     end
     if (lock)
       cycles = int'($ceil((lock_ps - from_ps) / period_ps));
+    else
+      cycles = -1;
+  endtask
+
+  // Wait for ready after a lock, at most cap reference cycles, and count the cycles from lock
+  task automatic wait_ready(output int cycles);
+    int waited;
+    waited = 0;
+    while (!ready && waited < cap) begin
+      @(ref_cycles or posedge ready);
+      if (!ready)
+        waited++;
+    end
+    if (ready)
+      cycles = int'($ceil((ready_ps - lock_ps) / period_ps));
     else
       cycles = -1;
   endtask
@@ -119,19 +142,25 @@ module dll_figures_tb;
     wait_lock(first_ps, cycles);
   endtask
 
-  // Lock in measure-controlled mode and hold it for a filter period
+  // Lock in measure-controlled mode, calibrate and hold ready for a filter period
   task automatic settle_locked();
     int cycles;
+    int calibration;
     reset_start(0, 1'b0, cycles);
     if (cycles < 0)
       $display("dll_figures_tb: no lock before the clock stop");
+    wait_ready(calibration);
+    if (calibration < 0)
+      $display("dll_figures_tb: no ready before the clock stop");
     repeat (SETTLE_CYCLES)
       @(ref_cycles);
   endtask
 
   // Run one mode over every start and report the worst
+  // A reset start also waits for ready and counts its calibration.
   task automatic run_mode(input string name, input int mode);
     int cycles;
+    int calibration;
     int worst;
     bit missed;
     worst  = 0;
@@ -139,7 +168,7 @@ module dll_figures_tb;
     if (mode == 2)
       settle_locked();
     for (int index = 0; index < starts; index++) begin
-      if (mode == 2 && !lock)
+      if (mode == 2 && !ready)
         settle_locked();
       if (mode == 2)
         stop_start(index, cycles);
@@ -153,6 +182,19 @@ module dll_figures_tb;
         if (cycles > worst)
           worst = cycles;
         $display("start %s %0d %0d", name, index, cycles);
+      end
+
+      // Time the calibration of a reset start
+      if (mode != 2 && cycles >= 0) begin
+        wait_ready(calibration);
+        if (calibration < 0) begin
+          cal_missed = 1'b1;
+          $display("start cal_cycles %0d none", index);
+        end else begin
+          if (calibration > cal_worst)
+            cal_worst = calibration;
+          $display("start cal_cycles %0d %0d", index, calibration);
+        end
       end
       $fflush;
 
@@ -179,9 +221,15 @@ module dll_figures_tb;
     #(fraction() * period_ps);
     model.start_clock();
 
+    cal_worst  = 0;
+    cal_missed = 1'b0;
     run_mode("mcd_lock_cycles", 0);
     run_mode("fallback_lock_cycles", 1);
     run_mode("relock_cycles", 2);
+    if (cal_missed)
+      $display("figure cal_cycles = none");
+    else
+      $display("figure cal_cycles = %0d", cal_worst);
 
     $display("ref_cycles = %0d", ref_cycles);
     $display("assertion_failures = %0d", model.assertion_failures);

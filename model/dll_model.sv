@@ -5,7 +5,9 @@
 module dll_model (
   output logic       lock,
   output logic       lock_lost,
+  output logic       cal_done,
   output logic       cal_fail,
+  output logic       ready,
   output logic [2:0] trim,
   output int         code,
   // Each dqs_out rise counts up dqs_rises and sets its error and pad cycle
@@ -45,14 +47,12 @@ module dll_model (
   logic        hold;
   logic        div_rst;
   logic        late;
-  logic        cal_late;
   logic        meas_arm;
-  logic        cal_arm;
   logic        go;
   logic        stop;
   logic [31:0] meas_q;
   logic [31:0] sel;
-  logic [6:0]  fine_th;
+  logic [15:0] fine_th;
   logic        negative_delay;
 
   // Check state
@@ -62,6 +62,10 @@ module dll_model (
   real balance_ps;
   real tolerance_ps;
   int  coarse_code;
+  int  fine_code;
+  int  watched_coarse;
+  int  carry_edges;
+  int  mixed_edges;
 
   // Pad crossings
   real  last_rise_ps;
@@ -146,16 +150,6 @@ module dll_model (
     .q          (meas_q)
   );
 
-  span_cal_model span_cal (
-    .arm            (cal_arm),
-    .ref_clk        (ref_clk),
-    .trim           (trim),
-    .coarse_step_ps (params.coarse_step_ps),
-    .offset_ps      (params.cal_offset_ps),
-    .decision_ps    (params.line_entry_ps),
-    .late           (cal_late)
-  );
-
   stop_sync_model stop_sync (
     .ref_clk (ref_clk),
     .rst_n   (rst_n),
@@ -176,16 +170,16 @@ module dll_model (
     .hold          (hold),
     .mode_fallback (mode_fallback),
     .late          (decision_forced ? forced_late : late),
-    .cal_late      (cal_late),
     .meas_q        (meas_q),
     .sel           (sel),
     .fine_th       (fine_th),
     .trim          (trim),
     .meas_arm      (meas_arm),
-    .cal_arm       (cal_arm),
     .lock          (lock),
     .lock_lost     (lock_lost),
-    .cal_fail      (cal_fail)
+    .cal_done      (cal_done),
+    .cal_fail      (cal_fail),
+    .ready         (ready)
   );
 
   // Knob: read model.params from path; call before the clock starts
@@ -255,7 +249,7 @@ module dll_model (
       disturb();
   endtask
 
-  // Knob: override the fine unit delay at one trim, in the line and the calibrator
+  // Knob: override the fine unit delay at one trim
   task automatic set_fine_step(input int trim_code, input real ps);
     if (trim_code < 0 || trim_code > 7 || ps <= 0.0)
       $fatal(1, "dll_model: fine step %f ps at trim %0d", ps, trim_code);
@@ -292,12 +286,11 @@ module dll_model (
     decision_forced = 1'b0;
   endtask
 
-  // Copy the fine tables into the fine line and the calibrator
+  // Copy the fine tables into the fine line
   task automatic load_fine_tables();
     for (int t = 0; t < 8; t++) begin
-      fine.step_ps[t]     = params.fine_step_ps[t];
-      fine.zero_ps[t]     = params.fine_zero_ps[t];
-      span_cal.step_ps[t] = params.fine_step_ps[t];
+      fine.step_ps[t] = params.fine_step_ps[t];
+      fine.zero_ps[t] = params.fine_zero_ps[t];
     end
   endtask
 
@@ -327,32 +320,53 @@ module dll_model (
       $display("dll_model: assertion failed at %0.3f ps: %s", $realtime, message);
   endtask
 
-  // Stop watching the phase until lock rises again
+  // Stop watching the phase until ready rises again
   task automatic disturb();
     watching = 1'b0;
   endtask
 
-  // Watch the phase from the rise of lock until a disturbance or loss of lock
-  always @(posedge lock) begin
+  // Watch the phase from the rise of ready until a disturbance or the fall of ready
+  // lock rises before the calibration, whose moves to its comparison points can give an edge
+  // a coarse step off, so the phase is held only from ready on.
+  always @(posedge lock)
     acquiring = 1'b0;
-    watching  = 1'b1;
+
+  always @(posedge ready) begin
+    watching       = 1'b1;
+    watched_coarse = coarse_of(sel);
+    carry_edges    = 0;
   end
 
-  always @(negedge lock)
+  always @(negedge ready)
     watching = 1'b0;
 
   // Check codes and sel after each update
   always @(negedge ck_div) begin
     coarse_code = coarse_of(sel);
+    fine_code   = int'(core.fine_now);
     if (coarse_code > 31 || sel !== (32'hFFFF_FFFF << coarse_code))
       fail($sformatf("sel %h is not a thermometer code", sel));
-    else if (coarse_code != int'(core.code[7:3]))
-      fail($sformatf("sel exits at %0d against coarse code %0d", coarse_code, core.code[7:3]));
-    if (fine_th !== 7'((8'd1 << core.code[2:0]) - 8'd1))
-      fail($sformatf("fine_th %b against fine code %0d", fine_th, core.code[2:0]));
+    else if (coarse_code != int'(core.coarse_now))
+      fail($sformatf("sel exits at %0d against coarse code %0d", coarse_code, core.coarse_now));
+    if (fine_code > 16)
+      fail($sformatf("fine code %0d above 16", fine_code));
+    else if (fine_th !== 16'((17'd1 << fine_code) - 17'd1))
+      fail($sformatf("fine_th %b against fine code %0d", fine_th, fine_code));
+    if (trim !== core.trim_now)
+      fail($sformatf("trim %b against trim code %0d", trim, core.trim_now));
     if (acquiring && (coarse_code < 2 || coarse_code > 29))
       fail($sformatf("coarse code %0d outside 2 to 29 during acquisition", coarse_code));
   end
+
+  // Pass the edges of a carry after ready
+  // sel and fine_th take effect on different edges, so a carry can give one edge a coarse
+  // step off. The three edges after each carry are not held to the phase, and those that
+  // miss it are counted as mixed edges.
+  always @(sel)
+    if (watching && coarse_of(sel) != watched_coarse) begin
+      watched_coarse = coarse_of(sel);
+      carry_edges    = 3;
+    end
 
   // Flag a fine line asked for a negative delay
   always @(posedge negative_delay)
@@ -370,15 +384,21 @@ module dll_model (
       end
       dqs_rises++;
 
-      // Hold the phase within one fine step of the balance while locked.
+      // Hold the phase within one fine step of the balance from ready on.
       // The 10 fs margin covers the rounding of each block delay to the time step.
       balance_ps = params.d1_ps + params.d2_ps + forward_drift_ps + params.sref_ps
                    + params.detector_offset_ps - params.replica_ps - replica_drift_ps;
       tolerance_ps = params.fine_step_ps[trim] + 0.01;
       if (watching && (phase_error_ps - balance_ps > tolerance_ps
-                       || balance_ps - phase_error_ps > tolerance_ps))
-        fail($sformatf("locked edge at %0.2f ps against the balance at %0.2f ps", phase_error_ps,
-                       balance_ps));
+                       || balance_ps - phase_error_ps > tolerance_ps)) begin
+        if (carry_edges > 0)
+          mixed_edges++;
+        else
+          fail($sformatf("ready edge at %0.2f ps against the balance at %0.2f ps",
+                         phase_error_ps, balance_ps));
+      end
+      if (carry_edges > 0)
+        carry_edges--;
     end
 
   // Power up in reset. rst_n starts unknown so that its fall resets the controller.
@@ -393,6 +413,9 @@ module dll_model (
     acquiring      = 1'b0;
     watching       = 1'b0;
     code           = 0;
+    watched_coarse = 0;
+    carry_edges    = 0;
+    mixed_edges    = 0;
     phase_error_ps = 0.0;
     dqs_rises      = 0;
     edge_cycle     = 0;

@@ -9,7 +9,9 @@ module dll_step_tb;
   logic       lock;
   /* verilator lint_off UNUSEDSIGNAL */
   logic       lock_lost;
+  logic       cal_done;
   logic       cal_fail;
+  logic       ready;
   logic [2:0] trim;
   /* verilator lint_on UNUSEDSIGNAL */
   int         code;
@@ -23,13 +25,14 @@ module dll_step_tb;
   string params_path;
   real   period_ps;
   int    preset_code;
+  int    preset_trim;
   int    cycles;
   int    reset_cycles;
   int    update_cycle;
 
-  // Preset the controller as reset releases
+  // Preset the controller as reset releases, calibrated at the given trim
   always @(posedge model.rst_n)
-    `DLL_CTRL_PRESET_TRACK(model.core, preset_code / 8, preset_code % 8)
+    `DLL_CTRL_PRESET_TRACK(model.core, preset_code / 8, preset_code % 8, preset_trim, 1'b1)
 
   // Report every dqs_out edge, update and the rise of lock
   always @(dqs_rises)
@@ -49,8 +52,10 @@ module dll_step_tb;
         || !$value$plusargs("preset_code=%d", preset_code) || !$value$plusargs("cycles=%d", cycles)
         || !$value$plusargs("reset_cycles=%d", reset_cycles))
       $fatal(1, "dll_step_tb: needs +params, +period_ps, +preset_code, +cycles and +reset_cycles");
-    if (preset_code < 0 || preset_code > 255)
-      $fatal(1, "dll_step_tb: preset code %0d out of range", preset_code);
+    if (!$value$plusargs("preset_trim=%d", preset_trim))
+      preset_trim = 4;
+    if (preset_code < 0 || preset_code > 255 || preset_trim < 0 || preset_trim > 7)
+      $fatal(1, "dll_step_tb: preset code %0d trim %0d out of range", preset_code, preset_trim);
 
     // Hold reset from the first pad crossing, cycle 0, to crossing reset_cycles
     model.load_params(params_path);

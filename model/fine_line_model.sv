@@ -3,12 +3,12 @@
 `timescale 1ps/1fs
 
 module fine_line_model (
-  input  int         in_edge,
-  input  logic [6:0] fine_th,
-  input  logic [2:0] trim,
-  input  real        fixed_ps,
-  output int         out_edge,
-  output logic       negative_delay
+  input  int          in_edge,
+  input  logic [15:0] fine_th,
+  input  logic [2:0]  trim,
+  input  real         fixed_ps,
+  output int          out_edge,
+  output logic        negative_delay
 );
 
   // Unit delay and code 0 delay at each trim, loaded by the top

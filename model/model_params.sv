@@ -4,8 +4,8 @@
 
 module model_params;
 
-  localparam int KEYS     = 31;
-  localparam int REQUIRED = 28;
+  localparam int KEYS     = 30;
+  localparam int REQUIRED = 27;
 
   real d1_ps;
   real line_entry_ps;
@@ -20,7 +20,6 @@ module model_params;
   real detector_offset_ps;
   real meas_element_ps;
   real meas_offset_ps;
-  real cal_offset_ps;
   string corner = "";
   bit  loaded = 1'b0;
 
@@ -45,10 +44,9 @@ module model_params;
       24:      return "detector_offset_ps";
       25:      return "meas_element_ps";
       26:      return "meas_offset_ps";
-      27:      return "cal_offset_ps";
-      28:      return "vdd_v";
-      29:      return "temp_c";
-      30:      return "wire";
+      27:      return "vdd_v";
+      28:      return "temp_c";
+      29:      return "wire";
       default: return "";
     endcase
   endfunction
@@ -225,7 +223,6 @@ module model_params;
     detector_offset_ps = value[24];
     meas_element_ps    = value[25];
     meas_offset_ps     = value[26];
-    cal_offset_ps      = value[27];
     check(path);
     loaded = 1'b1;
     if (!corner_seen)

@@ -219,7 +219,7 @@ module dll_ctrl (
   assign trim_now      = restoring ? kept_trim : trim_code;
   assign sel_now       = restoring ? coarse_thermometer(kept_coarse) : sel_code;
   assign fine_th_now   = restoring ? fine_thermometer({1'b0, kept_fine}) : fine_th_code;
-  assign cal_phase_now = restoring ? CAL_RELOCK : cal_phase;
+  assign cal_phase_now = cal_phase_t'(restoring ? CAL_RELOCK : cal_phase);
   assign cal_step_now  = restoring ? kept_step : cal_step;
   assign fast_now      = restoring ? 1'b0 : fast;
 
@@ -272,7 +272,6 @@ module dll_ctrl (
     logic        pair_found;
     logic [4:0]  step;
     logic [4:0]  coarse_low, coarse_high;
-    logic [10:0] moved;
     logic        blocked;
     logic        drifted;
     logic        timed_out;
@@ -314,7 +313,6 @@ module dll_ctrl (
       step               = 5'd1;
       coarse_low         = lock ? COARSE_MIN : ACQUIRE_MIN;
       coarse_high        = lock ? COARSE_MAX : ACQUIRE_MAX;
-      moved              = '0;
       blocked            = 1'b0;
       drifted            = 1'b0;
       timed_out          = 1'b0;
@@ -489,18 +487,19 @@ module dll_ctrl (
         end
 
         // Move the fine code, carrying only past its ends
-        if (move) begin
-          moved       = fine_move(coarse_now, fine_now, assumed_late, step, coarse_low, coarse_high);
-          blocked     = moved[10];
-          coarse_next = moved[9:5];
-          fine_next   = moved[4:0];
-        end
+        if (move)
+          {blocked, coarse_next, fine_next} = fine_move(coarse_now, fine_now, assumed_late, step,
+                                                        coarse_low, coarse_high);
 
         // Count filtered moves in one direction
+        // A trim change moves the lock point by up to a few codes, so the moves that follow
+        // one in the calibration are not taken for drift.
         if (lock && move) begin
           if ((drift_count != 3'd0) && (assumed_late == drift_late)) begin
-            drift_count_next = drift_count + 3'd1;
-            drifted          = (drift_count_next == DRIFT_MOVES);
+            if (drift_count != DRIFT_MOVES)
+              drift_count_next = drift_count + 3'd1;
+            drifted = (drift_count_next == DRIFT_MOVES) && (cal_phase_now != CAL_FOLLOW)
+                      && (cal_phase_now != CAL_CENTRE);
           end else begin
             turned           = (drift_count != 3'd0);
             drift_late_next  = assumed_late;
@@ -524,7 +523,7 @@ module dll_ctrl (
 
         if (pair_found) begin
           kept_coarse_next = coarse_next;
-          kept_fine_next   = assumed_late ? fine_next[3:0] : 4'(fine_next - 5'd1);
+          kept_fine_next   = 4'(assumed_late ? fine_next : fine_next - 5'd1);
           kept_trim_next   = trim_now;
           kept_step_next   = cal_step_now;
           cal_phase_next   = CAL_START;

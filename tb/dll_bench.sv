@@ -2,6 +2,8 @@
 
 `timescale 1ps/1fs
 
+`include "dll_ctrl_preset.svh"
+
 module dll_bench;
 
   // Limits, in reference cycles
@@ -25,6 +27,9 @@ module dll_bench;
   localparam int  FILTER_WAIT_UPDATES = 12;
   localparam int  LISTED_UPDATES      = 12;
   localparam int  SEED                = 20251;
+  localparam int  CAL_CYCLES          = 1024;
+  localparam int  SLOW_DRIFT_CYCLES   = 480;
+  localparam int  COMPARISONS         = 8;
 
   // Frequencies of the specification's range
   localparam real PERIOD_3G2 = 1.0e12 / 3.2e9;
@@ -34,13 +39,20 @@ module dll_bench;
   // A pad period whose lock point at N = 1 lies past the line's end
   localparam real PERIOD_BEYOND = 700.0;
 
-  // Total codes during acquisition, coarse 2 to 29
+  // Total codes during acquisition, coarse 2 fine 0 to coarse 29 fine 16
   localparam int CODE_LOW  = 16;
-  localparam int CODE_HIGH = 239;
+  localparam int CODE_HIGH = 248;
+
+  // Comparison outcomes
+  localparam int SHORT  = 0;
+  localparam int LONG   = 1;
+  localparam int WITHIN = 2;
 
   logic       lock;
   logic       lock_lost;
+  logic       cal_done;
   logic       cal_fail;
+  logic       ready;
   logic [2:0] trim;
   int         code;
   real        phase_error_ps;
@@ -53,6 +65,7 @@ module dll_bench;
   dll_model model (.*);
 
   string params_path;
+  string ff_params_path;
   int    seed;
   bit    trace;
   real   period;
@@ -93,6 +106,18 @@ module dll_bench;
 
   // Fine steps of the parameter file, put back after a calibration case
   real saved_step_ps [8];
+
+  // Comparisons read by the calibration since the last reset release
+  int   comparisons;
+  int   compare_trim [COMPARISONS];
+  bit   compare_above [COMPARISONS];
+  int   compare_outcome [COMPARISONS];
+  real  ready_ps;
+
+  // Preset of the next reset release, coarse and fine, or none
+  bit   preset_armed;
+  int   preset_coarse;
+  int   preset_fine;
 
   // Draw a fraction of a period from the fixed seed
   function automatic real fraction();
@@ -150,23 +175,134 @@ module dll_bench;
            - model.replica_drift_ps;
   endfunction
 
-  // Answer of the trim search on the present fine steps
-  function automatic bit span_short(input int trim_code);
-    return 8.0 * model.params.fine_step_ps[trim_code]
-           < model.params.coarse_step_ps + model.params.cal_offset_ps;
+  // Excess of the coarse step over eight fine steps at a trim
+  function automatic real excess_ps(input int trim_code);
+    return model.params.coarse_step_ps - 8.0 * model.params.fine_step_ps[trim_code];
   endfunction
 
+  // Outcomes a comparison at a trim can give, one bit each
+  // With the reference a fraction r of a fine step S above the lower code of the pair, the
+  // span reads short for an excess above rS, long below (r - 1)S and within between, so
+  // which one comes depends on r unless the excess is a whole step or more either way.
+  function automatic int possible_outcomes(input int trim_code);
+    real excess;
+    real step;
+    excess = excess_ps(trim_code);
+    step   = model.params.fine_step_ps[trim_code];
+    possible_outcomes = 0;
+    if (excess > -0.01)
+      possible_outcomes = possible_outcomes | (1 << SHORT);
+    if (excess < 0.01)
+      possible_outcomes = possible_outcomes | (1 << LONG);
+    if (excess > -step - 0.01 && excess < step + 0.01)
+      possible_outcomes = possible_outcomes | (1 << WITHIN);
+  endfunction
+
+  // Outcome at a trim with the reference halfway between the pair
+  function automatic int middle_outcome(input int trim_code);
+    if (excess_ps(trim_code) > 0.5 * model.params.fine_step_ps[trim_code])
+      return SHORT;
+    if (excess_ps(trim_code) < -0.5 * model.params.fine_step_ps[trim_code])
+      return LONG;
+    return WITHIN;
+  endfunction
+
+  // Step the trim search as the controller does, from trim code and step, for one outcome
+  task automatic search_step(inout int trim_code, inout int step, inout bit failed,
+                             output bit over, input int outcome);
+    over = 1'b1;
+    if (outcome != WITHIN)
+      case (step)
+        0: begin
+          trim_code = trim_code + (outcome == SHORT ? -2 : 2);
+          step      = 1;
+          over      = 1'b0;
+        end
+        1: begin
+          trim_code = trim_code + (outcome == SHORT ? -1 : 1);
+          step      = 2;
+          over      = 1'b0;
+        end
+        2: begin
+          if (outcome == SHORT && trim_code == 1) begin
+            step = 3;
+            over = 1'b0;
+          end
+          if (outcome == SHORT)
+            trim_code = trim_code - 1;
+          if (outcome == LONG && trim_code == 7)
+            failed = 1'b1;
+        end
+        default:
+          if (outcome == SHORT)
+            failed = 1'b1;
+      endcase
+  endtask
+
+  // Whether some run of possible outcomes ends the search on a trim and cal_fail
+  function automatic bit search_can_end(input int end_trim, input logic end_fail);
+    int combination;
+    int trim_code;
+    int step;
+    int outcome;
+    bit failed;
+    bit over;
+    bit valid;
+    bit found;
+    found = 1'b0;
+    for (int c = 0; c < 81; c++) begin
+      combination = c;
+      trim_code   = 4;
+      step        = 0;
+      failed      = 1'b0;
+      over        = 1'b0;
+      valid       = 1'b1;
+      for (int n = 0; n < 4; n++)
+        if (!over) begin
+          outcome     = combination % 3;
+          combination = combination / 3;
+          if (((possible_outcomes(trim_code) >> outcome) & 1) == 0)
+            valid = 1'b0;
+          search_step(trim_code, step, failed, over, outcome);
+        end
+      if (valid && trim_code == end_trim && failed == end_fail)
+        found = 1'b1;
+    end
+    return found;
+  endfunction
+
+  // Trim of the search with the reference halfway between the pair
   function automatic int expected_trim();
-    int answer;
-    answer = 0;
-    for (int t = 0; t < 8; t++)
-      if (!span_short(t))
-        answer = t;
-    return answer;
+    int trim_code;
+    int step;
+    bit failed;
+    bit over;
+    trim_code = 4;
+    step      = 0;
+    failed    = 1'b0;
+    over      = 1'b0;
+    for (int n = 0; n < 4; n++)
+      if (!over)
+        search_step(trim_code, step, failed, over, middle_outcome(trim_code));
+    return trim_code;
   endfunction
 
-  function automatic bit expected_cal_fail();
-    return span_short(0) || !span_short(7);
+  function automatic string outcome_name(input int outcome);
+    if (outcome == SHORT)
+      return "short";
+    if (outcome == LONG)
+      return "long";
+    return "within";
+  endfunction
+
+  // Comparisons of the last calibration, as text
+  function automatic string comparison_list();
+    string text;
+    text = "";
+    for (int i = 0; i < comparisons && i < COMPARISONS; i++)
+      text = {text, $sformatf(" %s at trim %0d from %s", outcome_name(compare_outcome[i]),
+                              compare_trim[i], compare_above[i] ? "above" : "below")};
+    return text;
   endfunction
 
   function automatic string ghz(input real period_ps);
@@ -260,13 +396,43 @@ module dll_bench;
         first_track = updates;
     end
 
+  // Record each comparison as the update at its second point reads it
+  always @(posedge model.ck_div)
+    if (model.rst_n === 1'b1 && model.hold !== 1'b1 && model.core.lock === 1'b1
+        && model.core.cal_phase_now == model.core.CAL_SECOND) begin
+      if (comparisons < COMPARISONS) begin
+        compare_trim[comparisons]  = int'(model.core.trim_now);
+        compare_above[comparisons] = model.core.from_above;
+        if (model.core.from_above ? (model.core.first_late && model.core.late)
+                                  : (!model.core.first_late && !model.core.late))
+          compare_outcome[comparisons] = SHORT;
+        else if (model.core.from_above ? (!model.core.first_late && !model.core.late)
+                                       : (model.core.first_late && model.core.late))
+          compare_outcome[comparisons] = LONG;
+        else
+          compare_outcome[comparisons] = WITHIN;
+      end
+      comparisons++;
+    end
+
+  // Preset the controller as reset releases, uncalibrated at trim 4
+  always @(posedge model.rst_n)
+    if (preset_armed) begin
+      `DLL_CTRL_PRESET_TRACK(model.core, preset_coarse, preset_fine, 4, 1'b0)
+      preset_armed = 1'b0;
+    end
+
+  always @(posedge ready)
+    ready_ps = $realtime;
+
   always @(negedge model.ck_div)
     if (model.rst_n === 1'b1) begin
       if (updates < MAX_UPDATES)
         code_after[updates] = code;
       if (trace)
-        $display("  update %0d cycle %0d: read %s, code %0d trim %0d lock %b lock_lost %b",
-                 updates, ref_cycles, sense(read_late[updates]), code, trim, lock, lock_lost);
+        $display("  update %0d cycle %0d: read %s, code %0d (%0d,%0d) trim %0d lock %b %s %b",
+                 updates, ref_cycles, sense(read_late[updates]), code, model.core.coarse_now,
+                 model.core.fine_now, trim, lock, model.core.cal_phase.name(), lock_lost);
       updates++;
     end
 
@@ -344,11 +510,13 @@ module dll_bench;
     #(fraction() * period);
 
     updates      = 0;
+    comparisons  = 0;
     first_track  = -1;
     lock_update  = -1;
     acquire_low  = code;
     acquire_high = code;
     lock_ps      = -1.0;
+    ready_ps     = -1.0;
     lost_ps      = -1.0;
     release_ps   = $realtime;
     model.set_rst_n(1'b1);
@@ -366,6 +534,18 @@ module dll_bench;
     cycles = (lock === 1'b1) ? cycles_since(from_ps, lock_ps) : -1;
   endtask
 
+  // Wait for ready, at most cap reference cycles, and count the cycles from lock
+  task automatic wait_ready(input int cap, output int cycles);
+    int waited;
+    waited = 0;
+    while (ready !== 1'b1 && waited < cap) begin
+      @(ref_cycles or posedge ready);
+      if (ready !== 1'b1)
+        waited++;
+    end
+    cycles = (ready === 1'b1 && lock_ps >= 0.0) ? cycles_since(lock_ps, ready_ps) : -1;
+  endtask
+
   task automatic wait_updates(input int count);
     repeat (count)
       @(negedge model.ck_div);
@@ -381,7 +561,7 @@ module dll_bench;
     holding        = 1'b1;
     repeat (cycles) begin
       @(ref_cycles);
-      if (lock !== 1'b1 || lock_lost !== lost)
+      if (lock !== 1'b1 || ready !== 1'b1 || lock_lost !== lost)
         held = 1'b0;
       if (code < held_low)
         held_low = code;
@@ -397,7 +577,7 @@ module dll_bench;
   task automatic check_hold(input logic lost);
     bit held;
     hold_lock(HOLD_CYCLES, lost, held);
-    check(held, $sformatf("lock %b lock_lost %b while held", lock, lock_lost));
+    check(held, $sformatf("lock %b ready %b lock_lost %b while held", lock, ready, lock_lost));
     check(held_high - held_low <= 1, $sformatf("held codes %0d to %0d", held_low, held_high));
     check(held_edges > 0, "no dqs_out edge while held");
     check(worst_error_ps <= model.params.fine_step_ps[trim] + 0.01,
@@ -414,9 +594,29 @@ module dll_bench;
           $sformatf("acquisition codes %0d to %0d", acquire_low, acquire_high));
   endtask
 
+  // Check the end of the trim search against the outcomes the fine steps allow
+  task automatic check_search();
+    check(search_can_end(trim, cal_fail), $sformatf("trim %0d cal_fail %b not an end of the search",
+                                                    trim, cal_fail));
+    check(comparisons >= 1 && comparisons <= 4, $sformatf("%0d comparisons", comparisons));
+    for (int i = 0; i < comparisons && i < COMPARISONS; i++)
+      check(((possible_outcomes(compare_trim[i]) >> compare_outcome[i]) & 1) == 1,
+            $sformatf("comparison %0d read %s at trim %0d", i + 1,
+                      outcome_name(compare_outcome[i]), compare_trim[i]));
+  endtask
+
+  // Wait for ready after lock and check the calibration
+  task automatic calibrate(output int cal_cycles);
+    wait_ready(CAL_CYCLES, cal_cycles);
+    check(cal_cycles >= 0, "no ready after lock");
+    check(cal_done === 1'b1, "cal_done low");
+    check_search();
+  endtask
+
   // Start in either mode, lock and hold
   task automatic mode_case(input bit fallback, input real period_ps);
     int    cycles;
+    int    cal_cycles;
     int    limit;
     int    count;
     int    load;
@@ -449,13 +649,14 @@ module dll_bench;
 
     check_acquisition();
     check(cycles >= 0 && cycles <= limit, lock_text(cycles));
-    check(trim == expected_trim() && cal_fail == expected_cal_fail(),
-          $sformatf("trim %0d cal_fail %b", trim, cal_fail));
+    cal_cycles = -1;
     if (cycles >= 0)
+      calibrate(cal_cycles);
+    if (cal_cycles >= 0)
       check_hold(1'b0);
-    end_case($sformatf("%s, balance %0.2f, %s (limit %0d), trim %0d, %s", figures,
-                       balance_code(period_ps, trim), lock_text(cycles), limit, trim,
-                       hold_figures()));
+    end_case($sformatf("%s, balance %0.2f, %s (limit %0d), ready %0d cycles later, trim %0d, %s",
+                       figures, balance_code(period_ps, trim), lock_text(cycles), limit,
+                       cal_cycles, trim, hold_figures()));
   endtask
 
   // Check that the mode cases met both first decisions in each mode
@@ -475,6 +676,7 @@ module dll_bench;
     int  count;
     int  load;
     int  cycles;
+    int  cal_cycles;
     real balance;
     real period_ps;
     real distance;
@@ -509,7 +711,10 @@ module dll_bench;
     check(code_after[1] == load, $sformatf("loaded %0d", code_after[1]));
     check_acquisition();
     check(cycles >= 0 && cycles <= MCD_LOCK_LIMIT, lock_text(cycles));
+    cal_cycles = -1;
     if (cycles >= 0)
+      calibrate(cal_cycles);
+    if (cal_cycles >= 0)
       check_hold(1'b0);
     end_case($sformatf("%s, count forced to %0d, load %0d, balance %0.2f, first decision %s, %s",
                        ghz(period_ps), count, load, balance_code(period_ps, trim),
@@ -518,12 +723,14 @@ module dll_bench;
                                  hold_figures())));
   endtask
 
-  // Lock in measure-controlled mode and hold for half a hold
+  // Lock in measure-controlled mode, calibrate and hold for half a hold
   task automatic lock_first(input real period_ps, output bit locked);
     int cycles;
     bit held;
     start(period_ps, 1'b0);
     wait_lock(release_ps, CAP_CYCLES, cycles);
+    if (cycles >= 0)
+      wait_ready(CAL_CYCLES, cycles);
     locked = (cycles >= 0);
     if (locked) begin
       hold_lock(HOLD_CYCLES / 2, 1'b0, held);
@@ -541,7 +748,7 @@ module dll_bench;
     real first_ps;
 
     begin_case($sformatf("clock stop at ref phase %0d, %s", stop_phase, ghz(period_ps)));
-    if (lock !== 1'b1 || lock_lost !== 1'b0 || period != period_ps) begin
+    if (ready !== 1'b1 || lock_lost !== 1'b0 || period != period_ps) begin
       lock_first(period_ps, locked);
       check(locked, "no lock before the stop");
     end
@@ -570,6 +777,7 @@ module dll_bench;
     check(code == held_code && trim == held_trim,
           $sformatf("code %0d trim %0d after the stop", code, trim));
     check(lock === 1'b0, "lock set during the stop");
+    check(cal_done === 1'b1, "cal_done dropped by the stop");
 
     // Restart and count from the first pad crossing
     first_update = updates;
@@ -578,6 +786,7 @@ module dll_bench;
     #(fraction() * period);
     model.set_ck_stop(1'b0);
     wait_lock(first_ps, CAP_CYCLES, cycles);
+    check(ready === 1'b1 && trim == held_trim, "ready not back with lock at the kept trim");
     check(updates > first_update && model.core.meas_arm === 1'b0
           && code_after[first_update] - held_code <= 1 && held_code - code_after[first_update] <= 1,
           $sformatf("code %0d at the first update, held %0d", code_after[first_update],
@@ -594,8 +803,10 @@ module dll_bench;
   // Set the fine step of every trim, then lock and check the trim search
   // Trim 0 takes its own step, and the steps from trim 1 up fall by a fixed decrement.
   task automatic calibration_case(input string name, input real step_t0_ps,
-                                  input real step_t1_ps, input real decrement_ps);
+                                  input real step_t1_ps, input real decrement_ps,
+                                  input int answer, input bit fails);
     int  cycles;
+    int  cal_cycles;
     real steps [8];
 
     begin_case(name);
@@ -606,20 +817,23 @@ module dll_bench;
       model.set_fine_step(t, steps[t]);
     start(PERIOD_4G8, 1'b0);
     wait_lock(release_ps, CAP_CYCLES, cycles);
-
-    check(trim == expected_trim(), $sformatf("trim %0d, expected %0d", trim, expected_trim()));
-    check(cal_fail == expected_cal_fail(),
-          $sformatf("cal_fail %b, expected %b", cal_fail, expected_cal_fail()));
     check_acquisition();
     check(cycles >= 0 && cycles <= MCD_LOCK_LIMIT, lock_text(cycles));
+    cal_cycles = -1;
     if (cycles >= 0)
+      calibrate(cal_cycles);
+    check(trim == answer && cal_fail == fails,
+          $sformatf("trim %0d cal_fail %b, expected %0d and %b", trim, cal_fail, answer, fails));
+    if (cal_cycles >= 0)
       check_hold(1'b0);
-    check(trim == expected_trim(), "trim moved after the search");
+    check(trim == answer, "trim moved after the search");
     end_case($sformatf("span %0.2f of a coarse step at trim 0 and %0.2f at trim 7, %s",
                        8.0 * steps[0] / model.params.coarse_step_ps,
                        8.0 * steps[7] / model.params.coarse_step_ps,
-                       $sformatf("trim %0d cal_fail %b, %s (limit %0d), %s", trim, cal_fail,
-                                 lock_text(cycles), MCD_LOCK_LIMIT, hold_figures())));
+                       $sformatf("trim %0d cal_fail %b after%s, %s (limit %0d), ready %0d %s",
+                                 trim, cal_fail, comparison_list(), lock_text(cycles),
+                                 MCD_LOCK_LIMIT, cal_cycles,
+                                 $sformatf("cycles later, %s", hold_figures()))));
     for (int t = 0; t < 8; t++)
       model.set_fine_step(t, saved_step_ps[t]);
   endtask
@@ -631,6 +845,7 @@ module dll_bench;
     int  count;
     int  load;
     int  from_code;
+    int  cal_cycles;
     real balance;
 
     begin_case($sformatf("reset from lock, %s to %s", ghz(from_ps), ghz(to_ps)));
@@ -650,7 +865,10 @@ module dll_bench;
           $sformatf("load %0d more than a coarse step from the balance", load));
     check_acquisition();
     check(cycles >= 0 && cycles <= MCD_LOCK_LIMIT, lock_text(cycles));
+    cal_cycles = -1;
     if (cycles >= 0)
+      calibrate(cal_cycles);
+    if (cal_cycles >= 0)
       check_hold(1'b0);
     end_case($sformatf("locked at %0d, measured again: count %0d, load %0d, balance %0.2f, %s",
                        from_code, count, load, balance,
@@ -685,6 +903,7 @@ module dll_bench;
   task automatic window_case(input real window_ps, input real near_ps, input bit extra_stage);
     int    balance;
     int    cycles;
+    int    cal_cycles;
     real   period_ps;
     string listed;
 
@@ -709,8 +928,10 @@ module dll_bench;
     check(cycles >= 0 && cycles <= MCD_LOCK_LIMIT, lock_text(cycles));
     check(lock_lost === 1'b0, "lock_lost set");
     if (cycles >= 0) begin
-      check_hold(1'b0);
       listed = {"decisions to lock", decision_list(lock_update)};
+      calibrate(cal_cycles);
+      if (cal_cycles >= 0)
+        check_hold(1'b0);
     end else begin
       listed = {"last decisions", decision_list(updates - 1)};
     end
@@ -919,17 +1140,379 @@ module dll_bench;
     end
   endtask
 
+  // Set every trim's fine step from the step at trim 4, 0.15 ps longer a trim code down
+  task automatic set_steps(input real step_t4_ps);
+    for (int t = 0; t < 8; t++)
+      model.set_fine_step(t, step_t4_ps + 0.15 * real'(4 - t));
+  endtask
+
+  task automatic restore_steps();
+    for (int t = 0; t < 8; t++)
+      model.set_fine_step(t, saved_step_ps[t]);
+  endtask
+
+  // Pad period that puts the balance at a fractional fine code of one coarse element, N = 1
+  function automatic real period_at(input int coarse_code, input real fine_code,
+                                    input int trim_code);
+    return model.params.line_entry_ps + real'(coarse_code - 2) * model.params.coarse_step_ps
+           + model.params.fine_zero_ps[trim_code] + fine_code * model.params.fine_step_ps[trim_code]
+           - model.params.sref_ps - model.params.detector_offset_ps + model.params.replica_ps
+           + model.replica_drift_ps;
+  endfunction
+
+  // Start in measure-controlled mode with a forced count, the balance at a fractional fine
+  // code of coarse 9 at trim 4
+  task automatic forced_start(input int count, input real fine_code, output real period_ps);
+    period_ps = period_at(9, fine_code, 4);
+    model.set_meas_count(count);
+    start(period_ps, 1'b0);
+  endtask
+
+  // Lock, calibrate and hold, and return the kept lock point at the first lock
+  task automatic lock_calibrate(output int cycles, output int cal_cycles, output int kept_coarse,
+                                output int kept_fine);
+    wait_lock(release_ps, CAP_CYCLES, cycles);
+    model.set_meas_count(-1);
+    @(negedge model.ck_div);
+    kept_coarse = int'(model.core.kept_coarse);
+    kept_fine   = int'(model.core.kept_fine);
+    cal_cycles  = -1;
+    if (cycles >= 0)
+      calibrate(cal_cycles);
+    if (cal_cycles >= 0)
+      check_hold(1'b0);
+  endtask
+
+  // Give the first comparison one outcome from above or below the lock point
+  // The lock point is the pair 10/11 or 5/6 on coarse 9, and the fine step at trim 4 makes
+  // eight steps 15% short, 15% long or equal to the coarse step.
+  task automatic comparison_case(input bit above, input int outcome);
+    int  cycles;
+    int  cal_cycles;
+    int  kept_coarse;
+    int  kept_fine;
+    real period_ps;
+    real ratio;
+
+    begin_case($sformatf("comparison %s from %s", outcome_name(outcome),
+                         above ? "k + 1" : "k - 1"));
+    ratio = (outcome == SHORT) ? 0.85 : (outcome == LONG) ? 1.15 : 1.0;
+    set_steps(ratio * model.params.coarse_step_ps / 8.0);
+    forced_start(7, above ? 10.5 : 5.5, period_ps);
+    lock_calibrate(cycles, cal_cycles, kept_coarse, kept_fine);
+    check(cycles >= 0, lock_text(cycles));
+    check(kept_coarse == 9 && kept_fine == (above ? 10 : 5),
+          $sformatf("lock point (%0d, %0d)", kept_coarse, kept_fine));
+    check(comparisons >= 1 && compare_above[0] == above && compare_outcome[0] == outcome,
+          $sformatf("first comparison%s", comparison_list()));
+    end_case($sformatf("%s, lock point (%0d, %0d), %s, comparisons%s, trim %0d cal_fail %b, %s",
+                       ghz(period_ps), kept_coarse, kept_fine, lock_text(cycles),
+                       comparison_list(), trim, cal_fail,
+                       $sformatf("ready %0d cycles after lock, %s", cal_cycles,
+                                 hold_figures())));
+    restore_steps();
+  endtask
+
+  // Lock on a pair at a fine code of one coarse element and calibrate from it
+  // A count of 7 loads (9, 4). A count of 8 loads (10, 4), from which the walk carries down to
+  // the pair 7/8 on coarse 9. A preset at (8, 13) walks up two codes an update and carries to
+  // (9, 9), from which it comes down to the same pair.
+  task automatic lock_point_case(input string name, input int count, input int from_fine,
+                                 input real balance_fine, input int want_coarse,
+                                 input int want_fine);
+    int  cycles;
+    int  cal_cycles;
+    int  kept_coarse;
+    int  kept_fine;
+    int  lowest_coarse;
+    int  highest_coarse;
+    real period_ps;
+
+    begin_case(name);
+    if (count < 0) begin
+      preset_coarse = 8;
+      preset_fine   = from_fine;
+      preset_armed  = 1'b1;
+      period_ps     = period_at(9, balance_fine, 4);
+      start(period_ps, 1'b0);
+    end else begin
+      forced_start(count, balance_fine, period_ps);
+    end
+    lowest_coarse  = 31;
+    highest_coarse = 0;
+    while (lock !== 1'b1 && updates < 64) begin
+      @(negedge model.ck_div);
+      if (int'(model.core.coarse_now) < lowest_coarse)
+        lowest_coarse = int'(model.core.coarse_now);
+      if (int'(model.core.coarse_now) > highest_coarse)
+        highest_coarse = int'(model.core.coarse_now);
+    end
+    lock_calibrate(cycles, cal_cycles, kept_coarse, kept_fine);
+    check(cycles >= 0, lock_text(cycles));
+    check(kept_coarse == want_coarse && kept_fine == want_fine,
+          $sformatf("lock point (%0d, %0d), expected (%0d, %0d)", kept_coarse, kept_fine,
+                    want_coarse, want_fine));
+    check(comparisons >= 1 && compare_above[0] == (want_fine >= 8),
+          $sformatf("first comparison from %s", compare_above[0] ? "above" : "below"));
+    check(int'(model.core.fine_now) >= 4 && int'(model.core.fine_now) <= 12,
+          $sformatf("fine %0d after ready", model.core.fine_now));
+    end_case($sformatf("%s, coarse %0d to %0d before lock, lock point (%0d, %0d), %s, %s",
+                       ghz(period_ps), lowest_coarse, highest_coarse, kept_coarse, kept_fine,
+                       lock_text(cycles), $sformatf("comparisons%s, trim %0d, ready %0d cycles %s",
+                                                    comparison_list(), trim, cal_cycles,
+                                                    $sformatf("after lock, on (%0d, %0d), %s",
+                                                              model.core.coarse_now,
+                                                              model.core.fine_now,
+                                                              hold_figures()))));
+  endtask
+
+  // Stop the clock when the calibration enters one of its phases, and relock
+  // The fine steps make the span 15% short at trim 4, so the search visits trim 4 and 2 and
+  // has a phase in which the loop follows the trim change. ck_stop rises as the phase begins
+  // and the pad clock runs exactly STOP_CYCLES reference cycles more.
+  task automatic calibration_stop_case(input int stop_phase, input string phase_name);
+    int  cycles;
+    int  cal_cycles;
+    int  kept_code;
+    int  kept_trim;
+    int  stopped_code;
+    int  first_code;
+    int  waited;
+    real period_ps;
+    real first_ps;
+
+    begin_case($sformatf("clock stop in calibration, %s", phase_name));
+    set_steps(0.85 * model.params.coarse_step_ps / 8.0);
+    forced_start(7, 13.5, period_ps);
+    wait_lock(release_ps, CAP_CYCLES, cycles);
+    model.set_meas_count(-1);
+    check(cycles >= 0, lock_text(cycles));
+
+    // Wait for the phase, seen after an update
+    waited = 0;
+    while (int'(model.core.cal_phase) != stop_phase && waited < 96) begin
+      @(negedge model.ck_div);
+      waited++;
+    end
+    check(int'(model.core.cal_phase) == stop_phase, {"never reached ", phase_name});
+
+    model.set_ck_stop(1'b1);
+    repeat (STOP_CYCLES)
+      @(posedge model.ref_clk);
+    model.stop_clock();
+    #(STOP_PS + fraction() * period);
+    kept_code    = 8 * int'(model.core.kept_coarse) + int'(model.core.kept_fine);
+    kept_trim    = int'(model.core.kept_trim);
+    stopped_code = code;
+    check(model.hold === 1'b1 && lock === 1'b0, "hold low or lock set during the stop");
+    check(code == kept_code && trim == kept_trim,
+          $sformatf("line at code %0d trim %0d during the stop, lock point %0d trim %0d",
+                    code, trim, kept_code, kept_trim));
+    check(model.core.coarse_now == model.core.kept_coarse
+          && model.core.fine_now == 5'(model.core.kept_fine),
+          "line codes not in the form of the lock point");
+
+    first_ps = $realtime;
+    model.start_clock();
+    #(fraction() * period);
+    model.set_ck_stop(1'b0);
+    wait (updates > 0 && model.hold === 1'b0);
+    wait_lock(first_ps, CAP_CYCLES, cycles);
+    first_code = code_after[updates - 1];
+    check(cycles >= 0 && cycles <= RELOCK_LIMIT, {"re", lock_text(cycles)});
+    check(lock_lost === 1'b0, "lock_lost set");
+    calibrate(cal_cycles);
+    if (cal_cycles >= 0)
+      check_hold(1'b0);
+    end_case($sformatf("line at %0d trim %0d in the stop (lock point %0d trim %0d), re%s %s",
+                       stopped_code, kept_trim, kept_code, kept_trim, lock_text(cycles),
+                       $sformatf("(limit %0d) at %0d, comparisons%s, trim %0d, ready %0d %s",
+                                 RELOCK_LIMIT, first_code, comparison_list(), trim, cal_cycles,
+                                 $sformatf("cycles after relock, %s", hold_figures()))));
+    restore_steps();
+  endtask
+
+  // Reset during the calibration and calibrate again from the middle trim
+  task automatic calibration_reset_case();
+    int  cycles;
+    int  cal_cycles;
+    int  kept_coarse;
+    int  kept_fine;
+    int  waited;
+    int  trim_before;
+    real period_ps;
+
+    begin_case("reset during calibration");
+    set_steps(0.85 * model.params.coarse_step_ps / 8.0);
+    forced_start(7, 13.5, period_ps);
+    wait_lock(release_ps, CAP_CYCLES, cycles);
+    model.set_meas_count(-1);
+    waited = 0;
+    while (model.core.cal_phase != model.core.CAL_FOLLOW && waited < 96) begin
+      @(negedge model.ck_div);
+      waited++;
+    end
+    trim_before = trim;
+    check(model.core.cal_phase == model.core.CAL_FOLLOW && trim_before != 4,
+          "no trim change before the reset");
+    start(period_ps, 1'b0);
+    #1;
+    check(trim == 4 && cal_done === 1'b0 && cal_fail === 1'b0, "trim and status not reset");
+    lock_calibrate(cycles, cal_cycles, kept_coarse, kept_fine);
+    check(cycles >= 0 && cycles <= MCD_LOCK_LIMIT, lock_text(cycles));
+    check(comparisons >= 1 && compare_trim[0] == 4, "search did not start again at trim 4");
+    end_case($sformatf("reset at trim %0d in the search, %s (limit %0d), comparisons%s, %s",
+                       trim_before, lock_text(cycles), MCD_LOCK_LIMIT, comparison_list(),
+                       $sformatf("trim %0d, ready %0d cycles after lock, %s", trim, cal_cycles,
+                                 hold_figures())));
+    restore_steps();
+  endtask
+
+  // End the search with a residual of about one fine step, up or down
+  // Eight steps at trim 4 differ from the coarse step by 0.9 of a step, and the balance lies
+  // 0.95 or 0.05 of a step above the lock point 13, so the first comparison reads within and
+  // the search ends there. The move to the centred form (k + 1, 5) then lands a code off the
+  // balance, and ready must wait for the filter to find its pair there.
+  task automatic residual_step_case(input string corner, input int sign);
+    int  cycles;
+    int  cal_cycles;
+    int  kept_coarse;
+    int  kept_fine;
+    real period_ps;
+    real step_ps;
+
+    begin_case($sformatf("search residual %s one fine step, %s", sign > 0 ? "+" : "-", corner));
+    step_ps = model.params.coarse_step_ps / (8.0 + 0.9 * real'(sign));
+    set_steps(step_ps);
+    forced_start(7, 13.0 + (sign > 0 ? 0.95 : 0.05), period_ps);
+    lock_calibrate(cycles, cal_cycles, kept_coarse, kept_fine);
+    check(cycles >= 0, lock_text(cycles));
+    check(comparisons == 1 && compare_outcome[0] == WITHIN,
+          $sformatf("comparisons%s", comparison_list()));
+    check(kept_fine == 13 && int'(model.core.coarse_now) == kept_coarse + 1,
+          $sformatf("lock point (%0d, %0d), now on coarse %0d", kept_coarse, kept_fine,
+                    model.core.coarse_now));
+    end_case($sformatf("%s, excess %+0.2f ps of a %0.2f ps step, lock point (%0d, %0d), %s",
+                       ghz(period_ps), excess_ps(4), step_ps, kept_coarse, kept_fine,
+                       $sformatf("comparisons%s, ready %0d cycles after lock on (%0d, %0d), %s",
+                                 comparison_list(), cal_cycles, model.core.coarse_now,
+                                 model.core.fine_now, hold_figures())));
+    restore_steps();
+  endtask
+
+  // End the search on a long span at trim 3, about a fine step past the coarse step
+  // Eight steps are 1.1 steps short at trim 4 and 1.2 and 1.05 steps long at trims 2 and 3,
+  // so the search reads short, long and long and ends at trim 3 with no comparison within.
+  // The other form of the lock point then lies a code or more off the balance, and ready
+  // must wait for the filter to move there and reverse.
+  task automatic residual_long_case(input string corner);
+    int  cycles;
+    int  cal_cycles;
+    int  kept_coarse;
+    int  kept_fine;
+    int  centred_code;
+    real period_ps;
+    real excess_steps [8];
+
+    begin_case($sformatf("search ends long at trim 3, %s", corner));
+    excess_steps = '{-2.0, -1.6, -1.2, -1.05, 1.1, 1.5, 2.0, 2.5};
+    for (int t = 0; t < 8; t++)
+      model.set_fine_step(t, model.params.coarse_step_ps / (8.0 + excess_steps[t]));
+    forced_start(7, 13.5, period_ps);
+    wait_lock(release_ps, CAP_CYCLES, cycles);
+    model.set_meas_count(-1);
+    centred_code = -1;
+    while (model.core.cal_phase != model.core.CAL_CENTRE && lock === 1'b1 && updates < 256)
+      @(negedge model.ck_div);
+    centred_code = code;
+    kept_coarse  = int'(model.core.kept_coarse);
+    kept_fine    = int'(model.core.kept_fine);
+    calibrate(cal_cycles);
+    if (cal_cycles >= 0)
+      check_hold(1'b0);
+    check(trim == 3 && cal_fail === 1'b0, $sformatf("trim %0d cal_fail %b", trim, cal_fail));
+    check(comparisons == 3, $sformatf("comparisons%s", comparison_list()));
+    end_case($sformatf("%s, lock point (%0d, %0d), %s, comparisons%s, centred on code %0d, %s",
+                       ghz(period_ps), kept_coarse, kept_fine, lock_text(cycles),
+                       comparison_list(), centred_code,
+                       $sformatf("ready %0d cycles after lock on code %0d, %s", cal_cycles, code,
+                                 hold_figures())));
+    restore_steps();
+  endtask
+
+  // Drift the replica slowly after ready by a number of coarse steps, and follow it
+  // Half a coarse step either way must need no carry. More than a coarse step carries once
+  // with lock held, and the edges that the carry mixes are counted by the model.
+  task automatic slow_drift_case(input real coarse_steps);
+    bit  locked;
+    bit  steady;
+    int  ready_coarse;
+    int  lowest_coarse;
+    int  highest_coarse;
+    int  ready_code;
+    int  mixed_before;
+    int  drift_cycles;
+    real rate_ps;
+
+    begin_case($sformatf("slow drift of %+0.1f coarse step after ready", coarse_steps));
+    lock_first(PERIOD_4G8, locked);
+    check(locked, "no ready before the drift");
+    ready_coarse   = int'(model.core.coarse_now);
+    ready_code     = code;
+    lowest_coarse  = ready_coarse;
+    highest_coarse = ready_coarse;
+    mixed_before   = model.mixed_edges;
+    drift_cycles   = SLOW_DRIFT_CYCLES * ((coarse_steps > 1.0 || coarse_steps < -1.0) ? 3 : 1);
+    rate_ps        = coarse_steps * model.params.coarse_step_ps / real'(drift_cycles);
+    model.set_drift(0.0, rate_ps);
+    steady = 1'b1;
+    repeat (drift_cycles) begin
+      @(ref_cycles);
+      if (lock !== 1'b1 || ready !== 1'b1 || lock_lost !== 1'b0)
+        steady = 1'b0;
+      if (int'(model.core.coarse_now) < lowest_coarse)
+        lowest_coarse = int'(model.core.coarse_now);
+      if (int'(model.core.coarse_now) > highest_coarse)
+        highest_coarse = int'(model.core.coarse_now);
+    end
+    model.set_drift(0.0, 0.0);
+    check(steady, "lock or ready dropped during the drift");
+    if (coarse_steps > -1.0 && coarse_steps < 1.0)
+      check(lowest_coarse == ready_coarse && highest_coarse == ready_coarse,
+            $sformatf("carried to coarse %0d to %0d", lowest_coarse, highest_coarse));
+    else
+      check(lowest_coarse != highest_coarse, "no carry");
+    wait_updates(FILTER_WAIT_UPDATES);
+    check_hold(1'b0);
+    end_case($sformatf("%+0.4f ps a cycle for %0d cycles, code %0d on coarse %0d to code %0d, %s",
+                       rate_ps, drift_cycles, ready_code, ready_coarse, code,
+                       $sformatf("coarse %0d to %0d, %0d mixed edges, %s", lowest_coarse,
+                                 highest_coarse, model.mixed_edges - mixed_before,
+                                 hold_figures())));
+    model.clear_drift();
+  endtask
+
+  // Read another parameter set while the controller is held in reset
+  task automatic use_params(input string path);
+    model.set_rst_n(1'b0);
+    model.load_params(path);
+    for (int t = 0; t < 8; t++)
+      saved_step_ps[t] = model.params.fine_step_ps[t];
+  endtask
+
   initial begin
     int  residuals [6];
     real periods [3];
 
-    if (!$value$plusargs("params=%s", params_path))
-      $fatal(1, "dll_bench: needs +params=FILE");
+    if (!$value$plusargs("params=%s", params_path) || !$value$plusargs("ff_params=%s", ff_params_path))
+      $fatal(1, "dll_bench: needs +params=FILE and +ff_params=FILE");
     trace                 = $test$plusargs("trace");
     seed                  = SEED;
     cases                 = 0;
     failures              = 0;
     holding               = 1'b0;
+    preset_armed          = 1'b0;
+    comparisons           = 0;
     updates               = 0;
     first_track           = -1;
     for (int i = 0; i < 2; i++) begin
@@ -975,9 +1558,40 @@ module dll_bench;
       stop_case(PERIOD_3G2, p);
 
     $display("dll_bench: trim calibration");
-    calibration_case("calibration answer trim 0", 2.10, 2.00, 0.05);
-    calibration_case("calibration fails, span short", 2.00, 1.95, 0.05);
-    calibration_case("calibration fails, span long", 2.80, 2.70, 0.10);
+    calibration_case("calibration answer trim 0", 2.10, 1.80, 0.05, 0, 1'b0);
+    calibration_case("calibration fails, span short", 1.80, 1.75, 0.05, 0, 1'b1);
+    calibration_case("calibration fails, span long", 2.80, 2.70, 0.05, 7, 1'b1);
+
+    $display("dll_bench: comparison outcomes from both neighbours");
+    for (int outcome = SHORT; outcome <= WITHIN; outcome++) begin
+      comparison_case(1'b1, outcome);
+      comparison_case(1'b0, outcome);
+    end
+
+    $display("dll_bench: lock points at fine 0, 7, 8 and 16");
+    lock_point_case("lock point at fine 0, pair 0/1", 7, 4, 0.5, 9, 0);
+    lock_point_case("lock point at fine 16, pair 15/16", 7, 4, 15.5, 9, 15);
+    lock_point_case("lock point at fine 8, pair 8/9", 7, 4, 8.5, 9, 8);
+    lock_point_case("pair 7/8 reached by a carry down", 8, 4, 7.5, 9, 7);
+    lock_point_case("pair 7/8 reached by a carry up", -1, 13, 7.5, 9, 7);
+
+    $display("dll_bench: clock stop and reset during calibration");
+    calibration_stop_case(1, "leaving the lock point");
+    calibration_stop_case(2, "at the first comparison point");
+    calibration_stop_case(3, "at the second comparison point");
+    calibration_stop_case(4, "following the trim change");
+    calibration_stop_case(5, "on the centred form");
+    calibration_reset_case();
+
+    $display("dll_bench: search residual of one fine step");
+    residual_step_case("tt", 1);
+    residual_step_case("tt", -1);
+    residual_long_case("tt");
+    use_params(ff_params_path);
+    residual_step_case("ff", 1);
+    residual_step_case("ff", -1);
+    residual_long_case("ff");
+    use_params(params_path);
 
     $display("dll_bench: reset from lock at another frequency");
     reset_case(PERIOD_4G8, PERIOD_3G2);
@@ -994,6 +1608,9 @@ module dll_bench;
     $display("dll_bench: loss of lock");
     drift_case(0.5);
     drift_case(-0.5);
+    slow_drift_case(0.5);
+    slow_drift_case(-0.5);
+    slow_drift_case(1.5);
     pinned_case(1'b0);
     pinned_case(1'b1);
 

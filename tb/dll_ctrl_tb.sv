@@ -19,13 +19,16 @@ module dll_ctrl_tb;
   localparam real TRIM_STEP            = 0.08;
   localparam real SPAN_NOMINAL         = 1.03;
   localparam real ENTRY_LAG            = 40.0;
+  localparam int  CAL_GIVE_UP_CYCLES   = 1024;
+
+  // Comparison outcomes
+  localparam int  SHORT                = 0;
+  localparam int  LONG                 = 1;
+  localparam int  WITHIN               = 2;
 
   // ck_div first rises six falling edges of ref after div8 is released, so that with
   // stop_sync the first update comes about eight ref cycles after reset or restart.
   localparam int  DIVIDER_FIRST_FALLS  = 6;
-
-  // span_cal decides later than ck_div rises, to show that the half-update arm covers it
-  localparam int  CAL_DECISION_PS      = 150;
 
   typedef enum int {DETECT_PHASE, DETECT_PAIRS} detector_t;
 
@@ -38,16 +41,16 @@ module dll_ctrl_tb;
   logic        hold = 1'b0;
   logic        mode_fallback = 1'b0;
   logic        late = 1'b0;
-  logic        cal_late = 1'b0;
   logic [31:0] meas_q = '0;
   logic [31:0] sel;
-  logic [6:0]  fine_th;
+  logic [15:0] fine_th;
   logic [2:0]  trim;
   logic        meas_arm;
-  logic        cal_arm;
   logic        lock;
   logic        lock_lost;
+  logic        cal_done;
   logic        cal_fail;
+  logic        ready;
 
   dll_ctrl dut (.*);
 
@@ -67,14 +70,6 @@ module dll_ctrl_tb;
   bit  trace = 1'b0;
   int  passed = 0;
   int  failed = 0;
-
-  // span_cal bookkeeping
-  bit         cal_primed = 1'b0;
-  logic [2:0] cal_launch_trim = 3'd4;
-  int         cal_launches = 0;
-  time        cal_landing = 0;
-  int         cal_bad_reads = 0;
-  int         cal_arm_low_faults = 0;
 
   // Case results
   string detail;
@@ -96,8 +91,9 @@ module dll_ctrl_tb;
     return 8 * sel_coarse() + $countones(fine_th);
   endfunction
 
-  function automatic real code_delay(input int code, input logic [2:0] trim_code);
-    return 8.0 * real'(code / 8) + real'(code % 8) * span(trim_code);
+  // Delay of the present line codes, in coarse eighths
+  function automatic real line_delay();
+    return 8.0 * real'(sel_coarse()) + real'($countones(fine_th)) * span(trim);
   endfunction
 
   // Phase of fb against the nearest reference edge, positive when fb lags
@@ -111,40 +107,84 @@ module dll_ctrl_tb;
     return lag;
   endfunction
 
-  // Codes on either side of the lock point at the present trim
-  function automatic bit near_balance(input int code);
-    int below;
-    int above;
-    below = -1;
-    above = 256;
-    for (int c = 0; c < 256; c++) begin
-      if (code_delay(c, trim) < balance)
-        below = c;
-      else if (above == 256)
-        above = c;
-    end
-    return (code == below) || (code == above);
+  // Present codes within one fine step of the lock point at the present trim
+  function automatic bit near_balance();
+    real distance;
+    distance = line_delay() - balance;
+    return distance <= span(trim) + 1.0e-6 && -distance <= span(trim) + 1.0e-6;
   endfunction
 
   function automatic bit outputs_valid();
     int coarse;
     coarse = sel_coarse();
-    return (coarse < 32) && (sel === 32'hFFFF_FFFF << coarse)
-           && (fine_th === 7'((8'd1 << $countones(fine_th)) - 8'd1));
+    return (coarse < 32) && (sel === 32'hFFFF_FFFF << coarse) && ($countones(fine_th) <= 16)
+           && (fine_th === 16'((17'd1 << $countones(fine_th)) - 17'd1));
   endfunction
 
-  // Expect the highest trim whose span is not short
-  function automatic int expected_trim();
-    int answer;
-    answer = 0;
-    for (int t = 0; t < 8; t++)
-      if (span(3'(t)) >= 1.0)
-        answer = t;
-    return answer;
+  // Outcomes a comparison at a trim can give, one bit each
+  // The excess of the coarse step over eight fine steps reads short above rS, long below
+  // (r - 1)S and within between, with r the place of the lock point between its pair.
+  function automatic int possible_outcomes(input int trim_code);
+    real excess;
+    real step;
+    step   = span(3'(trim_code));
+    excess = 8.0 - 8.0 * step;
+    possible_outcomes = 0;
+    if (excess > -1.0e-6)
+      possible_outcomes = possible_outcomes | (1 << SHORT);
+    if (excess < 1.0e-6)
+      possible_outcomes = possible_outcomes | (1 << LONG);
+    if (excess > -step - 1.0e-6 && excess < step + 1.0e-6)
+      possible_outcomes = possible_outcomes | (1 << WITHIN);
   endfunction
 
-  function automatic bit expected_cal_fail();
-    return (span(3'd0) < 1.0) || (span(3'd7) >= 1.0);
+  // Whether some run of possible outcomes ends the search on a trim and cal_fail
+  function automatic bit search_can_end(input int end_trim, input logic end_fail);
+    int combination;
+    int trim_code;
+    int step;
+    int outcome;
+    bit failed;
+    bit over;
+    bit valid;
+    bit found;
+    found = 1'b0;
+    for (int c = 0; c < 81; c++) begin
+      combination = c;
+      trim_code   = 4;
+      step        = 0;
+      failed      = 1'b0;
+      over        = 1'b0;
+      valid       = 1'b1;
+      for (int n = 0; n < 4; n++)
+        if (!over) begin
+          outcome     = combination % 3;
+          combination = combination / 3;
+          if (((possible_outcomes(trim_code) >> outcome) & 1) == 0)
+            valid = 1'b0;
+          over = 1'b1;
+          if (outcome != WITHIN && step == 0) begin
+            trim_code = trim_code + (outcome == SHORT ? -2 : 2);
+            step      = 1;
+            over      = 1'b0;
+          end else if (outcome != WITHIN && step == 1) begin
+            trim_code = trim_code + (outcome == SHORT ? -1 : 1);
+            step      = 2;
+            over      = 1'b0;
+          end else if (outcome == SHORT && step == 2) begin
+            over      = (trim_code != 1);
+            step      = 3;
+            trim_code = trim_code - 1;
+          end else if (outcome == LONG && step == 2) begin
+            failed = (trim_code == 7);
+          end else if (outcome == SHORT) begin
+            failed = 1'b1;
+          end
+        end
+      if (valid && trim_code == end_trim && failed == end_fail)
+        found = 1'b1;
+    end
+    return found;
   endfunction
 
   // Run the reference clock, stopping low
@@ -204,41 +244,13 @@ module dll_ctrl_tb;
     meas_q <= ~(32'hFFFF_FFFF << measure_count);
   end
 
-  // Compare the fine span with one coarse step on each armed reference edge
-  // The first launch after power-up passes coarse elements whose selects are not yet
-  // retimed, so its decision is inverted here.
-  always @(posedge ref_clk)
-    if (cal_arm === 1'b1) begin
-      if (trim !== cal_launch_trim)
-        cal_launches = 0;
-      cal_launch_trim = trim;
-      if (cal_primed)
-        cal_launches++;
-      cal_late    <= #(CAL_DECISION_PS) cal_primed ^ (span(trim) >= 1.0);
-      cal_landing = $time + CAL_DECISION_PS;
-      cal_primed  = 1'b1;
-    end
-
-  // Check each trim decision that the controller reads
-  always @(posedge clk)
-    if (rst_n && dut.cal_state != dut.CAL_IDLE && dut.cal_state != dut.CAL_DONE)
-      if (cal_launch_trim !== trim || cal_launches < 1 || cal_landing >= $time)
-        cal_bad_reads++;
-
-  // Check that span_cal is disarmed in the low half of ck_div
-  always @(negedge clk) begin
-    #(REF_PS / 4);
-    if (cal_arm !== 1'b0)
-      cal_arm_low_faults++;
-  end
-
   // Print each update
   always @(posedge clk) begin
     #1;
     if (trace)
       $display("  update %0d ref %0d: phase %s code %0d (%0d,%0d) late %b trim %0d cal %s lock %b lost %b",
                update_count, ref_count, dut.phase.name(), total_code(), sel_coarse(),
-               $countones(fine_th), late, trim, dut.cal_state.name(), lock, lock_lost);
+               $countones(fine_th), late, trim, dut.cal_phase.name(), lock, lock_lost);
   end
 
   task automatic fail(input string message);
@@ -269,13 +281,11 @@ module dll_ctrl_tb;
     rst_n              = 1'b0;
     mode_fallback      = fallback;
     meas_q             = '0;
-    cal_primed         = 1'b0;
-    cal_bad_reads      = 0;
-    cal_arm_low_faults = 0;
     repeat (RESET_REF_CYCLES) @(posedge ref_clk);
     #(REF_PS / 4);
     if (!outputs_valid() || total_code() != 16 || trim !== 3'd4 || meas_arm !== 1'b0
-        || cal_arm !== 1'b0 || lock !== 1'b0 || lock_lost !== 1'b0 || cal_fail !== 1'b0)
+        || lock !== 1'b0 || lock_lost !== 1'b0 || cal_done !== 1'b0 || cal_fail !== 1'b0
+        || ready !== 1'b0)
       fail("reset state wrong");
     rst_n         = 1'b1;
     reset_release = ref_count;
@@ -296,13 +306,31 @@ module dll_ctrl_tb;
         fail("invalid code");
         break;
       end
-      if (total_code() < 16 || total_code() > 239) begin
+      if (sel_coarse() < 2 || sel_coarse() > 29) begin
         fail($sformatf("code %0d outside coarse 2 to 29 in acquisition", total_code()));
         break;
       end
     end
-    if (lock === 1'b1 && dut.cal_state != dut.CAL_DONE)
-      fail("lock before calibration ended");
+  endtask
+
+  // Wait for ready after lock, checking codes on every reference edge
+  task automatic wait_ready(output int ready_ref);
+    int start;
+    start     = ref_count;
+    ready_ref = -1;
+    while (ref_count - start < CAL_GIVE_UP_CYCLES) begin
+      @(posedge ref_clk);
+      if (ready === 1'b1) begin
+        ready_ref = ref_count;
+        break;
+      end
+      if (!outputs_valid()) begin
+        fail("invalid code");
+        break;
+      end
+    end
+    if (ready_ref < 0)
+      fail("no ready after lock");
   endtask
 
   // Hold the code on the lock point for a number of updates
@@ -312,22 +340,19 @@ module dll_ctrl_tb;
     repeat (updates) begin
       @(posedge clk);
       #1;
-      if (!outputs_valid() || lock !== 1'b1 || lock_lost !== lost || !near_balance(total_code()))
+      if (!outputs_valid() || lock !== 1'b1 || ready !== 1'b1 || lock_lost !== lost
+          || !near_balance())
         held = 1'b0;
     end
     if (!held)
       fail($sformatf("lost the lock point, code %0d", total_code()));
   endtask
 
-  // Check the trim search and its answer
+  // Check the trim search against the outcomes that the span allows
   task automatic check_calibration();
-    if (cal_bad_reads != 0)
-      fail($sformatf("%0d trim decisions read before span_cal judged the trim", cal_bad_reads));
-    if (cal_arm_low_faults != 0)
-      fail("cal_arm high in the low half of ck_div");
-    if (trim !== 3'(expected_trim()) || cal_fail !== expected_cal_fail())
-      fail($sformatf("trim %0d cal_fail %b, expected %0d and %b", trim, cal_fail,
-                     expected_trim(), expected_cal_fail()));
+    if (cal_done !== 1'b1 || !search_can_end(int'(trim), cal_fail))
+      fail($sformatf("trim %0d cal_fail %b cal_done %b not an end of the search", trim, cal_fail,
+                     cal_done));
   endtask
 
   // Start in measure-controlled mode and check the first four updates
@@ -358,19 +383,26 @@ module dll_ctrl_tb;
                           input real untrimmed);
     int lock_ref;
     int lock_cycles;
-    ok     = 1'b1;
-    detail = "";
+    int ready_ref;
+    ok        = 1'b1;
+    detail    = "";
+    ready_ref = -1;
     mcd_start(lock_point, count, untrimmed, DETECT_PHASE);
     wait_lock(lock_ref);
     lock_cycles = (lock_ref < 0) ? -1 : lock_ref - reset_release;
     if (lock_cycles < 0 || lock_cycles > MCD_LOCK_BUDGET)
       fail($sformatf("lock at %0d ref cycles", lock_cycles));
-    else
+    if (lock_ref >= 0)
+      wait_ready(ready_ref);
+    if (ready_ref >= 0) begin
       track(TRACKED_UPDATES, 1'b0);
-    check_calibration();
-    report(name, $sformatf("load %0d, residual %+0.1f, lock %0d ref cycles, trim %0d%s",
+      check_calibration();
+    end
+    report(name, $sformatf("load %0d, residual %+0.1f, lock %0d ref cycles, %s",
                            8 * (2 + count) + 4, lock_point - real'(8 * (2 + count) + 4),
-                           lock_cycles, trim, cal_fail ? " cal_fail" : ""));
+                           lock_cycles, $sformatf("ready %0d later, trim %0d%s",
+                                                  ready_ref - lock_ref, trim,
+                                                  cal_fail ? " cal_fail" : "")));
   endtask
 
   // Lock in fallback mode and track
@@ -380,6 +412,7 @@ module dll_ctrl_tb;
     int    previous;
     int    back_from;
     int    expected_back;
+    int    ready_ref;
     bit    seen_early;
     string first;
 
@@ -419,11 +452,13 @@ module dll_ctrl_tb;
 
     wait_lock(lock_ref);
     lock_cycles = (lock_ref < 0) ? -1 : lock_ref - reset_release;
-    if (lock_cycles < 0 || lock_cycles > FALLBACK_LOCK_BUDGET)
+    if (lock_cycles < 0 || lock_cycles > FALLBACK_LOCK_BUDGET) begin
       fail($sformatf("lock at %0d ref cycles", lock_cycles));
-    else
+    end else begin
+      wait_ready(ready_ref);
       track(TRACKED_UPDATES, 1'b0);
-    check_calibration();
+      check_calibration();
+    end
     report(name, $sformatf("first decision %s, fine walk from coarse %0d, lock %0d ref cycles",
                            first, back_from, lock_cycles));
   endtask
@@ -431,6 +466,7 @@ module dll_ctrl_tb;
   // Stop the clock at one ref phase of ck_div and relock
   task automatic stop_case(input int stop_phase);
     int lock_ref;
+    int ready_ref;
     int restart;
     int held_code;
     int previous;
@@ -441,10 +477,12 @@ module dll_ctrl_tb;
     detail = "";
     mcd_start(8.0 * 9 + 3.5, 7, SPAN_NOMINAL, DETECT_PHASE);
     wait_lock(lock_ref);
-    if (lock_ref < 0)
+    if (lock_ref < 0) begin
       fail("no lock before the stop");
-    else
+    end else begin
+      wait_ready(ready_ref);
       track(12, 1'b0);
+    end
 
     // Raise ck_stop a number of ref cycles after ck_div rises
     @(posedge clk);
@@ -465,8 +503,8 @@ module dll_ctrl_tb;
     #(STOP_REF_CYCLES * REF_PS);
     if (total_code() != held_code || !outputs_valid())
       fail("codes moved during the stop");
-    if (lock !== 1'b0)
-      fail("lock set during the stop");
+    if (lock !== 1'b0 || cal_done !== 1'b1)
+      fail("lock set or cal_done low during the stop");
 
     // Restart and count from the first reference edge
     ck_stop     = 1'b0;
@@ -500,6 +538,7 @@ module dll_ctrl_tb;
   // Step the lock point after lock so that the filter drifts
   task automatic drift_case(input real lock_step);
     int lock_ref;
+    int ready_ref;
     int run;
     int direction;
     int previous;
@@ -508,8 +547,9 @@ module dll_ctrl_tb;
     detail = "";
     mcd_start(8.0 * 9 + 3.5, 7, SPAN_NOMINAL, DETECT_PHASE);
     wait_lock(lock_ref);
+    wait_ready(ready_ref);
 
-    // Count filtered moves in one direction, from lock through the step
+    // Count filtered moves in one direction, from ready through the step
     previous    = total_code();
     run         = 0;
     direction   = 0;
@@ -527,7 +567,7 @@ module dll_ctrl_tb;
         run       = ((total_code() - previous) * direction > 0) ? run + 1 : 1;
         direction = total_code() - previous;
       end
-      if (u < 12 && !near_balance(total_code()))
+      if (u < 12 && !near_balance())
         fail("left the lock point before the step");
       previous = total_code();
     end
@@ -539,7 +579,7 @@ module dll_ctrl_tb;
       fail("no relock after the drift");
     else
       track(TRACKED_UPDATES, 1'b1);
-    report($sformatf("drift of %+0.0f LSB after lock", lock_step),
+    report($sformatf("drift of %+0.0f LSB after ready", lock_step),
            $sformatf("dropped on filtered move %0d in one direction, relocked at code %0d",
                      dropped_run, total_code()));
   endtask
@@ -600,17 +640,19 @@ module dll_ctrl_tb;
   // Upset sel after lock and check that it is reloaded
   task automatic sel_upset_case(input logic [31:0] upset);
     int lock_ref;
+    int ready_ref;
     int code;
     ok     = 1'b1;
     detail = "";
     mcd_start(8.0 * 13 + 5.5, 11, SPAN_NOMINAL, DETECT_PHASE);
     wait_lock(lock_ref);
+    wait_ready(ready_ref);
     track(6, 1'b0);
     @(negedge clk);
-    dut.sel = upset;
+    dut.sel_code = upset;
     @(posedge clk);
     #1;
-    code = 8 * int'(dut.code[7:3]) + $countones(fine_th);
+    code = 8 * int'(dut.coarse) + $countones(fine_th);
     if (!outputs_valid() || total_code() != code)
       fail($sformatf("sel %h after one update", sel));
     track(12, 1'b0);
@@ -649,10 +691,10 @@ module dll_ctrl_tb;
     fallback_case("fallback to coarse 27, late first", 8.0 * 27 + 4.5, 40.0);
     fallback_case("fallback to coarse 29, late first", 8.0 * 29 + 5.5, 40.0);
 
-    // Calibrate spans that need trim 0, trim 6, or more than the range
+    // Calibrate spans near the ends of trim and past them
     $display("dll_ctrl_tb: trim calibration");
-    mcd_case("calibration answer trim 0", 8.0 * 9 + 3.5, 7, 0.78);
-    mcd_case("calibration answer trim 6", 8.0 * 9 + 3.5, 7, 1.20);
+    mcd_case("calibration of span 0.78, near trim 0", 8.0 * 9 + 3.5, 7, 0.78);
+    mcd_case("calibration of span 1.20, near trim 6", 8.0 * 9 + 3.5, 7, 1.20);
     mcd_case("calibration fails, span short", 8.0 * 9 + 3.5, 7, 0.70);
     mcd_case("calibration fails, span long", 8.0 * 9 + 3.5, 7, 1.40);
 
@@ -666,8 +708,8 @@ module dll_ctrl_tb;
     drift_case(12.0);
     drift_case(-12.0);
     timeout_case();
-    pinned_case("measure-controlled pinned at code 239", 1'b0, 250.5, ENTRY_LAG, 239);
-    pinned_case("fallback pinned at code 239", 1'b1, 250.5, ENTRY_LAG, 239);
+    pinned_case("measure-controlled pinned at code 248", 1'b0, 260.5, ENTRY_LAG, 248);
+    pinned_case("fallback pinned at code 248", 1'b1, 260.5, ENTRY_LAG, 248);
     pinned_case("fallback with no early, pinned at coarse 29", 1'b1, 506.0, 10.0, 8 * 29);
 
     // Upset the exit register

@@ -15,32 +15,34 @@ module reset_tb;
   logic        hold;
   logic        mode_fallback;
   logic        late;
-  logic        cal_late;
   logic [31:0] meas_q;
   logic [31:0] sel;
-  logic [6:0]  fine_th;
+  logic [15:0] fine_th;
   logic [2:0]  trim;
   logic        meas_arm;
-  logic        cal_arm;
   logic        lock;
   logic        lock_lost;
+  logic        cal_done;
   logic        cal_fail;
+  logic        ready;
 
   dll_ctrl dut (.*);
 
-  logic [46:0] outputs;
-  logic [46:0] unknown_bits;
-  logic [46:0] earlier_unknown;
+  localparam int OUTPUT_BITS = 57;
+
+  logic [OUTPUT_BITS-1:0] outputs;
+  logic [OUTPUT_BITS-1:0] unknown_bits;
+  logic [OUTPUT_BITS-1:0] earlier_unknown;
   int          seed;
   int          passed;
   int          failed;
   int          checks;
 
-  assign outputs = {cal_fail, lock_lost, lock, cal_arm, meas_arm, trim, fine_th, sel};
+  assign outputs = {ready, cal_fail, cal_done, lock_lost, lock, meas_arm, trim, fine_th, sel};
 
   // Record every output bit seen as x or z
   task automatic check_outputs();
-    for (int i = 0; i < 47; i++)
+    for (int i = 0; i < OUTPUT_BITS; i++)
       if ($isunknown(outputs[i]))
         unknown_bits[i] = 1'b1;
     checks++;
@@ -52,7 +54,6 @@ module reset_tb;
 
   task automatic randomize_inputs();
     late          = next_random() % 2;
-    cal_late      = next_random() % 2;
     mode_fallback = next_random() % 2;
     meas_q        = next_random();
     hold          = (next_random() % HOLD_ONE_IN) == 0;
@@ -70,7 +71,6 @@ module reset_tb;
     hold          = 1'bx;
     mode_fallback = 1'bx;
     late          = 1'bx;
-    cal_late      = 1'bx;
     meas_q        = 'x;
     #(CLK_PS / 3);
 
@@ -115,8 +115,7 @@ module reset_tb;
       hold          = 1'bx;
       mode_fallback = 1'bx;
       late          = 1'bx;
-      cal_late      = 1'bx;
-      meas_q        = 'x;
+        meas_q        = 'x;
     end
 
     $display("reset_unknown_bits = %0d", $countones(unknown_bits));
