@@ -56,6 +56,7 @@ BAD_FILES = {
     "empty_value": replace("sref_ps", ""),
     "no_equals": lambda lines: lines + ["meas_offset_ps -3"],
     "corner_twice": lambda lines: lines + ["corner = ss"],
+    "calibrator_offset": lambda lines: lines + ["cal_offset_ps = -0.3"],
 }
 
 
@@ -66,9 +67,8 @@ def test_read_params_known_values(tt):
     assert tt["d1_ps"] == 25.0
     assert tt["coarse_step_ps"] == 16.5
     assert tt["fine_step_ps_t7"] == 1.65
-    assert tt["fine_zero_ps_t0"] == 2.0
+    assert tt["fine_zero_ps_t0"] == 0.6
     assert tt["detector_offset_ps"] == -5.0
-    assert tt["cal_offset_ps"] == -0.3
     assert tt["wire"] == 1.0
     assert len(tt) == len(dllmodel.KEYS) + 4
 
@@ -183,6 +183,20 @@ def test_step_response_raises_on_an_assertion(tt, tmp_path):
         step_response(tt, tmp_path, 4.8e9, 8 + 4, cycles=30, reset_cycles=10)
 
 
+def test_step_response_refuses_a_trim_out_of_range(tt, tmp_path):
+    with pytest.raises(ModelError, match="trim"):
+        step_response(tt, tmp_path, 4.8e9, 52, cycles=30, reset_cycles=10, trim=8)
+
+
+def test_step_response_holds_a_preset_trim(tt, tmp_path):
+    """A start preset calibrated at trim 2 locks on trim 2's longer fine step."""
+    response = step_response(tt, tmp_path, 4.8e9, 52, cycles=150, reset_cycles=10, trim=2)
+    assert response["lock_cycle"] is not None
+    errors = response["phase_error_ps"][response["edge_cycles"] > response["lock_cycle"] + 1]
+    assert errors.size > 40
+    assert np.all(np.abs(errors - TT_BALANCE_PS) <= tt["fine_step_ps_t2"] + 0.01)
+
+
 def test_figures_rows(tt, tmp_path):
     rows = dllmodel.figures(tt, tmp_path, starts=2)
     names = {(name, frequency) for name, frequency, _ in rows}
@@ -191,3 +205,4 @@ def test_figures_rows(tt, tmp_path):
             assert (name, frequency) in names
     for name, _, value in rows:
         assert value > 0 and (math.isfinite(value) or name in dllmodel.FIGURES)
+    assert "cal_cycles" in dllmodel.FIGURES
