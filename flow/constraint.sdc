@@ -4,8 +4,7 @@ current_design dll_ctrl
 
 # Clock periods
 # ck_div is ref / 8, 1667 ps at 4.8 GHz. The clock is constrained 10% short of that, so the
-# registers keep slack for ck_div's duty and jitter, which div8 takes from vdd, and for the
-# half-cycle paths through the negedge cal_arm register.
+# registers keep slack for ck_div's duty and jitter, which div8 takes from vdd.
 set ck_div_period 1667
 set ref_period [expr {$ck_div_period / 8.0}]
 set clk_period 1500
@@ -48,23 +47,15 @@ set_input_delay -clock ck_div -min $ref_changes_after [get_ports {late hold}]
 # Time a register takes to reach an output
 # At the slow corner a register's output reaches its port about 270 ps after the clock edge:
 # 100 ps of clock tree, 108 ps of the reset flop and the port buffer. The codes and meas_arm
-# are therefore given two ref cycles. cal_arm ends about 320 ps after the falling edge, since its
-# negedge flop also waits for a clock inverter and an XOR follows, and it gets one and three
-# quarter ref cycles. The arm, span_cal's decision and the calibration logic share the half
-# period, and the logic behind cal_late keeps about 40 ps of slack with the rest.
+# are therefore given two ref cycles.
 set output_budget [expr {2 * $ref_period}]
-set cal_arm_budget [expr {1.75 * $ref_period}]
 
-# Measure count and calibrator decision
-# Each changes only after the controller's own meas_arm or cal_arm rises after an edge, so
-# the earliest change is the edge itself. meas_q settles within three ref cycles of meas_arm:
-# one to the start edge, one to the stop edge and one for the flops. span_cal decides within
-# one ref cycle of its last launch, which comes no later than the end of cal_arm (167 ps from
-# the ref edge at ss in a scratch run of span_cal alone).
+# Measure count
+# It changes only after the controller's own meas_arm rises after an edge, so the earliest
+# change is the edge itself. meas_q settles within three ref cycles of meas_arm: one to the
+# start edge, one to the stop edge and one for the flops.
 set_input_delay -clock ck_div -max [expr {$output_budget + 3 * $ref_period}] [get_ports {meas_q[*]}]
-set_input_delay -clock ck_div -max [expr {$clk_period / 2.0 + $cal_arm_budget + $ref_period}] \
-  [get_ports cal_late]
-set_input_delay -clock ck_div -min 0 [get_ports {meas_q[*] cal_late}]
+set_input_delay -clock ck_div -min 0 [get_ports {meas_q[*]}]
 
 # Register bit and reset
 # mode_fallback is written while rst_n holds the controller. rst_n rises while ck_div is
@@ -88,18 +79,19 @@ set line_codes [get_ports {sel[*] fine_th[*] trim[*]}]
 set_output_delay -clock ck_div -max [expr {$clk_period - $output_budget}] $line_codes
 set_output_delay -clock ck_div -min 0 $line_codes
 
-# Arms
-# meas_ctrl and span_cal take their arms on their own edges, so the arms have no hold window
-# either. cal_arm follows both edges of ck_div and is timed against both. Its arm, span_cal's
-# decision and the calibration logic together fit in the half period.
+# Drop the paths from hold to the codes
+# hold sets the restore flag with no clock and the codes follow it to the kept lock point
+# while ck_div is stopped. The line cells take the change on their own input's low phase.
+set_false_path -from [get_ports hold] -to $line_codes
+
+# Arm
+# meas_ctrl takes its arm on its own edges, so the arm has no hold window either.
 set_output_delay -clock ck_div -max [expr {$clk_period - $output_budget}] [get_ports meas_arm]
 set_output_delay -clock ck_div -min 0 [get_ports meas_arm]
-set_output_delay -clock ck_div -max [expr {$clk_period / 2.0 - $cal_arm_budget}] [get_ports cal_arm]
-set_output_delay -clock ck_div -clock_fall -add_delay -max [expr {$clk_period / 2.0 - $cal_arm_budget}] \
-  [get_ports cal_arm]
-set_output_delay -clock ck_div -min 0 [get_ports cal_arm]
 
 # Status
-# lock, lock_lost and cal_fail are read by slower logic, so they get half a period.
-set_output_delay -clock ck_div -max [expr {$clk_period / 2.0}] [get_ports {lock lock_lost cal_fail}]
-set_output_delay -clock ck_div -min 0 [get_ports {lock lock_lost cal_fail}]
+# lock, lock_lost, cal_done, cal_fail and ready are read by slower logic, so they get half a
+# period.
+set status_ports [get_ports {lock lock_lost cal_done cal_fail ready}]
+set_output_delay -clock ck_div -max [expr {$clk_period / 2.0}] $status_ports
+set_output_delay -clock ck_div -min 0 $status_ports
