@@ -10,7 +10,7 @@ CONFIG := signoff/leidelaylock.toml
 BENCH_JOBS := 32
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists lint logic logic-bench reset-test pytest sim signoff wire2 rate sweep coldstart crossings flow port-timing plots test clean
+.PHONY: all netlists lint logic logic-bench reset-test fine-cal-case pytest sim signoff wire2 rate sweep coldstart crossings flow port-timing plots test clean
 all: netlists lint
 
 netlists: $(NETLISTS)
@@ -57,6 +57,15 @@ reset-test:
 	@mkdir -p build/tb
 	iverilog -g2012 -Wall -o build/tb/reset_tb.vvp -s reset_tb tb/reset_tb.sv rtl/dll_ctrl.sv
 	vvp -n build/tb/reset_tb.vvp
+
+# Run the trim search of the controller on a table of line delays
+# tests/cases/fine_cal_line.txt is a synthetic table. A table of transistor delays runs the same
+# way through CASE.
+CASE ?= tests/cases/fine_cal_line.txt
+fine-cal-case:
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -I benches -o build/tb/fine_cal_tb.vvp -s fine_cal_tb tb/fine_cal_tb.sv rtl/dll_ctrl.sv
+	vvp -n build/tb/fine_cal_tb.vvp +case=$(CASE)
 
 # Test the measurement code
 pytest:
