@@ -10,7 +10,7 @@ CONFIG := signoff/leidelaylock.toml
 BENCH_JOBS := 32
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists lint logic logic-bench reset-test pytest sim signoff wire2 rate sweep coldstart crossings flow port-timing plots test clean
+.PHONY: all netlists lint logic logic-bench reset-test fine-cal-case pytest sim signoff wire2 rate sweep coldstart crossings flow port-timing plots test clean
 all: netlists lint
 
 netlists: $(NETLISTS)
@@ -33,20 +33,21 @@ logic:
 	$(MAKE) -s reset-test
 
 # Controller bench around the model, then the reset test
-# tests/cases/model_tt.params is a synthetic set near the tt figures. A corner file from the
+# tests/cases/model_tt.params and model_ff.params are synthetic sets near the tt and ff
+# figures, the ff set read only for the search residual cases. A corner file from the
 # corner script runs the same way through +params. The bench exits 0 with its failures
 # counted, so the last line it prints is checked to catch a run that stopped early.
 logic-bench:
 	@mkdir -p build/tb
-	iverilog -g2012 -Wall -s dll_bench -o build/tb/dll_bench.vvp \
+	iverilog -g2012 -Wall -I benches -s dll_bench -o build/tb/dll_bench.vvp \
 	  model/pad_clock.sv model/model_params.sv model/rx_model.sv model/coarse_element_model.sv \
 	  model/coarse_line_model.sv model/fine_line_model.sv model/outbuf_model.sv \
 	  model/replica_model.sv model/shaper_model.sv model/bbpd_model.sv model/meas_ctrl_model.sv \
-	  model/measure_array_model.sv model/span_cal_model.sv model/div8_model.sv \
+	  model/measure_array_model.sv model/div8_model.sv \
 	  model/stop_sync_model.sv model/dll_model.sv rtl/dll_ctrl.sv tb/dll_bench.sv
 	@echo "logic-bench: synthetic tt parameters from tests/cases/model_tt.params"
 	bash -o pipefail -c 'vvp -n build/tb/dll_bench.vvp +params=tests/cases/model_tt.params \
-	  | tee build/tb/dll_bench.log'
+	  +ff_params=tests/cases/model_ff.params | tee build/tb/dll_bench.log'
 	@grep -q '^dll_bench: done$$' build/tb/dll_bench.log \
 	  || (echo "logic-bench: dll_bench stopped before its last case"; exit 1)
 	$(MAKE) -s reset-test
@@ -56,6 +57,15 @@ reset-test:
 	@mkdir -p build/tb
 	iverilog -g2012 -Wall -o build/tb/reset_tb.vvp -s reset_tb tb/reset_tb.sv rtl/dll_ctrl.sv
 	vvp -n build/tb/reset_tb.vvp
+
+# Run the trim search of the controller on a table of line delays
+# tests/cases/fine_cal_line.txt is a synthetic table. A table of transistor delays runs the same
+# way through CASE.
+CASE ?= tests/cases/fine_cal_line.txt
+fine-cal-case:
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -I benches -o build/tb/fine_cal_tb.vvp -s fine_cal_tb tb/fine_cal_tb.sv rtl/dll_ctrl.sv
+	vvp -n build/tb/fine_cal_tb.vvp +case=$(CASE)
 
 # Test the measurement code
 pytest:
