@@ -26,7 +26,7 @@ FREQUENCY = 4.8e9
 PERIOD = 1.0 / FREQUENCY
 UPDATE_CYCLES = 8
 COARSE_BITS = 32
-FINE_BITS = 7
+FINE_BITS = 16
 FINE_CODES = 8
 TRIM_CODES = 8
 TRIM_MID = 4
@@ -70,9 +70,9 @@ PATH_HIGH_WINDOW = (2, 4)
 PATH_ENTRY_WINDOW = (6, 9)
 PATH_FORWARD_HOPS = 8
 
-# Fine block run, two cycles each of fine 0 and fine 7 at every trim
+# Fine block run, two cycles each of fine 0 and fine 8 at every trim
 FINE_START = 3
-FINE_SEQUENCE = [0, 0, 7, 7]
+FINE_SEQUENCE = [0, 0, FINE_CODES, FINE_CODES]
 FINE_CHANGE = 45e-12
 
 # Measure block run: one measurement every two cycles, each start one step earlier
@@ -108,16 +108,15 @@ OFFSET_GROUPS = {"rx": ["rx"], "outbuf": ["outbuf"], "shapers": ["edge_shaper", 
 LINE_DRIVE = 8e-12
 
 LEVELS = ["spice/coarse_line.sp", "spice/replica.sp", "spice/ref_delay.sp", "spice/bbpd.sp",
-          "spice/div8.sp", "spice/stop_sync.sp", "spice/measure_array.sp", "spice/span_cal.sp",
-          "spice/dll_analog.sp"]
+          "spice/div8.sp", "spice/stop_sync.sp", "spice/measure_array.sp", "spice/dll_analog.sp"]
 RTL = ["benches/dll_ctrl_preset.sv", "rtl/dll_ctrl_cosim.sv", "rtl/dll_ctrl.sv"]
 
 SEL = [f"sel{i}" for i in range(COARSE_BITS)]
 FINE = [f"fine_th{i}" for i in range(FINE_BITS)]
 TRIM = [f"trim{i}" for i in range(3)]
 METER = [f"q{i}" for i in range(COARSE_BITS)]
-CTRL_IN = ["ck_div", "rst_n", "hold", "mode_fallback", "late", "cal_late"] + METER
-CTRL_OUT = SEL + FINE + TRIM + ["meas_arm", "cal_arm", "lock", "lock_lost", "cal_fail"]
+CTRL_IN = ["ck_div", "rst_n", "hold", "mode_fallback", "late"] + METER
+CTRL_OUT = SEL + FINE + TRIM + ["meas_arm", "lock", "lock_lost", "cal_done", "cal_fail", "ready"]
 
 PARAM_NAMES = dllmodel.KEYS
 
@@ -517,7 +516,7 @@ def fine_schedule(trims):
 
 
 def fine_deck(env, trims):
-    """Fine line with its driver and loads, and span_cal, through the given trims."""
+    """Fine line with its driver and loads through the given trims."""
     vdd = env["vdd"]
     schedule = fine_schedule(list(trims))
     # Run a cycle past the last one read, whose line edge lands after its cycle ends at ss
@@ -530,7 +529,7 @@ def fine_deck(env, trims):
     for i, name in enumerate(TRIM):
         steps = [(0.0, 0)] + [(c * PERIOD + FINE_CHANGE, (trim >> i) & 1) for c, trim, _ in schedule]
         sources.append(pwl(name, name, steps, vdd))
-    save = ["ref", "lout", "cal_late"]
+    save = ["ref", "lout"]
     fields = {"header": env["header"], "netlist": env["netlist"], "levels": levels(),
               "vdd": f"{vdd:.4f}", "codes": "\n".join(sources), "fine": bus(FINE),
               "trim": bus(TRIM), "save": " ".join(f"v({n})" for n in save),
@@ -539,9 +538,9 @@ def fine_deck(env, trims):
     return fill("fine.sp", fields), cycles * PERIOD
 
 
-def fine_params(waves, vdd, coarse_step, trims=range(TRIM_CODES)):
-    """Fine step and zero-code delay at each trim of the run, and the calibrator's offset when
-    the run went through every trim."""
+def fine_params(waves, vdd, trims=range(TRIM_CODES)):
+    """Fine step and the delay at fine code 0 against the middle trim's, at each trim of the
+    run."""
     trims = list(trims)
     half = vdd / 2
     ref = dm.crossings(*waves["ref"], half, "rise")
@@ -554,37 +553,26 @@ def fine_params(waves, vdd, coarse_step, trims=range(TRIM_CODES)):
             raise BenchError(f"fine run: {edges.size} ref edges in cycle {cycle}")
         return float(dm.follow(edges, lout, PERIOD, "ref to lout")[0] - edges[0])
 
-    # Read the calibrator's decision at the end of a cycle
-    t_late, v_late = waves["cal_late"]
-
-    def decision(cycle):
-        return int(np.interp((cycle + 1) * PERIOD - 1 * PS, t_late, v_late) > half)
-
     # Take the second cycle of each code, since fine_th waits for cout to fall before it
     # is taken and trim acts at once
-    zero, step, late = {}, {}, {}
+    zero, step = {}, {}
     for position, trim in enumerate(trims):
         first = FINE_START + len(FINE_SEQUENCE) * position
         zero[trim], full = delay(first + 1), delay(first + 3)
-        step[trim] = (full - zero[trim]) / (FINE_CODES - 1)
-        decisions = [decision(first + 2), decision(first + 3)]
-        if decisions[0] != decisions[1]:
-            log(f"note: fine run, trim {trim}: span_cal decided {decisions}, the last is taken")
-        late[trim] = decisions[1]
+        step[trim] = (full - zero[trim]) / FINE_SEQUENCE[-1]
         log(f"fine run, trim {trim}: fine 0 at {zero[trim] / PS:.2f} ps, step {step[trim] / PS:.3f} ps, "
-            f"span {FINE_CODES * step[trim] / PS:.2f} ps, span_cal {'late' if late[trim] else 'early'}")
+            f"span {FINE_CODES * step[trim] / PS:.2f} ps")
         if step[trim] <= 0:
-            raise BenchError(f"fine run, trim {trim}: fine 7 is not later than fine 0")
+            raise BenchError(f"fine run, trim {trim}: fine {FINE_SEQUENCE[-1]} is not later than "
+                             f"fine 0")
+    if TRIM_MID not in zero:
+        raise BenchError(f"the fine run holds no cycle at trim {TRIM_MID}")
 
     params = {}
     for trim in trims:
         params[f"fine_step_ps_t{trim}"] = step[trim] / PS
     for trim in trims:
         params[f"fine_zero_ps_t{trim}"] = (zero[trim] - zero[TRIM_MID]) / PS
-    if trims != list(range(TRIM_CODES)):
-        return params
-    excess = np.array([FINE_CODES * step[t] - coarse_step for t in range(TRIM_CODES)])
-    params["cal_offset_ps"] = dm.cal_offset(excess, [late[t] for t in range(TRIM_CODES)]) / PS
     return params
 
 
@@ -731,8 +719,7 @@ def lock_runs(env, frequency=None):
     """The block runs that set the lock code, and the model's lock code from them."""
     results = run_blocks(env, block_decks(env, lock_only=True))
     params = path_params(results["path"], env["vdd"])
-    params.update(fine_params(results["fine"], env["vdd"], params["coarse_step_ps"] * PS,
-                              [TRIM_MID]))
+    params.update(fine_params(results["fine"], env["vdd"], [TRIM_MID]))
     params.update(detector_params(results["detector"]))
     return dllmodel.lock_code(params, frequency or FREQUENCY)
 
@@ -740,7 +727,7 @@ def lock_runs(env, frequency=None):
 def block_params(results, vdd):
     params = {}
     params.update(path_params(results["path"], vdd))
-    params.update(fine_params(results["fine"], vdd, params["coarse_step_ps"] * PS))
+    params.update(fine_params(results["fine"], vdd))
     params.update(measure_params(results["measure"], vdd))
     params.update(detector_params(results["detector"]))
     return params
@@ -991,17 +978,17 @@ def transistor_deck(env, vvp, cycles, save, whole, reset_cycles):
     high = f"{vdd:.4f}"
     if whole:
         dll = ("xdll ck_p ck_n dqs_out\n+ " + bus(SEL) + "\n+ " + bus(FINE) + " " + bus(TRIM)
-               + "\n+ meas_arm cal_arm rst_n ck_stop\n+ ck_div hold late cal_late\n+ "
+               + "\n+ meas_arm rst_n ck_stop\n+ ck_div hold late\n+ "
                + bus(METER) + "\n+ vdd vddl 0 dll_analog")
         analog_in = bus(CTRL_IN)
         ic = f".ic v(xdll.xmeasure.threshold)={THRESHOLD_RATIO * vdd:.4f}"
     else:
         dll = ("xdll ck_p ck_n dqs_out\n+ " + bus(SEL) + "\n+ " + bus(FINE) + " " + bus(TRIM)
-               + "\n+ cal_arm rst_n ck_stop\n+ ck_div hold late cal_late fb ref_tap"
+               + "\n+ rst_n ck_stop\n+ ck_div hold late fb ref_tap"
                + "\n+ vdd vddl 0 dll_loop\n"
                + "xmeasure_ctrl meas_arm fb ref_tap go stop vdd 0 meas_ctrl\n"
                + "cw_go go 0 {1f*wire*cscale}\ncw_stop stop 0 {1f*wire*cscale}")
-        analog_in = bus(CTRL_IN[:6] + ["0"] * COARSE_BITS)
+        analog_in = bus(CTRL_IN[:-COARSE_BITS] + ["0"] * COARSE_BITS)
         ic = ""
     digital_in = bus("d_" + name for name in CTRL_IN)
     digital_out = bus("d_" + name for name in CTRL_OUT)
@@ -1110,23 +1097,25 @@ def loaded_code(waves, vdd, t_end):
         raise BenchError("the run ended before the load settled")
     count = dm.leading_ones(dm.sample_bus(waves, METER, [sample], vdd / 2)[0])
     code = int(codes_at(waves, [sample], vdd)[0])
-    log(f"measurement run: count {count}, loaded code {code} (coarse {code // 8}, fine {code % 8})")
+    log(f"measurement run: count {count}, loaded code {code}")
     return code
 
 
-def loop_run(env, folder, preset, cycles=LOOP_CYCLES, reservation=None):
-    """Closed-loop deck from a preset code, until lock has held one filter period."""
+def loop_run(env, folder, preset, trim, cycles=LOOP_CYCLES, reservation=None):
+    """Closed-loop deck from a preset code, calibrated at trim, until ready has held one filter
+    period."""
     vvp = compile_controller(folder, "controller_preset",
-                             {"PRESET_K": preset // FINE_CODES, "PRESET_F": preset % FINE_CODES})
-    save = ["ck_p", "ck_n", "dqs_out", "ck_div", "lock", "late", "fb", "xdll.ref_p",
+                             {"PRESET_K": preset // FINE_CODES, "PRESET_F": preset % FINE_CODES,
+                              "PRESET_TRIM": trim, "PRESET_CAL_DONE": 1})
+    save = ["ck_p", "ck_n", "dqs_out", "ck_div", "ready", "late", "fb", "xdll.ref_p",
             "xdll.ref_n"] + SEL + FINE
     text = transistor_deck(env, vvp.name, cycles, save, False, RESET_CYCLES)
     vdd = env["vdd"]
     filter_period = FILTER_PERIOD_UPDATES * UPDATE_CYCLES * PERIOD
 
-    # Stop once lock has held a filter period, and one more cycle closes its last edge
+    # Stop once ready has held a filter period, and one more cycle closes its last edge
     def enough(waves):
-        t, v = waves["lock"]
+        t, v = waves["ready"]
         if t[-1] < PERIOD or v[0] >= vdd / 2:
             return None
         t_lock, held = dm.lock_window(t, v, vdd / 2, filter_period + PERIOD)
@@ -1153,14 +1142,14 @@ def loop_figures(waves, vdd, t_end, c_load=None):
                 "update_cycles": dm.nearest_cycles(ref_edges, updates),
                 "codes": codes_at(waves, settled(updates), vdd)}
 
-    # Lock and how long it held
-    t_lock, held = dm.lock_window(*waves["lock"], vdd / 2, filter_period)
+    # Ready and how long it held
+    t_lock, held = dm.lock_window(*waves["ready"], vdd / 2, filter_period)
     figures = {"locked": 1 if held else 0}
     response["lock_cycle"] = (int(dm.nearest_cycles(ref_edges, [t_lock])[0])
                               if t_lock is not None else None)
     if not held:
-        log("the loop did not hold lock for a filter period" if t_lock is not None
-            else "the loop never locked")
+        log("the loop did not hold ready for a filter period" if t_lock is not None
+            else "ready never rose")
         return figures, response
 
     # Phase error over the filter period after lock
@@ -1250,7 +1239,7 @@ def model_bench(env):
     lines = []
     for frequency in (3.2e9, 4.0e9, 4.8e9):
         lines.append(f"corner: model at {frequency / 1e9:.1f} GHz")
-        for name in ("mcd_lock_cycles", "fallback_lock_cycles", "relock_cycles"):
+        for name in dllmodel.FIGURES:
             values = [value for key, f, value in rows if key == name and f == frequency]
             if len(values) != 1:
                 raise BenchError(f"the model gave {len(values)} values of {name} at "
@@ -1261,7 +1250,7 @@ def model_bench(env):
         raise BenchError(f"the model ran {sorted(starts)} starts at its frequencies")
     lines.append(f"starts = {starts.pop():.0f}")
     for key, _, value in rows:
-        if key not in ("mcd_lock_cycles", "fallback_lock_cycles", "relock_cycles", "starts"):
+        if key not in dllmodel.FIGURES + ("starts",):
             log(f"model: {key} {value:.4g}")
     return lines
 

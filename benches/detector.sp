@@ -28,11 +28,6 @@ Nsync2_clk_p vdd ref vdd vdd pmos_rvt l=20n nfin=3
 Ndiv_ck_n vss ref vss vss nmos_rvt l=20n nfin=1
 Ndiv_ck_p vdd ref vdd vdd pmos_rvt l=20n nfin=1
 
-* Span calibrator launch gate, idle with arm low, its stack node tied as in the replica
-Nspan_gate_p1 span_launch_b ref vdd vdd pmos_rvt l=20n nfin=2
-Nspan_gate_p2 span_launch_b vss vdd vdd pmos_rvt l=20n nfin=2
-Nspan_gate_n1 span_launch_b ref span_launch_b vss nmos_rvt l=20n nfin=2
-cw_span_launch_b span_launch_b vss {0.15f*wire*cscale}
 
 * Bare reference shaper straight from ref, loaded as in the replica bench
 * Its input has the fins of the coarse line input, which it stands for on ref. Its crossing

@@ -7,6 +7,7 @@ import numpy as np
 
 EDGES = ("rise", "fall")
 FINE_CODES = 8
+FINE_UNITS = 16
 
 
 class MeasureError(ValueError):
@@ -175,8 +176,8 @@ def total_code(sel_bits, fine_bits):
         fine = decode_thermometer(fine_bits)
     except MeasureError as error:
         raise MeasureError(f"fine_th: {error}") from None
-    if fine >= FINE_CODES:
-        raise MeasureError(f"fine_th has {fine} units on, the main line uses at most {FINE_CODES - 1}")
+    if fine > FINE_UNITS:
+        raise MeasureError(f"fine_th has {fine} units on, the line has {FINE_UNITS}")
     return FINE_CODES * coarse + fine
 
 
@@ -439,34 +440,6 @@ def count_offset(spacings, counts, element, size=32):
         raise MeasureError(f"the counts {counts.astype(int).tolist()} bound the offset on one "
                            f"side only")
     return float(low), float(high)
-
-
-def cal_offset(excess, late):
-    """Offset at which the calibrator turns late, from its decisions at known span excesses.
-
-    excess is eight fine steps less one coarse step at each trim, and the calibrator reads
-    late where the excess lies below the offset. The answer is the middle of the gap between
-    the late and the early excesses. With decisions all one way, it lies half the mean
-    spacing of the excesses beyond the last one.
-    """
-    excess = _as_values(excess, "excess")
-    late = _as_bits(late, "late")
-    if excess.shape != late.shape:
-        raise MeasureError(f"{excess.size} excesses and {late.size} decisions")
-    if excess.size < 2:
-        raise MeasureError("at least two trims are needed")
-
-    low = excess[late == 1].max() if late.any() else None
-    high = excess[late == 0].min() if (late == 0).any() else None
-    spacing = np.ptp(excess) / (excess.size - 1)
-    if low is None:
-        return float(high - spacing / 2)
-    if high is None:
-        return float(low + spacing / 2)
-    if not low < high:
-        raise MeasureError(f"decisions are not ordered by the excess: late at {low * 1e12:.2f} ps "
-                           f"and early at {high * 1e12:.2f} ps")
-    return float((low + high) / 2)
 
 
 def nearest_cycles(t_ref_edges, t_edges):

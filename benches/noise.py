@@ -21,7 +21,7 @@ PERIOD = 1.0 / FREQUENCY
 PS = 1e-12
 FS = 1e-15
 AC = 1e-18
-FINE_BITS = 7
+FINE_BITS = 16
 FINE_CODES = 8
 TRIM_MID = 4
 
@@ -664,7 +664,7 @@ def main():
         "jitter: ngspice devices are silent in transient")
     log("left out: the replica, the shapers, ref_delay and the detector, whose noise reaches "
         "dqs_out only through the loop's code, which moves by whole fine steps after filtered "
-        "decisions; the divider, stop_sync and span_cal, which do not time the edge; and the "
+        "decisions; the divider and stop_sync, which do not time the edge; and the "
         "supplies and the pad clock, which are the system's")
     log(f"white noise, one-sided densities integrated as gamma^2 S / 2: "
         f"{math.sqrt(white) / PS:.4f} ps rms")

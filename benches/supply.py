@@ -21,7 +21,7 @@ BLOCKS = ROOT / "benches" / "blocks"
 FREQUENCY = 4.8e9
 PS = 1e-12
 COARSE_BITS = 32
-FINE_BITS = 7
+FINE_BITS = 16
 FINE_CODES = 8
 TRIM_MID = 4
 CODE_LOW, CODE_HIGH = 16, 239
@@ -30,7 +30,7 @@ SEL = [f"sel{i}" for i in range(COARSE_BITS)]
 FINE = [f"fine_th{i}" for i in range(FINE_BITS)]
 TRIM = [f"trim{i}" for i in range(3)]
 METER = [f"q{i}" for i in range(COARSE_BITS)]
-LOOP_OUTPUTS = ["ck_div", "hold", "late", "cal_late"]
+LOOP_OUTPUTS = ["ck_div", "hold", "late"]
 
 # Ripple of 14 mV peak-to-peak at 50 MHz, one period of which is 96 reference cycles
 RIPPLE_HZ = 50e6
@@ -59,7 +59,7 @@ BUDGET_MW = [("rx and replica rx (static bias)", 0.45),
              ("coarse_line up to the exit, fine_line", 0.40),
              ("outbuf, replica outbuf, both edge_shapers", 0.50),
              ("bbpd, div8, stop_sync", 0.20),
-             ("measure_array and span_cal, idle after lock", 0.05)]
+             ("measure_array, idle after lock", 0.05)]
 
 
 class SupplyError(RuntimeError):
@@ -430,7 +430,7 @@ def hold_bench(env, code):
     log(f"total {total * 1e3:.4f} mW against {budget:.2f} mW in the architecture's power budget")
     log(f"  vdd feeds rx, the replica, both edge_shapers, ref_delay, bbpd, div8, stop_sync and "
         f"the measure array's flops and control: {power['vdd'] * 1e3:.4f} mW")
-    log(f"  vddl feeds the coarse line, the fine line, outbuf, span_cal and the measure "
+    log(f"  vddl feeds the coarse line, the fine line, outbuf and the measure "
         f"elements: {power['vddl'] * 1e3:.4f} mW")
     for label, value in BUDGET_MW:
         log(f"  budget: {label}, {value:.2f} mW")

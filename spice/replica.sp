@@ -17,21 +17,11 @@ xrx pad_p pad_n ref_copy vdd vss rx
 
 * Load ref_copy like ref
 * ref drives the coarse line (nand_step in, 5n 5p), the two bbpd retimers and both stop_sync
-* flops (saff clk, 8n 3p each), div8 (inverter, 1n 1p), span_cal's launch gate and ref_delay
-* (5n 5p). The outbuf copy input has the fins of the ref_delay input, and the gates below carry
+* flops (saff clk, 8n 3p each), div8 (inverter, 1n 1p) and ref_delay (5n 5p). The outbuf copy input has the fins of the ref_delay input, and the gates below carry
 * the rest.
 N1 vss ref_copy vss vss nmos_rvt l=20n nfin=38 $ 5 + 8 + 8 + 8 + 8 + 1
 N2 vdd ref_copy vdd vdd pmos_rvt l=20n nfin=18 $ 5 + 3 + 3 + 3 + 3 + 1
 cw_ref_copy ref_copy vss {1f*wire*cscale}
-
-* Copy span_cal's launch gate, idle with arm low
-* Ngate_n1 sits above an off Ngate_n2, and the node between them charges to about a threshold
-* below vdd, so the copy ties its source to its drain instead. A floating node there stopped the
-* replica bench's operating point at ff.
-N3 launch_copy ref_copy vdd vdd pmos_rvt l=20n nfin=2 $ as Ngate_p1
-N4 launch_copy vss vdd vdd pmos_rvt l=20n nfin=2 $ as Ngate_p2, arm low
-N5 launch_copy ref_copy launch_copy vss nmos_rvt l=20n nfin=2 $ as Ngate_n1
-cw_launch_copy launch_copy vss {0.15f*wire*cscale}
 
 * Drive fb through the outbuf copy
 * ctrim plus the fan-out of fb (the bbpd flop's clk, 8n 5p, meas_ctrl start, 1 fF wire) equals

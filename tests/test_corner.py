@@ -306,7 +306,7 @@ def fine_zero(trim):
     return (20.0 - 0.5 * (trim - corner.TRIM_MID)) * PS
 
 
-def fine_waves(late_from=4, swap=False, trims=range(corner.TRIM_CODES)):
+def fine_waves(swap=False, trims=range(corner.TRIM_CODES)):
     """Fine-run nets whose line adds fine_zero(trim) + fine * fine_step(trim) after cout."""
     schedule = corner.fine_schedule(trims)
     cycles = schedule[-1][0] + 1
@@ -314,45 +314,39 @@ def fine_waves(late_from=4, swap=False, trims=range(corner.TRIM_CODES)):
     codes = {cycle: (trim, fine) for cycle, trim, fine in schedule}
     ref = cycle_edges(range(-1, cycles + 1), 37 * PS)
     cout = ref + 50 * PS
-    lout, late = [], np.zeros_like(t)
+    lout = []
     for n, edge in zip(range(-1, cycles + 1), cout):
         trim, fine = codes.get(n, (0, 0))
         if swap:
-            fine = corner.FINE_CODES - 1 - fine
+            fine = corner.FINE_CODES - fine
         lout.append(edge + fine_zero(trim) + fine * fine_step(trim))
-        if n in codes and trim >= late_from:
-            late = np.where((t >= n * PERIOD + 120 * PS) & (t < (n + 1) * PERIOD + 120 * PS),
-                            VDD, late)
     return {"ref": (t, square(t, ref)), "cout": (t, square(t, cout)),
-            "lout": (t, square(t, np.array(lout))), "cal_late": (t, late)}
+            "lout": (t, square(t, np.array(lout)))}
 
 
 def test_fine_params_known():
-    params = corner.fine_params(fine_waves(), VDD, 16.5 * PS)
-    print(params)
+    params = corner.fine_params(fine_waves(), VDD)
+    assert sorted(params) == sorted([f"fine_step_ps_t{t}" for t in range(8)]
+                                    + [f"fine_zero_ps_t{t}" for t in range(8)])
     for trim in range(corner.TRIM_CODES):
         assert params[f"fine_step_ps_t{trim}"] == pytest.approx(fine_step(trim) / PS, abs=0.01)
         assert params[f"fine_zero_ps_t{trim}"] == pytest.approx(-0.5 * (trim - 4), abs=0.01)
 
-    # Eight steps less the coarse step: 1.5 ps at trim 3 (early), 0.3 ps at trim 4 (late)
-    assert params["cal_offset_ps"] == pytest.approx(0.9, abs=0.01)
-
-
-def test_fine_params_later_turn():
-    params = corner.fine_params(fine_waves(late_from=6), VDD, 16.5 * PS)
-    assert params["cal_offset_ps"] == pytest.approx(-1.5, abs=0.01)
-
 
 def test_fine_params_middle_trim_alone():
-    params = corner.fine_params(fine_waves(trims=[corner.TRIM_MID]), VDD, 16.5 * PS,
-                                [corner.TRIM_MID])
+    params = corner.fine_params(fine_waves(trims=[corner.TRIM_MID]), VDD, [corner.TRIM_MID])
     assert params == pytest.approx({"fine_step_ps_t4": fine_step(4) / PS,
                                     "fine_zero_ps_t4": 0.0}, abs=0.01)
 
 
+def test_fine_params_without_the_middle_trim():
+    with pytest.raises(corner.BenchError, match="no cycle at trim 4"):
+        corner.fine_params(fine_waves(trims=[3]), VDD, [3])
+
+
 def test_fine_params_swapped_codes():
     with pytest.raises(corner.BenchError, match="not later than fine 0"):
-        corner.fine_params(fine_waves(swap=True), VDD, 16.5 * PS)
+        corner.fine_params(fine_waves(swap=True), VDD)
 
 
 # Measure run
@@ -464,7 +458,7 @@ def loop_waves(errors, codes, lock_rise, cycles):
     waves["ck_div"] = (t, ck_div)
     updates = 12 * PERIOD + UPDATE * np.arange(len(codes))
     waves.update(bus_waves(t, updates + 20 * PS, codes))
-    waves["lock"] = (t, np.where(t > lock_rise, VDD, 0.0))
+    waves["ready"] = (t, np.where(t > lock_rise, VDD, 0.0))
     return waves
 
 
@@ -729,7 +723,7 @@ def test_block_runs_made_again_by_each_bench(tmp_path, blocks):
 
 def test_lock_runs_make_only_the_lock_code_decks(tmp_path, blocks, monkeypatch):
     monkeypatch.setattr(corner, "path_params", lambda waves, vdd: {"coarse_step_ps": 16.5})
-    monkeypatch.setattr(corner, "fine_params", lambda waves, vdd, step, trims: {"trims": trims})
+    monkeypatch.setattr(corner, "fine_params", lambda waves, vdd, trims: {"trims": trims})
     monkeypatch.setattr(corner, "detector_params", lambda output: {"detector_offset_ps": 1.0})
     seen = {}
 

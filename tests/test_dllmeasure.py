@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dllmeasure import (  # noqa: E402
     MeasureError,
     OutsideWindow,
-    cal_offset,
     code_errors,
     count_offset,
     crossings,
@@ -240,7 +239,7 @@ def sel_for(coarse, width=32):
     return [0] * coarse + [1] * (width - coarse)
 
 
-def fine_for(fine, width=7):
+def fine_for(fine, width=16):
     return [1] * fine + [0] * (width - fine)
 
 
@@ -249,13 +248,15 @@ def fine_for(fine, width=7):
     (9, 3, 75),
     (2, 4, 20),
     (31, 7, 255),
+    (6, 11, 59),
+    (7, 16, 72),
 ])
 def test_total_code_known(coarse, fine, code):
     assert total_code(sel_for(coarse), fine_for(fine)) == code
 
 
-def test_total_code_accepts_tied_eighth_unit():
-    assert total_code(sel_for(4), fine_for(5, width=8)) == 37
+def test_total_code_same_delay_both_forms():
+    assert total_code(sel_for(7), fine_for(3)) == total_code(sel_for(6), fine_for(11)) == 59
 
 
 def test_total_code_bad_patterns():
@@ -268,12 +269,12 @@ def test_total_code_bad_patterns():
     with pytest.raises(MeasureError, match="not set from bit 3"):
         total_code([0, 0, 0, 1, 1, 0] + [1] * 26, fine_for(0))
     with pytest.raises(MeasureError, match="not set from bit 0"):
-        total_code(fine_for(3), sel_for(9, width=7))
+        total_code(fine_for(3), sel_for(9, width=16))
 
     with pytest.raises(MeasureError, match="fine_th: not a thermometer"):
-        total_code(sel_for(9), [1, 0, 1, 0, 0, 0, 0])
-    with pytest.raises(MeasureError, match="at most 7"):
-        total_code(sel_for(9), [1] * 8)
+        total_code(sel_for(9), [1, 0, 1] + [0] * 13)
+    with pytest.raises(MeasureError, match="line has 16"):
+        total_code(sel_for(9), [1] * 17)
     with pytest.raises(MeasureError, match="other than 0 and 1"):
         total_code([0.0, 0.7], fine_for(0))
 
@@ -639,38 +640,6 @@ def test_count_offset_bad_input():
         count_offset(np.array([90.0]) * PS, [33], 16.5 * PS)
     with pytest.raises(MeasureError, match="element must be a positive"):
         count_offset(np.array([90.0]) * PS, [5], -16.5 * PS)
-
-
-# cal_offset
-
-def test_cal_offset_known():
-    # Excesses 5.4 down to -3.0 ps in 1.2 ps steps as trim rises; late from -0.6 ps down
-    # puts the turn between -0.6 and 0.6 ps
-    excess = (5.4 - 1.2 * np.arange(8)) * PS
-    late = [0, 0, 0, 0, 0, 1, 1, 1]
-    assert cal_offset(excess, late) == pytest.approx(0.0, abs=FS)
-
-    # Check the order of the trims does not matter
-    assert cal_offset(excess[::-1], late[::-1]) == pytest.approx(0.0, abs=FS)
-
-    # Move the turn one trim up
-    assert cal_offset(excess, [0, 0, 0, 0, 1, 1, 1, 1]) == pytest.approx(1.2 * PS, abs=FS)
-
-
-def test_cal_offset_one_sided():
-    excess = (5.4 - 1.2 * np.arange(8)) * PS
-    assert cal_offset(excess, [1] * 8) == pytest.approx(6.0 * PS, abs=FS)
-    assert cal_offset(excess, [0] * 8) == pytest.approx(-3.6 * PS, abs=FS)
-
-
-def test_cal_offset_bad_input():
-    excess = (5.4 - 1.2 * np.arange(8)) * PS
-    with pytest.raises(MeasureError, match="not ordered"):
-        cal_offset(excess, [0, 0, 1, 0, 0, 1, 1, 1])
-    with pytest.raises(MeasureError, match="8 excesses and 7 decisions"):
-        cal_offset(excess, [0] * 7)
-    with pytest.raises(MeasureError, match="other than 0 and 1"):
-        cal_offset(excess, [0.3] * 8)
 
 
 # nearest_cycles

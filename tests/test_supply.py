@@ -51,7 +51,7 @@ def test_code_levels_known_code():
     # 59 is coarse 7 and fine 3, trim 4 sets trim2 alone
     sel, fine, trim = code_levels(59)
     assert sel == [0] * 7 + [1] * 25
-    assert fine == [1, 1, 1, 0, 0, 0, 0]
+    assert fine == [1, 1, 1] + [0] * 13
     assert trim == [0, 0, 1]
 
 

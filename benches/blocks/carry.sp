@@ -21,7 +21,7 @@ ${codes}
 
 * Coarse and fine line, output buffer
 xcoarse ref ${sel} cout vddl 0 coarse_line
-xfine cout lout ${fine} 0 ${trim} vddl 0 fine_line
+xfine cout lout ${fine} ${trim} vddl 0 fine_line
 xoutbuf lout dqs_out vddl 0 outbuf
 cw_cout cout 0 {1f*wire*cscale}
 cw_lout lout 0 {1f*wire*cscale}

@@ -1,4 +1,4 @@
-leidelaylock block run, fine line and span calibrator over trim
+leidelaylock block run, fine line over trim
 
 .include ${header}
 .include ${netlist}
@@ -17,10 +17,8 @@ xrx ck_p ck_n ref vdd 0 rx
 cw_ref ref 0 {1f*wire*cscale}
 
 * Fine code and trim held by the bench
-* Each trim from 0 to 7 holds fine 0 for two cycles and then fine 7 for two.
+* Each trim holds fine 0 for two cycles and then fine 8 for two.
 ${codes}
-vcal_arm cal_arm 0 ${vdd}
-cw_cal_arm cal_arm 0 {1f*wire*cscale}
 
 * Coarse line head at code 2
 * Elements 0 to 3 as coarse_line builds them. Element 2 turns the edge back and element 3,
@@ -46,8 +44,8 @@ Cret3 ret3 0 {0.15f*wire*cscale}
 Cqb3 qb3 0 {0.15f*wire*cscale}
 cw_cout cout 0 {1f*wire*cscale}
 
-* Fine line, eighth unit tied off
-xfine cout lout ${fine} 0 ${trim} vddl 0 fine_line
+* Fine line
+xfine cout lout ${fine} ${trim} vddl 0 fine_line
 cw_lout lout 0 {1f*wire*cscale}
 
 * Output buffer into the next stage, 8 fF and one INVx4 input
@@ -67,10 +65,6 @@ Nbbpd_fb_n 0 fb 0 0 nmos_rvt l=20n nfin=8
 Nbbpd_fb_p vdd fb vdd vdd pmos_rvt l=20n nfin=3
 Nmeas_start_n 0 fb 0 0 nmos_rvt l=20n nfin=5
 Nmeas_start_p vdd fb vdd vdd pmos_rvt l=20n nfin=5
-
-* Span calibrator, armed throughout
-xspan cal_arm ref ${trim} cal_late vdd vddl 0 span_cal
-cw_cal_late cal_late 0 {1f*wire*cscale}
 
 .save ${save}
 .options method=trap acct

@@ -21,10 +21,9 @@ rck_p ck_p_source ck_p 100
 rck_n ck_n_source ck_n 100
 
 * Controller outputs held by the bench
-* The measure array and span_cal stay idle with their arm inputs low.
+* The measure array stays idle with its arm input low.
 ${codes}
 vmeas_arm meas_arm 0 0
-vcal_arm cal_arm 0 0
 vrst_n rst_n 0 ${vdd}
 vck_stop ck_stop 0 0
 
@@ -32,8 +31,8 @@ vck_stop ck_stop 0 0
 xdll ck_p ck_n dqs_out
 + ${sel}
 + ${fine} ${trim}
-+ meas_arm cal_arm rst_n ck_stop
-+ ck_div hold late cal_late
++ meas_arm rst_n ck_stop
++ ck_div hold late
 + ${meter}
 + vdd vddl 0 dll_analog
 

@@ -19,21 +19,17 @@ cw_ref ref 0 {1f*wire*cscale}
 
 * Fan-out of ref besides the coarse line
 * ref_delay's input (5n 5p), the two bbpd retimers and both stop_sync flops (saff clk, 8n 3p
-* each) and div8 (1n 1p), with span_cal's idle launch gate tied as in the replica
+* each) and div8 (1n 1p)
 Nref_load_n 0 ref 0 0 nmos_rvt l=20n nfin=38
 Nref_load_p vdd ref vdd vdd pmos_rvt l=20n nfin=18
-Nspan_gate_p1 span_launch_b ref vdd vdd pmos_rvt l=20n nfin=2
-Nspan_gate_p2 span_launch_b 0 vdd vdd pmos_rvt l=20n nfin=2
-Nspan_gate_n1 span_launch_b ref span_launch_b 0 nmos_rvt l=20n nfin=2
-cw_span_launch_b span_launch_b 0 {0.15f*wire*cscale}
 
 * Coarse line head, exit at element ${exit}
 * Elements as coarse_line builds them. The element beyond the exit parks its return output high.
 ${head}
 cw_cout cout 0 {1f*wire*cscale}
 
-* Main fine line, eighth unit tied off
-xfine cout lout ${fine} 0 ${trim} vddl 0 fine_line
+* Main fine line
+xfine cout lout ${fine} ${trim} vddl 0 fine_line
 cw_lout lout 0 {1f*wire*cscale}
 
 * Replica input on lout, the edge_shaper's first inverter

@@ -24,7 +24,7 @@ cw_ref ref 0 {1f*wire*cscale}
 
 * Fan-out of ref besides ref_delay and the detector's retimers
 * The coarse line input is a nand_step's 5 n-fins and 5 p-fins, stop_sync has two saff clocks,
-* div8 one inverter and span_cal its idle launch gate, tied as in the replica.
+* and div8 one inverter.
 Nline_in_n 0 ref 0 0 nmos_rvt l=20n nfin=5
 Nline_in_p vdd ref vdd vdd pmos_rvt l=20n nfin=5
 Nsync1_clk_n 0 ref 0 0 nmos_rvt l=20n nfin=8
@@ -33,10 +33,6 @@ Nsync2_clk_n 0 ref 0 0 nmos_rvt l=20n nfin=8
 Nsync2_clk_p vdd ref vdd vdd pmos_rvt l=20n nfin=3
 Ndiv_ck_n 0 ref 0 0 nmos_rvt l=20n nfin=1
 Ndiv_ck_p vdd ref vdd vdd pmos_rvt l=20n nfin=1
-Nspan_gate_p1 span_launch_b ref vdd vdd pmos_rvt l=20n nfin=2
-Nspan_gate_p2 span_launch_b 0 vdd vdd pmos_rvt l=20n nfin=2
-Nspan_gate_n1 span_launch_b ref span_launch_b 0 nmos_rvt l=20n nfin=2
-cw_span_launch_b span_launch_b 0 {0.15f*wire*cscale}
 
 * Shaped reference
 xref_delay ref ref_late vdd 0 ref_delay

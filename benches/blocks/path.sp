@@ -17,7 +17,6 @@ rck_n ck_n_source ck_n 100
 * Controller outputs held by the bench
 * The code starts at coarse 10 and drops to the entry point, coarse 2 fine 0 at trim 4.
 ${codes}
-vcal_arm cal_arm 0 0
 vmeas_arm meas_arm 0 0
 vrst_n rst_n 0 ${vdd}
 vck_stop ck_stop 0 0
@@ -26,8 +25,8 @@ vck_stop ck_stop 0 0
 xdll ck_p ck_n dqs_out
 + ${sel}
 + ${fine} ${trim}
-+ cal_arm rst_n ck_stop
-+ ck_div hold late cal_late fb ref_tap
++ rst_n ck_stop
++ ck_div hold late fb ref_tap
 + vdd vddl 0 dll_loop
 
 * Load fb and ref_tap with the measure control

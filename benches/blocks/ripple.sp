@@ -5,8 +5,8 @@ leidelaylock ripple bench, ${title}
 ${levels}
 
 * Supplies
-* rx, the replica, the detector and the divider sit on the clean vdd. The lines, outbuf,
-* span_cal and the next stage sit on vddl, which carries the ripple.
+* rx, the replica, the detector and the divider sit on the clean vdd. The lines, outbuf and
+* the next stage sit on vddl, which carries the ripple.
 vvdd vdd 0 ${vdd}
 ${vddl}
 vlogic logic 0 ${vdd}
@@ -19,7 +19,6 @@ rck_n ck_n_source ck_n 100
 
 * Controller outputs held by the bench
 ${codes}
-vcal_arm cal_arm 0 0
 vmeas_arm meas_arm 0 0
 vrst_n rst_n 0 ${vdd}
 vck_stop ck_stop 0 0
@@ -28,8 +27,8 @@ vck_stop ck_stop 0 0
 xdll ck_p ck_n dqs_out
 + ${sel}
 + ${fine} ${trim}
-+ cal_arm rst_n ck_stop
-+ ck_div hold late cal_late fb ref_tap
++ rst_n ck_stop
++ ck_div hold late fb ref_tap
 + vdd vddl 0 dll_loop
 
 * Load fb and ref_tap with the measure control
