@@ -90,6 +90,7 @@ DETECTOR_FINE_STEPS = "    let steps = 9\n"
 DETECTOR_BLOCK_STEPS = "    let steps = 3\n"
 DETECTOR_EVERY_FIGURE = "let every_figure = 1\n"
 DETECTOR_BALANCE_ONLY = "let every_figure = 0\n"
+DETECTOR_FINE_CEILING = "let step_max = 0.5e-12\n"
 
 # Offset deck: the line output ramps later by OFFSET_RAMP a cycle over twice the half width
 # around its centre, read from cycle OFFSET_SETTLE on
@@ -660,12 +661,16 @@ def detector_deck(env):
 
     The model needs the balance only, so the bisections after a late and after an early
     decision stop at 75 fs instead of about 1 fs, and the resolve and alternation runs, which
-    no parameter reads, are left out. That saves 14 of the deck's 34 transients. The detector
-    bench itself keeps the fine steps that resolve its window.
+    no parameter reads, are left out. That saves 14 of the deck's 34 transients. The deck runs
+    at the loop run's ceiling, so that the model takes the detector that the loop run has. At tt
+    the balance came out 6.83 ps at 1.5 ps and at 1 ps against 6.76 ps at 0.5 ps, one step of
+    the bisection apart, in 93 CPU s against 254. The detector bench itself keeps the fine
+    steps and the fine time step that resolve its window.
     """
     text = plain_deck(env, ROOT / "benches" / "detector.sp")
     for old, new in ((DETECTOR_FINE_STEPS, DETECTOR_BLOCK_STEPS),
-                     (DETECTOR_EVERY_FIGURE, DETECTOR_BALANCE_ONLY)):
+                     (DETECTOR_EVERY_FIGURE, DETECTOR_BALANCE_ONLY),
+                     (DETECTOR_FINE_CEILING, f"let step_max = {CEILING:.3e}\n")):
         if text.count(old) != 1:
             raise BenchError(f"the detector deck has no single line '{old.strip()}' to change")
         text = text.replace(old, new)

@@ -763,6 +763,7 @@ def test_detector_deck_balance_only(tmp_path):
     text = corner.detector_deck(block_env(tmp_path, "model"))
     assert "let every_figure = 0\n" in text and "let every_figure = 1\n" not in text
     assert corner.DETECTOR_BLOCK_STEPS in text and corner.DETECTOR_FINE_STEPS not in text
+    assert "let step_max = 1.500e-12\n" in text and corner.DETECTOR_FINE_CEILING not in text
 
 
 def test_detector_deck_missing_line(tmp_path, monkeypatch):
