@@ -12,7 +12,7 @@ import corner as cr  # noqa: E402
 import dllmeasure as dm  # noqa: E402
 
 PS = 1e-12
-FINE_MAX = 7
+FINE_MAX = 16
 
 # Lock run: coarse 10 from the start, the entry point from cycle LOCK_SWITCH on
 LOCK_CYCLES = 10
@@ -23,26 +23,52 @@ LOCK_HIGH_WINDOW = (2, 4)
 LOCK_ENTRY_WINDOW = (7, 10)
 LOCK_FORWARD_HOPS = 8
 
-# Sweep run: four held codes, then moves across the carry, up and down in turn, each at a
-# later phase. The first move comes SWEEP_GAP cycles after the last hold ends, so no edge of a
-# held mixed code reaches it. Moves are two cycles apart, three when the fine code lags sel
-# by a period, since an edge can meet a move only within a period either side of it.
+# Carries in slot order, as direction and fine steps. A carry up leaves (k, 16) for
+# (k + 1, 8 + steps) and a carry down leaves (k + 1, 0) for (k, 8 - steps), so the total code
+# 8k + f moves by the steps. Every one changes sel at element k.
+CARRIES = [("up", 1), ("down", 1), ("up", 2), ("down", 2)]
+MIXED = ("new fine", "new coarse")
+
+# Held codes, as coarse offset from the element and fine code. Each differs from the one
+# before it in one bus, and the fine line's ends at both coarse codes give every code's level.
+HELD = [(0, FINE_MAX), (0, 0), (1, 0), (1, FINE_MAX)]
 HOLD_CYCLES = 4
 HOLD_PHASE = 0.5
+
+# Sweep run: the held codes, then one slot a release phase, each carry taking every fourth
+# phase. A slot moves across a carry and RETURN_CYCLES later moves the fine code alone to the
+# next carry's start, and the next slot comes RETURN_CYCLES after that, since an edge can meet
+# a move only within a period either side of it. The first slot comes SWEEP_GAP cycles after
+# the last hold ends.
 SWEEP_GAP = 3
-SWEEP_PHASES = 24
-DESIGN_MOVES = 4
+SWEEP_PHASES = 16
+RETURN_CYCLES = 2
 TAIL_CYCLES = 3
+
+# fine_th8 moves at every return and at no carry, since ups stay above fine 8 and downs below
+RETURN_BIT = "fine_th8"
+
+# The sweep at element k holds total codes 8k to 8k + 24, so k is chosen with 8k + 12 near lock
+SWEEP_CENTRE = (FINE_MAX + cr.FINE_CODES) / 2
+FIRST_ELEMENT = cr.ENTRY_CODE // cr.FINE_CODES
+LAST_ELEMENT = 28
+
+# Trim each move's reach by this much at both ends. Moves two periods apart have reaches that
+# touch, and the interpolated crossings would otherwise overlap them by a few femtoseconds. No
+# edge takes a code right at a period from its launch, so the trim loses none.
+WINDOW_GUARD = 1e-12
+
+# Eight fine steps against the coarse step, outside which the held levels are not read
+SPAN_LIMITS = (0.5, 2.0)
+
+# Edges further than this from the level of the code they are read as are logged, or fail the
+# run where no move can reach them
+TOLERANCE_CODES = 3
 
 # Design run: the controller from reset, always told early, so it walks up two codes an update
 DESIGN_RESET_CYCLES = 10
 DESIGN_UPDATES = 3
 UPDATE_CYCLES = 8
-
-# Held codes of the sweep, as coarse offset from k and fine code
-HELD = {"low": (0, FINE_MAX), "mixed_early": (0, 0), "high": (1, 0), "mixed_late": (1, FINE_MAX)}
-HELD_ORDER = ["low", "mixed_early", "high", "mixed_late"]
-MIXED = ("mixed_early", "mixed_late")
 
 # How the moves reach the line, and by how many periods the fine code follows sel there
 SCHEMES = {"together": "sel and fine code together", "lagged": "fine code one period after sel",
@@ -56,6 +82,76 @@ class CarryError(ValueError):
 
 def log(message):
     print(f"carry: {message}", flush=True)
+
+
+# Codes and plan
+
+def carry_codes(direction, steps):
+    """Codes before and after a carry, as coarse offset from its element and fine code."""
+    if direction not in ("up", "down") or steps not in (1, 2):
+        raise CarryError(f"no carry {direction} by {steps}")
+    if direction == "up":
+        return (0, FINE_MAX), (1, cr.FINE_CODES + steps)
+    return (1, 0), (0, cr.FINE_CODES - steps)
+
+
+def mixed_codes(before, after):
+    """The codes of an edge that takes only one bus of a move, by the bus it took."""
+    return {"new fine": (before[0], after[1]), "new coarse": (after[0], before[1])}
+
+
+def carry_label(element, carry):
+    before, after = carry_codes(*carry)
+    return (f"{carry[0]} {carry[1]} at element {element}, ({element + before[0]}, {before[1]}) "
+            f"to ({element + after[0]}, {after[1]})")
+
+
+def exit_elements(code):
+    """An even and an odd element whose carries lie nearest a total code."""
+    if not np.isfinite(code):
+        raise CarryError(f"lock code {code} is not a number")
+    low = int(np.floor((code - SWEEP_CENTRE) / cr.FINE_CODES))
+    low = min(max(low, FIRST_ELEMENT), LAST_ELEMENT - 1)
+    return [low, low + 1]
+
+
+def sweep_start():
+    return len(HELD) * HOLD_CYCLES + SWEEP_GAP
+
+
+def slot_cycles(lag_cycles):
+    return 2 * RETURN_CYCLES + lag_cycles
+
+
+def sweep_plan(period, design_phase, phases=SWEEP_PHASES, lag_cycles=0):
+    """Every move of the sweep in time order.
+
+    Each move is a dict of cycle, phase, before, after, carry (direction and steps, or None for
+    a return of the fine code alone) and design. Slot i crosses CARRIES[i % 4] at i / phases of
+    a period after the pad edge, so each carry meets phases spread over the period, offset from
+    the other carries' phases. One slot of each carry at the design's phase follows.
+    """
+    if phases < len(CARRIES) or phases % len(CARRIES):
+        raise CarryError(f"{phases} release phases can't be shared out evenly over "
+                         f"{len(CARRIES)} carries")
+    slots = [(i * period / phases, False) for i in range(phases)]
+    slots += [(design_phase, True)] * len(CARRIES)
+    moves = []
+    cycle = sweep_start()
+    for i, (phase, design) in enumerate(slots):
+        # Leave a cycle more before the design's slots, whose phase may come earlier in its
+        # period than the last swept one
+        if i == phases:
+            cycle += 1
+        carry = CARRIES[i % len(CARRIES)]
+        before, after = carry_codes(*carry)
+        start = carry_codes(*CARRIES[(i + 1) % len(CARRIES)])[0]
+        moves.append({"cycle": cycle, "phase": phase, "before": before, "after": after,
+                      "carry": carry, "design": design})
+        moves.append({"cycle": cycle + RETURN_CYCLES, "phase": phase, "before": after,
+                      "after": start, "carry": None, "design": design})
+        cycle += slot_cycles(lag_cycles)
+    return moves
 
 
 # Measurement
@@ -88,52 +184,153 @@ def held_levels(launches, errors, holds):
     return levels
 
 
-def classify(errors, levels):
-    """Label of the held code nearest each edge's error."""
-    missing = [label for label in HELD_ORDER if label not in levels]
-    if missing:
-        raise CarryError(f"no level for {', '.join(missing)}")
-    low, high = levels["low"], levels["high"]
-    early, late = levels["mixed_early"], levels["mixed_late"]
-    if not (early < min(low, high) and late > max(low, high)):
-        raise CarryError(f"the mixed codes do not lie outside the pair: early {early / PS:.2f}, "
-                         f"low {low / PS:.2f}, high {high / PS:.2f}, late {late / PS:.2f} ps")
-    labels = np.array(HELD_ORDER)
-    values = np.array([levels[label] for label in HELD_ORDER])
-    errors = np.atleast_1d(np.asarray(errors, dtype=float))
-    if errors.size == 0 or not np.isfinite(errors).all():
-        raise CarryError("edge errors are empty or not finite")
-    return labels[np.argmin(np.abs(errors[:, None] - values[None, :]), axis=1)]
+def check_levels(levels):
+    """Fine step and coarse step from the held levels.
 
-
-def attribute(pad_edges, launches, releases, period, lag=0.0):
-    """Move each edge belongs to, or -1.
-
-    An edge launched at pad edge n samples the coarse code no earlier than one period before
-    n and the fine code no later than one period after it, so only a sel release up to a
-    period either side of n, or a fine release lag later, can reach it.
+    Both must rise with the code, and eight fine steps must lie within SPAN_LIMITS of the
+    coarse step, or a mixed code can't be told from the pair it comes between.
     """
-    releases = np.atleast_1d(np.asarray(releases, dtype=float))
-    if releases.size > 1 and np.min(np.diff(releases)) < 1.9 * period + lag:
-        raise CarryError("releases closer than two periods and the lag can't be told apart")
+    missing = [code for code in HELD if code not in levels]
+    if missing:
+        raise CarryError(f"no level for the held codes {missing}")
+    if not np.isfinite([levels[code] for code in HELD]).all():
+        raise CarryError("a held level is not finite")
+    spans = [levels[(coarse, FINE_MAX)] - levels[(coarse, 0)] for coarse in (0, 1)]
+    steps = [levels[(1, fine)] - levels[(0, fine)] for fine in (0, FINE_MAX)]
+    if min(spans) <= 0 or min(steps) <= 0:
+        raise CarryError(f"the held levels do not rise with the code: fine spans "
+                         f"{spans[0] / PS:.2f} and {spans[1] / PS:.2f} ps, coarse steps "
+                         f"{steps[0] / PS:.2f} and {steps[1] / PS:.2f} ps")
+    fine_step, coarse_step = float(np.mean(spans)) / FINE_MAX, float(np.mean(steps))
+    ratio = cr.FINE_CODES * fine_step / coarse_step
+    if not SPAN_LIMITS[0] <= ratio <= SPAN_LIMITS[1]:
+        raise CarryError(f"eight fine steps make {ratio:.2f} of the coarse step")
+    return fine_step, coarse_step
+
+
+def code_level(levels, code):
+    """Error level of a code, between the held levels of the fine line's ends at its coarse code."""
+    coarse, fine = code
+    if not 0 <= fine <= FINE_MAX:
+        raise CarryError(f"fine code {fine} lies outside 0 to {FINE_MAX}")
+    try:
+        low, high = levels[(coarse, 0)], levels[(coarse, FINE_MAX)]
+    except KeyError:
+        raise CarryError(f"no held level at coarse offset {coarse}") from None
+    return low + (high - low) * fine / FINE_MAX
+
+
+def move_levels(levels, move):
+    """Level of each code an edge can take at a move, by label."""
+    found = {"before": code_level(levels, move["before"]),
+             "after": code_level(levels, move["after"])}
+    if move["carry"] is not None:
+        found.update({label: code_level(levels, code)
+                      for label, code in mixed_codes(move["before"], move["after"]).items()})
+    return found
+
+
+def classify(errors, levels):
+    """Label of the level nearest each error; levels maps a label to its error."""
+    if not levels:
+        raise CarryError("no level to classify against")
+    labels = list(levels)
+    values = np.array([levels[label] for label in labels], dtype=float)
+    errors = np.atleast_1d(np.asarray(errors, dtype=float))
+    if errors.size == 0 or not np.isfinite(errors).all() or not np.isfinite(values).all():
+        raise CarryError("edge errors or levels are empty or not finite")
+    return [labels[i] for i in np.argmin(np.abs(errors[:, None] - values[None, :]), axis=1)]
+
+
+def move_windows(times, moves, period, lag=0.0):
+    """Pad edges each move can reach, as (first, last) times.
+
+    times is each move's release at the line: sel for a carry and the fine code for a return.
+    An edge launched at pad edge n takes the coarse code no earlier than one period before n
+    and the fine code no later than one period after it, so a carry's sel reaches launches up
+    to a period either side, and its fine code, lag later, a lag further. A return moves the
+    fine code alone.
+    """
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if times.size != len(moves):
+        raise CarryError(f"{times.size} release times for {len(moves)} moves")
+    return [(t - period + WINDOW_GUARD, t + period + (lag if move["carry"] else 0.0) - WINDOW_GUARD)
+            for t, move in zip(times, moves)]
+
+
+def attribute(pad_edges, launches, windows):
+    """Move each edge belongs to, or -1, from the pad edges each move can reach."""
+    windows = np.asarray(windows, dtype=float).reshape(-1, 2)
+    order = np.argsort(windows[:, 0])
+    if np.any(windows[order[1:], 0] < windows[order[:-1], 1]):
+        raise CarryError("two moves can reach the same edge, so their edges can't be told apart")
     pad = np.asarray(pad_edges, dtype=float)
     owner = np.full(len(launches), -1)
     for j, n in enumerate(launches):
         if not 0 <= n < pad.size:
             continue
-        near = np.flatnonzero((releases > pad[n] - period - lag) & (releases < pad[n] + period))
-        if near.size == 1:
-            owner[j] = near[0]
+        inside = np.flatnonzero((windows[:, 0] < pad[n]) & (pad[n] < windows[:, 1]))
+        if inside.size == 1:
+            owner[j] = inside[0]
     return owner
 
 
-def mixed_counts(owner, labels, moves):
-    """Mixed edges of each move."""
-    counts = np.zeros(moves, dtype=int)
-    for move, label in zip(owner, labels):
-        if move >= 0 and label in MIXED:
+def label_edges(pad_edges, launches, errors, moves, windows, levels, tolerance, first):
+    """Code each edge of the sweep took, and the mixed edges of each move.
+
+    Edges launched from pad edge first on are read. An edge that no move can reach must sit at
+    the level of the code in force. Returns the owner and label of each edge, the count of
+    mixed edges of each move and notes on edges far from their level.
+    """
+    owner = attribute(pad_edges, launches, windows)
+    pad = np.asarray(pad_edges, dtype=float)
+    ends = np.array([end for _, end in windows])
+    counts = np.zeros(len(moves), dtype=int)
+    labels = [""] * len(launches)
+    notes = []
+    for i, (n, error, move) in enumerate(zip(launches, errors, owner)):
+        if n < first or n >= pad.size:
+            continue
+
+        # Check an edge clear of every move against the code then held
+        if move < 0:
+            passed = np.flatnonzero(ends <= pad[n])
+            code = moves[passed[-1]]["after"] if passed.size else moves[0]["before"]
+            level = code_level(levels, code)
+            if abs(error - level) > tolerance:
+                raise CarryError(f"the edge launched at pad edge {n}, which no move reaches, "
+                                 f"lies {(error - level) / PS:+.2f} ps from the level of the "
+                                 f"held code {code}")
+            labels[i] = "held"
+            continue
+
+        # Read an edge a move reaches as the nearest of that move's codes
+        found = move_levels(levels, moves[move])
+        label = classify([error], found)[0]
+        labels[i] = label
+        if label in MIXED:
             counts[move] += 1
-    return counts
+        if abs(error - found[label]) > tolerance:
+            notes.append(f"the edge launched at pad edge {n} lies "
+                         f"{(error - found[label]) / PS:+.2f} ps from the {label} level")
+    return owner, labels, counts, notes
+
+
+def worst_counts(moves, counts, phases):
+    """Most mixed edges a single move of each carry gave, and the release phases where it did."""
+    if not len(moves) == len(counts) == len(phases):
+        raise CarryError(f"{len(moves)} moves, {len(counts)} counts and {len(phases)} phases")
+    worst = {}
+    for move, count, phase in zip(moves, counts, phases):
+        if move["carry"] is None:
+            continue
+        count = int(count)
+        best = worst.get(move["carry"])
+        if best is None or count > best[0]:
+            worst[move["carry"]] = (count, [float(phase)])
+        elif count == best[0]:
+            best[1].append(float(phase))
+    return worst
 
 
 def release_phases(pad_edges, releases, period):
@@ -319,36 +516,8 @@ def lock_estimate(waves, vdd, period):
     return code
 
 
-def carries_near(code):
-    """The two carries either side of a total code, by the element that changes."""
-    k = int(np.floor((code - (FINE_MAX + 0.5)) / cr.FINE_CODES))
-    k = min(max(k, cr.ENTRY_CODE // cr.FINE_CODES - 1), 28)
-    return [k, k + 1]
-
-
-def sweep_start():
-    return len(HELD_ORDER) * HOLD_CYCLES + SWEEP_GAP
-
-
-def move_cycles(lag_cycles):
-    return 2 + lag_cycles
-
-
-def sweep_plan(period, design_phase, phases=SWEEP_PHASES, lag_cycles=0):
-    """(cycle, phase, up) of every move: the swept phases, then repeats at the design's phase."""
-    spacing = move_cycles(lag_cycles)
-    first = sweep_start()
-    moves = []
-    for i in range(phases):
-        moves.append((first + spacing * i, i * period / phases, i % 2 == 0))
-    first += spacing * len(moves) + 1
-    for i in range(DESIGN_MOVES):
-        moves.append((first + spacing * i, design_phase, i % 2 == 0))
-    return moves
-
-
-def sweep_deck(env, k, design_phase, scheme, phases=SWEEP_PHASES):
-    """Held codes around the carry at element k, then moves across it.
+def sweep_deck(env, element, design_phase, scheme, phases=SWEEP_PHASES):
+    """Held codes around the carries at an element, then a slot of moves at each phase.
 
     scheme is "together" (sel and fine code move at once, as the controller drives them),
     "lagged" (the bench moves the fine code one period after sel) or "retimed" (the moves
@@ -357,31 +526,31 @@ def sweep_deck(env, k, design_phase, scheme, phases=SWEEP_PHASES):
     period = cr.PERIOD
     edge = cr.CONTROL_EDGE
     lag_cycles = 1 if scheme == "lagged" else 0
-    codes = {label: (k + dk, fine) for label, (dk, fine) in HELD.items()}
 
     # Hold four codes, changing one bus at a time
-    sel = [(0.0, sel_levels(codes["low"][0]))]
-    fine = [(0.0, codes["low"][1])]
-    for n, label in enumerate(HELD_ORDER[1:] + ["low"], start=1):
+    sel = [(0.0, sel_levels(element + HELD[0][0]))]
+    fine = [(0.0, HELD[0][1])]
+    for n, (coarse, code) in enumerate(HELD[1:] + HELD[:1], start=1):
         t = (n * HOLD_CYCLES + HOLD_PHASE) * period - edge / 2
-        sel.append((t, sel_levels(codes[label][0])))
-        fine.append((t, codes[label][1]))
+        sel.append((t, sel_levels(element + coarse)))
+        fine.append((t, code))
 
-    # Move across the carry, each phase counted from the pad crossing
+    # Move across each carry and back, each phase counted from the pad crossing
     plan = sweep_plan(period, design_phase, phases, LAGS[scheme])
-    for cycle, phase, up in plan:
-        t = cycle * period + cr.PAD_EDGE / 2 + phase - edge / 2
-        label = "high" if up else "low"
-        sel.append((t, sel_levels(codes[label][0])))
-        fine.append((t + lag_cycles * period, codes[label][1]))
-    cycles = plan[-1][0] + move_cycles(LAGS[scheme]) + TAIL_CYCLES
+    for move in plan:
+        t = move["cycle"] * period + cr.PAD_EDGE / 2 + move["phase"] - edge / 2
+        if move["carry"]:
+            sel.append((t, sel_levels(element + move["after"][0])))
+        fine.append((t + lag_cycles * period, move["after"][1]))
+    cycles = plan[-1]["cycle"] + RETURN_CYCLES + LAGS[scheme] + TAIL_CYCLES
 
     sources = held_sources(env, sel, fine)
-    save = ["ck_p", "ck_n", "cout", "dqs_out", f"sel{k}", "fine_th0", element_input(k)]
+    save = ["ck_p", "ck_n", "cout", "dqs_out", f"sel{element}", "fine_th0", RETURN_BIT,
+            f"fine_th{FINE_MAX - 1}", element_input(element)]
     if scheme == "retimed":
         sources = retimed(sources)
-        save += [f"sel_in{k}", "fine_in0"]
-    text, tstop = fill(env, sources, latch_ic(k, env["vdd"]), save, cycles)
+        save.append(f"sel_in{element}")
+    text, tstop = fill(env, sources, latch_ic(element + HELD[0][0], env["vdd"]), save, cycles)
     return text, tstop, plan
 
 
@@ -408,20 +577,18 @@ def design_deck(env, vvp):
     t_release = DESIGN_RESET_CYCLES * cr.PERIOD
     digital_in = cr.bus("d_" + name for name in cr.CTRL_IN)
     digital_out = cr.bus("d_" + name for name in cr.CTRL_OUT)
-    analog_in = cr.bus(cr.CTRL_IN[:6] + ["0"] * cr.COARSE_BITS)
+    analog_in = cr.bus(cr.CTRL_IN[:-cr.COARSE_BITS] + ["0"] * cr.COARSE_BITS)
     codes = f"""vrst_n rst_n_source 0 pwl(0 0 {t_release:.6e} 0 {t_release + 20e-12:.6e} {high})
 rrst_n rst_n_source rst_n 100
 vck_stop ck_stop 0 0
 vmode_fallback mode_fallback 0 0
 vlate late 0 0
-vcal_late cal_late 0 0
 xdiv8 ref div_rst ck_div vdd 0 div8
 xstop ref rst_n ck_stop hold div_rst vdd 0 stop_sync
 cw_ck_div ck_div 0 {{1f*wire*cscale}}
 cw_hold hold 0 {{1f*wire*cscale}}
 cw_div_rst div_rst 0 {{1f*wire*cscale}}
 cw_meas_arm meas_arm 0 {{1f*wire*cscale}}
-cw_cal_arm cal_arm 0 {{1f*wire*cscale}}
 abridge_in [{analog_in}] [{digital_in}] to_digital
 .model to_digital adc_bridge in_low={common:.4f} in_high={common:.4f} rise_delay=1e-12 fall_delay=1e-12
 actrl [{digital_in}] [{digital_out}] controller
@@ -473,8 +640,8 @@ def bit_moves(wave, half, after):
     return np.sort(found[found > after])
 
 
-def sweep_figures(waves, vdd, period, k, plan, scheme):
-    """Mixed edges of each move, the safe window and the sampling instants."""
+def sweep_figures(waves, vdd, period, element, plan, scheme):
+    """Mixed edges of each carry, the safe window and the sampling instants."""
     half = vdd / 2
     t = waves["ck_p"][0]
     pad = dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "rise")
@@ -482,50 +649,76 @@ def sweep_figures(waves, vdd, period, k, plan, scheme):
     launches, errors = launch_errors(pad, out, period)
 
     # Read the levels of the held codes
-    holds = {label: [n * HOLD_CYCLES + 2, n * HOLD_CYCLES + 3] for n, label in enumerate(HELD_ORDER)}
+    holds = {code: [n * HOLD_CYCLES + 2, n * HOLD_CYCLES + 3] for n, code in enumerate(HELD)}
     levels = held_levels(launches, errors, holds)
-    log(f"carry at element {k}: held codes at " + ", ".join(
-        f"{label} {levels[label] / PS:+.2f}" for label in HELD_ORDER) + " ps")
-    labels = classify(errors, levels)
+    fine_step, coarse_step = check_levels(levels)
+    log(f"element {element}: held codes at " + ", ".join(
+        f"({element + coarse}, {fine}) {levels[(coarse, fine)] / PS:+.2f}" for coarse, fine in HELD)
+        + f" ps, fine step {fine_step / PS:.3f} ps, coarse step {coarse_step / PS:.2f} ps")
 
-    # Time each release as sel crosses vdd/2, at the line and at the bus source
+    # Time each move as sel or the return bit crosses vdd/2, at the line and at the bus source
     after = (sweep_start() - 1) * period
-    releases = bit_moves(waves[f"sel{k}"], half, after)
-    sources = bit_moves(waves[f"sel_in{k}" if scheme == "retimed" else f"sel{k}"], half, after)
-    for name, found in (("line", releases), ("source", sources)):
-        if found.size != len(plan):
-            raise CarryError(f"sel{k} moved {found.size} times at the {name} in the sweep, "
-                             f"the plan has {len(plan)}")
-    phases = release_phases(pad, sources, period)
+    carries = [i for i, move in enumerate(plan) if move["carry"]]
+    returns = [i for i, move in enumerate(plan) if not move["carry"]]
+    source = f"sel_in{element}" if scheme == "retimed" else f"sel{element}"
+    found = {"sel at the line": (bit_moves(waves[f"sel{element}"], half, after), carries),
+             "sel at the source": (bit_moves(waves[source], half, after), carries),
+             f"{RETURN_BIT} at the line": (bit_moves(waves[RETURN_BIT], half, after), returns)}
+    for name, (moved, wanted) in found.items():
+        if moved.size != len(wanted):
+            raise CarryError(f"element {element}: {name} moved {moved.size} times in the sweep, "
+                             f"the plan has {len(wanted)} such moves")
+    times = np.zeros(len(plan))
+    times[carries] = found["sel at the line"][0]
+    times[returns] = found[f"{RETURN_BIT} at the line"][0]
+    phases = release_phases(pad, found["sel at the source"][0], period)
     lag = LAGS[scheme] * period
-    owner = attribute(pad, launches, releases, period, lag)
-    counts = mixed_counts(owner, labels, len(plan))
-    stray = [(int(n), str(label)) for n, label, move in zip(launches, labels, owner)
-             if move < 0 and label in MIXED and n >= sweep_start() - 1]
-    if stray:
-        raise CarryError(f"mixed edges outside every move, launched at {stray[:4]}")
+
+    # Read each edge as a code of the move that reaches it
+    windows = move_windows(times, plan, period, lag)
+    owner, labels, counts, notes = label_edges(pad, launches, errors, plan, windows, levels,
+                                               TOLERANCE_CODES * fine_step, sweep_start() - 1)
+    for note in notes:
+        log(f"note: element {element}: {note}")
+    phase_of = dict(zip(carries, phases))
+    for edge, (n, label, move) in enumerate(zip(launches, labels, owner)):
+        if label not in MIXED:
+            continue
+        coarse, fine = mixed_codes(plan[move]["before"], plan[move]["after"])[label]
+        log(f"mixed edge: carry {carry_label(element, plan[move]['carry'])}, released "
+            f"{phase_of[move] / PS:.1f} ps after the pad edge"
+            + (" (the design's phase)" if plan[move]["design"] else "")
+            + f": the edge launched at pad edge {n} took ({element + coarse}, {fine}), "
+            f"{errors[edge] / PS:+.2f} ps")
+
+    # Time the fine code against sel where the two do not move together
     if scheme != "together":
-        fine_moves = bit_moves(waves["fine_th0"], half, after)
-        if fine_moves.size != len(plan):
-            raise CarryError(f"fine_th0 moved {fine_moves.size} times, the plan has {len(plan)}")
-        spread = (fine_moves - releases) / PS
-        log(f"carry at element {k}: the fine code moves {np.min(spread):.1f} to "
-            f"{np.max(spread):.1f} ps after sel on the line")
+        spread = []
+        for i, release in zip(carries, times[carries]):
+            bit = f"fine_th{FINE_MAX - 1}" if plan[i]["carry"][0] == "up" else "fine_th0"
+            moved = bit_moves(waves[bit], half, release - 0.25 * period)
+            if moved.size == 0:
+                raise CarryError(f"{bit} never moved after the carry at {release * 1e9:.3f} ns")
+            spread.append(moved[0] - release)
+        log(f"element {element}: the fine code moves {min(spread) / PS:.1f} to "
+            f"{max(spread) / PS:.1f} ps after sel on the line")
     if scheme == "retimed":
-        line_phase = release_phases(pad, releases, period)
-        log(f"carry at element {k}: sel reaches the line {np.min(line_phase) / PS:.1f} to "
+        line_phase = release_phases(pad, times[carries], period)
+        log(f"element {element}: sel reaches the line {np.min(line_phase) / PS:.1f} to "
             f"{np.max(line_phase) / PS:.1f} ps after the pad edge")
 
     # Find the sampling instants in the first hold
-    element = waves[element_input(k)]
-    falls = dm.crossings(*element, half, "fall")
-    passages = dm.follow(pad[2:HOLD_CYCLES], dm.crossings(*element, half, "fall" if k % 2 else "rise"),
+    element_wave = waves[element_input(element)]
+    falls = dm.crossings(*element_wave, half, "fall")
+    passages = dm.follow(pad[2:HOLD_CYCLES],
+                         dm.crossings(*element_wave, half, "fall" if element % 2 else "rise"),
                          period, "pad edge to the exit element")
     sampling = together_window(passages, falls, dm.crossings(*waves["cout"], half, "rise"), period)
     edges = release_phases(pad, np.array([sampling["opens"][0], sampling["closes"][0]]), period)
-    design_phase = plan[-1][1]
+    carry_moves = [plan[i] for i in carries]
+    design_phase = carry_moves[-1]["phase"]
     reached = sampling["width"] > 0 and inside_arc(design_phase, edges[0], edges[1], period)
-    log(f"carry at element {k}: an edge takes sel {sampling['lead'] / PS:.1f} ps before it passes "
+    log(f"element {element}: an edge takes sel {sampling['lead'] / PS:.1f} ps before it passes "
         f"the exit element and the fine code {sampling['gap'] / PS:.1f} ps after sel, so a "
         f"release of both at once has a window of {sampling['width'] / PS:.1f} ps"
         + (f", from {edges[0] / PS:.1f} to {edges[1] / PS:.1f} ps after the pad edge"
@@ -533,68 +726,83 @@ def sweep_figures(waves, vdd, period, k, plan, scheme):
         + f", and the controller's release at {design_phase / PS:.1f} ps "
         + ("lies inside it" if reached else "mixes"))
 
-    # Fold both directions into one window
-    sweep_moves = len(plan) - DESIGN_MOVES
-    start, end, width = safe_window(phases[:sweep_moves], counts[:sweep_moves] > 0, period)
-    for direction, up in (("up", True), ("down", False)):
-        moves = [i for i in range(sweep_moves) if plan[i][2] == up]
-        mixed_at = [f"{phases[i] / PS:.1f}" for i in moves if counts[i]]
-        log(f"carry at element {k}, {direction}: {len(mixed_at)} of {len(moves)} release "
-            f"phases mixed" + (f", at {' '.join(mixed_at)} ps" if mixed_at else ""))
+    # Sum up each carry, swept and at the design's phase
+    carry_counts = counts[carries]
+    worst = worst_counts(carry_moves, carry_counts, phases)
+    design = {}
+    for carry in CARRIES:
+        picks = [k for k, move in enumerate(carry_moves) if move["carry"] == carry]
+        swept = [k for k in picks if not carry_moves[k]["design"]]
+        mixed_at = [f"{phases[k] / PS:.1f}" for k in swept if carry_counts[k]]
+        design[carry] = int(sum(carry_counts[k] for k in picks if carry_moves[k]["design"]))
+        count, where = worst[carry]
+        log(f"carry {carry_label(element, carry)}: {len(mixed_at)} of {len(swept)} release "
+            f"phases mixed" + (f", at {' '.join(mixed_at)} ps" if mixed_at else "")
+            + f"; {design[carry]} mixed edges at the design's phase; at most {count} a carry"
+            + (f", at {' '.join(f'{phase / PS:.1f}' for phase in where)} ps" if count else ""))
+
+    # Fold every carry into one window
+    swept = [k for k, move in enumerate(carry_moves) if not move["design"]]
+    start, end, width = safe_window(phases[swept], carry_counts[swept] > 0, period)
     if start is None:
-        log(f"carry at element {k}, {SCHEMES[scheme]}: window {width / PS:.1f} ps, "
+        log(f"element {element}, {SCHEMES[scheme]}: window {width / PS:.1f} ps, "
             f"{'no phase mixed' if width else 'every phase mixed'}")
     else:
-        log(f"carry at element {k}, {SCHEMES[scheme]}: window from {start / PS:.1f} to "
+        log(f"element {element}, {SCHEMES[scheme]}: window from {start / PS:.1f} to "
             f"{end / PS:.1f} ps after the pad edge, {width / PS:.1f} ps wide")
-    design = counts[sweep_moves:]
-    log(f"carry at element {k}: releases at the design's phase "
-        f"{np.mean(phases[sweep_moves:]) / PS:.1f} ps mixed {int(design.sum())} edges in "
-        f"{DESIGN_MOVES} moves")
-    planned = np.array([phase for _, phase, _ in plan])
+    planned = np.array([move["phase"] for move in carry_moves])
     if scheme != "retimed" and np.max(np.abs(np.mod(phases - planned + period / 2, period)
                                              - period / 2)) > 0.1 * period:
         log("note: the measured release phases differ from the plan by more than a tenth "
             "of a period")
-    return {"mixed": int(design.sum()), "window": width, "start": start, "end": end}
+    return {"worst": {carry: worst[carry][0] for carry in CARRIES}, "design": design,
+            "window": width, "start": start, "end": end}
 
 
 # Bench
 
-def carry_bench(env, frequency, scheme, phases=SWEEP_PHASES, carries=None):
+def carry_bench(env, frequency, scheme, phases=SWEEP_PHASES, elements=None):
     cr.set_frequency(frequency)
     period = cr.PERIOD
     vdd = env["vdd"]
     osdi = env["osdi"]
     folder = env["run"] / f"carry_{frequency / 1e9:.1f}GHz_{scheme}"
 
-    # Find the lock code
+    # Find the lock code and time the design's release side by side
     text, tstop = lock_deck(env)
-    run = cr.Run(folder / "lock", "lock", text, tstop, report_every=1e-9)
-    waves = cr.run_side_by_side([run], osdi, slots=1)
-    code = lock_estimate(waves["lock"], vdd, period)
-    cpu = {"lock": run.cpu}
-
-    # Time the design's release
+    lock = cr.Run(folder / "lock", "lock", text, tstop, report_every=1e-9)
     vvp = cr.compile_controller(folder / "design", "controller_design",
                                 {"PRESET_K": 2, "PRESET_F": 0})
     text, tstop = design_deck(env, vvp.name)
-    run = cr.Run(folder / "design", "design", text, tstop, report_every=2e-9)
-    waves = cr.run_side_by_side([run], osdi, slots=1)
+    design = cr.Run(folder / "design", "design", text, tstop, report_every=2e-9)
+    waves = cr.run_side_by_side([lock, design], osdi, slots=2)
+    code = lock_estimate(waves["lock"], vdd, period)
     design_phase = design_release(waves["design"], vdd, period)
-    cpu["design"] = run.cpu
+    cpu = {"lock": lock.cpu, "design": design.cpu}
 
-    # Sweep the release across each carry
+    # Sweep the release across the carries at each element
+    elements = elements or exit_elements(code)
+    log(f"sweeping the carries at elements {', '.join(str(e) for e in elements)}, "
+        f"{phases} release phases, {phases // len(CARRIES)} a carry")
+    runs, plans = [], {}
+    for element in elements:
+        text, tstop, plans[element] = sweep_deck(env, element, design_phase, scheme, phases)
+        runs.append(cr.Run(folder / f"sweep{element}", f"sweep{element}", text, tstop,
+                           report_every=2e-9))
+    waves = cr.run_side_by_side(runs, osdi, slots=min(len(runs), cr.SLOTS))
     results = {}
-    for k in carries or carries_near(code):
-        text, tstop, plan = sweep_deck(env, k, design_phase, scheme, phases)
-        name = f"sweep{k}"
-        run = cr.Run(folder / name, name, text, tstop, report_every=2e-9)
-        waves = cr.run_side_by_side([run], osdi, slots=1)
-        results[k] = sweep_figures(waves[name], vdd, period, k, plan, scheme)
-        cpu[name] = run.cpu
-    log("CPU minutes: " + ", ".join(f"{name} {seconds / 60:.2f}" for name, seconds in cpu.items()))
-    return {"mixed_edges": sum(r["mixed"] for r in results.values()),
+    for run, element in zip(runs, elements):
+        results[element] = sweep_figures(waves[run.name], vdd, period, element, plans[element],
+                                         scheme)
+        cpu[run.name] = run.cpu
+    log("CPU minutes: " + ", ".join(f"{name} {seconds / 60:.2f}" for name, seconds in cpu.items())
+        + f", {sum(cpu.values()) / 60:.2f} in all")
+
+    # List the carries in the order their figures are printed
+    order = [(element, carry) for element in elements for carry in CARRIES]
+    log("mixed_edges are printed for the carries " + "; ".join(
+        carry_label(element, carry) for element, carry in order))
+    return {"mixed_edges": [results[element]["worst"][carry] for element, carry in order],
             "window_ps": min(r["window"] for r in results.values()) / PS,
             "release_phase_ps": design_phase / PS,
             "lock_code": code}
@@ -606,20 +814,22 @@ def main():
     parser.add_argument("--scheme", choices=sorted(SCHEMES), default="together",
                         help="how the moves reach the line in the sweep")
     parser.add_argument("--phases", type=int, default=SWEEP_PHASES,
-                        help="release phases over one period, up and down in turn")
-    parser.add_argument("--carries", type=int, nargs="*",
-                        help="elements whose carry is swept, instead of the two nearest lock")
+                        help="release phases over one period, shared out over the four carries")
+    parser.add_argument("--elements", type=int, nargs="*",
+                        help="elements whose carries are swept, instead of an even and an odd "
+                             "one nearest lock")
     args = parser.parse_args()
     try:
         env = cr.environment()
         log(f"corner {env['corner']}, vdd {env['vdd']} V, {args.frequency_ghz:.1f} GHz, "
             f"{SCHEMES[args.scheme]}, run in {env['run']}")
         figures = carry_bench(env, args.frequency_ghz * 1e9, args.scheme, args.phases,
-                              args.carries)
+                              args.elements)
     except (cr.BenchError, dm.MeasureError, CarryError, OSError, KeyError) as error:
         print(f"carry: FAILED: {error}", file=sys.stderr)
         return 1
-    print(f"mixed_edges = {figures['mixed_edges']}")
+    for count in figures["mixed_edges"]:
+        print(f"mixed_edges = {count}")
     print(f"window_ps = {figures['window_ps']:.4g}")
     print(f"release_phase_ps = {figures['release_phase_ps']:.4g}")
     print(f"lock_code = {figures['lock_code']:.4g}")

@@ -23,14 +23,14 @@ C2 kept vss {0.15f*wire*cscale}
 
 .subckt bus_retime ref
 + sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 sel_in6 sel_in7 sel_in8 sel_in9 sel_in10 sel_in11 sel_in12 sel_in13 sel_in14 sel_in15 sel_in16 sel_in17 sel_in18 sel_in19 sel_in20 sel_in21 sel_in22 sel_in23 sel_in24 sel_in25 sel_in26 sel_in27 sel_in28 sel_in29 sel_in30 sel_in31
-+ fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 fine_in6
++ fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 fine_in6 fine_in7 fine_in8 fine_in9 fine_in10 fine_in11 fine_in12 fine_in13 fine_in14 fine_in15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6
++ fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 fine_th7 fine_th8 fine_th9 fine_th10 fine_th11 fine_th12 fine_th13 fine_th14 fine_th15
 + vddl vss
 
 * Clock from ref
 * A two-fin first stage keeps the load on ref near that of one NAND input. The later
-* stages drive 53 latches, about 110 fins on each phase.
+* stages drive 80 latches, about 160 fins on each phase.
 N1 ref_b ref vddl vddl pmos_rvt l=20n nfin=2
 N2 ref_b ref vss vss nmos_rvt l=20n nfin=2
 N3 ck ref_b vddl vddl pmos_rvt l=20n nfin=8
@@ -104,6 +104,33 @@ Xfine_out5 fine_hold5 fine_th5 ck ck_b vddl vss retime_latch
 Xfine_take6 fine_in6 fine_take6 ck ck_b vddl vss retime_latch
 Xfine_hold6 fine_take6 fine_hold6 ck_b ck vddl vss retime_latch
 Xfine_out6 fine_hold6 fine_th6 ck ck_b vddl vss retime_latch
+Xfine_take7 fine_in7 fine_take7 ck ck_b vddl vss retime_latch
+Xfine_hold7 fine_take7 fine_hold7 ck_b ck vddl vss retime_latch
+Xfine_out7 fine_hold7 fine_th7 ck ck_b vddl vss retime_latch
+Xfine_take8 fine_in8 fine_take8 ck ck_b vddl vss retime_latch
+Xfine_hold8 fine_take8 fine_hold8 ck_b ck vddl vss retime_latch
+Xfine_out8 fine_hold8 fine_th8 ck ck_b vddl vss retime_latch
+Xfine_take9 fine_in9 fine_take9 ck ck_b vddl vss retime_latch
+Xfine_hold9 fine_take9 fine_hold9 ck_b ck vddl vss retime_latch
+Xfine_out9 fine_hold9 fine_th9 ck ck_b vddl vss retime_latch
+Xfine_take10 fine_in10 fine_take10 ck ck_b vddl vss retime_latch
+Xfine_hold10 fine_take10 fine_hold10 ck_b ck vddl vss retime_latch
+Xfine_out10 fine_hold10 fine_th10 ck ck_b vddl vss retime_latch
+Xfine_take11 fine_in11 fine_take11 ck ck_b vddl vss retime_latch
+Xfine_hold11 fine_take11 fine_hold11 ck_b ck vddl vss retime_latch
+Xfine_out11 fine_hold11 fine_th11 ck ck_b vddl vss retime_latch
+Xfine_take12 fine_in12 fine_take12 ck ck_b vddl vss retime_latch
+Xfine_hold12 fine_take12 fine_hold12 ck_b ck vddl vss retime_latch
+Xfine_out12 fine_hold12 fine_th12 ck ck_b vddl vss retime_latch
+Xfine_take13 fine_in13 fine_take13 ck ck_b vddl vss retime_latch
+Xfine_hold13 fine_take13 fine_hold13 ck_b ck vddl vss retime_latch
+Xfine_out13 fine_hold13 fine_th13 ck ck_b vddl vss retime_latch
+Xfine_take14 fine_in14 fine_take14 ck ck_b vddl vss retime_latch
+Xfine_hold14 fine_take14 fine_hold14 ck_b ck vddl vss retime_latch
+Xfine_out14 fine_hold14 fine_th14 ck ck_b vddl vss retime_latch
+Xfine_take15 fine_in15 fine_take15 ck ck_b vddl vss retime_latch
+Xfine_hold15 fine_take15 fine_hold15 ck_b ck vddl vss retime_latch
+Xfine_out15 fine_hold15 fine_th15 ck ck_b vddl vss retime_latch
 
 * Add local wire loads
 Cfine_take0 fine_take0 vss {0.15f*wire*cscale}
@@ -120,5 +147,23 @@ Cfine_take5 fine_take5 vss {0.15f*wire*cscale}
 Cfine_hold5 fine_hold5 vss {0.15f*wire*cscale}
 Cfine_take6 fine_take6 vss {0.15f*wire*cscale}
 Cfine_hold6 fine_hold6 vss {0.15f*wire*cscale}
+Cfine_take7 fine_take7 vss {0.15f*wire*cscale}
+Cfine_hold7 fine_hold7 vss {0.15f*wire*cscale}
+Cfine_take8 fine_take8 vss {0.15f*wire*cscale}
+Cfine_hold8 fine_hold8 vss {0.15f*wire*cscale}
+Cfine_take9 fine_take9 vss {0.15f*wire*cscale}
+Cfine_hold9 fine_hold9 vss {0.15f*wire*cscale}
+Cfine_take10 fine_take10 vss {0.15f*wire*cscale}
+Cfine_hold10 fine_hold10 vss {0.15f*wire*cscale}
+Cfine_take11 fine_take11 vss {0.15f*wire*cscale}
+Cfine_hold11 fine_hold11 vss {0.15f*wire*cscale}
+Cfine_take12 fine_take12 vss {0.15f*wire*cscale}
+Cfine_hold12 fine_hold12 vss {0.15f*wire*cscale}
+Cfine_take13 fine_take13 vss {0.15f*wire*cscale}
+Cfine_hold13 fine_hold13 vss {0.15f*wire*cscale}
+Cfine_take14 fine_take14 vss {0.15f*wire*cscale}
+Cfine_hold14 fine_hold14 vss {0.15f*wire*cscale}
+Cfine_take15 fine_take15 vss {0.15f*wire*cscale}
+Cfine_hold15 fine_hold15 vss {0.15f*wire*cscale}
 
 .ends bus_retime
