@@ -137,7 +137,7 @@ module dll_ctrl (
   logic [31:0] sel_code, sel_update;
   logic [15:0] fine_th_code, fine_th_update;
   logic [2:0]  trim_code, trim_update;
-  logic        meas_arm_update;
+  logic        meas_arm_next, meas_arm_update;
   logic        fast, fast_update;
   logic        seen_early, seen_early_update;
   logic        lock_lost_update;
@@ -150,16 +150,17 @@ module dll_ctrl (
   logic        cal_fail_update;
   logic        calibrating, calibrating_update;
   logic        first_late, first_late_update;
-  logic [4:0]  kept_coarse, kept_coarse_update;
-  logic [3:0]  kept_fine, kept_fine_update;
-  logic [2:0]  kept_trim, kept_trim_update;
-  logic [1:0]  kept_step, kept_step_update;
+  logic [4:0]  kept_coarse, kept_coarse_next, kept_coarse_update;
+  logic [3:0]  kept_fine, kept_fine_next, kept_fine_update;
+  logic [2:0]  kept_trim, kept_trim_next, kept_trim_update;
+  logic [1:0]  kept_step, kept_step_next, kept_step_update;
 
   logic        lock_update;
   logic [2:0]  alternations, alternations_update;
   logic [1:0]  run_count, run_count_update;
   logic [2:0]  drift_count, drift_count_update;
-  logic [5:0]  no_lock_count, no_lock_count_update;
+  logic [5:0]  no_lock_count, no_lock_count_next;
+  logic        timed_out;
 
   logic        clear_n;
   logic        restore_request;
@@ -171,29 +172,38 @@ module dll_ctrl (
   logic [4:0]  fine_now;
   logic [2:0]  trim_now;
   logic [31:0] sel_now;
-  logic [15:0] fine_th_now;
   cal_phase_t  cal_phase_now;
   logic [1:0]  cal_step_now;
   logic        fast_now;
 
-  // Comparison points of the kept lock point
-  // Both differ from the lock point by one coarse step less eight fine steps. From a lock
-  // point at fine 8 or more they lie on the next coarse element, below 8 on the one before.
+  // Lock point and its comparison points
+  // The update after a pair is found takes the lower code of the pair from the code and the
+  // last decision, and keeps it with the trim and the search step. Both comparison points
+  // differ from the lock point by one coarse step less eight fine steps. From a lock point at
+  // fine 8 or more they lie on the next coarse element, below 8 on the one before.
+  logic [4:0]  lock_point_coarse;
+  logic [3:0]  lock_point_fine;
   logic        from_above;
   logic        point_reachable;
   logic [4:0]  point_coarse;
   logic [4:0]  point_fine;
   logic        centred;
 
-  assign clear_n  = rst_n & ~hold;
-  assign cal_done = (cal_phase == CAL_DONE);
-  assign ready    = lock & cal_done;
+  assign clear_n     = rst_n & ~hold;
+  assign cal_done    = (cal_phase == CAL_DONE);
+  assign ready       = lock & cal_done;
 
-  assign from_above      = kept_fine[3];
-  assign point_reachable = from_above ? (kept_coarse != COARSE_MAX) : (kept_coarse != COARSE_MIN);
-  assign point_coarse    = from_above ? kept_coarse + 5'd1 : kept_coarse - 5'd1;
-  assign point_fine      = from_above ? {1'b0, kept_fine} - 5'd8 : {1'b0, kept_fine} + 5'd8;
-  assign centred         = (kept_fine >= CENTRE_LOW) && (kept_fine <= CENTRE_HIGH);
+  assign lock_point_coarse = (cal_phase == CAL_START) ? coarse : kept_coarse;
+  assign lock_point_fine   = (cal_phase == CAL_START) ? 4'(last_late ? fine : fine - 5'd1)
+                                                      : kept_fine;
+
+  assign from_above      = lock_point_fine[3];
+  assign point_reachable = from_above ? (lock_point_coarse != COARSE_MAX)
+                                      : (lock_point_coarse != COARSE_MIN);
+  assign point_coarse    = from_above ? lock_point_coarse + 5'd1 : lock_point_coarse - 5'd1;
+  assign point_fine      = from_above ? {1'b0, lock_point_fine} - 5'd8
+                                      : {1'b0, lock_point_fine} + 5'd8;
+  assign centred         = (lock_point_fine >= CENTRE_LOW) && (lock_point_fine <= CENTRE_HIGH);
 
   // Return the line to the kept lock point under a clock stop during calibration
   // hold stops ck_div, so no edge can load the kept codes before the clock stops. The
@@ -202,8 +212,11 @@ module dll_ctrl (
   // line cells on their own input's low phase, so the change is taken cleanly once the pad
   // clock has run about four reference cycles past ck_stop (two for stop_sync, one for the
   // cells and one for the line's own delay). The first ck_div edge after hold falls loads the
-  // kept codes into the registers and clears the flag. A flag left set by a stop that met the
-  // end of the calibration is ignored, since the codes follow it only while calibrating.
+  // kept codes into the registers and clears the flag. A stop as a pair is found, before it
+  // is kept, leaves the codes on the pair. The outputs take the flag alone, so that only one
+  // flop stands ahead of their mux. A flag set by a stop that meets the end of the calibration
+  // is ignored by the next state, which follows it only while calibrating. A flag that outlives
+  // a reset shows the entry point, since rst_n sets the kept codes to it as well.
   assign restore_request = hold & calibrating;
   assign restoring       = restore & calibrating;
 
@@ -218,14 +231,13 @@ module dll_ctrl (
   assign fine_now      = restoring ? {1'b0, kept_fine} : fine;
   assign trim_now      = restoring ? kept_trim : trim_code;
   assign sel_now       = restoring ? coarse_thermometer(kept_coarse) : sel_code;
-  assign fine_th_now   = restoring ? fine_thermometer({1'b0, kept_fine}) : fine_th_code;
   assign cal_phase_now = cal_phase_t'(restoring ? CAL_RELOCK : cal_phase);
   assign cal_step_now  = restoring ? kept_step : cal_step;
   assign fast_now      = restoring ? 1'b0 : fast;
 
-  assign sel     = sel_now;
-  assign fine_th = fine_th_now;
-  assign trim    = trim_now;
+  assign sel     = restore ? coarse_thermometer(kept_coarse) : sel_code;
+  assign fine_th = restore ? fine_thermometer({1'b0, kept_fine}) : fine_th_code;
+  assign trim    = restore ? kept_trim : trim_code;
 
   // Step the phase, the codes, the calibration and the lock state for either decision
   // late settles only about 145 ps before ck_div rises at ss, too little for the code
@@ -241,7 +253,6 @@ module dll_ctrl (
     logic [4:0]  fine_loaded;
     logic [31:0] sel_next;
     logic [15:0] fine_th_next;
-    logic        meas_arm_next;
     logic        fast_next;
     logic        seen_early_next;
     logic        lock_lost_next;
@@ -252,17 +263,12 @@ module dll_ctrl (
     logic [2:0]  alternations_next;
     logic [1:0]  run_count_next;
     logic [2:0]  drift_count_next;
-    logic [5:0]  no_lock_count_next;
     cal_phase_t  cal_phase_next;
     logic [1:0]  cal_step_next;
     logic [2:0]  trim_next;
     logic        cal_fail_next;
-    logic        calibrating_next;
     logic        first_late_next;
-    logic [4:0]  kept_coarse_next;
-    logic [3:0]  kept_fine_next;
-    logic [2:0]  kept_trim_next;
-    logic [1:0]  kept_step_next;
+    logic        calibrating_next;
 
     logic        decide;
     logic        comparing;
@@ -274,7 +280,6 @@ module dll_ctrl (
     logic [4:0]  coarse_low, coarse_high;
     logic        blocked;
     logic        drifted;
-    logic        timed_out;
     logic        span_short;
     logic        span_long;
     logic        search_over;
@@ -284,7 +289,6 @@ module dll_ctrl (
       phase_next         = phase;
       coarse_next        = coarse_now;
       fine_next          = fine_now;
-      meas_arm_next      = meas_arm;
       fast_next          = fast_now;
       seen_early_next    = seen_early;
       lock_lost_next     = lock_lost;
@@ -295,16 +299,11 @@ module dll_ctrl (
       alternations_next  = alternations;
       run_count_next     = run_count;
       drift_count_next   = drift_count;
-      no_lock_count_next = no_lock_count;
       cal_phase_next     = cal_phase_now;
       cal_step_next      = cal_step_now;
       trim_next          = trim_now;
       cal_fail_next      = cal_fail;
       first_late_next    = first_late;
-      kept_coarse_next   = kept_coarse;
-      kept_fine_next     = kept_fine;
-      kept_trim_next     = kept_trim;
-      kept_step_next     = kept_step;
       decide             = 1'b0;
       reversal           = 1'b0;
       move               = 1'b0;
@@ -315,7 +314,6 @@ module dll_ctrl (
       coarse_high        = lock ? COARSE_MAX : ACQUIRE_MAX;
       blocked            = 1'b0;
       drifted            = 1'b0;
-      timed_out          = 1'b0;
       span_short         = 1'b0;
       span_long          = 1'b0;
       search_over        = 1'b0;
@@ -324,8 +322,7 @@ module dll_ctrl (
 
       // Arm the measurement on the first update
       if ((phase == WAIT) && !mode_fallback) begin
-        phase_next    = LOAD;
-        meas_arm_next = 1'b1;
+        phase_next = LOAD;
 
       // Walk one coarse step an update
       // The entry point can lie in the detector's late half cycle, so late is ignored until
@@ -355,9 +352,8 @@ module dll_ctrl (
       // Load 2 + count with fine 4
       // The loaded code and its select are taken from meas_q below, beside the moves.
       end else if (phase == LOAD) begin
-        phase_next    = SETTLE;
-        meas_arm_next = 1'b0;
-        fast_next     = 1'b1;
+        phase_next = SETTLE;
+        fast_next  = 1'b1;
 
       // Skip the decision of the update after a load
       // Each coarse element takes its new select on the first edge it sees, so a long load
@@ -388,8 +384,8 @@ module dll_ctrl (
             fine_next      = point_fine;
             cal_phase_next = CAL_FIRST;
           end else begin
-            coarse_next    = kept_coarse;
-            fine_next      = {1'b0, kept_fine};
+            coarse_next    = lock_point_coarse;
+            fine_next      = {1'b0, lock_point_fine};
             cal_fail_next  = 1'b1;
             cal_phase_next = CAL_CENTRE;
           end
@@ -442,12 +438,12 @@ module dll_ctrl (
           // The centred form has the dither pair within fine 4 to 12, so that drift of half a
           // coarse step either way needs no carry.
           if (search_over) begin
-            coarse_next    = centred ? kept_coarse : point_coarse;
-            fine_next      = centred ? {1'b0, kept_fine} : point_fine;
+            coarse_next    = centred ? lock_point_coarse : point_coarse;
+            fine_next      = centred ? {1'b0, lock_point_fine} : point_fine;
             cal_phase_next = CAL_CENTRE;
           end else begin
-            coarse_next    = kept_coarse;
-            fine_next      = {1'b0, kept_fine};
+            coarse_next    = lock_point_coarse;
+            fine_next      = {1'b0, lock_point_fine};
             cal_phase_next = CAL_FOLLOW;
           end
         end
@@ -511,35 +507,20 @@ module dll_ctrl (
         if (!lock && (alternations_next == LOCK_DECISIONS))
           lock_next = 1'b1;
 
-        // Take the dither pair at lock, or where the filter reverses after a trim change
-        // The pair is the code before and after the last move, and the lower one is kept in
-        // the form of the code after it, where both codes lie within fine 0 to 16.
+        // Find the dither pair at lock, or where the filter reverses after a trim change
+        // The pair is the code before and after the last move, and the next update keeps it.
         if (lock_next && !lock && ((cal_phase_now == CAL_IDLE) || (cal_phase_now == CAL_RELOCK)))
           pair_found = 1'b1;
         if (turned && !blocked && (cal_phase_now == CAL_FOLLOW))
           pair_found = 1'b1;
         if (turned && !blocked && (cal_phase_now == CAL_CENTRE))
           cal_phase_next = CAL_DONE;
-
-        if (pair_found) begin
-          kept_coarse_next = coarse_next;
-          kept_fine_next   = 4'(assumed_late ? fine_next : fine_next - 5'd1);
-          kept_trim_next   = trim_now;
-          kept_step_next   = cal_step_now;
-          cal_phase_next   = CAL_START;
-        end
-      end
-
-      // Time out an acquisition without lock
-      if (lock || lock_next) begin
-        no_lock_count_next = 6'd0;
-      end else if (no_lock_count != NO_LOCK_UPDATES) begin
-        no_lock_count_next = no_lock_count + 6'd1;
-        timed_out          = (no_lock_count_next == NO_LOCK_UPDATES);
+        if (pair_found)
+          cal_phase_next = CAL_START;
       end
 
       // Flag loss of lock, sticky until reset
-      if (drifted || blocked || timed_out)
+      if (drifted || blocked || (timed_out && !lock_next))
         lock_lost_next = 1'b1;
 
       // Drop lock and reacquire from the present code
@@ -551,7 +532,6 @@ module dll_ctrl (
         alternations_next  = 3'd0;
         run_count_next     = 2'd0;
         drift_count_next   = 3'd0;
-        no_lock_count_next = 6'd0;
         if (calibrating) begin
           cal_phase_next = CAL_RELOCK;
           trim_next      = kept_trim;
@@ -559,7 +539,9 @@ module dll_ctrl (
         end
       end
 
-      calibrating_next = (cal_phase_next != CAL_IDLE) && (cal_phase_next != CAL_DONE);
+      calibrating_next = (cal_phase_next == CAL_FIRST) || (cal_phase_next == CAL_SECOND)
+                         || (cal_phase_next == CAL_FOLLOW) || (cal_phase_next == CAL_CENTRE)
+                         || (cal_phase_next == CAL_RELOCK);
     end
 
     // Take the load apart from the moves
@@ -587,49 +569,79 @@ module dll_ctrl (
 
   end
 
+  // Arm, kept lock point and lock timer
+  // None of these reads late, so they stay off its fan-out. The arm rises on the first update
+  // and falls on the load. The lock point is kept by the update that leaves it for the first
+  // comparison point. The timer counts updates without lock, and a lock declared on the update
+  // that would time out holds lock_lost low above.
+  always_comb begin
+    meas_arm_next = meas_arm;
+    if ((phase == WAIT) && !mode_fallback)
+      meas_arm_next = 1'b1;
+    else if (phase == LOAD)
+      meas_arm_next = 1'b0;
+
+    kept_coarse_next = kept_coarse;
+    kept_fine_next   = kept_fine;
+    kept_trim_next   = kept_trim;
+    kept_step_next   = kept_step;
+    if ((phase == TRACK) && lock && (cal_phase == CAL_START)) begin
+      kept_coarse_next = lock_point_coarse;
+      kept_fine_next   = lock_point_fine;
+      kept_trim_next   = trim_code;
+      kept_step_next   = cal_step;
+    end
+
+    no_lock_count_next = no_lock_count;
+    if (lock)
+      no_lock_count_next = 6'd0;
+    else if (no_lock_count != NO_LOCK_UPDATES)
+      no_lock_count_next = no_lock_count + 6'd1;
+  end
+
+  assign timed_out = !lock && (no_lock_count == NO_LOCK_UPDATES - 6'd1);
+
   // Pick the outcome of late, or keep the state while hold is high
   // Each bit passes its own dll_ctrl_pick, which synthesis keeps as a module, so that late and
   // hold stay one mux from the flops however the logic behind them is mapped. Both settle only
   // about 145 ps before ck_div rises at ss and may change 9 ps after it, so every path from
-  // them must fit that window.
-  localparam int STEP_BITS = 93;
-  localparam int LOCK_BITS = 15;
+  // them must fit that window, and late drives only the bits that depend on it.
+  localparam int STEP_BITS = 78;
+  localparam int KEPT_BITS = 15;
+  localparam int LOCK_BITS = 9;
 
   logic [STEP_BITS-1:0] step_kept, step_if_late, step_if_early, step_picked;
+  logic [KEPT_BITS-1:0] kept_kept, kept_next, kept_picked;
   logic [LOCK_BITS-1:0] lock_kept, lock_if_late, lock_if_early, lock_picked;
   logic [2:0]           phase_picked, cal_phase_picked;
 
-  assign step_kept     = {phase, coarse, fine, sel_code, fine_th_code, trim_code, meas_arm, fast,
-                          seen_early, lock_lost, last_late, run_late, drift_late, cal_phase,
-                          cal_step, cal_fail, calibrating, first_late, kept_coarse, kept_fine,
-                          kept_trim, kept_step};
+  assign step_kept     = {phase, coarse, fine, sel_code, fine_th_code, trim_code, fast, seen_early,
+                          lock_lost, last_late, run_late, drift_late, cal_phase, cal_step,
+                          cal_fail, calibrating, first_late};
   assign step_if_late  = {outcome[1].phase_next, outcome[1].coarse_loaded,
                           outcome[1].fine_loaded, outcome[1].sel_next, outcome[1].fine_th_next,
-                          outcome[1].trim_next, outcome[1].meas_arm_next, outcome[1].fast_next,
+                          outcome[1].trim_next, outcome[1].fast_next,
                           outcome[1].seen_early_next, outcome[1].lock_lost_next,
                           outcome[1].last_late_next, outcome[1].run_late_next,
                           outcome[1].drift_late_next, outcome[1].cal_phase_next,
                           outcome[1].cal_step_next, outcome[1].cal_fail_next,
-                          outcome[1].calibrating_next, outcome[1].first_late_next,
-                          outcome[1].kept_coarse_next, outcome[1].kept_fine_next,
-                          outcome[1].kept_trim_next, outcome[1].kept_step_next};
+                          outcome[1].calibrating_next, outcome[1].first_late_next};
   assign step_if_early = {outcome[0].phase_next, outcome[0].coarse_loaded,
                           outcome[0].fine_loaded, outcome[0].sel_next, outcome[0].fine_th_next,
-                          outcome[0].trim_next, outcome[0].meas_arm_next, outcome[0].fast_next,
+                          outcome[0].trim_next, outcome[0].fast_next,
                           outcome[0].seen_early_next, outcome[0].lock_lost_next,
                           outcome[0].last_late_next, outcome[0].run_late_next,
                           outcome[0].drift_late_next, outcome[0].cal_phase_next,
                           outcome[0].cal_step_next, outcome[0].cal_fail_next,
-                          outcome[0].calibrating_next, outcome[0].first_late_next,
-                          outcome[0].kept_coarse_next, outcome[0].kept_fine_next,
-                          outcome[0].kept_trim_next, outcome[0].kept_step_next};
-  assign lock_kept     = {lock, alternations, run_count, drift_count, no_lock_count};
+                          outcome[0].calibrating_next, outcome[0].first_late_next};
+  assign kept_kept     = {meas_arm, kept_coarse, kept_fine, kept_trim, kept_step};
+  assign kept_next     = {meas_arm_next, kept_coarse_next, kept_fine_next, kept_trim_next,
+                          kept_step_next};
+  assign lock_kept     = {lock, alternations, run_count, drift_count};
   assign lock_if_late  = {outcome[1].lock_next, outcome[1].alternations_next,
-                          outcome[1].run_count_next, outcome[1].drift_count_next,
-                          outcome[1].no_lock_count_next};
+                          outcome[1].run_count_next, outcome[1].drift_count_next};
   assign lock_if_early = {outcome[0].lock_next, outcome[0].alternations_next,
-                          outcome[0].run_count_next, outcome[0].drift_count_next,
-                          outcome[0].no_lock_count_next};
+                          outcome[0].run_count_next, outcome[0].drift_count_next};
 
   for (genvar i = 0; i < STEP_BITS; i++) begin : step_pick
     dll_ctrl_pick pick (
@@ -639,6 +651,18 @@ module dll_ctrl (
       .if_late  (step_if_late[i]),
       .if_early (step_if_early[i]),
       .picked   (step_picked[i])
+    );
+  end
+
+  // The arm and the kept lock point do not read late
+  for (genvar i = 0; i < KEPT_BITS; i++) begin : kept_pick
+    dll_ctrl_pick pick (
+      .hold     (hold),
+      .late     (1'b0),
+      .kept     (kept_kept[i]),
+      .if_late  (kept_next[i]),
+      .if_early (kept_next[i]),
+      .picked   (kept_picked[i])
     );
   end
 
@@ -655,12 +679,12 @@ module dll_ctrl (
   end
 
   assign {phase_picked, coarse_update, fine_update, sel_update, fine_th_update, trim_update,
-          meas_arm_update, fast_update, seen_early_update, lock_lost_update, last_late_update,
-          run_late_update, drift_late_update, cal_phase_picked, cal_step_update, cal_fail_update,
-          calibrating_update, first_late_update, kept_coarse_update, kept_fine_update,
-          kept_trim_update, kept_step_update} = step_picked;
-  assign {lock_update, alternations_update, run_count_update, drift_count_update,
-          no_lock_count_update} = lock_picked;
+          fast_update, seen_early_update, lock_lost_update, last_late_update, run_late_update,
+          drift_late_update, cal_phase_picked, cal_step_update, cal_fail_update,
+          calibrating_update, first_late_update} = step_picked;
+  assign {meas_arm_update, kept_coarse_update, kept_fine_update, kept_trim_update,
+          kept_step_update} = kept_picked;
+  assign {lock_update, alternations_update, run_count_update, drift_count_update} = lock_picked;
   assign phase_update     = phase_t'(phase_picked);
   assign cal_phase_update = cal_phase_t'(cal_phase_picked);
 
@@ -729,7 +753,7 @@ module dll_ctrl (
       alternations  <= alternations_update;
       run_count     <= run_count_update;
       drift_count   <= drift_count_update;
-      no_lock_count <= no_lock_count_update;
+      no_lock_count <= no_lock_count_next;
     end
   end
 

@@ -112,6 +112,8 @@ module dll_bench;
   int   compare_trim [COMPARISONS];
   bit   compare_above [COMPARISONS];
   int   compare_outcome [COMPARISONS];
+  int   compare_coarse [COMPARISONS];
+  int   compare_fine [COMPARISONS];
   real  ready_ps;
 
   // Preset of the next reset release, coarse and fine, or none
@@ -403,6 +405,8 @@ module dll_bench;
       if (comparisons < COMPARISONS) begin
         compare_trim[comparisons]  = int'(model.core.trim_now);
         compare_above[comparisons] = model.core.from_above;
+        compare_coarse[comparisons] = int'(model.core.kept_coarse);
+        compare_fine[comparisons]   = int'(model.core.kept_fine);
         if (model.core.from_above ? (model.core.first_late && model.core.late)
                                   : (!model.core.first_late && !model.core.late))
           compare_outcome[comparisons] = SHORT;
@@ -1173,12 +1177,11 @@ module dll_bench;
                                 output int kept_fine);
     wait_lock(release_ps, CAP_CYCLES, cycles);
     model.set_meas_count(-1);
-    @(negedge model.ck_div);
-    kept_coarse = int'(model.core.kept_coarse);
-    kept_fine   = int'(model.core.kept_fine);
     cal_cycles  = -1;
     if (cycles >= 0)
       calibrate(cal_cycles);
+    kept_coarse = (comparisons > 0) ? compare_coarse[0] : -1;
+    kept_fine   = (comparisons > 0) ? compare_fine[0] : -1;
     if (cal_cycles >= 0)
       check_hold(1'b0);
   endtask
@@ -1269,7 +1272,8 @@ module dll_bench;
   // Stop the clock when the calibration enters one of its phases, and relock
   // The fine steps make the span 15% short at trim 4, so the search visits trim 4 and 2 and
   // has a phase in which the loop follows the trim change. ck_stop rises as the phase begins
-  // and the pad clock runs exactly STOP_CYCLES reference cycles more.
+  // and the pad clock runs exactly STOP_CYCLES reference cycles more. A stop as the pair is
+  // found, before it is kept, leaves the line on the pair itself.
   task automatic calibration_stop_case(input int stop_phase, input string phase_name);
     int  cycles;
     int  cal_cycles;
@@ -1295,22 +1299,29 @@ module dll_bench;
       waited++;
     end
     check(int'(model.core.cal_phase) == stop_phase, {"never reached ", phase_name});
+    #1;
+    stopped_code = code;
+    kept_trim    = trim;
 
     model.set_ck_stop(1'b1);
     repeat (STOP_CYCLES)
       @(posedge model.ref_clk);
     model.stop_clock();
     #(STOP_PS + fraction() * period);
-    kept_code    = 8 * int'(model.core.kept_coarse) + int'(model.core.kept_fine);
-    kept_trim    = int'(model.core.kept_trim);
+    if (stop_phase != int'(model.core.CAL_START)) begin
+      kept_code = 8 * int'(model.core.kept_coarse) + int'(model.core.kept_fine);
+      kept_trim = int'(model.core.kept_trim);
+      check(model.core.coarse_now == model.core.kept_coarse
+            && model.core.fine_now == 5'(model.core.kept_fine),
+            "line codes not in the form of the lock point");
+    end else begin
+      kept_code = stopped_code;
+    end
     stopped_code = code;
     check(model.hold === 1'b1 && lock === 1'b0, "hold low or lock set during the stop");
     check(code == kept_code && trim == kept_trim,
           $sformatf("line at code %0d trim %0d during the stop, lock point %0d trim %0d",
                     code, trim, kept_code, kept_trim));
-    check(model.core.coarse_now == model.core.kept_coarse
-          && model.core.fine_now == 5'(model.core.kept_fine),
-          "line codes not in the form of the lock point");
 
     first_ps = $realtime;
     model.start_clock();
