@@ -1207,9 +1207,9 @@ def step_agreement(transistor, model, preset):
     return max(reversal_pct, area_pct)
 
 
-def model_response(params, folder, preset):
+def model_response(params, folder, preset, trim):
     response = dllmodel.step_response(params, folder, FREQUENCY, preset, MODEL_CYCLES,
-                                      RESET_CYCLES)
+                                      RESET_CYCLES, trim)
     lock = response["lock_cycle"]
     response = {key: np.asarray(value) for key, value in response.items() if key != "lock_cycle"}
     response["lock_cycle"] = lock
@@ -1267,14 +1267,16 @@ def loop_bench(env):
     params = read_model_params(block_runs(env))
     lock = dllmodel.lock_code(params, FREQUENCY)
     preset = int(round(lock)) - PRESET_BELOW
-    log(f"model lock code {lock:.2f} at {FREQUENCY / 1e9:.1f} GHz, preset {preset}")
+    trim = dllmodel.calibrated_trim(params, env["run"] / "calibration", FREQUENCY)
+    log(f"model lock code {lock:.2f} at {FREQUENCY / 1e9:.1f} GHz, preset {preset}, calibrated "
+        f"trim {trim}")
     if not ENTRY_CODE <= preset <= FINE_CODES * 29:
         raise BenchError(f"preset {preset} lies outside the working codes")
 
     # Run the measurement, the loop and the offset deck side by side
     sweep = OffsetSweep(env, env["run"] / "offset", params["d2_ps"] * PS)
     measure = measurement_run(env, env["run"] / "measure")
-    loop = loop_run(env, env["run"] / "loop", preset, reservation=reservation)
+    loop = loop_run(env, env["run"] / "loop", preset, trim, reservation=reservation)
     waves = run_side_by_side([measure, loop] + sweep.runs(), env["osdi"],
                              follow_up=sweep.follow_up)
     log(f"offset deck: {sweep.cpu / 60:.1f} CPU minutes in all")
@@ -1288,7 +1290,7 @@ def loop_bench(env):
     figures["phase_error_ps"] = [matched] + seed_figures(sweep, response["grid"], matched * PS)
 
     # Compare the response with the model's from the same preset
-    model = model_response(params, env["run"] / "model", preset)
+    model = model_response(params, env["run"] / "model", preset, trim)
     figures["step_agreement_pct"] = step_agreement(response, model, preset)
     return figures
 

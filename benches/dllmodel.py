@@ -306,11 +306,11 @@ def figures(params, run_dir, starts=100, seed=SEED):
 
 
 def step_response(params, run_dir, frequency_hz, preset_code, cycles, reset_cycles,
-                  trim=TRIM_MID):
+                  trim=TRIM_MID, calibrate=False):
     """Run the model as the transistor loop run starts, from a preset total code.
 
-    The controller starts calibrated at trim, with the total code split as 8k + f with f
-    below 8. The first pad crossing is reference cycle 0, rst_n rises at crossing
+    The controller starts calibrated at trim, or with calibrate set starts the calibration
+    from trim at its first lock, with the total code split as 8k + f with f below 8. The first pad crossing is reference cycle 0, rst_n rises at crossing
     reset_cycles, and the run goes on for cycles reference cycles after that. Each dqs_out
     edge belongs to the cycle of its nearest pad crossing.
     """
@@ -325,14 +325,14 @@ def step_response(params, run_dir, frequency_hz, preset_code, cycles, reset_cycl
     command = ["vvp", "-n", str(vvp), f"+params={params_file}",
                f"+period_ps={1e12 / frequency_hz:.6f}", f"+preset_code={int(preset_code)}",
                f"+cycles={int(cycles)}", f"+reset_cycles={int(reset_cycles)}",
-               f"+preset_trim={int(trim)}"]
+               f"+preset_trim={int(trim)}"] + (["+calibrate"] if calibrate else [])
     log(f"step response at {frequency_hz / 1e9:g} GHz from code {preset_code} trim {trim}, "
         f"{cycles} cycles after {reset_cycles} in reset")
     result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).splitlines()
     check_output("step bench", result.returncode, lines)
 
-    edges, errors, updates, codes, lock = [], [], [], [], None
+    edges, errors, updates, codes, lock, ready = [], [], [], [], None, None
     for line in lines:
         words = line.split()
         if not words:
@@ -346,14 +346,33 @@ def step_response(params, run_dir, frequency_hz, preset_code, cycles, reset_cycl
                 codes.append(int(words[2]))
             elif words[0] == "lock" and len(words) == 2 and lock is None:
                 lock = int(words[1])
+            elif words[0] == "ready" and len(words) == 4 and ready is None:
+                ready = tuple(int(word) for word in words[1:])
         except ValueError as error:
             raise ModelError(f"step bench: unparsed line {line!r}") from error
     if not edges or not updates:
         raise ModelError("step bench printed no edges or no updates")
     log(f"step response: {len(edges)} edges, {len(updates)} updates, "
         + (f"lock at cycle {lock}" if lock is not None else "no lock"))
-    return {"edge_cycles": np.array(edges), "phase_error_ps": np.array(errors),
-            "update_cycles": np.array(updates), "codes": np.array(codes), "lock_cycle": lock}
+    response = {"edge_cycles": np.array(edges), "phase_error_ps": np.array(errors),
+                "update_cycles": np.array(updates), "codes": np.array(codes), "lock_cycle": lock}
+    if ready is not None:
+        response.update(ready_cycle=ready[0], ready_trim=ready[1], ready_cal_fail=ready[2])
+    return response
+
+
+def calibrated_trim(params, run_dir, frequency_hz, cycles=CAP_CYCLES, reset_cycles=10):
+    """Trim that the model's controller calibrates to at a frequency, started at its lock
+    code."""
+    preset = int(round(lock_code(as_params(params), frequency_hz)))
+    response = step_response(params, run_dir, frequency_hz, preset, cycles, reset_cycles,
+                             calibrate=True)
+    if "ready_trim" not in response:
+        raise ModelError(f"the model did not reach ready within {cycles} cycles of a start at "
+                         f"code {preset}")
+    log(f"calibrated to trim {response['ready_trim']} at cycle {response['ready_cycle']}"
+        + (", cal_fail" if response["ready_cal_fail"] else ""))
+    return response["ready_trim"]
 
 
 def main():

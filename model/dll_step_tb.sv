@@ -26,13 +26,15 @@ module dll_step_tb;
   real   period_ps;
   int    preset_code;
   int    preset_trim;
+  bit    calibrate;
   int    cycles;
   int    reset_cycles;
   int    update_cycle;
 
-  // Preset the controller as reset releases, calibrated at the given trim
+  // Preset the controller as reset releases, at the given trim
+  // With +calibrate the calibration starts from that trim at the first lock.
   always @(posedge model.rst_n)
-    `DLL_CTRL_PRESET_TRACK(model.core, preset_code / 8, preset_code % 8, preset_trim, 1'b1)
+    `DLL_CTRL_PRESET_TRACK(model.core, preset_code / 8, preset_code % 8, preset_trim, !calibrate)
 
   // Report every dqs_out edge, update and the rise of lock
   always @(dqs_rises)
@@ -47,6 +49,9 @@ module dll_step_tb;
   always @(posedge lock)
     $display("lock %0d", ref_cycles - 1);
 
+  always @(posedge ready)
+    $display("ready %0d %0d %0d", ref_cycles - 1, trim, cal_fail);
+
   initial begin
     if (!$value$plusargs("params=%s", params_path) || !$value$plusargs("period_ps=%f", period_ps)
         || !$value$plusargs("preset_code=%d", preset_code) || !$value$plusargs("cycles=%d", cycles)
@@ -54,6 +59,7 @@ module dll_step_tb;
       $fatal(1, "dll_step_tb: needs +params, +period_ps, +preset_code, +cycles and +reset_cycles");
     if (!$value$plusargs("preset_trim=%d", preset_trim))
       preset_trim = 4;
+    calibrate = $test$plusargs("calibrate");
     if (preset_code < 0 || preset_code > 255 || preset_trim < 0 || preset_trim > 7)
       $fatal(1, "dll_step_tb: preset code %0d trim %0d out of range", preset_code, preset_trim);
 

@@ -197,6 +197,19 @@ def test_step_response_holds_a_preset_trim(tt, tmp_path):
     assert np.all(np.abs(errors - TT_BALANCE_PS) <= tt["fine_step_ps_t2"] + 0.01)
 
 
+# Coarse steps of 19.2 and 13.2 ps put eight fine steps at trim 2 and at trim 6, 2.4 ps short
+# and long at trim 4, past the window of one fine step
+@pytest.mark.parametrize("coarse_step, low, high", [(19.2, 1, 3), (13.2, 5, 7)])
+def test_calibrated_trim_follows_the_span(tt, tmp_path, coarse_step, low, high):
+    params = dict(tt, coarse_step_ps=coarse_step)
+    trim = dllmodel.calibrated_trim(params, tmp_path, 4.8e9)
+    assert low <= trim <= high
+
+
+def test_calibrated_trim_keeps_a_span_within_reach(tt, tmp_path):
+    assert dllmodel.calibrated_trim(tt, tmp_path, 4.8e9) == 4
+
+
 def test_figures_rows(tt, tmp_path):
     rows = dllmodel.figures(tt, tmp_path, starts=2)
     names = {(name, frequency) for name, frequency, _ in rows}
