@@ -16,6 +16,10 @@
 //
 // Every delay must be given once. The detector is ideal: late when the line delay of the codes
 // set by the last update exceeds reference_ps.
+//
+// With +adaptive the table may have gaps. The run then stops at the first decision whose delay
+// is missing and prints its codes as missing_coarse, missing_trim and missing_fine, so that a
+// bench can simulate that delay and run the case again with it.
 
 module fine_cal_tb;
 
@@ -44,10 +48,12 @@ module fine_cal_tb;
   dll_ctrl dut (.*);
 
   string path;
+  bit    adaptive;
   int    coarse;
   real   reference_ps;
   real   delay_ps [3][8][17];
   bit    seen [3][8][17];
+  int    loaded = 0;
   int    updates = 0;
   int    comparisons = 0;
   int    lock_update = -1;
@@ -60,16 +66,23 @@ module fine_cal_tb;
     return 32;
   endfunction
 
-  // Delay of the present codes, or a fatal error off the table
-  function automatic real line_ps();
+  // Table side of the present coarse code, or a fatal error off the table
+  function automatic int line_side();
     int side;
-    int fine;
     side = sel_coarse() - coarse + 1;
-    fine = $countones(fine_th);
     if (side < 0 || side > 2 || sel !== (32'hFFFF_FFFF << sel_coarse()))
       $fatal(1, "fine_cal_tb: codes (%0d, %0d) off the table of coarse %0d to %0d", sel_coarse(),
-             fine, coarse - 1, coarse + 1);
-    return delay_ps[side][trim][fine];
+             $countones(fine_th), coarse - 1, coarse + 1);
+    return side;
+  endfunction
+
+  // Delay of the present codes
+  function automatic real line_ps();
+    return delay_ps[line_side()][trim][$countones(fine_th)];
+  endfunction
+
+  function automatic bit line_known();
+    return seen[line_side()][trim][$countones(fine_th)];
   endfunction
 
   // Number in text from index first up to a character that is not a digit, or -1
@@ -138,6 +151,7 @@ module fine_cal_tb;
                  line_number);
         delay_ps[side][t][f] = value;
         seen[side][t][f]     = 1'b1;
+        loaded++;
       end else if (name == "coarse" && !coarse_seen) begin
         coarse      = int'(value);
         coarse_seen = 1'b1;
@@ -151,23 +165,32 @@ module fine_cal_tb;
     end
     $fclose(fd);
 
-    // Check that every delay is there
+    // Check that every delay is there, unless the run looks for the missing ones
     if (!coarse_seen || !reference_seen || coarse < 1 || coarse > 30)
       $fatal(1, "fine_cal_tb: %s: coarse (1 to 30) or reference_ps missing", file);
     for (int s = 0; s < 3; s++)
       for (int i = 0; i < 8; i++)
         for (int j = 0; j <= 16; j++)
-          if (!seen[s][i][j])
+          if (!seen[s][i][j] && !adaptive)
             $fatal(1, "fine_cal_tb: %s: a delay is missing, side %0d trim %0d fine %0d", file,
                    s - 1, i, j);
-    $display("fine_cal_tb: %s loaded, %0d delays, coarse %0d, reference %0.3f ps", file, DELAYS,
-             coarse, reference_ps);
+    $display("fine_cal_tb: %s loaded, %0d of %0d delays, coarse %0d, reference %0.3f ps", file,
+             loaded, DELAYS, coarse, reference_ps);
   endtask
 
   // Decide on the codes set by the last update, half a period before the next
+  // A missing delay ends an adaptive run here, before any decision is taken without it.
   always @(negedge clk)
-    if (rst_n)
+    if (rst_n) begin
+      if (!line_known()) begin
+        $display("missing_coarse = %0d", sel_coarse());
+        $display("missing_trim = %0d", trim);
+        $display("missing_fine = %0d", $countones(fine_th));
+        $display("fine_cal_tb: stopped on a missing delay after %0d updates", updates);
+        $finish;
+      end
       late <= (line_ps() > reference_ps);
+    end
 
   // Preset the lock point's element, uncalibrated at trim 4, as reset releases
   always @(posedge rst_n)
@@ -189,11 +212,14 @@ module fine_cal_tb;
     end
 
   always @(posedge lock)
-    if (lock_update < 0) begin
+    if (lock_update < 0)
       lock_update = updates;
-      #1;
-      $display("lock_coarse = %0d", dut.kept_coarse);
-      $display("lock_fine = %0d", dut.kept_fine);
+
+  // Print the lock point as the first comparison leaves it
+  always @(posedge clk)
+    if (rst_n && dut.lock && comparisons == 0 && dut.cal_phase == dut.CAL_START) begin
+      $display("lock_coarse = %0d", dut.lock_point_coarse);
+      $display("lock_fine = %0d", dut.lock_point_fine);
     end
 
   always #(CLK_PS / 2) clk = ~clk;
@@ -205,13 +231,16 @@ module fine_cal_tb;
   initial begin
     if (!$value$plusargs("case=%s", path))
       $fatal(1, "fine_cal_tb: needs +case=FILE");
+    adaptive = $test$plusargs("adaptive");
     load(path);
 
     // Start on the code just below the balance at trim 4
-    start_fine = 0;
+    start_fine = -1;
     for (int f = 0; f <= 16; f++)
-      if (delay_ps[1][4][f] < reference_ps)
+      if (seen[1][4][f] && delay_ps[1][4][f] < reference_ps)
         start_fine = f;
+    if (start_fine < 0)
+      $fatal(1, "fine_cal_tb: no delay at coarse %0d and trim 4 lies below the reference", coarse);
     $display("fine_cal_tb: tracking from coarse %0d fine %0d at trim 4", coarse, start_fine);
 
     // Release reset while ck_div is low, then run to cal_done

@@ -6,7 +6,6 @@ leidelaylock fine bench, main line of a mismatch seed
 ${seed}
 .include ${header}
 .include ${netlist}
-${levels}
 
 * Supplies
 vvdd vdd 0 ${vdd}
@@ -21,13 +20,13 @@ xrx ck_p ck_n ref vdd 0 rx
 cw_ref ref 0 {1f*wire*cscale}
 
 * Coarse line head
-* Elements 0 to 4 as coarse_line builds them. sel2 moves the exit from element 2 to element 3,
+* Elements 0 to 4 as coarse_line builds them. sel1 and sel2 set the exit at element 1, 2 or 3,
 * and the element beyond the exit parks its return output high.
 Xstep0 ref ret1 0 vddl fwd0 cout qb0 vddl 0 nand_step
 Ndummy0 0 fwd0 0 0 nmos_rvt l=20n nfin=2
 Cfwd0 fwd0 0 {0.15f*wire*cscale}
 Cqb0 qb0 0 {0.15f*wire*cscale}
-Xstep1 fwd0 ret2 0 qb0 fwd1 ret1 qb1 vddl 0 nand_step
+Xstep1 fwd0 ret2 sel1 qb0 fwd1 ret1 qb1 vddl 0 nand_step
 Ndummy1 0 fwd1 0 0 nmos_rvt l=20n nfin=2
 Cfwd1 fwd1 0 {0.15f*wire*cscale}
 Cret1 ret1 0 {0.15f*wire*cscale}
@@ -49,9 +48,10 @@ Cret4 ret4 0 {0.15f*wire*cscale}
 Cqb4 qb4 0 {0.15f*wire*cscale}
 cw_cout cout 0 {1f*wire*cscale}
 
-* Main fine line, eighth unit tied off
-xfine cout lout fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 0 trim0 trim1 trim2
-+ vddl 0 fine_line
+* Main fine line
+xfine cout lout fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 fine_th7 fine_th8
++ fine_th9 fine_th10 fine_th11 fine_th12 fine_th13 fine_th14 fine_th15 trim0 trim1 trim2 vddl 0
++ fine_line
 cw_lout lout 0 {1f*wire*cscale}
 
 * Output buffer into the next stage, 8 fF and one INVx4 input
@@ -62,16 +62,24 @@ nnext_n next_out dqs_out 0 0 nmos_rvt l=20n nfin=12
 nnext_p next_out dqs_out vddl vddl pmos_rvt l=20n nfin=12
 cnext_out next_out 0 {2f*cscale}
 
-* Replica and the fan-out of fb
-xreplica lout fb vdd 0 replica
-cw_fb fb 0 {1f*wire*cscale}
-Nbbpd_fb_n 0 fb 0 0 nmos_rvt l=20n nfin=8
-Nbbpd_fb_p vdd fb vdd vdd pmos_rvt l=20n nfin=3
-Nmeas_start_n 0 fb 0 0 nmos_rvt l=20n nfin=5
-Nmeas_start_p vdd fb vdd vdd pmos_rvt l=20n nfin=5
+* Replica's edge shaper, with the receiver copy's input gates as its load
+* The rest of the replica moves lout by less than 0.001 ps, so it is left out to save run time.
+xshaper lout pad_p pad_n pad_tap vdd 0 edge_shaper
+cw_pad_p pad_p 0 {0.15f*wire*cscale}
+cw_pad_n pad_n 0 {0.15f*wire*cscale}
+* tap load of the measure control, as in the replica
+Ntap_n 0 pad_tap 0 0 nmos_rvt l=20n nfin=5
+Ntap_p vdd pad_tap vdd vdd pmos_rvt l=20n nfin=5
+cw_pad_tap pad_tap 0 {1f*wire*cscale}
+* rx inputs, ten nfin=2 NMOS and six nfin=4 PMOS gates on each
+Nrx_p_n 0 pad_p 0 0 nmos_rvt l=20n nfin=20
+Nrx_p_p vdd pad_p vdd vdd pmos_rvt l=20n nfin=24
+Nrx_n_n 0 pad_n 0 0 nmos_rvt l=20n nfin=20
+Nrx_n_p vdd pad_n vdd vdd pmos_rvt l=20n nfin=24
 
 * Codes and trim held by the bench
 ${codes}
+cw_sel1 sel1 0 {1f*wire*cscale}
 cw_sel2 sel2 0 {1f*wire*cscale}
 cw_fine_th0 fine_th0 0 {1f*wire*cscale}
 cw_fine_th1 fine_th1 0 {1f*wire*cscale}
@@ -80,11 +88,20 @@ cw_fine_th3 fine_th3 0 {1f*wire*cscale}
 cw_fine_th4 fine_th4 0 {1f*wire*cscale}
 cw_fine_th5 fine_th5 0 {1f*wire*cscale}
 cw_fine_th6 fine_th6 0 {1f*wire*cscale}
+cw_fine_th7 fine_th7 0 {1f*wire*cscale}
+cw_fine_th8 fine_th8 0 {1f*wire*cscale}
+cw_fine_th9 fine_th9 0 {1f*wire*cscale}
+cw_fine_th10 fine_th10 0 {1f*wire*cscale}
+cw_fine_th11 fine_th11 0 {1f*wire*cscale}
+cw_fine_th12 fine_th12 0 {1f*wire*cscale}
+cw_fine_th13 fine_th13 0 {1f*wire*cscale}
+cw_fine_th14 fine_th14 0 {1f*wire*cscale}
+cw_fine_th15 fine_th15 0 {1f*wire*cscale}
 cw_trim0 trim0 0 {1f*wire*cscale}
 cw_trim1 trim1 0 {1f*wire*cscale}
 cw_trim2 trim2 0 {1f*wire*cscale}
 
-* Start every element's select latch at coarse 2
+* Start every element's select latch at the first row's coarse code
 ${ic}
 
 .save ${save}
