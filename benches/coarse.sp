@@ -25,7 +25,7 @@ Xline in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel
 Cout out 0 {1f*wire*cscale}
 
 * Fine line as the next stage, code 0 at mid trim, into an outbuf
-Xfine out line_out 0 0 0 0 0 0 0 0 0 0 vddl vddl 0 fine_line
+Xfine out line_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddl vddl 0 fine_line
 Xbuffer line_out buffer_out vddl 0 outbuf
 Cwire_line line_out 0 {1f*wire*cscale}
 Cbuffer_out buffer_out 0 {8f*cscale}

@@ -5,9 +5,9 @@
 * alone can be simulated with that cell as the array's load while the array is not armed.
 .subckt dll_loop ck_p ck_n dqs_out
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 trim0 trim1 trim2
-+ cal_arm rst_n ck_stop
-+ ck_div hold late cal_late fb ref_tap
++ fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 fine_th7 fine_th8 fine_th9 fine_th10 fine_th11 fine_th12 fine_th13 fine_th14 fine_th15 trim0 trim1 trim2
++ rst_n ck_stop
++ ck_div hold late fb ref_tap
 + vdd vddl vss
 
 * Receiver
@@ -17,7 +17,7 @@ xrx ck_p ck_n ref vdd vss rx
 xcoarse ref
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + cout vddl vss coarse_line
-xfine cout lout fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 vss trim0 trim1 trim2 vddl vss fine_line
+xfine cout lout fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 fine_th7 fine_th8 fine_th9 fine_th10 fine_th11 fine_th12 fine_th13 fine_th14 fine_th15 trim0 trim1 trim2 vddl vss fine_line
 xoutbuf lout dqs_out vddl vss outbuf
 
 * Replica and shaped reference
@@ -30,9 +30,6 @@ xbbpd ref_p ref_n fb ref late vdd vss bbpd
 xdiv8 ref div_rst ck_div vdd vss div8
 xstop ref rst_n ck_stop hold div_rst vdd vss stop_sync
 
-* Span calibrator
-xspan cal_arm ref trim0 trim1 trim2 cal_late vdd vddl vss span_cal
-
 * Inter-block wires
 cw_ref ref vss {1f*wire*cscale}
 cw_cout cout vss {1f*wire*cscale}
@@ -43,7 +40,6 @@ cw_ref_tap ref_tap vss {1f*wire*cscale}
 cw_ref_p ref_p vss {1f*wire*cscale}
 cw_ref_n ref_n vss {1f*wire*cscale}
 cw_late late vss {1f*wire*cscale}
-cw_cal_late cal_late vss {1f*wire*cscale}
 cw_ck_div ck_div vss {1f*wire*cscale}
 cw_hold hold vss {1f*wire*cscale}
 cw_div_rst div_rst vss {1f*wire*cscale}
@@ -89,28 +85,36 @@ cw_fine_th3 fine_th3 vss {1f*wire*cscale}
 cw_fine_th4 fine_th4 vss {1f*wire*cscale}
 cw_fine_th5 fine_th5 vss {1f*wire*cscale}
 cw_fine_th6 fine_th6 vss {1f*wire*cscale}
+cw_fine_th7 fine_th7 vss {1f*wire*cscale}
+cw_fine_th8 fine_th8 vss {1f*wire*cscale}
+cw_fine_th9 fine_th9 vss {1f*wire*cscale}
+cw_fine_th10 fine_th10 vss {1f*wire*cscale}
+cw_fine_th11 fine_th11 vss {1f*wire*cscale}
+cw_fine_th12 fine_th12 vss {1f*wire*cscale}
+cw_fine_th13 fine_th13 vss {1f*wire*cscale}
+cw_fine_th14 fine_th14 vss {1f*wire*cscale}
+cw_fine_th15 fine_th15 vss {1f*wire*cscale}
 cw_trim0 trim0 vss {1f*wire*cscale}
 cw_trim1 trim1 vss {1f*wire*cscale}
 cw_trim2 trim2 vss {1f*wire*cscale}
-cw_cal_arm cal_arm vss {1f*wire*cscale}
 
 .ends dll_loop
 
 * Whole analog top
 .subckt dll_analog ck_p ck_n dqs_out
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 trim0 trim1 trim2
-+ meas_arm cal_arm rst_n ck_stop
-+ ck_div hold late cal_late
++ fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 fine_th7 fine_th8 fine_th9 fine_th10 fine_th11 fine_th12 fine_th13 fine_th14 fine_th15 trim0 trim1 trim2
++ meas_arm rst_n ck_stop
++ ck_div hold late
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + vdd vddl vss
 
 * Loop
 xloop ck_p ck_n dqs_out
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 trim0 trim1 trim2
-+ cal_arm rst_n ck_stop
-+ ck_div hold late cal_late fb ref_tap
++ fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 fine_th7 fine_th8 fine_th9 fine_th10 fine_th11 fine_th12 fine_th13 fine_th14 fine_th15 trim0 trim1 trim2
++ rst_n ck_stop
++ ck_div hold late fb ref_tap
 + vdd vddl vss dll_loop
 
 * Measure array
