@@ -46,7 +46,7 @@ Nmeas_ref_p vdd ref_tap vdd vdd pmos_rvt l=20n nfin=5
 * and its second stage has the size of the fine_line output stage.
 Nline1_p line_mid ref vdd vdd pmos_rvt l=20n nfin=5
 Nline1_n line_mid ref vss vss nmos_rvt l=20n nfin=5
-Nline2_p line_out line_mid vdd vdd pmos_rvt l=20n nfin=8
+Nline2_p line_out line_mid vdd vdd pmos_rvt l=20n nfin=12
 Nline2_n line_out line_mid vss vss nmos_rvt l=20n nfin=6
 cw_line_mid line_mid vss {0.15f*wire*cscale}
 cw_line_out line_out vss {1f*wire*cscale}

@@ -54,7 +54,7 @@ vline line_source vss pulse(0 {vdd} {start_at} {edge} {edge} {(period-slide)/2-e
 rline line_source line_in 100
 Nline1_p line_mid line_in vddl vddl pmos_rvt l=20n nfin=5
 Nline1_n line_mid line_in vss vss nmos_rvt l=20n nfin=5
-Nline2_p lout line_mid vddl vddl pmos_rvt l=20n nfin=8
+Nline2_p lout line_mid vddl vddl pmos_rvt l=20n nfin=12
 Nline2_n lout line_mid vss vss nmos_rvt l=20n nfin=6
 cw_line_in line_in vss {0.15f*wire*cscale}
 cw_line_mid line_mid vss {0.15f*wire*cscale}

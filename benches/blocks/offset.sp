@@ -52,7 +52,7 @@ Nmeas_ref_p vdd ref_tap vdd vdd pmos_rvt l=20n nfin=5
 vline line_source 0 pulse(${vdd} 0 ${line_delay} ${line_edge} ${line_edge} ${line_width} ${line_period})
 rline line_source line_ramp 100
 cw_line_ramp line_ramp 0 {0.15f*wire*cscale}
-Nline_out_p lout line_ramp vddl vddl pmos_rvt l=20n nfin=8
+Nline_out_p lout line_ramp vddl vddl pmos_rvt l=20n nfin=12
 Nline_out_n lout line_ramp 0 0 nmos_rvt l=20n nfin=6
 cw_lout lout 0 {1f*wire*cscale}
 
