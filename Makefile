@@ -104,12 +104,24 @@ sweep: netlists
 	for cell in $(CELLS); do echo ".include $(CURDIR)/build/cells/$$cell.spice"; done > build/sweep/cells.spice
 	python3 benches/sweep.py sweep --folder build/sweep --slots $(or $(SLOTS),6)
 
-# Start from reset at tt and 4.8 GHz through measurement, load, trim search and lock, outside CI
+# Start from reset at tt and 4.8 GHz through measurement, load and lock on the whole deck, then
+# through the calibration to ready on the closed-loop blocks, outside CI
 coldstart: netlists
 	@mkdir -p build/coldstart
 	printf '* tt\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param wire=1\n' > build/coldstart/header_tt.spice
 	for cell in $(CELLS); do echo ".include $(CURDIR)/build/cells/$$cell.spice"; done > build/coldstart/cells.spice
 	python3 benches/sweep.py coldstart --folder build/coldstart --slots $(or $(SLOTS),4)
+
+# Run the model from 3.2 to 4.8 GHz in 0.05 GHz steps at tt, ss and ff, each corner from its own
+# block runs, outside CI
+.PHONY: model-sweep
+model-sweep: netlists
+	@mkdir -p build/model_sweep
+	printf '* tt\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param wire=1\n' > build/model_sweep/header_tt.spice
+	printf '* ss\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_SS.pm\n.temp 125\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=1.2\n.param wire=1\n' > build/model_sweep/header_ss.spice
+	printf '* ff\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_FF.pm\n.temp -40\n.param vdd=0.735\n.param rscale=0.8\n.param cscale=0.8\n.param wire=1\n' > build/model_sweep/header_ff.spice
+	for cell in $(CELLS); do echo ".include $(CURDIR)/build/cells/$$cell.spice"; done > build/model_sweep/cells.spice
+	python3 benches/modelsweep.py --folder build/model_sweep
 
 # Route the controller and time it at the slow and fast corners, then draw the layout
 flow:
