@@ -124,13 +124,12 @@ def run_blocks(environments, slots):
 def run_processes(commands, processes, poll=0.2):
     """Run (key, command, log path) entries, at most processes at once.
 
-    Returns each key's exit code, CPU seconds and wall seconds.
+    Yields each key as its process ends, with its exit code, CPU seconds and wall seconds.
     """
     if processes < 1:
         raise ModelSweepError(f"{processes} processes")
     waiting = list(commands)
     active = {}
-    ended = {}
     try:
         while waiting or active:
             while waiting and len(active) < processes:
@@ -147,10 +146,9 @@ def run_processes(commands, processes, poll=0.2):
                     continue
                 key, handle, began = active.pop(pid)
                 handle.close()
-                ended[key] = {"returncode": os.waitstatus_to_exitcode(status),
-                              "cpu_s": usage.ru_utime + usage.ru_stime,
-                              "wall_s": time.monotonic() - began}
-                yield key, ended[key]
+                yield key, {"returncode": os.waitstatus_to_exitcode(status),
+                            "cpu_s": usage.ru_utime + usage.ru_stime,
+                            "wall_s": time.monotonic() - began}
     finally:
         for pid, (key, handle, _) in active.items():
             os.kill(pid, signal.SIGTERM)
