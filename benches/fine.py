@@ -29,20 +29,30 @@ TRIM_CODES = 8
 TRIM_MID = 4
 
 # The lock point is the existing bench's element, coarse code 2 of a five-element head, with
-# the reference between fine 11 and 12 at trim 4. The comparison then reads the step of
-# element 3 from above, and the trims of the search keep the dither pair within fine 8 to 15,
-# away from both carries. Codes 1 and 3 are the neighbours that a comparison can reach.
+# the reference between fine 4 and 5 at trim 4, where a measure-controlled load with no
+# residual puts it. The comparison then reads the step of element 2 from below, on coarse
+# code 1. A trim moves a lock point this low by two codes at most, so the loop's walk to its
+# new pair is short, and the search seldom ends with a move to the pair's other form. Code 3
+# is the neighbour that a pair at fine 8 or more would compare with.
 LOCK_COARSE = 2
-LOCK_FINE = 11
+LOCK_FINE = 4
 HEAD_ELEMENTS = 5
 
-# Coarse steps are read at the fine code of the first comparison's lower point, so that the
-# untrimmed span and the first comparison read the same eight units
-STEP_FINE = LOCK_FINE - SPAN_STEPS
+# First comparison's point and neighbour
+# Coarse steps are read at the point's fine code, so that the untrimmed span and the first
+# comparison read the same eight units.
+ABOVE = LOCK_FINE >= SPAN_STEPS
+NEIGHBOUR = LOCK_COARSE + 1 if ABOVE else LOCK_COARSE - 1
+STEP_FINE = LOCK_FINE - SPAN_STEPS if ABOVE else LOCK_FINE + SPAN_STEPS
 
 # The reference lies this far inside the dither pair, as a share of the pair's step
 REFERENCE_INSIDE = 0.01
 
+# The ceiling is 2 ps, where the first bench held 1 ps, so that the bench keeps its CPU time in
+# CI. At tt, seeds 11 and 23 and the matched line read coarse steps up to 0.06 ps longer than
+# at 1 ps, untrimmed span ratios up to 0.004 lower and DNL up to 0.012 LSB higher, and their
+# searches ended on the same trims but one. That one's comparison point lay 0.012 ps above
+# the reference at 1 ps and below it at 2 ps, and the search went on to trim 3.
 CEILING = 2e-12
 
 # At most four ngspice runs at once, one thread each
@@ -441,7 +451,7 @@ def sweep_codes(matched):
     if matched:
         codes += [(LOCK_COARSE, t, f) for t in range(TRIM_CODES) if t != TRIM_MID
                   for f in (0, FINE_MAX)]
-    codes += [(LOCK_COARSE + 1, TRIM_MID, f) for f in (STEP_FINE, STEP_FINE + 1)]
+    codes += [(NEIGHBOUR, TRIM_MID, f) for f in (STEP_FINE, STEP_FINE + 1)]
     return codes
 
 
@@ -472,6 +482,14 @@ class Chip:
         """Step of the coarse code upper over the one below it, at trim 4."""
         return (self.delays[(upper, TRIM_MID, STEP_FINE)]
                 - self.delays[(upper - 1, TRIM_MID, STEP_FINE)])
+
+    def untrimmed(self):
+        """Eight fine steps of the sweep, those that the first comparison weighs, over the
+        neighbour's coarse step."""
+        sweep = self.sweep()
+        low, high = sorted((LOCK_FINE, STEP_FINE))
+        return sweep_ratio(sweep[low], sweep[high],
+                           self.coarse_step(max(LOCK_COARSE, NEIGHBOUR)))
 
     def search(self, program, folder):
         """Run the harness at both reference places; the codes still missing, or none."""
@@ -504,9 +522,9 @@ class Chip:
                 point = (LOCK_COARSE - 1, pair + SPAN_STEPS)
             codes.update({(point[0], trim, point[1]), (point[0], trim, point[1] + 1)})
 
-        # Add the coarse step below the lock point where a comparison may read it
-        if any(code[0] < LOCK_COARSE for code in codes):
-            codes.add((LOCK_COARSE - 1, TRIM_MID, STEP_FINE))
+        # Add the coarse step of any neighbour that a comparison may read
+        for coarse in {code[0] for code in codes} - {LOCK_COARSE}:
+            codes.add((coarse, TRIM_MID, STEP_FINE))
         return sorted(code for code in codes if code not in self.delays)
 
 
@@ -514,18 +532,19 @@ def chip_figures(chip):
     ps = corner.PS
     sweep = chip.sweep()
     steps, monotonic, dnl = linearity(sweep)
-    above = chip.coarse_step(LOCK_COARSE + 1)
-    untrimmed = sweep_ratio(sweep[STEP_FINE], sweep[LOCK_FINE], above)
+    step = chip.coarse_step(max(LOCK_COARSE, NEIGHBOUR))
+    untrimmed = chip.untrimmed()
 
     # Keep the reference place whose trimmed span is further from the coarse step
     outcomes = {}
     for place, search in chip.searches.items():
         last = final_comparison(search)
         up = last["first_coarse"] > last["lock_coarse"]
-        step = chip.coarse_step(max(last["first_coarse"], last["lock_coarse"]))
+        compared = chip.coarse_step(max(last["first_coarse"], last["lock_coarse"]))
         ratio = comparison_ratio(
             chip.delays[(last["lock_coarse"], search["trim"], last["lock_fine"])],
-            chip.delays[(last["first_coarse"], search["trim"], last["first_fine"])], step, up)
+            chip.delays[(last["first_coarse"], search["trim"], last["first_fine"])], compared,
+            up)
         visited = [c["trim"] for c in search["comparisons"]]
         outcomes[place] = {"span_ratio": ratio, "trim": search["trim"],
                            "cal_fail": search["cal_fail"], "visited": visited}
@@ -538,8 +557,9 @@ def chip_figures(chip):
     figures = dict(outcomes[place], monotonic=monotonic, dnl_lsb=dnl,
                    span_ratio_untrimmed=untrimmed, place=place)
     log(f"{chip.name}: steps {' '.join(f'{s / ps:.3f}' for s in steps)} ps, coarse step "
-        f"{above / ps:.2f} ps, untrimmed span ratio {untrimmed:.3f} from fine {STEP_FINE} to "
-        f"{LOCK_FINE} and {sweep_ratio(sweep[0], sweep[-1], 2 * above):.3f} from half of fine 0 "
+        f"{step / ps:.2f} ps, untrimmed span ratio {untrimmed:.3f} from fine "
+        f"{min(LOCK_FINE, STEP_FINE)} to {max(LOCK_FINE, STEP_FINE)} and "
+        f"{sweep_ratio(sweep[0], sweep[-1], 2 * step):.3f} from half of fine 0 "
         f"to {FINE_MAX}, DNL {dnl:.3f} LSB")
     log(f"{chip.name}: worst at the reference {place}: trim {figures['trim']}, cal_fail "
         f"{figures['cal_fail']}, span ratio {figures['span_ratio']:.3f}")
@@ -595,8 +615,8 @@ def run_chips(env, matched, varied, seeds):
                 results[name] = chip_figures(chip)
                 return
             codes = chip.wanted(missing, *trims)
-            log(f"{name}: the search needs {len(codes)} more delays, at trims "
-                f"{' '.join(str(t) for t in sorted({c[1] for c in codes}))}")
+            log(f"{name}: the search needs {len(codes)} more delays, (coarse, trim, fine) "
+                f"{' '.join(str(code) for code in codes)}")
             waiting.insert(0, (name, chip.run(env, codes)))
         except readable as error:
             miss(name, str(error))

@@ -406,9 +406,12 @@ def synthetic_chip(unit=2.1 * PS, coarse_step=16.8 * PS):
     return chip
 
 
-def search(trims, lock_fines, final):
-    comparisons = [{"trim": trim, "lock_coarse": 2, "lock_fine": lock, "first_coarse": 3,
-                    "first_fine": lock - 8, "second_coarse": 3, "second_fine": lock - 7,
+def search(trims, lock_fines, final, point_coarse=1):
+    """A finished search whose comparisons read from below, or from above on coarse 3."""
+    shift = 8 if point_coarse < 2 else -8
+    comparisons = [{"trim": trim, "lock_coarse": 2, "lock_fine": lock,
+                    "first_coarse": point_coarse, "first_fine": lock + shift,
+                    "second_coarse": point_coarse, "second_fine": lock + shift + 1,
                     "first_late": 0, "second_late": 1}
                    for trim, lock in zip(trims, lock_fines)]
     return {"comparisons": comparisons, "missing": None, "trim": final, "cal_fail": 0,
@@ -419,7 +422,7 @@ def search(trims, lock_fines, final):
 @pytest.mark.parametrize("places", [("low", "high"), ("high", "low")])
 def test_chip_figures_keeps_the_worse_place(places):
     chip = synthetic_chip()
-    searches = {"low": search([4, 2, 3], [11, 10, 10], 3), "high": search([4], [11], 4)}
+    searches = {"low": search([4, 2, 3], [4, 3, 3], 3), "high": search([4], [4], 4)}
     chip.searches = {place: searches[place] for place in places}
     figures = fine.chip_figures(chip)
     assert figures["place"] == "low" and figures["trim"] == 3
@@ -429,15 +432,22 @@ def test_chip_figures_keeps_the_worse_place(places):
     assert figures["monotonic"] == 1 and figures["dnl_lsb"] == pytest.approx(0, abs=1e-9)
 
 
-# A comparison from below reads the step of the lock point's own element
-def test_chip_figures_from_below():
+# A pair that climbs to fine 8 or more compares with the element above
+def test_chip_figures_from_above():
     chip = synthetic_chip()
-    low = search([4, 6], [11, 7], 6)
-    low["comparisons"][1].update(first_coarse=1, first_fine=15, second_coarse=1, second_fine=16)
-    chip.searches = {"low": low, "high": search([4], [11], 4)}
+    chip.searches = {"low": search([4, 6], [9, 9], 6, point_coarse=3),
+                     "high": search([4], [4], 4)}
     figures = fine.chip_figures(chip)
     assert figures["trim"] == 6
     assert figures["span_ratio"] == pytest.approx(8 * 2.1 * 0.84 / 16.8)
+
+
+# The untrimmed span is read from the sweep's own steps, against the neighbour's step
+def test_chip_untrimmed_known():
+    chip = synthetic_chip(coarse_step=16.8 * PS)
+    for fine_code in range(17):
+        chip.delays[(1, 4, fine_code)] += 0.8 * PS
+    assert chip.untrimmed() == pytest.approx(8 * 2.1 / 16.0)
 
 
 # The next run holds the walk to the predicted pair and that pair's comparison codes
@@ -447,24 +457,24 @@ def test_chip_wanted():
     zero = {t: matched.delays[(2, t, 0)] for t in range(8)}
     full = {t: matched.delays[(2, t, 16)] for t in range(8)}
     sweep = chip.sweep()
-    reference = fine.references(sweep[11], sweep[12])["low"]
+    reference = fine.references(sweep[4], sweep[5])["low"]
     chip.delays = {key: value for key, value in chip.delays.items()
-                   if key[1] == 4 and (key[0] == 2 or (key[0] == 3 and key[2] in (3, 4)))}
-    chip.searches = {"low": dict(search([4], [11], None), reference=reference)}
+                   if key[1] == 4 and (key[0] == 2 or (key[0] == 1 and key[2] in (12, 13)))}
+    chip.searches = {"low": dict(search([4], [4], None), reference=reference)}
 
-    # At trim 2 each step is 16% longer, so the pair falls from 11 to 9
-    codes = chip.wanted({"low": (2, 2, 11)}, zero, full)
-    assert codes == [(2, 2, 9), (2, 2, 10), (2, 2, 11), (3, 2, 1), (3, 2, 2)]
+    # At trim 2 each step is 16% longer, so the pair falls from 4 to 3
+    assert chip.wanted({"low": (2, 2, 4)}, zero, full) == [
+        (1, 2, 11), (1, 2, 12), (2, 2, 3), (2, 2, 4)]
 
-    # At trim 7 the pair climbs to 14
-    assert chip.wanted({"low": (2, 7, 11)}, zero, full) == [
-        (2, 7, 11), (2, 7, 12), (2, 7, 13), (2, 7, 14), (2, 7, 15), (3, 7, 6), (3, 7, 7)]
+    # At trim 7 the pair climbs to 5
+    assert chip.wanted({"low": (2, 7, 4)}, zero, full) == [
+        (1, 7, 13), (1, 7, 14), (2, 7, 4), (2, 7, 5), (2, 7, 6)]
 
-    # A pair below fine 8 has its points on coarse 1, whose step is read at trim 4
-    chip.searches["low"]["reference"] = sweep[5] + 0.1 * PS
-    chip.searches["low"]["comparisons"][0]["lock_fine"] = 5
-    assert chip.wanted({"low": (2, 6, 5)}, zero, full) == [
-        (1, 4, 3), (1, 6, 14), (1, 6, 15), (2, 6, 5), (2, 6, 6), (2, 6, 7)]
+    # A pair at fine 8 or more has its points on coarse 3, whose step is read at trim 4
+    chip.searches["low"]["reference"] = sweep[11] + 0.1 * PS
+    chip.searches["low"]["comparisons"][0]["lock_fine"] = 11
+    assert chip.wanted({"low": (2, 6, 11)}, zero, full) == [
+        (2, 6, 11), (2, 6, 12), (2, 6, 13), (2, 6, 14), (3, 4, 12), (3, 6, 5), (3, 6, 6)]
 
 
 # Include lines are replaced by the files they name, and a missing file fails

@@ -1,4 +1,4 @@
-leidelaylock fine bench, main line of a mismatch seed
+leidelaylock fine bench, main line at held codes
 
 * Draw the device offsets
 * The corner header sets a seed of its own, and ngspice keeps the first seed option it reads,
