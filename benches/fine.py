@@ -475,8 +475,17 @@ class Chip:
         return LineRun(env["run"] / self.name / f"pass_{self.passes}",
                        f"{self.name}_{self.passes}", text, tstop, reads, env["vdd"])
 
-    def sweep(self):
-        return np.array([self.delays[(LOCK_COARSE, TRIM_MID, f)] for f in range(FINE_CODES)])
+    def sweep(self, trim=TRIM_MID):
+        return np.array([self.delays[(LOCK_COARSE, trim, f)] for f in range(FINE_CODES)])
+
+    def picked(self):
+        """Trims that the searches ended on."""
+        return sorted({search["trim"] for search in self.searches.values()})
+
+    def unswept(self):
+        """Codes 0 to 16 at each trim that a search ended on, where not yet simulated."""
+        return [(LOCK_COARSE, trim, f) for trim in self.picked() for f in range(FINE_CODES)
+                if (LOCK_COARSE, trim, f) not in self.delays]
 
     def coarse_step(self, upper):
         """Step of the coarse code upper over the one below it, at trim 4."""
@@ -529,9 +538,18 @@ class Chip:
 
 
 def chip_figures(chip):
+    """A chip's figures. DNL is the largest at the trims the searches ended on, and monotonic
+    holds only where every sweep made, at trim 4 and at those trims, rises at every code."""
     ps = corner.PS
     sweep = chip.sweep()
-    steps, monotonic, dnl = linearity(sweep)
+    steps, monotonic, _ = linearity(sweep)
+    dnl = 0.0
+    for trim in chip.picked():
+        trimmed_steps, trimmed_monotonic, trimmed_dnl = linearity(chip.sweep(trim))
+        monotonic = min(monotonic, trimmed_monotonic)
+        dnl = max(dnl, trimmed_dnl)
+        log(f"{chip.name}: steps at trim {trim} "
+            f"{' '.join(f'{s / ps:.3f}' for s in trimmed_steps)} ps, DNL {trimmed_dnl:.3f} LSB")
     step = chip.coarse_step(max(LOCK_COARSE, NEIGHBOUR))
     untrimmed = chip.untrimmed()
 
@@ -560,7 +578,7 @@ def chip_figures(chip):
         f"{step / ps:.2f} ps, untrimmed span ratio {untrimmed:.3f} from fine "
         f"{min(LOCK_FINE, STEP_FINE)} to {max(LOCK_FINE, STEP_FINE)} and "
         f"{sweep_ratio(sweep[0], sweep[-1], 2 * step):.3f} from half of fine 0 "
-        f"to {FINE_MAX}, DNL {dnl:.3f} LSB")
+        f"to {FINE_MAX}, DNL {dnl:.3f} LSB after trim")
     log(f"{chip.name}: worst at the reference {place}: trim {figures['trim']}, cal_fail "
         f"{figures['cal_fail']}, span ratio {figures['span_ratio']:.3f}")
     log(curve_line(chip.name, TRIM_MID, sweep))
@@ -612,7 +630,13 @@ def run_chips(env, matched, varied, seeds):
         try:
             missing = chip.search(program, folder)
             if not missing:
-                results[name] = chip_figures(chip)
+                codes = chip.unswept()
+                if not codes:
+                    results[name] = chip_figures(chip)
+                    return
+                log(f"{name}: sweeping fine 0 to {FINE_MAX} at trim "
+                    f"{', '.join(str(t) for t in chip.picked())}, where the search ended")
+                waiting.insert(0, (name, chip.run(env, codes)))
                 return
             codes = chip.wanted(missing, *trims)
             log(f"{name}: the search needs {len(codes)} more delays, (coarse, trim, fine) "

@@ -503,3 +503,33 @@ def test_curve_line():
 def test_curve_line_refuses_a_short_or_garbled_sweep(delays):
     with pytest.raises(fine.FineError):
         fine.curve_line("seed_11", 4, delays)
+
+
+# DNL comes from the sweep at the trim the search ended on, and a step that falls there fails
+# monotonic even where the sweep at trim 4 rises
+def test_chip_figures_linearity_after_trim():
+    chip = synthetic_chip()
+    chip.searches = {"low": search([4, 2, 3], [4, 3, 3], 3), "high": search([4], [4], 4)}
+    chip.delays[(2, 3, 6)] += 1.0 * PS
+    figures = fine.chip_figures(chip)
+    step = 2.1 * 1.08
+    assert figures["dnl_lsb"] == pytest.approx(1.0 / step, rel=0.02)
+    assert figures["monotonic"] == 1
+
+    chip.delays[(2, 3, 6)] += 2.0 * PS
+    assert fine.chip_figures(chip)["monotonic"] == 0
+
+    # A kink at a trim no search ended on is not read
+    other = synthetic_chip()
+    other.searches = {"low": search([4, 2, 3], [4, 3, 3], 3), "high": search([4], [4], 4)}
+    other.delays[(2, 5, 6)] += 3.0 * PS
+    assert fine.chip_figures(other)["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_chip_unswept_asks_for_the_picked_trims():
+    chip = synthetic_chip()
+    chip.searches = {"low": search([4, 2, 3], [4, 3, 3], 3), "high": search([4], [4], 4)}
+    assert chip.picked() == [3, 4]
+    assert chip.unswept() == []
+    del chip.delays[(2, 3, 16)]
+    assert chip.unswept() == [(2, 3, 16)]
