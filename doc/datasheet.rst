@@ -4,8 +4,9 @@ leidelaylock read-strobe DLL
 leidelaylock is the read-strobe delay-locked loop of a DRAM PHY on ASAP7 at 0.7 V. It delays the
 system clock so that the read strobe (dqs_out) leaves its output buffer aligned with the clock at
 the receiver input, at any clock frequency from 3.2 to 4.8 GHz. The delay is a 32-element NAND
-coarse line followed by a switched-load fine line that splits one coarse step into eight, and the
-controller addresses both as one total code 8k + f (coarse code k, fine code f).
+coarse line followed by a switched-load fine line of sixteen units. Eight units add one coarse
+step, so the fine codes 0 to 16 cover two coarse steps. The controller keeps the coarse code k and
+the fine code f apart, and the delay is that of the total code 8k + f.
 
 A replica of the receiver and the output buffer closes the loop around the line. The loop sets the
 line to N·tCK − (D1' + D2'), where D1' and D2' are the replica's copies of the receiver delay D1
@@ -17,8 +18,10 @@ period less the replica delay, and the controller loads the coarse code from tha
 single update (measure-controlled delay, MCD). A bang-bang phase detector then compares the replica
 output (fb) with the reference, and the controller walks the total code until the phase dithers
 about the balance point and declares lock. A fallback mode, selected by a register bit, skips the
-measurement and walks the coarse line up from the entry point. In both modes a trim search runs
-alongside and sets the fine line's span to one coarse step.
+measurement and walks the coarse line up from the entry point. After the first lock the controller
+calibrates the fine line on the main line itself. It compares eight fine steps with the
+neighbouring coarse step through the main detector, trims the units until the two match, and then
+raises ready, from which on you can use the strobe.
 
 Block diagram
 -------------
@@ -27,13 +30,12 @@ Block diagram
 
     ck_p ──┐                                                   vddl domain
     ck_n ──┴─ rx ──ref──┬──> coarse_line ──> fine_line ──lout──> outbuf ──> dqs_out ──> next stage
-                        │      ^ sel[31:0]     ^ fine_th[6:0], trim[2:0]
+                        │      ^ sel[31:0]     ^ fine_th[15:0], trim[2:0]
                         │      |               |          └──> replica: edge_shaper, rx, outbuf ──fb──┐
                         ├──> ref_delay ──> edge_shaper ──ref_p/ref_n──> bbpd (d) <── fb (clock) ───────┤
                         │                   └──ref_tap──> measure_array (stop)                         │
                         │                                 measure_array (start) <── fb ────────────────┘
-                        ├──> div8 ──ck_div──> dll_ctrl (RTL) <── late, meas_q[31:0], cal_late
-                        ├──> span_cal (launch)
+                        ├──> div8 ──ck_div──> dll_ctrl (RTL) <── late, meas_q[31:0]
     rst_n, ck_stop ──> stop_sync (clocked by ref) ──> div8 reset, dll_ctrl hold;  rst_n ──> dll_ctrl
 
 The receiver (rx) turns the complementary pad clock into the full-swing reference ref. Coarse code k
@@ -42,30 +44,30 @@ code move changes exactly one element. Each element retimes its select bit in a 
 clocked by its own input, so the select changes only while that input is parked low and a move
 never cuts a pulse. A load therefore walks into the line at about two elements a reference cycle.
 
-The fine line is a driver into eight switched MOS-capacitor units and a restoring stage. Eight
-units add one coarse step, and the line uses seven of them (fine codes 0 to 7), so a fine move past
-7 carries into the coarse code. trim[2:0] sets the load of every unit. A unit that is off adds no
-trimmed load, so the delay at fine code 0 stays put over the trim range. fine_th is retimed inside
-the cell while the line output is low.
+The fine line is a driver into sixteen switched MOS-capacitor units and a restoring output stage.
+Eight units add one coarse step, so the fine codes 0 to 16 cover two coarse steps, and any lock
+point has a code both on its own coarse element and on the next one. A fine move carries into the
+coarse code only past fine 16 or below 0. fine_th[15:0] is a thermometer code, and each unit
+retimes its bit inside the cell while the line input is low. trim[2:0] sets the load of every
+unit, and a lower trim adds load and so gives a longer fine step. A unit that is off adds no
+trimmed load, so the delay at fine code 0 stays put over the trim range.
 
 The replica passes an edge_shaper, a copy of rx loaded with a dummy of every load on ref, and a
 copy of outbuf loaded like the next stage. A second edge_shaper on the reference side feeds the
 detector and the measure stop, so the two shaper delays cancel, and ref_delay (two inverters on
 ref) cancels the sampling delay of the detector's flop. The detector (bbpd) samples the shaped
 reference on fb, retimes the decision on ref, and reports late only after two late cycles in a row.
-div8 clocks the controller at ref/8, and stop_sync handles clock stops. span_cal weighs two fine
-lines with every unit on against two coarse elements and two fine lines with every unit off, on
-paths that share their first element, so the mismatch of one element or one fine line counts half
-in each step. A saff decides which path arrives first, and its decision (cal_late) says that the
-fine span is short at the trim under test.
+div8 clocks the controller at ref/8, and stop_sync handles clock stops. The calibration needs no
+block of its own, since it compares the main line's fine span with its own coarse step through the
+replica and the detector that close the loop.
 
 Supplies and operating range
 ----------------------------
 
 The analog top has two supplies at the same voltage. vddl feeds the coarse line, the fine line,
-outbuf, the measure elements and span_cal's lines. vdd feeds the receiver, the replica, ref_delay
-and the reference shaper, the detector, div8, stop_sync and the flops of the measure array and
-span_cal. The controller dll_ctrl is logic, and the power figure leaves it out.
+outbuf and the measure elements. vdd feeds the receiver, the replica, ref_delay and the reference
+shaper, the detector, div8, stop_sync and the flops of the measure array. The controller dll_ctrl
+is logic, and the power figure leaves it out.
 
 .. list-table::
    :header-rows: 1
@@ -124,54 +126,114 @@ Operation
 Measure-controlled start
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-While rst_n is low the controller holds the entry point (coarse 2, fine 0) and stop_sync holds div8
-in reset. After rst_n is released, stop_sync keeps div8 stopped for a few more reference cycles, so
-the controller leaves reset while ck_div is stopped. It then makes one update per ck_div cycle, the
-first about eight reference cycles after the release.
+While rst_n is low the controller holds the entry point (coarse 2, fine 0, trim 4) and stop_sync
+holds div8 in reset. After rst_n is released, stop_sync keeps div8 stopped for a few more reference
+cycles, so the controller leaves reset while ck_div is stopped. It then makes one update per ck_div
+cycle, the first about eight reference cycles after the release.
 
 The first update arms the measure array. The array starts on an fb edge and stops on the first
 reference edge behind it, however close, and counts the coarse elements that fit in the interval, so
-the count is in coarse steps at every corner. The second update loads coarse 2 + count with fine 4.
-The third passes without a decision while the load walks in, and the controller decides from the
-fourth on.
+the count is in coarse steps at every corner. The second update loads coarse 2 + count with fine 4,
+so that a residual of half a coarse step either way needs no carry. The third passes without a
+decision while the load walks in, and the controller decides from the fourth on.
 
-The controller then walks the total code two codes per update until the first reversal, and one
+The controller then walks the fine code two codes per update until the first reversal, and one
 code per update after that. Four alternating decisions declare lock, and from then on a majority
-filter moves the code only after three equal decisions in a row. Lock is not declared before the
-trim search has ended. During acquisition the total code stays within 16 and 239 (coarse 2 to 29),
-and after lock it may use the whole range of 0 to 255.
+filter moves the code only after three equal decisions in a row. During acquisition the coarse code
+stays within 2 and 29 (total code 16 to 248), and after lock it may use the whole line, coarse 0 to
+31 (total code 0 to 264). lock rises at the first lock, and the lock-time figures count to it. The
+calibration follows, and ready rises when it ends.
 
 Fallback start
 ~~~~~~~~~~~~~~
 
-With mode_fallback set, the controller does not measure. It adds one coarse step per update from the
-entry point and ignores late decisions until it has seen an early one, because at the entry point
-fb can lag ref by less than half a cycle and the first decisions may then say late. At the first
-late decision after that it steps back one coarse step and walks the fine line to lock as above.
-A walk that still sees early decisions at coarse 29 goes on in fine steps from there.
+With mode_fallback set, the controller does not measure. It starts at the same entry point, adds
+one coarse step per update and ignores late decisions until it has seen an early one, because at
+the entry point fb can lag ref by less than half a cycle and the first decisions may then say late.
+At the first late decision after that it steps back one coarse step and walks the fine line to lock
+as above. A walk that still sees early decisions at coarse 29 goes on in fine steps from there. The
+calibration then runs as after a measured start.
 
-Trim
-~~~~
+Calibration
+~~~~~~~~~~~
 
-The trim search runs alongside either start. It is a binary search from the top bit starting at
-trim 4, with one cal_late decision per update, and a fourth decision at the code it ends on.
-cal_fail is set only when that last decision still says that the span is out of reach, and the loop
-then runs on that trim. cal_arm is high only in the high half of ck_div, so every decision that the
-search reads was made with the trim it judges.
+After the first lock, in either mode, the controller sets trim so that eight fine steps match the
+coarse step of the element next to the lock point. It compares the two on the main line, through
+the replica and the detector that close the loop, so no replica of the line enters the result.
+
+1. The loop dithers on two fine codes, f1 and f1 + 1, at coarse code k, with the reference edge
+   between their delays. The controller keeps this lock point, its trim and the search step.
+2. It moves for one update to the comparison point (k + 1, f1 − 8) if f1 is 8 or more, else to
+   (k − 1, f1 + 8), then for one more update to the other code of the pair, and reads the
+   detector at each. Both points differ from the lock point by one coarse step less eight fine
+   steps.
+3. From k + 1, two late decisions mean that eight fine steps fall short of the coarse step, so trim
+   goes down, which adds load to every unit. Two early decisions mean that the span is long, so
+   trim goes up. One of each means that the span is within half a fine step of the coarse step.
+   From k − 1 the signs swap.
+4. The controller returns to the lock point, lets the fine loop follow the trim change until the
+   filter reverses, and compares again.
+
+The search starts at trim 4 and moves trim by two codes, then by one, and tries trim 0 with a
+fourth comparison only if it is still needed. A comparison that reads one decision of each kind
+ends the search. A span that is still short at trim 0, or still long at trim 7, sets cal_fail, and
+the loop runs on that trim. As its last step the controller moves the lock point to its form with
+the fine code within 4 to 12, so that a drift of about half a coarse step either way needs no
+carry. cal_done and ready rise only once the filter has reversed on that form.
+
+In the model, a calibration that ends after one comparison takes 72 to 73 reference cycles from
+lock, and one of two to four comparisons takes 144 to 312 cycles (see Measure-controlled and
+fallback modes).
+
+Carries
+~~~~~~~
+
+In tracking only the fine code moves, and every carry keeps the total code 8k + f. One code past
+fine 16 lands on (k + 1, 9), and a two-code step from fine 16 on (k + 1, 10). One code below fine 0
+lands on (k − 1, 7), and a two-code step from fine 0 on (k − 1, 6). Two-code steps come only before
+the first reversal. Since the calibration leaves the dither pair within fine 4 to 12, a locked loop
+carries only after its balance has drifted by most of a coarse step.
 
 Clock stop, reset and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Raise ck_stop at least four reference cycles before you stop the pad clock, and lower it once the
-clock runs again. stop_sync holds div8 while ck_div is low, and hold freezes every code and clears
-lock and the filter at once. After the clock restarts the filter stays off until lock is declared
-again. A reset (rst_n low) returns the codes to the entry point, and the controller measures again
-after its release.
+Raise ck_stop at least four reference cycles before the last pad clock edge, and lower it once the
+clock runs again. Two of those cycles pass stop_sync, one lets the line cells take a restored code
+on their input's low phase, and one covers the line's own delay. stop_sync holds div8 while ck_div
+is low, and hold clears lock and the filter at once. After the clock restarts the filter stays off
+until lock is declared again.
+
+A stop after ready keeps every code, trim included, so the loop relocks on the codes it held and
+does not calibrate again. A stop during the calibration returns the line to the kept lock point and
+its trim. hold sets a restore flag in the controller with no clock, and while the flag is set, sel,
+fine_th and trim come from the kept lock point and trim. The first ck_div edge after hold falls
+loads those codes into the registers and clears the flag. The loop then relocks on the lock point,
+and the search resumes where it stopped.
+
+A reset (rst_n low) returns the codes to the entry point and trim to 4, and the controller measures
+and calibrates again after its release.
 
 lock_lost rises after four filtered moves in one direction, after 56 updates without lock, or when
-the code sits at a bound with the decisions pushing outward. It stays high until reset. After
-four filtered moves in one direction, or at a bound, the controller also drops lock and
-reacquires from the code it holds.
+the code sits at a bound with the decisions pushing outward. It stays high until reset. After four
+filtered moves in one direction, or at a bound, the controller also drops lock and reacquires from
+the code it holds, and a calibration under way goes back to the trim of its kept lock point and
+resumes at the next lock. While the loop follows a trim change or settles on the centred form, the
+calibration does not apply the rule of four moves in one direction, because a trim change can move
+the balance by several codes one way.
+
+What the calibration does to the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Use the strobe from ready on. Between lock and ready the calibration disturbs dqs_out in two ways.
+
+- A move to or from a comparison point, and the last move to the centred form, change sel and
+  fine_th together. The two take effect on different edges, so each such move can give up to one
+  dqs_out edge that is a coarse step off (a mixed edge).
+- After each trim change the balance moves, and the phase follows it in fine steps until the
+  filter reverses again.
+
+After ready the codes move only in fine steps, except at a carry, which can still give one mixed
+edge. The model counts the edges around a carry after ready as mixed edges.
 
 Ports and registers
 -------------------
@@ -195,7 +257,7 @@ Analog top dll_analog
    * - sel[31:0] (sel0 to sel31)
      - in
      - coarse exit from dll_ctrl, thermometer code
-   * - fine_th[6:0] (fine_th0 to fine_th6)
+   * - fine_th[15:0] (fine_th0 to fine_th15)
      - in
      - fine code from dll_ctrl, thermometer code
    * - trim[2:0] (trim0 to trim2)
@@ -204,9 +266,6 @@ Analog top dll_analog
    * - meas_arm
      - in
      - arms the measure array for one measurement
-   * - cal_arm
-     - in
-     - enables span_cal's launch
    * - rst_n
      - in
      - reset, to stop_sync
@@ -222,9 +281,6 @@ Analog top dll_analog
    * - late
      - out
      - detector decision, high when fb lags
-   * - cal_late
-     - out
-     - span_cal decision, high when the fine span is short
    * - q[31:0] (q0 to q31)
      - out
      - measure array count, a thermometer code, to meas_q[31:0]
@@ -250,28 +306,41 @@ Controller dll_ctrl
      - asynchronous reset to the entry point, released while ck_div is stopped
    * - hold
      - in
-     - clears lock and the filter at once and freezes the codes
+     - clears lock and the filter at once and freezes the codes, and during the calibration
+       returns the line to the kept lock point and trim
    * - mode_fallback
      - in
      - register bit, 1 selects fallback mode
-   * - late, cal_late
+   * - late
      - in
-     - detector and calibrator decisions
+     - detector decision, read by the loop and by the calibration
    * - meas_q[31:0]
      - in
      - measure array count
    * - sel[31:0]
      - out
      - coarse exit, thermometer code with ones from bit k up
-   * - fine_th[6:0], trim[2:0]
+   * - fine_th[15:0], trim[2:0]
      - out
      - fine code (thermometer, f ones from bit 0) and trim
-   * - meas_arm, cal_arm
+   * - meas_arm
      - out
-     - arm the measurement and the calibrator
-   * - lock, lock_lost, cal_fail
+     - arms the measurement
+   * - lock
      - out
-     - status
+     - high from the first lock until hold, a reset or a loss of lock
+   * - lock_lost
+     - out
+     - loss of lock, high until reset
+   * - cal_done
+     - out
+     - the calibration has ended and the filter has reversed on the centred lock point
+   * - cal_fail
+     - out
+     - the calibration ended with the span out of reach at trim 0 or trim 7
+   * - ready
+     - out
+     - lock and cal_done, the strobe is usable
 
 The controller has one register bit. Everything else that you may want to read is controller
 state, visible on its outputs.
@@ -296,25 +365,39 @@ state, visible on its outputs.
    * - fine code f
      - state on fine_th
      - 0
-     - 0 to 7, the number of ones of fine_th
+     - 0 to 16, the number of ones of fine_th
    * - total code
      - state
      - 16
-     - 8k + f, 16 to 239 during acquisition and 0 to 255 after lock
+     - 8k + f, 16 to 248 during acquisition and 0 to 264 after lock
    * - trim
      - state on trim
      - 4
-     - 0 to 7, larger trims give a smaller fine step
+     - 0 to 7, larger trims give a smaller fine step. The calibration sets it, a stop after
+       ready keeps it, and a reset returns it to 4.
+   * - kept lock point
+     - state
+     - entry point, trim 4
+     - the lock point, its trim and the search step, kept by the calibration for a clock stop
+       and driven onto sel, fine_th and trim while the restore flag is set
 
 Performance
 -----------
 
-The figures below come from run R12, the CI run of the design before its controller was
-restructured for timing, unless a row says otherwise (see Runs for every run named here). R17,
-the CI run of the restructured controller, measured every row again, and the least and greatest
-figure of every row that R12 had are R12's. Its flow and noise figures are those of R16, R14
-and R15. The final CI run R19 gave every figure that R17 printed again to the printed digit. The
-README's section Results gives the worst figure of each row.
+The design has changed under every figure of this section. The runs R1 to R20 measured the
+earlier design, whose fine line had eight units and was trimmed by a calibration replica
+(span_cal), and every figure that names one of those runs was measured on that earlier design. On
+this design, with the sixteen-unit fine line and the calibration on the main line, the model bench
+has run at tt (R21a), and its figures replace the earlier ones at tt in the model rows. The logic
+rows give the controller bench of this design (``make logic-bench``). The next CI run measures
+every row on this design.
+
+The earlier design's figures below come from run R12, the CI run of that design before its
+controller was restructured for timing, unless a row says otherwise (see Runs for every run named
+here). R17, the CI run of the restructured controller, measured every row again, and the least and
+greatest figure of every row that R12 had are R12's. Its flow and noise figures are those of R16,
+R14 and R15. The CI run R19 gave every figure that R17 printed again to the printed digit. The
+README's section Results gives the worst figure of each row on the earlier design.
 
 Schematic figures are ngspice 45 transient runs of the transistor netlists with noiseless devices
 and estimated wire loads, matched unless the row says mismatch. Mismatch is a 15 mV threshold
@@ -355,10 +438,10 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - met
    * - mcd_lock (model.mcd_lock_cycles), 3.2, 4.0, 4.8 GHz
      - 128 cycles max
-     - 67, 75, 51
+     - 51 to 75
      - 83, 67, 51
      - 51, 75, 83
-     - R12
+     - R21a at tt, R12 at ss and ff
      - model
      - met
    * - mcd_code (loop.mcd_code_error), 4.8 GHz
@@ -371,18 +454,18 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - met
    * - fallback_lock (model.fallback_lock_cycles), 3.2, 4.0, 4.8 GHz
      - 448 cycles max
-     - 163, 139, 107
+     - 115 to 147
      - 107, 75, 67
      - 203, 155, 139
-     - R12
+     - R21a at tt, R12 at ss and ff
      - model
      - met
    * - relock (model.relock_cycles), 3.2, 4.0, 4.8 GHz
      - 48 cycles max
-     - 43, 43, 43
+     - 27
      - 43, 27, 27
      - 27, 43, 43
-     - R12
+     - R21a at tt, R12 at ss and ff
      - model
      - met
    * - phase_error (loop.phase_error_ps), matched
@@ -424,7 +507,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 0.831 to 1.232
      - R12
      - schematic, mismatch
-     - **miss** at tt and ss
+     - **miss** at tt and ss on the earlier design, fix built
    * - fine_span_untrimmed (fine.span_ratio_untrimmed), 20 seeds
      - reported
      - 0.874 to 1.210
@@ -478,15 +561,15 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 0
      -
      -
-     - R12
+     - ``make logic-bench``
      - model, controller bench
      - met
    * - logic_cases (logic.cases)
      - 8 min
-     - 49
+     - 75
      -
      -
-     - R12
+     - ``make logic-bench``
      - model, controller bench
      - met
    * - logic_reset (logic.reset_unknown_bits)
@@ -494,7 +577,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 0
      -
      -
-     - R12
+     - ``make logic-bench``
      - RTL reset test in Icarus
      - met
    * - flow_setup (flow.setup_slack_ns), worst of slow and fast
@@ -574,9 +657,10 @@ The rows whose limit applies at tt alone were measured at tt only, except power,
 figures are given for reference. The logic rows are run once, since the controller is logic. The
 flow runs once and times the kit's slow and fast Liberty corners itself, and its rows give the
 worst of the two in the tt column. The last two rows are project rows. trim_zero_shift keeps the
-delay at fine code 0 within one fine step over the trim range, so that the trim search running
-beside a measured load does not widen its residual. measure_stop_window checks that the
-measurement takes the first reference edge from 0 to 40 ps behind its start.
+delay at fine code 0 within one fine step over the trim range, so that a trim change moves the
+lock point only through the fine step. measure_stop_window checks that the measurement takes the
+first reference edge from 0 to 40 ps behind its start. A third project row, fine_monotonic_short,
+reads the two-seed fine bench that carries the planted fine unit fault (see Planted faults).
 
 R13 ran the loop bench at tt again through the machine-wide ngspice gate, with other runs sharing
 the machine. It locked and gave R12's figures to the digit, among them a phase error of −4.935 to
@@ -592,36 +676,41 @@ The open rows have these reasons.
    * - Row
      - Reason
    * - fine_span
-     - Every seed of the fine bench takes its coarse move, is monotonic and has a DNL of at
-       most 0.12 LSB. Seed 157 is long in its fine line before trim (1.210 to 1.232 untrimmed),
-       and span_cal, whose elements, fine lines and comparator are drawn apart from the main
-       line's, trims it the wrong way. Runs at tt with mismatch on one group of span_cal at a
-       time (R11) put the sigma of its balance at 0.046 in span ratio, against the main line's
-       own 0.075 and a trim step of 0.078. Trimming therefore widens the spread of the seeds
-       beyond the untrimmed one (0.811 to 1.299 against 0.874 to 1.210 at tt in R11), and no
-       change inside span_cal can bring it below the untrimmed spread. Calibrating on the main
-       line's own element and fine line is the fix, and it is not built. After four recorded
-       attempts this is the best figure over all 20 seeds, and fine_span stays in
-       ``signoff/pending``.
+     - On the earlier design every seed of the fine bench took its coarse move, was monotonic
+       and had a DNL of at most 0.12 LSB. Seed 157 was long in its fine line before trim (1.210
+       to 1.232 untrimmed), and span_cal, the earlier design's calibration replica, whose
+       elements, fine lines and comparator were drawn apart from the main line's, trimmed it the
+       wrong way. Runs at tt with mismatch on one group of span_cal at a time (R11) put the sigma
+       of its balance at 0.046 in span ratio, against the main line's own 0.075 and a trim step
+       of 0.078. Trimming therefore widened the spread of the seeds beyond the untrimmed one
+       (0.811 to 1.299 against 0.874 to 1.210 at tt in R11), and after four recorded attempts no
+       change inside span_cal brought it below the untrimmed spread. The fix, the calibration on
+       the main line's own element and fine line, is now built and span_cal is gone. The fine
+       bench of this design is to be measured in the next CI run.
    * - dcd
      - The duty-cycle distortion added from the pad to dqs_out was 1.49% at tt on the cells
        before the receiver's and outbuf's devices were split into repeated instances for
-       matching. R5 and R12 gave the figures above on the split cells, and no fix is built.
+       matching. R5 and R12 gave the figures above on the split cells of the earlier design,
+       and no fix is built.
 
 Static phase error
 ~~~~~~~~~~~~~~~~~~
 
 The phase error is taken from the pad crossing of ck_p and ck_n to dqs_out at vdd/2, and averaged
-over one filter period (six updates) after lock. Under mismatch each seed's shift of the detector
+over one filter period (six updates) after ready. The earlier design's runs read it after lock,
+as that design had no ready output. Under mismatch each seed's shift of the detector
 balance, found in an open-loop offset deck, is placed on the code grid that the matched loop run
 measured, and its phase error is the one at the midpoint of the two codes that the loop would
 dither between.
+
+The table and the split by block below were measured on the earlier design, with its eight-unit
+fine line trimmed by span_cal.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 14 14 14 14
 
-   * - Static phase error in ps, R12
+   * - Static phase error in ps, R12, earlier design
      - tt
      - ss
      - ff
@@ -660,7 +749,8 @@ the detector pair brought the whole to 2.09 ps at tt in the offset deck.
    The transistor loop at tt and 4.8 GHz in R2, from preset code 50, nine codes below the model's
    lock code. The upper panel gives the phase error of each dqs_out edge and the lower one the
    total code at each update, with lock marked by the dashed line and the model's response from
-   the same preset in grey. R2 ran on the cells before the matching pairs were split.
+   the same preset in grey. R2 ran on the earlier design, with its eight-unit fine line, and on
+   the cells before the matching pairs were split.
    ``doc/plots.py`` draws it from that run's folder.
 
 Tuning curves
@@ -668,7 +758,10 @@ Tuning curves
 
 The coarse bench moves the code from 0 to 31 and back with a 4.8 GHz clock running, and reads each
 code's delay off an output edge whose falling edges before and after took the same code. The
-fine line follows as the coarse line's load, at fine code 0 and trim 4.
+fine line follows as the coarse line's load, at fine code 0 and trim 4. The plot and the table
+below were measured on the earlier design, whose eight-unit fine line loaded the coarse line with
+16 fins where the sixteen-unit line loads it with 10. The block runs of R21a gave a coarse step of
+16.61 ps at tt on this design.
 
 .. figure:: coarse_tuning.png
    :alt: coarse line delay against coarse code at each corner
@@ -681,7 +774,7 @@ fine line follows as the coarse line's load, at fine code 0 and trim 4.
    :header-rows: 1
    :widths: 30 14 14 14
 
-   * - Coarse step in ps, R12
+   * - Coarse step in ps, R12, earlier design
      - tt
      - ss
      - ff
@@ -694,32 +787,72 @@ fine line follows as the coarse line's load, at fine code 0 and trim 4.
      - 23.92
      - 12.14
 
-With matched devices at tt the fine step runs from 2.70 ps at trim 0 to 1.64 ps at trim 7, and the
-delay at fine code 0 moves by less than 0.005 of a step over the trim range. The fine bench sweeps
-fine codes 0 to 7 on the main fine line behind a five-element coarse head at coarse 2, for the
-matched line and for each of the 20 seeds at the trim that its calibration chose.
+The fine block run of R21a, with matched devices at tt, gives a fine step of 2.702 ps at trim 0,
+2.055 ps at trim 4 and 1.553 ps at trim 7, and its path block run puts the line at the entry point
+(coarse 2, fine 0, trim 4) at 85.72 ps. Scratch runs of the fine line's own cell deck with matched
+devices at 4.8 GHz gave the figures below. Each trim step moves the span ratio (eight fine steps
+over one coarse step) by about 0.08, and the delay at fine code 0 moves by at most 0.001 ps over the
+trim range at every corner. The cell deck puts the line at coarse 2, fine 0 and trim 4 at 83.8 ps at
+tt, against 73.7 ps for the earlier eight-unit line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16
+
+   * - Fine line cell deck, matched
+     - tt
+     - ss
+     - ff
+   * - Fine step at trim 0 to trim 7, ps
+     - 2.772 to 1.570
+     - 3.344 to 2.128
+     - 2.356 to 1.182
+   * - Span ratio at trim 0 to trim 7
+     - 1.301 to 0.749
+     - 1.140 to 0.720
+     - 1.519 to 0.782
+   * - Worst DNL, LSB
+     - 0.122
+     - 0.117
+     - 0.110
+
+A span ratio of 1 lies inside the trim range at every corner. At trim 0 at ss with doubled wires,
+fine code 16 settles to 90% 91.4 ps after the driver's gate rises, 12.8 ps inside the 104.2 ps half
+period.
+
+The fine bench sweeps fine codes 0 to 16 at trim 4 on the main fine line behind a five-element
+coarse head at coarse 2, for the matched line and for each of the 20 seeds, and then runs the
+controller's search on each seed's own delays (see Fine, supply and window benches).
 
 .. figure:: fine_tuning.png
    :alt: fine line delay against fine code, matched line and the seeds' spread
 
-   Fine line delay above fine code 0 at every fine code, from the fine bench of R17. The matched
-   line is drawn at trim 4, and the 20 mismatch seeds at the trims their calibration chose
-   (shaded). The title names the run.
+   Fine line delay above fine code 0 at every fine code, from the fine bench of R17 on the
+   earlier design's eight-unit line (fine codes 0 to 7). The matched line is drawn at trim 4, and
+   the 20 mismatch seeds at the trims that span_cal chose (shaded). The title names the run.
 
-Both plots are drawn by ``doc/tuning_plot.py`` from the run folder of R17.
+Both plots are drawn by ``doc/tuning_plot.py`` from the run folder of R17, on the earlier design.
 
 Measure-controlled and fallback modes
 -------------------------------------
 
 The model compares both modes at the three corners and three frequencies. Each figure is the worst
-lock time, in reference cycles from the release of reset, over 100 fixed-seed random start phases,
-from R12.
+lock time, in reference cycles from the release of reset, over 100 fixed-seed random start phases.
+The model also prints model.cal_cycles, the worst time from lock to ready over the same starts.
+
+On this design the model bench at tt (R21a) gave lock in 51 to 75 cycles in measure-controlled
+mode and in 115 to 147 cycles in fallback mode over the three frequencies, a relock in 27 cycles
+and a calibration of 72 to 73 cycles. With the controller bench's synthetic tt parameters over
+100 starts, the calibration takes 73, 73 and 72 cycles at 3.2, 4.0 and 4.8 GHz. Those parameters
+end the search after one comparison, and cases with two to four comparisons take 144 to 312 cycles.
+
+The table below is from R12, on the earlier design with its eight-unit fine line and span_cal.
 
 .. list-table::
    :header-rows: 2
    :widths: 12 11 11 11 11 11 11
 
-   * - Lock cycles, model, R12
+   * - Lock cycles, model, R12, earlier design
      - tt
      -
      - ss
@@ -762,14 +895,16 @@ from R12.
      - 128
      - 448
 
-The measured start locks in at most 83 cycles and the fallback start in at most 203, both well
-inside their limits. The fallback walk is longest where the lock code is high, at ff and
-3.2 GHz, and shortest at ss and 4.8 GHz. The relock figure (model.relock_cycles in the
-performance table) starts from a measured lock with the codes held through a 1 µs clock stop, so
-it does not depend on the mode that reached lock.
+On the earlier design the measured start locked in at most 83 cycles and the fallback start in at
+most 203, both well inside their limits. The fallback walk is longest where the lock code is high,
+at ff and 3.2 GHz, and shortest at ss and 4.8 GHz. The relock figure (model.relock_cycles in the
+performance table) starts from ready after a measured start, with the codes held through a 1 µs
+clock stop, so it does not depend on the mode that reached lock. The earlier design's relock
+started from lock, as it had no ready output.
 
 Fallback mode has been measured only in the model. The measure-controlled mode has also run on
-transistors, at 4.8 GHz in the loop bench of R12, in the cold start R7 and in the sweep R6.
+transistors, at 4.8 GHz in the loop bench of R12, in the cold start R7 and in the sweep R6, all on
+the earlier design, which the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -814,12 +949,13 @@ input (xrx.amp). The load at ff and 4.0 GHz and the 3.2 GHz loops at ss and ff a
 ``signoff/pending``. R6 ran on the tree of the previous stage, before span_cal's last change and
 before the coarse elements gained their sample buffers.
 
-In the cold start R7 (``make coldstart``) at tt and 4.8 GHz, one transistor run of the whole
-dll_analog went through reset, measurement, load, trim search and lock. Reset was released at cycle
-6, the array counted 5 and the controller loaded total code 60 (coarse 7, fine 4). The trim search
-visited 4, 6, 5 and 4 and kept trim 4. Lock came 51 cycles after reset, the same as the model's
-worst of 100 starts, on codes 58/59 with −0.49 ps of phase error and a worst edge of 1.59 ps. The
-run took 22.7 CPU minutes and its block runs 12.8.
+In the cold start R7 (``make coldstart``) at tt and 4.8 GHz, on the earlier design, one transistor
+run of the whole dll_analog went through reset, measurement, load, span_cal's trim search and lock.
+Reset was released at cycle 6, the array counted 5 and the controller loaded total code 60 (coarse
+7, fine 4). The trim search visited 4, 6, 5 and 4 and kept trim 4. Lock came 51 cycles after reset,
+the same as the model's worst of 100 starts, on codes 58/59 with −0.49 ps of phase error and a worst
+edge of 1.59 ps. The run took 22.7 CPU minutes and its block runs 12.8. On this design
+``make coldstart`` goes on through the calibration to ready (see Commands).
 
 Margins
 -------
@@ -829,8 +965,9 @@ Doubled wire load
 
 ``make wire2`` (R8) ran every row's bench again with every stated wire load doubled, at the three
 corners of the main configuration. Those rows are stretch rows and gate nothing. The table gives
-each row at wire 1 (R12, the CI run) and at wire 2 (R8). A dash is a figure that R8 could not
-measure, and misses are in bold.
+each row at wire 1 (R12, the CI run) and at wire 2 (R8), both on the earlier design with its
+eight-unit fine line and span_cal. A dash is a figure that R8 could not measure, and misses are in
+bold.
 
 .. list-table::
    :header-rows: 1
@@ -927,15 +1064,17 @@ wire 1 the two lie inside that bracket at every corner. The other misses at wire
 causes.
 
 - The narrowest coarse pulse at ss is 54.5 ps.
-- The fine span spreads further. span_cal's mismatch and its centring capacitor set it, and the
-  capacitor scales with the capacitor spread (cscale) and not with the wire load, so its balance
-  moves with the wire. Seed 157 ends in cal_fail at ss.
+- The fine span spread further. span_cal's mismatch and its centring capacitor set it, and the
+  capacitor scaled with the capacitor spread (cscale) and not with the wire load, so its balance
+  moved with the wire. Seed 157 ended in cal_fail at ss.
 - At tt the lock codes land on coarse carries (39.77 at 4.8 GHz, 55.98 at 4.0 GHz). A mixed edge
   comes 20.69 ps late in the loop run, and the model fails its lock check at 4.0 GHz.
 - At ff the loop run's first update reverses ten cycles after release, as in the 3.2 GHz loops,
   and the loop locks at cycle 132 against 67 in the model.
 
-Each of these misses is a row of ``signoff/pending``.
+Each of these misses is a row of ``signoff/pending``. The sixteen-unit fine line and the
+calibration on the main line are the fix built for the fine span and for the lock codes on
+carries, and no doubled-wire run of them is recorded yet.
 
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -944,7 +1083,8 @@ Crossings of the ranges
 model's lock code, once at four corners beyond the main three. They are slow and cold (ss,
 0.665 V, −40 C), fast and hot at low supply (ff, 0.665 V, 125 C), and passives at the far end of
 their spread from the transistors (ss, 0.665 V, 125 C with rscale and cscale 0.8, and ff, 0.735 V,
-−40 C with 1.2), all at wire 1. It met every row but fine_span.
+−40 C with 1.2), all at wire 1. It ran on the earlier design, with its eight-unit fine line and
+span_cal, and met every row but fine_span.
 
 .. list-table::
    :header-rows: 1
@@ -1029,8 +1169,8 @@ their spread from the transistors (ss, 0.665 V, 125 C with rscale and cscale 0.8
      - **2.63**
      - 2 max, stretch
 
-The fine span misses there for the same reason as at the main corners, the mismatch of span_cal.
-The crossings were not run with doubled wires.
+The fine span missed there for the same reason as at the main corners, the mismatch of span_cal.
+The crossings were not run with doubled wires, and no run of them on this design is recorded yet.
 
 Controller layout and timing
 ----------------------------
@@ -1046,8 +1186,7 @@ The routed layout is then timed with its extracted parasitics at each corner on 
 5% derate on cells and wires in both directions.
 
 ck_div is ref/8, 1667 ps at 4.8 GHz. The clock is constrained at 1500 ps, which keeps slack for
-the duty cycle and jitter of ck_div and for the half-cycle paths through the cal_arm register on
-the falling edge. A ref cycle is 208.4 ps.
+the duty cycle and jitter of ck_div. A ref cycle is 208.4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1070,11 +1209,6 @@ the falling edge. A ref cycle is 208.4 ps.
      - 1041.9
      - 0
      - settles three ref cycles after meas_arm, which is given two
-   * - cal_late
-     - in
-     - 1323.0
-     - 0
-     - span_cal decides within one ref cycle of the end of cal_arm
    * - mode_fallback
      - in
      - 750
@@ -1095,27 +1229,25 @@ the falling edge. A ref cycle is 208.4 ps.
      - 1083.3
      - 0
      - two ref cycles, and taken on meas_ctrl's own edges
-   * - cal_arm
-     - out
-     - 385.3 from either edge
-     - 0
-     - one and three quarter ref cycles inside each half period, since its negedge flop waits
-       for a clock inverter and an XOR follows
-   * - lock, lock_lost, cal_fail
+   * - lock, lock_lost, cal_done, cal_fail, ready
      - out
      - 750
      - 0
      - read by slower logic
 
 The flow's repair takes the ss window for late and hold, because setup and hold through these
-inputs both bind at the slow corner. The arm, span_cal's decision and the calibration logic
-behind cal_late share the half period between the falling and the rising edge of ck_div.
+inputs both bind at the slow corner. The paths from hold to sel, fine_th and trim are not timed.
+hold sets the restore flag with no clock, the codes follow it to the kept lock point while ck_div
+is stopped, and the line cells take the change on their own input's low phase.
+
+The flow figures below are from R16, on the earlier design's controller, which armed span_cal and
+read its decision through a half-cycle path on the falling edge of ck_div.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 30
 
-   * - Flow figure, R16 (static timing of the routed layout, 5% derate)
+   * - Flow figure, R16, earlier design (static timing of the routed layout, 5% derate)
      - Value
    * - Setup slack at the slow corner
      - 6.4 ps
@@ -1136,7 +1268,7 @@ behind cal_late share the half period between the falling and the rising edge of
    * - Flow and timing, CPU and wall minutes
      - 8.9 and 6.2
 
-Setup binds at the slow corner on cal_arm and on the paths from late, and hold binds at the fast
+In R16 setup bound at the slow corner on cal_arm and on the paths from late, and hold at the fast
 corner. late and hold leave every path from them a window of about 100 ps at the slow corner,
 between the hold time behind some 100 ps of clock tree and the setup time, and a hold buffer put on
 a branch shared with a setup-critical path closes it. Earlier runs of this flow missed for that
@@ -1146,21 +1278,22 @@ configuration, the router left 4 violations and flow_violations caught it.
 The controller took its present structure for this timing. late settles only about 145 ps before
 ck_div rises at ss, which is too little for the filter, the code arithmetic and the thermometer
 decode behind it. The controller therefore works out its next state for both decisions from its
-registered state, and late selects one of the two in front of the flops. Each of the 80 state
-bits passes a small module of its own (dll_ctrl_pick), which synthesis keeps whole, so that late
-and hold, which freezes the codes, stay one multiplexer from the flops however the logic ahead is
-mapped. The load takes its
-coarse code and its select straight from the end of the leading run of ones in meas_q, with no
-count or adder. Yosys proved the restructured RTL equivalent to the earlier one (equiv_make,
-equiv_simple and equiv_induct, 96 of 96 equivalence cells proven), and a controller bench run of it
-gave 49 cases and no failures. R12 ran on the earlier RTL and R17 on this one, with the same
-figures.
+registered state, and late selects one of the two in front of the flops. Each state bit passes a
+small module of its own (dll_ctrl_pick), which synthesis keeps whole, so that late and hold, which
+freezes the codes, stay one multiplexer from the flops however the logic ahead is mapped. The load
+takes its coarse code and its select straight from the end of the leading run of ones in meas_q,
+with no count or adder. On the earlier design Yosys proved the restructured RTL equivalent to the
+RTL before it (equiv_make, equiv_simple and equiv_induct, 96 of 96 equivalence cells proven), and
+a controller bench run of it gave 49 cases and no failures. R12 ran on the RTL before the
+restructuring and R17 on the restructured one, with the same figures. The controller of this
+design, with the calibration on the main line, keeps that structure.
 
 .. figure:: controller_layout.png
    :alt: routed layout of the controller dll_ctrl, routing layers M2 to M7
 
-   Routed layout of dll_ctrl from R16, drawn by ``flow/layout.py`` from the flow's final GDS.
-   Only the routing layers M2 to M7 are drawn, since the cells and the fill would hide the wires.
+   Routed layout of the earlier design's dll_ctrl from R16, drawn by ``flow/layout.py`` from the
+   flow's final GDS. Only the routing layers M2 to M7 are drawn, since the cells and the fill would
+   hide the wires.
 
 Random jitter
 -------------
@@ -1181,13 +1314,14 @@ line, and its nodes are weighted up to the number of transitions on the lock cod
 Each corner held the whole code nearest the model's lock code at trim 4, which was 30 at ss and
 96 at ff in R15. At every corner the transient carried 49 kicks in 56 cycles and the bias points
 took 48 .noise analyses. Doubling one kick's charge on fwd1 doubled its shift within 10% (−0.48% at
-tt, +0.01% at ss and −5.54% at ff).
+tt, +0.01% at ss and −5.54% at ff). These runs and the table below were on the earlier design,
+with its eight-unit fine line.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 14 14 14
 
-   * - Random jitter in ps rms, noise estimate
+   * - Random jitter in ps rms, noise estimate, earlier design
      - tt, R14
      - ss, R15
      - ff, R15
@@ -1225,7 +1359,7 @@ total. The worst corner, ss, stays well inside the stretch limit of 1.5 ps rms.
 
 The estimate leaves out the replica, the shapers, ref_delay and the detector, whose noise reaches
 dqs_out only through the loop's code, which moves by whole fine steps after filtered decisions. It
-also leaves out the divider, stop_sync and span_cal, which do not time the edge, and the supplies
+also leaves out the divider and stop_sync, which do not time the edge, and the supplies
 and the pad clock, which belong to the system. Supply ripple has its own row, supply_jitter.
 
 .. figure:: phase_noise.png
@@ -1238,11 +1372,13 @@ and the pad clock, which belong to the system. Supply ripple has its own row, su
 Known limitations
 -----------------
 
-- At a coarse carry, sel and fine_th still take effect on different edges, and one dqs_out edge
-  can take the new coarse code with the old fine code. The carry bench counted 8, 8, 6 and 10
-  mixed edges at tt, ss, ff and tt at 3.2 GHz. An edge through an odd exit element uses the select
-  taken a full period earlier, so no common release phase serves it. The loop bench does not force
-  carries, so edge_error covers a carry only where the lock code happens to sit on one.
+- sel and fine_th still take effect on different edges, so a move that changes both, at a carry or
+  at a move to or from a comparison point of the calibration, can give one dqs_out edge with the
+  new coarse code and the old fine code. An edge through an odd exit element uses the select taken
+  a full period earlier, so no common release phase serves it. After ready such an edge comes only
+  at a carry, once the balance has drifted by most of a coarse step. On the earlier design, where
+  every fine move past 7 carried, the carry bench counted 8, 8, 6 and 10 mixed edges at tt, ss, ff
+  and tt at 3.2 GHz. The loop bench does not force carries.
 - The split of the phase error's mismatch budget by block was run only on the earlier cells at tt.
 - meas_ctrl takes a stop edge from 2.5 ps ahead of its start (5 ps at ss with doubled wires), a
   margin of 2.5 to 3 ps with matched devices, and the window bench has no mismatch run.
@@ -1250,6 +1386,10 @@ Known limitations
   take div8 and stop_sync from their cycle counts.
 - At ss with doubled wires the first line edge after a down move at an even element comes 8 ps
   early, and whether it reaches dqs_out is not analysed.
+- The replica's copy of outbuf sits on vdd, while outbuf sits on vddl, so the loop does not follow
+  what a difference between the two supplies does to the buffer delay.
+- At slow and cold (ss, 0.665 V, −40 C) the receiver's delay is more sensitive to device mismatch
+  than at tt, and the 20-seed phase error there is not among the recorded runs.
 
 Design notes
 ------------
@@ -1263,8 +1403,14 @@ wrote it back through its pass device into the sample latch's 1-fin keepers unde
 the move was lost. An element beyond the exit takes S = 1 at once, so the line comes up right from
 any power-up state.
 
-trim[2:0] drives three trim rails, which hold the source and drain of the 2, 4 and 8-fin MOS
-capacitors in every fine unit.
+The fine line is 187 devices. Its input loads the coarse line with 10 fins (5p + 5n). The driver
+fires from the second inverter of the latch clock (sample_b), whose edge also closes the code
+latches one stage ahead of the driver, so every unit's bit is settled before the edge reaches the
+units. The latch clock's inverters are 5p/5n and 14p/12n fins. The driver has a 28-fin PMOS and
+eight repeated 1-fin NMOS devices and is not trimmed. Each unit has a code latch whose gates and
+inverter are 1p/1n fins, a 6-fin PMOS switch, a 1-fin clamp, trim capacitors of 4, 8 and 16 fins and
+2 untrimmed fins to vss. trim[2:0] drives three trim rails, which hold the source and drain of the
+4, 8 and 16-fin capacitors in every unit. The restoring output stage is 12p/6n fins.
 
 Detector
 ~~~~~~~~
@@ -1312,17 +1458,22 @@ corner.
 
 - The closed-loop blocks with codes held at coarse 10 and at the entry point give d1, the line,
   the coarse step and forward delay, d2, the replica, the shaped reference and its tap.
-- The fine line at every trim gives the fine step, the delay at fine 0 and span_cal's offset.
+- The fine line read at fine 0 and fine 8 at every trim gives the fine step and the delay at
+  fine 0 at each trim.
 - The measure array with five start-to-stop spacings gives the element delay and the count offset.
-- The detector deck gives its balance.
+- The detector deck gives its balance, at the loop run's 1.5 ps ceiling.
 
 The model asserts that the code stays within its bounds, that sel agrees with the coarse code, and
-that lock holds every edge within one fine step of the balance while nothing disturbs the loop.
+that from ready on every edge lies within one fine step of the balance while nothing disturbs the
+loop. A move to or from a comparison point can give one edge a coarse step off, so the phase is
+watched only from ready. The edges around a carry after ready are counted as mixed edges, not as
+failures of that assertion.
 
 The model takes the clock-to-output delays of div8 and the controller as zero, so in R2 its
 updates fell one reference cycle before those of the transistor loop run. The model ran at 4,900
 to 9,900 reference cycles a second in R2, one Icarus process a frequency, while other runs shared
-the machine. The model bench runs 100 starts of each mode at each frequency in about 10 seconds.
+the machine. On the earlier design the model bench ran 100 starts of each mode at each frequency
+in about 10 seconds.
 
 Verification
 ------------
@@ -1332,12 +1483,22 @@ Controller bench
 
 The controller bench (``tb/dll_bench.sv``) closes the loop around the model on a synthetic tt
 parameter set (``tests/cases/model_tt.params``, round numbers near the tt figures, not a
-measurement) and runs 49 cases. They cover both modes with the first decision early and late at
-3.2, 4.0 and 4.8 GHz, load residuals of ±4, ±12 and ±14 codes, the clock stop at each of the eight
-ref phases of ck_div at 3.2 and 4.8 GHz, calibrations that end at trim 0 and on a span out of
-reach, a reset from lock followed by another frequency, a detector that alternates inside a window
-of 0.02 and 0.5 ps at two decision latencies, loss of lock by drift and by a pinned code, the
-majority filter, and frequency steps while locked.
+measurement) and runs 75 cases. On this design all 75 pass with no failed model assertion, the
+controller's own bench (``tb/dll_ctrl_tb.sv``) passes its 80 cases, and the reset test finds no
+unknown output bit. The cases cover both modes with the first decision early and late at 3.2, 4.0
+and 4.8 GHz, load residuals of ±4, ±12 and ±14 codes, the clock stop at each of the eight ref
+phases of ck_div at 3.2 and 4.8 GHz, a reset from lock followed by another frequency, a detector
+that alternates inside a window of 0.02 and 0.5 ps at two decision latencies, loss of lock by
+drift and by a pinned code, the majority filter, and frequency steps while locked.
+
+For the calibration they cover each comparison outcome from k + 1 and from k − 1, lock points at
+fine 0, 8 and 16, and the pair 7 and 8 reached by a carry down and by a carry up. They include a
+calibration whose answer is trim 0, cal_fail on a span short at trim 0 and long at trim 7, and a
+search that ends long at trim 3. A clock stop at each phase of the calibration, with a ck_stop lead
+of four reference cycles, relocks in 26 to 27 cycles. A reset during the calibration relocks in
+67 cycles, judged against 128 since a reset measures again. The search leaves a residual of ±0.9
+fine step with the tt and the ff parameters. A drift of half a coarse step each way after ready
+needs no carry, and a drift of 1.5 coarse steps carries once with lock held and no mixed edge.
 
 Loop bench
 ~~~~~~~~~~
@@ -1345,27 +1506,34 @@ Loop bench
 ``benches/corner.py loop`` first makes the four block runs, three at a time, and writes
 ``model.params``. Each bench makes the block runs it reads in its own run folder. The loop and
 model benches run all four (path, measure, fine, detector), while hold, ripple, noise and the
-measurement bench run only the decks that set the lock code (path, the fine line at the middle
-trim, and the detector's balance).
+measurement bench run only the decks that set the lock code (path, the fine line at trim 4
+alone, and the detector's balance). The fine block run reads fine 0 and fine 8 at each trim. The
+detector's block run leaves out the resolve and alternation runs of the detector bench and runs at
+the loop run's 1.5 ps ceiling. At tt it put the balance at 6.83 ps at 1.5 ps and at 1 ps, against
+6.76 ps at 0.5 ps, one bisection step apart, in 93 CPU seconds against 254.
 
-The loop bench then takes the model's lock code at 4.8 GHz and starts two transistor runs side by
-side, one ngspice thread and one folder each. The measurement run is the whole ``dll_analog`` with
-the controller released just after its first update, so the next update loads the count. It stops
-once the load has settled, after about 14 cycles. The loop run is ``dll_loop`` with the measure
-array's control cell as its load, preset nine fine steps below the model's lock code, with reset
-held for ten cycles so that the first decision comes from real edges. It stops once lock has held
-one filter period (six updates, 48 reference cycles), with a cap of 220 cycles. The corner script
-reads each raw file as ngspice writes it, reports the simulated time every 2 ns, and ends the run
-by that rule, so the result does not depend on the machine's speed.
+The loop bench then takes the model's lock code at 4.8 GHz and the model's calibrated trim, the trim
+that the model's controller reaches in a calibration started at that lock code. It starts two
+transistor runs side by side, one ngspice thread and one folder each. The measurement run is the
+whole ``dll_analog`` with the controller released just after its first update, so the next update
+loads the count. It stops once the load has settled, after about 14 cycles. The loop run is
+``dll_loop`` with the measure array's control cell as its load, preset nine fine steps below the
+model's lock code at the model's calibrated trim with cal_done set, so that it tracks without
+calibrating and ready rises at lock. Reset is held for ten cycles so that the first decision comes
+from real edges. The run stops once ready has held one filter period (six updates, 48 reference
+cycles), with a cap of 220 cycles. The corner script reads each raw file as ngspice writes it,
+reports the simulated time every 2 ns, and ends the run by that rule, so the result does not depend
+on the machine's speed.
 
-loop.phase_error_ps is the mean over the filter period after lock, from the pad crossing of ck_p
+loop.phase_error_ps is the mean over the filter period after ready, from the pad crossing of ck_p
 and ck_n to dqs_out at vdd/2. loop.mcd_code_error compares the loaded code with the loop run's
 locked codes over the same period. loop.step_agreement_pct runs the model from the same preset and
-takes the larger relative difference, against the transistors, of the time to the first reversal
-and of the area of \|phase error − final phase error\| until lock. At ff the preset is applied
-when reset releases while the line still holds the entry code, so the first update reads a
-decision made at the entry point, reverses at once and walks one code an update. The model does
-the same, and lock comes at cycle 123 in the model and 124 on transistors.
+takes the larger relative difference, against the transistors, of the time to the first reversal and
+of the area of \|phase error − final phase error\| until lock. The model starts at the same trim. At
+ff the preset is applied when reset releases while the line still holds the entry code, so the first
+update reads a decision made at the entry point, reverses at once and walks one code an update. The
+model does the same, and on the earlier design lock came at cycle 123 in the model and 124 on
+transistors.
 
 Beside these two runs the loop bench runs the open-loop offset deck once with matched devices and
 once for each of the 20 fixed mismatch seeds, in the same three slots. The deck drives lout from a
@@ -1379,7 +1547,8 @@ the code grid that the loop run measured (its two locked codes and the error of 
 seed's phase error is the error at the midpoint of the two codes the loop would dither between
 there. loop.phase_error_ps is printed for the matched loop run first and then once a seed.
 
-Every transient of the corner script uses a 1.5 ps ceiling, chosen by the convergence check R3.
+Every transient of the corner script uses a 1.5 ps ceiling, chosen by the convergence check R3 on
+the earlier design's loop run, which the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -1426,17 +1595,22 @@ gives min_pulse_ps = 0.
 Fine, supply and window benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/fine.py`` runs each of the 20 mismatch seeds in two decks. The first is span_cal alone,
-stepped through every trim with one decision each, and dll_ctrl's binary search, with its fourth
-decision and cal_fail, is then applied to those decisions in the script. The second deck is a
-five-element coarse head, the main fine line, outbuf into its next stage and the replica, swept
-over fine codes 0 to 7 at the chosen trim and at trim 4, with a move from coarse 2 to 3 for the
-coarse step. Both decks run one cycle past the last cycle read, whose line edge lands after the
-cycle ends at ss with doubled wires. A matched run gives fine.trim_zero_shift_lsb. The span_cal
-deck draws the seed's offsets and the main-line deck the next seed's, since two decks of different
-netlists with one seed give their first devices the same offsets. The log gives every seed's delay
-at each fine code at its trim, and the matched line's at trim 4, which ``doc/tuning_plot.py``
-draws.
+``benches/fine.py`` runs the matched line and each of the 20 mismatch seeds on one deck, a
+five-element coarse head, the main fine line, outbuf into its next stage and the replica. The first
+run of each line sweeps fine codes 0 to 16 at trim 4 on coarse 2, and reads the first comparison's
+codes on coarse 1, which give the coarse step as well. The matched line adds fine 0 and fine 16 at
+every other trim, which give fine.trim_zero_shift_lsb. The controller's search (dll_ctrl in the
+harness ``tb/fine_cal_tb.sv``) then runs on each seed's own delays, with the reference just inside
+either end of the dither pair at fine 4 and 5. Each later run of a seed simulates only the codes
+that its searches stopped on, until both searches end. fine.span_ratio is the span that the last
+comparison reads, eight fine steps over the coarse step next to the lock point, at the worse of
+the two reference places. fine.span_ratio_untrimmed takes fine 4 to 12 of the sweep over the same
+coarse step, and fine.monotonic and fine.dnl_lsb come from the sweep. The log gives each seed's
+visited trims, its end trim and cal_fail, and every line's delay at each fine code at trim 4, which
+``doc/tuning_plot.py`` draws.
+
+The planted fine unit fault runs on a fine bench of two seeds (fine_short, seeds 11 and 23), whose
+project row fine_monotonic_short reads its monotonic flag.
 
 ``benches/supply.py ripple`` holds the code nearest the model's 4.8 GHz lock code in
 ``dll_loop``, with vdd clean and 14 mV peak-to-peak of 50 MHz on vddl. The 96-cycle ripple period
@@ -1461,19 +1635,22 @@ edge below zero in the pending list comes from those runs.
 Carry bench
 ~~~~~~~~~~~
 
-``benches/carry.py`` holds the four codes around a coarse carry near lock, then moves across the
-carry up and down at release phases spread over one period, with sel and fine_th driven together
-by bench sources, and counts the dqs_out edges that took a mixed code. It also times the design's
-own release, ck_div from div8 and the controller's outputs through the bridges. It is a bench of
-``benches/list.toml`` for ``signoff sim`` with no row yet, since its figure still misses.
+``benches/carry.py`` holds the fine line's ends on both sides of a coarse carry, then moves across
+the carry at release phases spread over one period, with sel and fine_th driven together by bench
+sources. It takes carries up from fine 16 and down from fine 0, of one and of two codes, at an even
+and an odd exit element, returns each by a move of the fine code alone, and counts the dqs_out
+edges of each carry that took a mixed code, against levels read from the held codes. It also times
+the design's own release, ck_div from div8 and the controller's outputs through the bridges. It is
+a bench of ``benches/list.toml`` for ``signoff sim`` with no row yet.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-The planted faults caught in R12 are the majority filter that keeps its run count
-(logic.failures), the measure element with an 11-fin balance gate (model.mcd_lock_cycles) and the
-fine unit switched by an NMOS (fine.monotonic 0 on all 20 seeds at tt, ss and ff, with a DNL of up
-to 1.91 LSB).
+The planted faults caught in R12, on the earlier design, are the majority filter that keeps its
+run count (logic.failures), the measure element with an 11-fin balance gate
+(model.mcd_lock_cycles) and the fine unit switched by an NMOS (fine.monotonic 0 on all 20 seeds at
+tt, ss and ff, with a DNL of up to 1.91 LSB). On this design the fine unit fault runs on the
+two-seed fine bench fine_short, and its row is fine_monotonic_short.
 
 CI time
 ~~~~~~~
@@ -1491,8 +1668,9 @@ up to 32 benches at once (``-j 32`` in the Makefile), and the gate, not signoff'
 decides which ngspice run takes a free core. Each bench makes the block runs it reads in its own
 run folder (see Loop bench).
 
-The final clean-clone CI run R19 passed inside CI's bound of 60 minutes and ended in SIGNOFF OPEN
-with every failing item on the pending list (fine_span only) and all four planted faults caught.
+The last clean-clone CI run of the earlier design, R19, passed inside CI's bound of 60 minutes and
+ended in SIGNOFF OPEN with every failing item on the pending list (fine_span only) and all four
+planted faults caught.
 The README's section CI time gives its CPU and wall minutes bench by bench and in total, and the
 most ngspice processes at once. ``make test`` took 2,310 s, of which signoff's benches took
 1,810 s and the four faults 481 s. The loop runs took their cores first. The tt loop run took
@@ -1506,24 +1684,26 @@ raised after R19 (commit fbc9775) for their wall time with the wait, which the R
 gives, and the window and coarse time-outs after R20, where window at ss took 31.7 minutes and
 coarse at tt 21.8.
 
-The release check R20, ``signoff run signoff/leidelaylock.toml --release -j 32`` on a clean clone
-of commit fbc9775 beside shared, with an empty HOME, on 8 cores, ran once and ended in SIGNOFF
-FAIL. It must, while any item is open, because the release bars allow nothing on the pending list
-and fine_span (1.3416 at ss, seed 157) is open, a part still to be built (the calibration on the
-main line). Every other row passed, all four planted faults were caught, and every printed figure
-came out as in R19 (the fine bench's seeds in another order, as they end side by side). It took
-41.8 minutes (the benches 2,045 s, the faults 464 s) and 309 CPU minutes. Its census saw 9 ngspice
-processes at once twice, at 32 and 36 minutes, when two pytest runs started on the same machine
-beside it ran the side-by-side failure test, whose two small decks pass an idle gate of their own.
-The benches themselves kept to 8. Every row still in ``signoff/pending`` says that it is a part
-still to be built, and what part, and none is yet put as out of reach.
+The release check R20, ``signoff run signoff/leidelaylock.toml --release -j 32`` on a clean clone of
+commit fbc9775 beside shared, with an empty HOME, on 8 cores, ran once and ended in SIGNOFF FAIL. It
+must, while any item is open, because the release bars allow nothing on the pending list and
+fine_span (1.3416 at ss, seed 157) was open, a part then still to be built (the calibration on the
+main line, which this design now builds). Every other row passed, all four planted faults were
+caught, and every printed figure came out as in R19 (the fine bench's seeds in another order, as
+they end side by side). It took 41.8 minutes (the benches 2,045 s, the faults 464 s) and 309 CPU
+minutes. Its census saw 9 ngspice processes at once twice, at 32 and 36 minutes, when two pytest
+runs started on the same machine beside it ran the side-by-side failure test, whose two small decks
+pass an idle gate of their own. The benches themselves kept to 8. Every row still in
+``signoff/pending`` says that it is a part still to be built, and what part, and none is yet put as
+out of reach.
 
 CI on a machine of this kind with 2 cores is not yet run. At R19's CPU minutes (see the README's
-section CI time) it would need about 142 minutes of wall time at full load, past CI's hard limit
-of 120, and bringing the CPU minutes toward 200 is later work. The run before R19, R18 (commit 74054a6), took 91 minutes and 609 CPU
-minutes with 9 ngspice processes at once, since signoff started eight benches at a time in row
-order, the deck benches did not pass the gate, and under that load each ngspice run took about
-1.8 times its CPU time alone (see the failure log, Design failures).
+section CI time) it would need about 142 minutes of wall time at full load, past CI's hard limit of
+120, and bringing the CPU minutes toward 200 is later work. The run before R19, R18 (commit
+74054a6), took 91 minutes and 609 CPU minutes with 9 ngspice processes at once, since signoff
+started eight benches at a time in row order, the deck benches did not pass the gate, and under that
+load each ngspice run took about 1.8 times its CPU time alone (see the failure log, Design
+failures).
 
 The detector deck is also a bench of its own in ``benches/list.toml``, for ``signoff sim``, but
 signoff runs no bench that no row uses, so in CI it runs only as a block run.
@@ -1559,8 +1739,12 @@ their own, and the sweeps among them run outside CI.
      - Runs the measurement at 3.2 and 4.0 GHz and the closed loop at 3.2 GHz on transistors at
        tt, ss and ff, outside CI, and writes ``build/sweep/sweep.txt``
    * - ``make coldstart``
-     - Runs reset, measurement, load, trim search and lock in one transistor run at tt and
-       4.8 GHz, outside CI, and writes ``build/coldstart/coldstart.txt``
+     - Runs reset, measurement, load and lock on the whole deck at tt and 4.8 GHz, then the
+       calibration to ready on ``dll_loop`` preset at those lock codes and trim, beside the
+       model from the same parameters, outside CI, and writes ``build/coldstart/coldstart.txt``
+   * - ``make model-sweep``
+     - Runs the model from 3.2 to 4.8 GHz in 0.05 GHz steps at tt, ss and ff, each corner from
+       its own block runs, outside CI
    * - ``make crossings``
      - Runs each block's shortest bench at the crossings of the ranges (slow and cold, fast and
        hot at low supply, passives against transistors), outside CI
@@ -1624,6 +1808,13 @@ Runs
 
    * - Run
      - What ran
+   * - R21a
+     - ``signoff sim`` of the model bench at tt on this design, with the sixteen-unit fine line and
+       the calibration on the main line, from its own schematic block runs. It gave
+       mcd_lock_cycles 51 to 75, fallback_lock_cycles 115 to 147, relock_cycles 27 and
+       cal_cycles 72 to 73 over 3.2, 4.0 and 4.8 GHz. Its block runs gave a fine step of 2.702 ps
+       at trim 0, 2.055 ps at trim 4 and 1.553 ps at trim 7, a coarse step of 16.61 ps and the
+       line at the entry point at 85.72 ps.
    * - R20
      - The release check, ``signoff run signoff/leidelaylock.toml --release -j 32`` on a clean
        clone of commit fbc9775 beside shared, with an empty HOME, on 8 cores. It ended in SIGNOFF
@@ -1636,7 +1827,8 @@ Runs
        and all four planted faults caught, and every figure came out as R17 printed it. CI time
        and the README's section CI time give its times.
    * - R18
-     - The CI run of this design after the fix of the planted filter fault's patch, ``make test``
+     - The CI run of the earlier design after the fix of the planted filter fault's patch, ``make
+       test``
        with ``signoff run`` on a clean clone of commit 74054a6, on 8 cores with nothing else
        running. It ended in SIGNOFF OPEN, with every row but fine_span met and all four planted
        faults caught. CI time gives its times.
@@ -1662,13 +1854,14 @@ Runs
        gate of ``benches/cores.py`` while other runs shared the machine, in 19.95 minutes wall and
        34.5 CPU minutes. Its run folder is gone, and only its printed figures are kept.
    * - R12
-     - The CI run of this design, ``.ci/run`` (``make test`` with ``signoff run``) on a clean
+     - The CI run of the earlier design, ``.ci/run`` (``make test`` with ``signoff run``) on a clean
        clone of commit 98eb697 beside a copy of shared, with an empty HOME, on 8 cores with
        nothing else running. It took about 3,110 s in all, of which ``make test`` took 3,102 s
        and ``signoff run`` 2,380 s for the benches and 705 s for the faults. It ended in SIGNOFF
        OPEN with every failing item on the pending list.
    * - R11
-     - Scratch runs of this stage. ``signoff sim`` ran the fine bench at tt, ss and ff and the
+     - Scratch runs of the earlier design's last stage. ``signoff sim`` ran the fine bench at tt, ss
+       and ff and the
        coarse bench at ss after nand_step gained its sample buffers, and span_cal's calibration
        deck ran at tt with mismatch on one group of devices at a time, over the 20 seeds, with a
        model of the trim search built from those figures.
@@ -1705,3 +1898,6 @@ Runs
      - An earlier CI run, on the cells before the matching pairs were split.
    * - R1
      - The CI run of the first closed loop, quoted only for its doubled-wire figures.
+
+Every run from R1 to R20 ran on the earlier design, whose fine line had eight units and was trimmed
+by span_cal.
