@@ -458,3 +458,18 @@ until the long one had ended, so no failure stopped it. The test depended on the
 machine it ran on. Fix: the test replaces the gate with an idle one of two cores in a folder of
 its own, so both decks start together however busy the machine is. CI runs pytest before signoff,
 so CI run R19 did not meet it.
+
+## A sixteen-unit fine line lost edges at ss with doubled wires
+The first sixteen-unit fine line added eight units to the eight-unit cell with its driver unchanged.
+At ss with doubled wires, code 16 at trim 0, the driver pulled the ramp down to about 0.1 V and it
+did not rise again within the low phase, so edges were lost. The coarse line's slow edge into the
+driver used up much of the high half period as well. The driver now fires from the latch clock's
+second inverter, whose sharper edge also closes the code latches one stage ahead of the driver, and
+its PMOS has 28 fins. Code 16 at trim 0 now settles to 90% 91.4 ps after the driver's gate rises,
+12.8 ps inside the 104.2 ps half period (scratch deck of the cell, ss, 4.8 GHz, wire 2).
+
+## Controller missed setup by 46 ps with the calibration on the main line
+The first controller with the calibration by comparison routed with −46.0 ps of setup slack at the
+slow corner (hold +0.3 ps, fast-corner setup +31.6 ps). late fanned out to 87 pick cells, three
+buffer levels, ahead of sel_code and first_late. Moving every bit that does not depend on late onto
+its own pick gave −45 ps, and driving the outputs from the restore flag alone gave −46 ps.
