@@ -10,12 +10,27 @@ from pathlib import Path
 DOC = Path(__file__).resolve().parent
 
 COARSE_CODES = 32
-FINE_CODES = 8
+FINE_CODES = 17
+TRIM_CODES = 8
+TRIM_MID = 4
+SPAN_UNITS = 8
 WORKING_CODES = (2, 29)
 CORNER_ORDER = ("tt", "ss", "ff")
 
 COARSE_LINE = re.compile(r"^code (\S+) delay (\S+) ps settled,")
-FINE_LINE = re.compile(r"^fine: (\S+): fine codes at trim (\S+?)(, untrimmed)?: (.*) ps\s*$")
+
+# Fine bench lines, each found by its start and then read whole
+CURVE_START = re.compile(r"^fine: \S+: fine codes at")
+CURVE_LINE = re.compile(r"^fine: (\S+): fine codes at trim (\S+), untrimmed: (.*) ps$")
+CURVE_FORM = "fine: NAME: fine codes at trim 4, untrimmed: d0 ... d16 ps"
+TRIMS_START = "fine: matched line: fine 0 at trims"
+TRIMS_LINE = re.compile(r"^fine: matched line: fine 0 at trims 0 to 7 (.*) ps, "
+                        r"step (.*) ps at trims 0 to 7$")
+TRIMS_FORM = ("fine: matched line: fine 0 at trims 0 to 7 z0 ... z7 ps, step s0 ... s7 ps at "
+              "trims 0 to 7")
+STEPS_START = re.compile(r"^fine: matched: steps (?!at trim )")
+STEPS_LINE = re.compile(r"^fine: matched: steps [^,]* ps, coarse step (\S+) ps, ")
+STEPS_FORM = "fine: matched: steps ... ps, coarse step X ps, ..."
 
 
 class TuningError(ValueError):
@@ -69,37 +84,71 @@ def read_coarse(text, source="coarse log"):
     return [delays[c] for c in range(COARSE_CODES)]
 
 
+def numbers(text, count, what, kind="delays"):
+    words = text.split()
+    if len(words) != count:
+        raise TuningError(f"{what}: {len(words)} {kind}, {count} expected")
+    return [number(word, what) for word in words]
+
+
 def read_fine(text, source="fine log"):
-    """Delays in ps at fine codes 0 to 7 of the matched line and of each seed, at the trim its
-    calibration chose and, where logged, at trim 4 (untrimmed)."""
-    curves = {}
+    """The fine bench's figures for the plot, from its log: curves, the delays in ps at fine
+    codes 0 to 16 at trim 4 of the matched line and of each seed, and for the matched line
+    trim_zero and trim_step, its fine 0 delay and fine step in ps at trims 0 to 7, and
+    coarse_step, the coarse step in ps that its span is compared with."""
+    curves, trims, coarse_step = {}, None, None
     for line in text.splitlines():
-        match = FINE_LINE.match(line.strip())
-        if not match:
-            continue
-        what = f"{source}: {line.strip()!r}"
-        name, kind = match[1], "untrimmed" if match[3] else "trimmed"
-        trim = code(match[2], what, 8)
-        words = match[4].split()
-        if len(words) != FINE_CODES:
-            raise TuningError(f"{what}: {len(words)} delays, {FINE_CODES} expected")
-        sweeps = curves.setdefault(name, {})
-        if kind in sweeps:
-            raise TuningError(f"{source}: {name} has two {kind} fine code sweeps")
-        sweeps[kind] = [number(word, what) for word in words]
-        if kind == "trimmed":
-            sweeps["trim"] = trim
+        line = line.strip()
+        what = f"{source}: {line!r}"
+
+        # Read a curve at trim 4
+        if CURVE_START.match(line):
+            match = CURVE_LINE.match(line)
+            if not match:
+                raise TuningError(f"{what}: garbled, expected '{CURVE_FORM}'")
+            name = match[1]
+            trim = code(match[2], what, TRIM_CODES)
+            if trim != TRIM_MID:
+                raise TuningError(f"{what}: a curve at trim {trim}, the bench sweeps at trim "
+                                  f"{TRIM_MID}")
+            if name in curves:
+                raise TuningError(f"{source}: {name} has two fine code curves")
+            curves[name] = numbers(match[3], FINE_CODES, what)
+
+        # Read the matched line's fine 0 and step at each trim
+        elif line.startswith(TRIMS_START):
+            match = TRIMS_LINE.match(line)
+            if not match:
+                raise TuningError(f"{what}: garbled, expected '{TRIMS_FORM}'")
+            if trims is not None:
+                raise TuningError(f"{source}: the matched line's trims are logged twice")
+            trims = (numbers(match[1], TRIM_CODES, what),
+                     numbers(match[2], TRIM_CODES, what, "steps"))
+
+        # Read the matched line's coarse step
+        elif STEPS_START.match(line):
+            match = STEPS_LINE.match(line)
+            if not match:
+                raise TuningError(f"{what}: garbled, expected '{STEPS_FORM}'")
+            if coarse_step is not None:
+                raise TuningError(f"{source}: the matched line's coarse step is logged twice")
+            coarse_step = number(match[1], what)
+
     if not curves:
-        raise TuningError(f"{source}: no 'fine: NAME: fine codes at trim T: d0 ... d7 ps' "
-                          f"lines, so the fine bench logged no code sweep")
-    for name, sweeps in curves.items():
-        if "trimmed" not in sweeps:
-            raise TuningError(f"{source}: {name} has no fine code sweep at its own trim")
+        raise TuningError(f"{source}: no '{CURVE_FORM}' lines, so the fine bench logged no "
+                          f"fine code curve")
     if "matched" not in curves:
-        raise TuningError(f"{source}: no fine code sweep of the matched line")
+        raise TuningError(f"{source}: no fine code curve of the matched line")
     if len(curves) < 2:
-        raise TuningError(f"{source}: no fine code sweep of a mismatch seed")
-    return curves
+        raise TuningError(f"{source}: no fine code curve of a mismatch seed")
+    if trims is None:
+        raise TuningError(f"{source}: no '{TRIMS_START}' line, so the matched line's trims "
+                          f"are not logged")
+    if coarse_step is None:
+        raise TuningError(f"{source}: no '{STEPS_FORM}' line, so the matched line's coarse "
+                          f"step is not logged")
+    return {"curves": curves, "trim_zero": trims[0], "trim_step": trims[1],
+            "coarse_step": coarse_step}
 
 
 # Run folders
@@ -169,38 +218,63 @@ def draw_coarse(curves, name, output):
     log(f"wrote {output}")
 
 
-def rises(sweeps, kind):
+def rises(curves):
     """Each seed's delays from its own fine code 0, so the coarse head's offset drops out."""
-    return [[d - curve[kind][0] for d in curve[kind]]
-            for name, curve in sweeps.items() if name != "matched" and kind in curve]
+    return [[d - delays[0] for d in delays] for name, delays in curves.items()
+            if name != "matched"]
+
+
+def trim_lines(fine):
+    """The matched line's delay at each fine code at each trim, from its fine 0 and step
+    there, above its fine 0 at trim 4."""
+    base = fine["trim_zero"][TRIM_MID]
+    return [[zero - base + step * f for f in range(FINE_CODES)]
+            for zero, step in zip(fine["trim_zero"], fine["trim_step"])]
+
+
+def spans(fine):
+    """The span of eight fine units at each trim of the matched line."""
+    return [SPAN_UNITS * step for step in fine["trim_step"]]
 
 
 def draw_fine(curves, name, output):
     plt = pyplot()
-    figure, axes = plt.subplots(1, len(curves), sharey=True, squeeze=False,
-                                figsize=(2.6 + 2.2 * len(curves), 3.6))
+    figure, axes = plt.subplots(2, len(curves), sharey="row", squeeze=False,
+                                gridspec_kw={"height_ratios": (3, 2)},
+                                figsize=(2.6 + 2.2 * len(curves), 5.6))
     codes = list(range(FINE_CODES))
-    for axis, (corner, sweeps) in zip(axes[0], curves.items()):
+    trims = list(range(TRIM_CODES))
+    for column, (corner, fine) in enumerate(curves.items()):
+        axis = axes[0][column]
 
-        # Shade the seeds at their own trims, and outline them at trim 4
-        seeds = rises(sweeps, "trimmed")
+        # Shade the seeds behind the matched line
+        seeds = rises(fine["curves"])
         axis.fill_between(codes, [min(c) for c in zip(*seeds)], [max(c) for c in zip(*seeds)],
-                          color="0.85", label=f"{len(seeds)} seeds, own trim")
+                          color="0.88", label=f"{len(seeds)} seeds")
         for rise in seeds:
-            axis.plot(codes, rise, color="0.6", linewidth=0.5)
-        untrimmed = rises(sweeps, "untrimmed")
-        if untrimmed:
-            for edge, label in ((min, f"{len(untrimmed)} seeds, trim 4"), (max, None)):
-                axis.plot(codes, [edge(c) for c in zip(*untrimmed)], "--", color="C1",
-                          linewidth=0.8, label=label)
+            axis.plot(codes, rise, color="0.65", linewidth=0.5)
 
-        matched = sweeps["matched"]
-        axis.plot(codes, [d - matched["trimmed"][0] for d in matched["trimmed"]], "o-",
-                  markersize=3, color="C0", label=f"matched, trim {matched['trim']}")
+        # Outline the matched line's reach at trims 0 and 7, straight from fine 0 to 16
+        lines = trim_lines(fine)
+        for trim, label in ((0, "matched, trims 0 and 7, mean step"), (TRIM_CODES - 1, None)):
+            axis.plot(codes, lines[trim], "--", color="C1", linewidth=0.8, label=label)
+        matched = fine["curves"]["matched"]
+        axis.plot(codes, [d - matched[0] for d in matched], "o-", markersize=3, color="C0",
+                  label=f"matched, trim {TRIM_MID}")
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("fine code")
         axis.legend(fontsize=7, loc="upper left")
+
+        # Compare eight units at each trim with the coarse step
+        axis = axes[1][column]
+        coarse = fine["coarse_step"]
+        axis.axhline(coarse, color="0.4", linewidth=0.8, label=f"coarse step {coarse:.2f} ps")
+        axis.plot(trims, spans(fine), "o-", markersize=3, color="C0", label="matched")
+        axis.set_xlabel("trim")
+        axis.set_xticks(trims)
+        axis.legend(fontsize=7, loc="upper right")
     axes[0][0].set_ylabel("delay above fine code 0 (ps)")
+    axes[1][0].set_ylabel(f"span of {SPAN_UNITS} fine units (ps)")
     figure.suptitle(f"{name}: fine line delay against fine code", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
