@@ -55,6 +55,10 @@ REFERENCE_INSIDE = 0.01
 # the reference at 1 ps and below it at 2 ps, and the search went on to trim 3.
 CEILING = 2e-12
 
+# A run that stops on a too-small time step is made again at this ceiling. At ff, seed 199's
+# first run stopped so at the receiver's input 4 ns in at 2 ps.
+RETRY_CEILING = 1e-12
+
 # At most four ngspice runs at once, one thread each
 SLOTS = 4
 
@@ -379,7 +383,7 @@ def seed_option(seed):
     return f".options seed={seed}"
 
 
-def deck(env, netlist, rows, seed):
+def deck(env, netlist, rows, seed, ceiling=CEILING):
     vdd = env["vdd"]
     # Run a cycle past the last row, whose line edge lands after its cycle ends at ss with
     # doubled wires
@@ -387,7 +391,7 @@ def deck(env, netlist, rows, seed):
     fields = {"header": env["header"], "netlist": str(netlist), "seed": seed_option(seed),
               "vdd": f"{vdd:.4f}",
               "codes": schedule_sources(rows, corner.PERIOD, vdd),
-              "save": "v(ref) v(lout)", "ceiling": f"{CEILING:.3e}",
+              "save": "v(ref) v(lout)", "ceiling": f"{ceiling:.3e}",
               "tstop": f"{cycles * corner.PERIOD:.6e}",
               "ic": corner.select_latch_ic(rows[0][3], HEAD_ELEMENTS, vdd)}
     fields.update(corner.pad_fields(vdd))
@@ -466,14 +470,16 @@ class Chip:
         self.passes = 0
         self.searches = {}
 
-    def run(self, env, codes):
+    def run(self, env, codes, ceiling=CEILING):
         self.passes += 1
         if self.passes > MAX_PASSES:
             raise FineError(f"{self.name}: the search still needs delays after {MAX_PASSES} runs")
         rows, reads = plan(order(codes))
-        text, tstop = deck(env, self.netlist, rows, self.seed)
-        return LineRun(env["run"] / self.name / f"pass_{self.passes}",
-                       f"{self.name}_{self.passes}", text, tstop, reads, env["vdd"])
+        text, tstop = deck(env, self.netlist, rows, self.seed, ceiling)
+        run = LineRun(env["run"] / self.name / f"pass_{self.passes}",
+                      f"{self.name}_{self.passes}", text, tstop, reads, env["vdd"])
+        run.codes, run.ceiling = list(codes), ceiling
+        return run
 
     def sweep(self, trim=TRIM_MID):
         return np.array([self.delays[(LOCK_COARSE, trim, f)] for f in range(FINE_CODES)])
@@ -656,10 +662,20 @@ def run_chips(env, matched, varied, seeds):
                 active.remove(entry)
                 cpu.append(run.cpu)
 
-                # Keep a seed whose run can't be read as a miss, and go on with the rest
+                # Run again at a finer ceiling where the time step ran out, and keep a seed
+                # whose run can't be read as a miss, and go on with the rest
                 try:
                     chips[name].delays.update(read_delays(run.finish(), vdd, run.reads))
                 except readable as error:
+                    if "timestep too small" in str(error).lower() and run.ceiling > RETRY_CEILING:
+                        log(f"{run.name}: the time step ran out at a {run.ceiling / corner.PS:g} ps "
+                            f"ceiling, run again at {RETRY_CEILING / corner.PS:g} ps")
+                        try:
+                            waiting.insert(0, (name, chips[name].run(env, run.codes,
+                                                                     RETRY_CEILING)))
+                        except readable as again:
+                            miss(name, str(again))
+                        continue
                     miss(name, f"{run.name}: {error}")
                     continue
                 if name == "matched" and trims is None:
