@@ -55,8 +55,9 @@ REFERENCE_INSIDE = 0.01
 # the reference at 1 ps and below it at 2 ps, and the search went on to trim 3.
 CEILING = 2e-12
 
-# A run that stops on a too-small time step is made again at this ceiling. At ff, seed 199's
-# first run stopped so at the receiver's input 4 ns in at 2 ps.
+# A run that stops on a too-small time step is made again at this ceiling, and so is every
+# later run of that line. At ff, seed 199's first run stopped so at the receiver's input 4 ns
+# in at 2 ps.
 RETRY_CEILING = 1e-12
 
 # At most four ngspice runs at once, one thread each
@@ -469,8 +470,10 @@ class Chip:
         self.delays = {}
         self.passes = 0
         self.searches = {}
+        self.ceiling = CEILING
 
-    def run(self, env, codes, ceiling=CEILING):
+    def run(self, env, codes, ceiling=None):
+        ceiling = ceiling or self.ceiling
         self.passes += 1
         if self.passes > MAX_PASSES:
             raise FineError(f"{self.name}: the search still needs delays after {MAX_PASSES} runs")
@@ -670,9 +673,9 @@ def run_chips(env, matched, varied, seeds):
                     if "timestep too small" in str(error).lower() and run.ceiling > RETRY_CEILING:
                         log(f"{run.name}: the time step ran out at a {run.ceiling / corner.PS:g} ps "
                             f"ceiling, run again at {RETRY_CEILING / corner.PS:g} ps")
+                        chips[name].ceiling = RETRY_CEILING
                         try:
-                            waiting.insert(0, (name, chips[name].run(env, run.codes,
-                                                                     RETRY_CEILING)))
+                            waiting.insert(0, (name, chips[name].run(env, run.codes)))
                         except readable as again:
                             miss(name, str(again))
                         continue
