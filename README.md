@@ -4,9 +4,11 @@ leidelaylock is the read-strobe DLL of a DRAM PHY on ASAP7 at 0.7 V. It delays t
 so that the read strobe leaves the output buffer aligned with the clock at the receiver input, from
 3.2 to 4.8 GHz. After reset a measure array times one clock period less the replica delay and loads
 the coarse code in one update (measure-controlled delay). A bang-bang loop then holds the phase on a
-32-element NAND coarse line and a switched-load fine line that splits one coarse step into eight.
-A fallback mode walks the coarse line from the entry point instead, and a trim search sets the fine
-span to one coarse step.
+32-element NAND coarse line and a switched-load fine line of sixteen units, eight of which add one
+coarse step, so its codes 0 to 16 cover two coarse steps and the locked loop never carries into the
+coarse code. A fallback mode walks the coarse line from the entry point instead. After the first
+lock a calibration compares eight fine steps with the coarse step on the main line itself, through
+the main detector, trims the fine span to one coarse step and raises ready.
 
 [The datasheet](doc/datasheet.rst) gives the operation, the ports and registers, every figure at
 every corner, the margins, the design notes, the benches and the record of runs.
@@ -16,13 +18,12 @@ every corner, the margins, the design notes, the benches and the record of runs.
 ```
  ck_p ──┐                                                   vddl domain
  ck_n ──┴─ rx ──ref──┬──> coarse_line ──> fine_line ──lout──> outbuf ──> dqs_out ──> next stage
-                     │      ^ sel[31:0]     ^ fine_th[6:0], trim[2:0]
+                     │      ^ sel[31:0]     ^ fine_th[15:0], trim[2:0]
                      │      |               |          └──> replica: edge_shaper, rx, outbuf ──fb──┐
                      ├──> ref_delay ──> edge_shaper ──ref_p/ref_n──> bbpd (d) <── fb (clock) ───────┤
                      │                   └──ref_tap──> measure_array (stop)                         │
                      │                                 measure_array (start) <── fb ────────────────┘
-                     ├──> div8 ──ck_div──> dll_ctrl (RTL) <── late, meas_q[31:0], cal_late
-                     ├──> span_cal (launch)
+                     ├──> div8 ──ck_div──> dll_ctrl (RTL) <── late, meas_q[31:0]
  rst_n, ck_stop ──> stop_sync (clocked by ref) ──> div8 reset, dll_ctrl hold;  rst_n ──> dll_ctrl
 ```
 
