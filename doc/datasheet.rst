@@ -1808,6 +1808,37 @@ Runs
 
    * - Run
      - What ran
+   * - R21f
+     - ``signoff sim sweeps/leidelaylock_wire2.toml loop --corner tt``: the loop bench at tt with
+       doubled wires on this design. The model's lock code was 36.86 at 4.8 GHz (calibrated trim
+       2), where the earlier design's lock code of 39.77 sat on a carry from fine 7 and gave a
+       20.69 ps worst edge. The loop locked at cycle 60 on codes 35 and 36, with no carry, a
+       worst edge of 2.69 ps, phase errors over the 20 seeds of −4.08 to +2.88 ps,
+       mcd_code_error 0.05 step and step_agreement_pct 20.59 (a stretch row at wire 2, limit
+       20). Schematic, 10.8 minutes of wall time.
+   * - R21e
+     - ``signoff sim`` of the carry bench at tt. At the controller's own release phase every
+       forced carry, up from fine 16 and down from fine 0, one and two codes, at the even and
+       odd exit elements 6 and 5, gave exactly one mixed edge. Swept over the release phase, a
+       carry at the odd element gave up to two, and the even element had a clean window of
+       39.1 ps. Schematic, 16.7 CPU minutes.
+   * - R21d
+     - ``signoff sim`` of the fine bench at ss and at ff on this design. fine.span_ratio lay
+       within 0.893 to 1.071 at ss and 0.906 to 1.134 at ff over the 20 seeds, DNL after trim at
+       most 0.139 and 0.307 LSB, every seed monotonic, no cal_fail, trim_zero_shift_lsb 0.0093
+       and 0.0088. At ff three runs of seed 199 stopped on a too-small time step at the 2 ps
+       ceiling and were made again at 1 ps. Schematic with mismatch, 14.5 and 19.8 CPU minutes.
+   * - R21c
+     - ``signoff sim`` of the loop bench at tt on this design: locked at cycle 84 on codes 53
+       and 54 (model lock code 54.28, calibrated trim 4), phase errors over the 20 seeds of
+       −5.88 to +2.00 ps, worst edge 2.55 ps, mcd_code_error 0.175 step, step_agreement_pct 7.05.
+       Schematic, 14.7 minutes of wall time, the loop run 753 CPU s.
+   * - R21b
+     - ``make model-sweep``: the model over 3.2 to 4.8 GHz in 0.05 GHz steps, 100 starts each,
+       at tt, ss and ff, each corner's parameters from its own block runs. No start failed an
+       assertion. The worst figures were mcd_lock_cycles 83, 91 and 75 (tt, ss, ff),
+       fallback_lock_cycles 163, 115 and 211, relock_cycles 27 at every frequency, and
+       cal_cycles 217, 264 and 265. Model, 11.6 minutes of wall time.
    * - R21a
      - ``signoff sim`` of the model bench at tt on this design, with the sixteen-unit fine line and
        the calibration on the main line, from its own schematic block runs. It gave
