@@ -954,8 +954,77 @@ run of the whole dll_analog went through reset, measurement, load, span_cal's tr
 Reset was released at cycle 6, the array counted 5 and the controller loaded total code 60 (coarse
 7, fine 4). The trim search visited 4, 6, 5 and 4 and kept trim 4. Lock came 51 cycles after reset,
 the same as the model's worst of 100 starts, on codes 58/59 with −0.49 ps of phase error and a worst
-edge of 1.59 ps. The run took 22.7 CPU minutes and its block runs 12.8. On this design
-``make coldstart`` goes on through the calibration to ready (see Commands).
+edge of 1.59 ps. The run took 22.7 CPU minutes and its block runs 12.8.
+
+On this design the cold start R21g (``make coldstart``) runs in two transistor runs at tt and
+4.8 GHz, since the calibration lasts a few hundred cycles. The first is the whole dll_analog from
+reset until lock has held a filter period, and the second is dll_loop preset at the codes and trim
+of the update that raised lock, with the calibration to come, until ready has held a filter period.
+The table gives both beside the model on the parameters of the same block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Whole deck
+     - dll_loop
+     - Model
+   * - Loaded code
+     - 52 (6/4)
+     - −
+     - −
+   * - Lock, cycles after reset
+     - 75
+     - 51
+     - 49 (worst of 100 starts 75)
+   * - mcd_code_error
+     - 0.28 step
+     - −
+     - −
+   * - Trims visited, lock to ready
+     - −
+     - 4, 6, 5
+     - 4
+   * - Trim picked, cal_fail
+     - −
+     - 5, 0
+     - 4, 0
+   * - Ready, cycles after lock
+     - −
+     - 240
+     - 72
+   * - Span error at the picked trim, from the model's parameters
+     - −
+     - −9.0%
+     - −1.0%
+   * - Worst dqs_out edge between lock and ready
+     - −
+     - −19.65 ps
+     - −18.02 ps
+   * - Edges more than one fine step from the balance, lock to ready
+     - −
+     - 52 of 240
+     - 1 of 71
+   * - Phase error after ready
+     - −
+     - −1.16 ps
+     - −0.39 ps
+   * - Worst edge after ready
+     - −
+     - 2.14 ps
+     - 1.41 ps
+   * - CPU minutes
+     - 26.5
+     - 30.7
+     - 5.6 with the block runs
+
+On transistors the search read trim 4 long at its reference place and settled on trim 5, whose
+eight fine steps fall 9% short of the coarse step by the model's parameters. That lies within the
+accuracy of one comparison, which reads the span within one fine step, and inside the
+specification's 25%. The edges off the balance during the calibration are the moves to and from the
+comparison points, which change sel and fine_th together, and the loop's walks after each trim
+change. Use the strobe from ready, as Operation describes. The runs took 58 minutes of wall time.
 
 Margins
 -------
@@ -1808,6 +1877,11 @@ Runs
 
    * - Run
      - What ran
+   * - R21g
+     - ``make coldstart`` at tt and 4.8 GHz on this design: the whole dll_analog from reset to
+       lock, then dll_loop from the lock codes through the calibration to ready, beside the
+       model. Measure-controlled and fallback modes gives its table. Schematic, 57.2 CPU minutes
+       of ngspice.
    * - R21f
      - ``signoff sim sweeps/leidelaylock_wire2.toml loop --corner tt``: the loop bench at tt with
        doubled wires on this design. The model's lock code was 36.86 at 4.8 GHz (calibrated trim
