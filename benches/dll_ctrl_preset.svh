@@ -12,7 +12,6 @@
   begin \
     core.phase        = core.TRACK; \
     core.coarse       = 5'((coarse_code)); \
-    core.fine         = 5'((fine_code)); \
     core.sel_code     = 32'hFFFF_FFFF << (coarse_code); \
     core.fine_th_code = 16'((17'd1 << (fine_code)) - 17'd1); \
     core.trim_code    = 3'((trim_value)); \
@@ -24,8 +23,9 @@
     core.cal_fail     = 1'b0; \
     core.calibrating  = 1'b0; \
     core.first_late   = 1'b0; \
-    core.kept_coarse  = 5'((coarse_code)); \
-    core.kept_fine    = 4'd0; \
+    core.kept_coarse_high = 3'((4'd1 << ((coarse_code) / 8)) - 4'd1); \
+    core.kept_coarse_low  = 7'((8'd1 << ((coarse_code) % 8)) - 8'd1); \
+    core.kept_fine        = 4'd0; \
     core.kept_trim    = 3'((trim_value)); \
     core.kept_step    = 2'd0; \
   end
@@ -37,7 +37,6 @@
   begin \
     core.phase        = core.LOAD; \
     core.coarse       = 5'd2; \
-    core.fine         = 5'd0; \
     core.sel_code     = 32'hFFFF_FFFF << 2; \
     core.fine_th_code = 16'd0; \
     core.trim_code    = 3'd4; \
@@ -49,8 +48,9 @@
     core.cal_fail     = 1'b0; \
     core.calibrating  = 1'b0; \
     core.first_late   = 1'b0; \
-    core.kept_coarse  = 5'd2; \
-    core.kept_fine    = 4'd0; \
+    core.kept_coarse_high = 3'd0; \
+    core.kept_coarse_low  = 7'd3; \
+    core.kept_fine        = 4'd0; \
     core.kept_trim    = 3'd4; \
     core.kept_step    = 2'd0; \
   end

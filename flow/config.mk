@@ -14,12 +14,17 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # single-corner steps blind to the slow Liberty that sets setup.
 export CORNER = WC
 
-# Repair at the slow corner
+# Repair at both corners
 # late and hold may change 9 ps after ck_div rises at ss, but not before 60 ps at ff, and one
-# session holds only one window. Repairing both corners against the slow window, the fast
-# corner's hold repair delayed hold's paths past their setup at the slow corner. Setup and hold
-# through those inputs both bind at the slow corner, and the bench times both corners.
-export CORNERS        = slow
+# session holds only one window, so the repair takes the slow window at both corners. meas_q
+# and mode_fallback may change at the edge itself, and at the fast corner their shortest paths
+# into the exit register come within a few ps of the hold time, which only a fast-corner
+# repair mends. An earlier controller, whose late and hold passed two gates behind a shared
+# buffer tree, lost its slow-corner setup to that repair. With one select gate and one AND-OR
+# gate behind each, the controller met setup and hold at both corners with it (run R23a in the
+# datasheet), and missed hold at the fast corner by 2.4 ps without it. The bench times each
+# corner with its own window.
+export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 

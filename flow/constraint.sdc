@@ -33,7 +33,7 @@ set_load 2 [all_outputs]
 # (flow/port_timing.sp) put the latest change before the edge and the earliest after it at
 # 145 and 9 ps at ss and 125 and 60 ps at ff, rounded down. A session with one corner loaded
 # takes that corner's window (::controller_corner), and the flow's own session, which repairs
-# at the slow corner, takes the slow corner's.
+# at both corners, takes the slow corner's.
 if {![info exists ::controller_corner]} {
   set ::controller_corner both
 }

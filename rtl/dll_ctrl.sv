@@ -69,6 +69,46 @@ module dll_ctrl (
       fine_thermometer[i] = (5'(i) < fine_code);
   endfunction
 
+  // Thermometer of a count, bit n set while the count reaches n
+  function automatic logic [7:1] count_thermometer(input logic [2:0] count);
+    for (int n = 1; n <= 7; n++)
+      count_thermometer[n] = (count >= 3'(n));
+  endfunction
+
+  function automatic logic [3:1] short_thermometer(input logic [1:0] count);
+    for (int n = 1; n <= 3; n++)
+      short_thermometer[n] = (count >= 2'(n));
+  endfunction
+
+  // Count of a thermometer
+  function automatic logic [2:0] thermometer_count(input logic [7:1] thermometer);
+    thermometer_count = '0;
+    for (int n = 1; n <= 7; n++)
+      if (thermometer[n])
+        thermometer_count = 3'(n);
+  endfunction
+
+  // Exit select of a coarse code 8 high + low, from the thermometers of high and low
+  // Bit i is set while the code does not reach i + 1, so each bit is one AOI21 of the two.
+  function automatic logic [31:0] split_select(input logic [3:1] high, input logic [7:1] low);
+    logic [4:0] high_reached;
+    logic [7:0] low_reached;
+    high_reached = {1'b0, high, 1'b1};
+    low_reached  = {low, 1'b1};
+    for (int i = 0; i < 31; i++)
+      split_select[i] = !(high_reached[((i + 1) >> 3) + 1]
+                          || (high_reached[(i + 1) >> 3] && low_reached[(i + 1) & 7]));
+    split_select[31] = 1'b1;
+  endfunction
+
+  // Fine code of a thermometer, the count of its ones from bit 0
+  function automatic logic [4:0] thermometer_fine(input logic [15:0] thermometer);
+    thermometer_fine = '0;
+    for (int j = 0; j < 16; j++)
+      if (thermometer[j])
+        thermometer_fine = 5'(j + 1);
+  endfunction
+
   // Leading run of ones from bit 0 of the count
   function automatic logic [31:0] leading_run(input logic [31:0] q);
     leading_run[0] = q[0];
@@ -133,7 +173,7 @@ module dll_ctrl (
 
   phase_t      phase, phase_update;
   logic [4:0]  coarse, coarse_update;
-  logic [4:0]  fine, fine_update;
+  logic [4:0]  fine;
   logic [31:0] sel_code, sel_update;
   logic [15:0] fine_th_code, fine_th_update;
   logic [2:0]  trim_code, trim_update;
@@ -150,10 +190,15 @@ module dll_ctrl (
   logic        cal_fail_update;
   logic        calibrating, calibrating_update;
   logic        first_late, first_late_update;
-  logic [4:0]  kept_coarse, kept_coarse_next, kept_coarse_update;
-  logic [3:0]  kept_fine, kept_fine_next, kept_fine_update;
-  logic [2:0]  kept_trim, kept_trim_next, kept_trim_update;
-  logic [1:0]  kept_step, kept_step_next, kept_step_update;
+  logic [3:1]  kept_coarse_high;
+  logic [7:1]  kept_coarse_low;
+  logic [31:0] kept_sel;
+  logic [15:0] kept_fine_th;
+  logic [4:0]  kept_coarse;
+  logic [3:0]  kept_fine;
+  logic [2:0]  kept_trim;
+  logic [1:0]  kept_step;
+  logic        keep_point;
 
   logic        lock_update;
   logic [2:0]  alternations, alternations_update;
@@ -213,31 +258,23 @@ module dll_ctrl (
   // clock has run about four reference cycles past ck_stop (two for stop_sync, one for the
   // cells and one for the line's own delay). The first ck_div edge after hold falls loads the
   // kept codes into the registers and clears the flag. A stop as a pair is found, before it
-  // is kept, leaves the codes on the pair. The outputs take the flag alone, so that only one
-  // flop stands ahead of their mux. A flag set by a stop that meets the end of the calibration
-  // is ignored by the next state, which follows it only while calibrating. A flag that outlives
-  // a reset shows the entry point, since rst_n sets the kept codes to it as well.
+  // is kept, leaves the codes on the pair. Each third of the outputs takes a flag of its own
+  // from a dll_ctrl_line, so that only one flop and no buffer tree stands ahead of their mux,
+  // and the next state reads the first third's flag. A flag set by a stop that meets the end
+  // of the calibration is ignored by the next state, which follows it only while
+  // calibrating. A flag that outlives a reset shows the entry point, since rst_n sets the
+  // kept codes to it as well.
   assign restore_request = hold & calibrating;
   assign restoring       = restore & calibrating;
-
-  always_ff @(posedge clk or posedge restore_request) begin
-    if (restore_request)
-      restore <= 1'b1;
-    else
-      restore <= 1'b0;
-  end
 
   assign coarse_now    = restoring ? kept_coarse : coarse;
   assign fine_now      = restoring ? {1'b0, kept_fine} : fine;
   assign trim_now      = restoring ? kept_trim : trim_code;
-  assign sel_now       = restoring ? coarse_thermometer(kept_coarse) : sel_code;
+  assign sel_now       = restoring ? kept_sel : sel_code;
   assign cal_phase_now = cal_phase_t'(restoring ? CAL_RELOCK : cal_phase);
   assign cal_step_now  = restoring ? kept_step : cal_step;
   assign fast_now      = restoring ? 1'b0 : fast;
 
-  assign sel     = restore ? coarse_thermometer(kept_coarse) : sel_code;
-  assign fine_th = restore ? fine_thermometer({1'b0, kept_fine}) : fine_th_code;
-  assign trim    = restore ? kept_trim : trim_code;
 
   // Step the phase, the codes, the calibration and the lock state for either decision
   // late settles only about 145 ps before ck_div rises at ss, too little for the code
@@ -569,28 +606,16 @@ module dll_ctrl (
 
   end
 
-  // Arm, kept lock point and lock timer
-  // None of these reads late, so they stay off its fan-out. The arm rises on the first update
-  // and falls on the load. The lock point is kept by the update that leaves it for the first
-  // comparison point. The timer counts updates without lock, and a lock declared on the update
-  // that would time out holds lock_lost low above.
+  // Arm and lock timer
+  // Neither reads late. The arm rises on the first update and falls on the load. The timer
+  // counts updates without lock, and a lock declared on the update that would time out holds
+  // lock_lost low above.
   always_comb begin
     meas_arm_next = meas_arm;
     if ((phase == WAIT) && !mode_fallback)
       meas_arm_next = 1'b1;
     else if (phase == LOAD)
       meas_arm_next = 1'b0;
-
-    kept_coarse_next = kept_coarse;
-    kept_fine_next   = kept_fine;
-    kept_trim_next   = kept_trim;
-    kept_step_next   = kept_step;
-    if ((phase == TRACK) && lock && (cal_phase == CAL_START)) begin
-      kept_coarse_next = lock_point_coarse;
-      kept_fine_next   = lock_point_fine;
-      kept_trim_next   = trim_code;
-      kept_step_next   = cal_step;
-    end
 
     no_lock_count_next = no_lock_count;
     if (lock)
@@ -602,24 +627,27 @@ module dll_ctrl (
   assign timed_out = !lock && (no_lock_count == NO_LOCK_UPDATES - 6'd1);
 
   // Pick the outcome of late, or keep the state while hold is high
-  // Each bit passes its own dll_ctrl_pick, which synthesis keeps as a module, so that late and
-  // hold stay one mux from the flops however the logic behind them is mapped. Both settle only
-  // about 145 ps before ck_div rises at ss and may change 9 ps after it, so every path from
-  // them must fit that window, and late drives only the bits that depend on it.
-  localparam int STEP_BITS = 78;
-  localparam int KEPT_BITS = 15;
+  // Both settle only about 145 ps before ck_div rises at ss and may change 9 ps after it, so
+  // every path from them must fit that window, and only a short buffer tree can stand in it.
+  // Each group of six bits therefore takes three select lines of its own from a
+  // dll_ctrl_select, one for each case, and each bit passes its own dll_ctrl_pick, one AND-OR
+  // gate. Synthesis keeps both as modules, so late and hold reach every flop through an
+  // inverter at most, one select gate and the AND-OR gate, and no repeated select gate is
+  // merged with another.
+  localparam int STEP_BITS = 73;
+  localparam int ARM_BITS  = 1;
   localparam int LOCK_BITS = 9;
 
   logic [STEP_BITS-1:0] step_kept, step_if_late, step_if_early, step_picked;
-  logic [KEPT_BITS-1:0] kept_kept, kept_next, kept_picked;
+  logic                 arm_picked;
   logic [LOCK_BITS-1:0] lock_kept, lock_if_late, lock_if_early, lock_picked;
   logic [2:0]           phase_picked, cal_phase_picked;
 
-  assign step_kept     = {phase, coarse, fine, sel_code, fine_th_code, trim_code, fast, seen_early,
+  assign step_kept     = {phase, coarse, sel_code, fine_th_code, trim_code, fast, seen_early,
                           lock_lost, last_late, run_late, drift_late, cal_phase, cal_step,
                           cal_fail, calibrating, first_late};
   assign step_if_late  = {outcome[1].phase_next, outcome[1].coarse_loaded,
-                          outcome[1].fine_loaded, outcome[1].sel_next, outcome[1].fine_th_next,
+                          outcome[1].sel_next, outcome[1].fine_th_next,
                           outcome[1].trim_next, outcome[1].fast_next,
                           outcome[1].seen_early_next, outcome[1].lock_lost_next,
                           outcome[1].last_late_next, outcome[1].run_late_next,
@@ -627,73 +655,115 @@ module dll_ctrl (
                           outcome[1].cal_step_next, outcome[1].cal_fail_next,
                           outcome[1].calibrating_next, outcome[1].first_late_next};
   assign step_if_early = {outcome[0].phase_next, outcome[0].coarse_loaded,
-                          outcome[0].fine_loaded, outcome[0].sel_next, outcome[0].fine_th_next,
+                          outcome[0].sel_next, outcome[0].fine_th_next,
                           outcome[0].trim_next, outcome[0].fast_next,
                           outcome[0].seen_early_next, outcome[0].lock_lost_next,
                           outcome[0].last_late_next, outcome[0].run_late_next,
                           outcome[0].drift_late_next, outcome[0].cal_phase_next,
                           outcome[0].cal_step_next, outcome[0].cal_fail_next,
                           outcome[0].calibrating_next, outcome[0].first_late_next};
-  assign kept_kept     = {meas_arm, kept_coarse, kept_fine, kept_trim, kept_step};
-  assign kept_next     = {meas_arm_next, kept_coarse_next, kept_fine_next, kept_trim_next,
-                          kept_step_next};
   assign lock_kept     = {lock, alternations, run_count, drift_count};
   assign lock_if_late  = {outcome[1].lock_next, outcome[1].alternations_next,
                           outcome[1].run_count_next, outcome[1].drift_count_next};
   assign lock_if_early = {outcome[0].lock_next, outcome[0].alternations_next,
                           outcome[0].run_count_next, outcome[0].drift_count_next};
 
-  for (genvar i = 0; i < STEP_BITS; i++) begin : step_pick
-    dll_ctrl_pick pick (
-      .hold     (hold),
-      .late     (late),
-      .kept     (step_kept[i]),
-      .if_late  (step_if_late[i]),
-      .if_early (step_if_early[i]),
-      .picked   (step_picked[i])
+  // The arm does not read late, and the lock and filter state are cleared by hold, so
+  // keeping them changes nothing
+  localparam int PICK_BITS  = STEP_BITS + ARM_BITS + LOCK_BITS;
+
+  // Complements of late and hold, shared by the groups
+  logic late_n, hold_n;
+
+  dll_ctrl_inv late_invert (.a(late), .y(late_n));
+  dll_ctrl_inv hold_invert (.a(hold), .y(hold_n));
+
+  localparam int GROUP_BITS = 6;
+  localparam int GROUPS     = (PICK_BITS + GROUP_BITS - 1) / GROUP_BITS;
+
+  logic [PICK_BITS-1:0] pick_kept, pick_if_late, pick_if_early, pick_picked;
+
+  assign pick_kept     = {step_kept, meas_arm, lock_kept};
+  assign pick_if_late  = {step_if_late, meas_arm_next, lock_if_late};
+  assign pick_if_early = {step_if_early, meas_arm_next, lock_if_early};
+
+  for (genvar g = 0; g < GROUPS; g++) begin : pick_group
+    localparam int FIRST = g * GROUP_BITS;
+    localparam int LAST  = (FIRST + GROUP_BITS < PICK_BITS) ? FIRST + GROUP_BITS : PICK_BITS;
+
+    logic keep, take_late, take_early;
+
+    dll_ctrl_select select (
+      .late       (late),
+      .late_n     (late_n),
+      .hold       (hold),
+      .hold_n     (hold_n),
+      .keep       (keep),
+      .take_late  (take_late),
+      .take_early (take_early)
     );
+
+    for (genvar i = FIRST; i < LAST; i++) begin : pick_bit
+      dll_ctrl_pick pick (
+        .keep       (keep),
+        .take_late  (take_late),
+        .take_early (take_early),
+        .kept       (pick_kept[i]),
+        .if_late    (pick_if_late[i]),
+        .if_early   (pick_if_early[i]),
+        .picked     (pick_picked[i])
+      );
+    end
   end
 
-  // The arm and the kept lock point do not read late
-  for (genvar i = 0; i < KEPT_BITS; i++) begin : kept_pick
-    dll_ctrl_pick pick (
-      .hold     (hold),
-      .late     (1'b0),
-      .kept     (kept_kept[i]),
-      .if_late  (kept_next[i]),
-      .if_early (kept_next[i]),
-      .picked   (kept_picked[i])
-    );
-  end
+  assign {step_picked, arm_picked, lock_picked} = pick_picked;
 
-  // Lock and filter state are cleared by hold, not kept
-  for (genvar i = 0; i < LOCK_BITS; i++) begin : lock_pick
-    dll_ctrl_pick pick (
-      .hold     (1'b0),
-      .late     (late),
-      .kept     (lock_kept[i]),
-      .if_late  (lock_if_late[i]),
-      .if_early (lock_if_early[i]),
-      .picked   (lock_picked[i])
-    );
-  end
-
-  assign {phase_picked, coarse_update, fine_update, sel_update, fine_th_update, trim_update,
+  assign {phase_picked, coarse_update, sel_update, fine_th_update, trim_update,
           fast_update, seen_early_update, lock_lost_update, last_late_update, run_late_update,
           drift_late_update, cal_phase_picked, cal_step_update, cal_fail_update,
           calibrating_update, first_late_update} = step_picked;
-  assign {meas_arm_update, kept_coarse_update, kept_fine_update, kept_trim_update,
-          kept_step_update} = kept_picked;
+  assign meas_arm_update = arm_picked;
   assign {lock_update, alternations_update, run_count_update, drift_count_update} = lock_picked;
   assign phase_update     = phase_t'(phase_picked);
   assign cal_phase_update = cal_phase_t'(cal_phase_picked);
+
+  // Drive the line from the codes or the kept lock point
+  localparam int LINE_BITS  = 51;
+  localparam int LINE_GROUP = 17;
+
+  logic [LINE_BITS-1:0] line_kept, line_code, line_shown;
+
+  assign line_kept = {kept_sel, kept_fine_th, kept_trim};
+  assign line_code = {sel_code, fine_th_code, trim_code};
+
+  // Only the first third's flag is read inside
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [2:0]           line_restore;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  for (genvar g = 0; g < 3; g++) begin : line_group
+    localparam int FIRST = g * LINE_GROUP;
+    localparam int LAST  = FIRST + LINE_GROUP;
+
+    dll_ctrl_line #(.WIDTH(LINE_GROUP)) lines (
+      .clk             (clk),
+      .restore_request (restore_request),
+      .kept            (line_kept[LAST-1:FIRST]),
+      .code            (line_code[LAST-1:FIRST]),
+      .restore         (line_restore[g]),
+      .line            (line_shown[LAST-1:FIRST])
+    );
+  end
+
+  assign restore = line_restore[0];
+
+  assign {sel, fine_th, trim} = line_shown;
 
   // Codes, calibration and start-up
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase        <= WAIT;
       coarse       <= ENTRY_COARSE;
-      fine         <= 5'd0;
       sel_code     <= coarse_thermometer(ENTRY_COARSE);
       fine_th_code <= '0;
       trim_code    <= TRIM_MID;
@@ -709,14 +779,9 @@ module dll_ctrl (
       cal_fail     <= 1'b0;
       calibrating  <= 1'b0;
       first_late   <= 1'b0;
-      kept_coarse  <= ENTRY_COARSE;
-      kept_fine    <= 4'd0;
-      kept_trim    <= TRIM_MID;
-      kept_step    <= 2'd0;
     end else begin
       phase        <= phase_update;
       coarse       <= coarse_update;
-      fine         <= fine_update;
       sel_code     <= sel_update;
       fine_th_code <= fine_th_update;
       trim_code    <= trim_update;
@@ -732,10 +797,36 @@ module dll_ctrl (
       cal_fail     <= cal_fail_update;
       calibrating  <= calibrating_update;
       first_late   <= first_late_update;
-      kept_coarse  <= kept_coarse_update;
-      kept_fine    <= kept_fine_update;
-      kept_trim    <= kept_trim_update;
-      kept_step    <= kept_step_update;
+    end
+  end
+
+  // Keep the lock point, its trim and its search step
+  // The update that leaves the lock point for the first comparison point keeps it. The coarse
+  // code is kept as 8 high + low, each part as a thermometer, so that under a stop each exit
+  // select bit comes from the kept flops through one AOI21 and the restore mux. Neither late
+  // nor hold enters: the keeping update needs lock, which hold clears at once. The kept point
+  // is read only while calibrating, which the keeping update is not, and an edge under hold
+  // keeps the state, so the keeping update comes again after the restart.
+  assign keep_point   = (phase == TRACK) && lock && (cal_phase == CAL_START);
+  assign kept_coarse  = {2'(thermometer_count({4'd0, kept_coarse_high})),
+                         thermometer_count(kept_coarse_low)};
+  assign kept_sel     = split_select(kept_coarse_high, kept_coarse_low);
+  assign kept_fine_th = fine_thermometer({1'b0, kept_fine});
+  assign fine        = thermometer_fine(fine_th_code);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      kept_coarse_high <= short_thermometer(ENTRY_COARSE[4:3]);
+      kept_coarse_low  <= count_thermometer(ENTRY_COARSE[2:0]);
+      kept_fine        <= 4'd0;
+      kept_trim        <= TRIM_MID;
+      kept_step        <= 2'd0;
+    end else if (keep_point) begin
+      kept_coarse_high <= short_thermometer(lock_point_coarse[4:3]);
+      kept_coarse_low  <= count_thermometer(lock_point_coarse[2:0]);
+      kept_fine        <= lock_point_fine;
+      kept_trim        <= trim_code;
+      kept_step        <= cal_step;
     end
   end
 
@@ -759,21 +850,92 @@ module dll_ctrl (
 
 endmodule
 
-// Late select and hold
-// Synthesis keeps this as a module of its own, so late and hold are never mapped into the logic
-// ahead.
+// Select lines of a group
+// keep is high under hold, take_late on a late decision and take_early on an early one. Each
+// line is one gate from late or hold or their complements, a module that synthesis keeps, so
+// that keep is not folded back into hold and each line drives only its own six picks.
 /* verilator lint_off DECLFILENAME */
 (* keep_hierarchy *)
-module dll_ctrl_pick (
-  input  logic hold,
+module dll_ctrl_select (
   input  logic late,
+  input  logic late_n,
+  input  logic hold,
+  input  logic hold_n,
+  output logic keep,
+  output logic take_late,
+  output logic take_early
+);
+
+  dll_ctrl_nor2 late_gate  (.a(late_n), .b(hold), .y(take_late));
+  dll_ctrl_nor2 early_gate (.a(late), .b(hold), .y(take_early));
+  dll_ctrl_inv  keep_gate  (.a(hold_n), .y(keep));
+
+endmodule
+
+// Line codes of a group
+// The restore flag is set by the restore request with no clock edge and cleared by the next
+// edge. Each group has a flop of its own, a module that synthesis keeps, so that the flag
+// drives its group's muxes straight from the flop.
+(* keep_hierarchy *)
+module dll_ctrl_line #(
+  parameter int WIDTH = 17
+) (
+  input  logic             clk,
+  input  logic             restore_request,
+  input  logic [WIDTH-1:0] kept,
+  input  logic [WIDTH-1:0] code,
+  output logic             restore,
+  output logic [WIDTH-1:0] line
+);
+
+  always_ff @(posedge clk or posedge restore_request) begin
+    if (restore_request)
+      restore <= 1'b1;
+    else
+      restore <= 1'b0;
+  end
+
+  assign line = restore ? kept : code;
+
+endmodule
+
+// Pick of one bit
+// Exactly one of keep, take_late and take_early is high, so the bit is one AND-OR gate of three
+// pairs, a module that synthesis keeps, and each select line reaches the flop through it alone.
+(* keep_hierarchy *)
+module dll_ctrl_pick (
+  input  logic keep,
+  input  logic take_late,
+  input  logic take_early,
   input  logic kept,
   input  logic if_late,
   input  logic if_early,
   output logic picked
 );
 
-  assign picked = hold ? kept : (late ? if_late : if_early);
+  assign picked = (keep & kept) | (take_late & if_late) | (take_early & if_early);
 
 endmodule
+
+(* keep_hierarchy *)
+module dll_ctrl_inv (
+  input  logic a,
+  output logic y
+);
+
+  assign y = ~a;
+
+endmodule
+
+(* keep_hierarchy *)
+module dll_ctrl_nor2 (
+  input  logic a,
+  input  logic b,
+  output logic y
+);
+
+  assign y = ~(a | b);
+
+endmodule
+
 /* verilator lint_on DECLFILENAME */
