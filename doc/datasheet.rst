@@ -1247,9 +1247,11 @@ Controller layout and timing
 The controller dll_ctrl is taken through the kit's stock OpenROAD flow for ASAP7 by
 ``flow/run.py``, with the configuration in ``flow/config.mk`` and the constraints in
 ``flow/constraint.sdc``. Synthesis runs at the slow Liberty corner, since the platform's default
-fast corner would leave it blind to the paths that set setup. Timing repair runs at the slow
-corner, where setup and hold through late and hold both bind, and aims 10 ps past zero in setup
-and at zero in hold, since the constraints carry the derate already. After the clock tree it runs
+fast corner would leave it blind to the paths that set setup. Timing repair runs at the slow and
+the fast corner, with the slow window of late and hold at both, and aims 10 ps past zero in setup
+and at zero in hold, since the constraints carry the derate already. The fast corner is repaired
+too because meas_q and mode_fallback may change at the edge itself, and their shortest paths
+into the exit register missed hold there by 2.4 ps when only the slow corner was repaired. After the clock tree it runs
 again from the constraints read anew with the propagated clock (``flow/post_cts.tcl``).
 The routed layout is then timed with its extracted parasitics at each corner on its own, with a
 5% derate on cells and wires in both directions.
@@ -1304,41 +1306,42 @@ the duty cycle and jitter of ck_div. A ref cycle is 208.4 ps.
      - 0
      - read by slower logic
 
-The flow's repair takes the ss window for late and hold, because setup and hold through these
-inputs both bind at the slow corner. The paths from hold to sel, fine_th and trim are not timed.
+The flow's repair takes the ss window for late and hold at both corners, because setup and hold
+through these inputs both bind at the slow corner. The paths from hold to sel, fine_th and trim are not timed.
 hold sets the restore flag with no clock, the codes follow it to the kept lock point while ck_div
 is stopped, and the line cells take the change on their own input's low phase.
 
-The flow figures below are from R16, on the earlier design's controller, which armed span_cal and
-read its decision through a half-cycle path on the falling edge of ck_div.
+The flow figures below are from R23a, a flow run of this design's controller made like the flow
+bench (``python3 flow/run.py``) before the CI run.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 30
 
-   * - Flow figure, R16, earlier design (static timing of the routed layout, 5% derate)
+   * - Flow figure, R23a (static timing of the routed layout, 5% derate)
      - Value
    * - Setup slack at the slow corner
-     - 6.4 ps
+     - 5.5 ps
    * - Setup slack at the fast corner
-     - 57.2 ps
+     - 50.3 ps
    * - Hold slack at the slow corner
-     - 9.8 ps
+     - 9.3 ps
    * - Hold slack at the fast corner
-     - 2.6 ps
+     - 5.9 ps
    * - Detailed-route violations
      - 0
    * - Area after synthesis
-     - 136.0 µm², 81 flops
+     - 164.1 µm², 111 flops
    * - Instances after routing, without fill
-     - 1638, 154.8 µm²
+     - 2058, 215.1 µm²
    * - Utilisation of the core
-     - 46% of 338.1 µm² (die 417.8 µm²)
+     - 45%
    * - Flow and timing, CPU and wall minutes
-     - 8.9 and 6.2
+     - 10.0 and 6.3
 
-In R16 setup bound at the slow corner on cal_arm and on the paths from late, and hold at the fast
-corner. late and hold leave every path from them a window of about 100 ps at the slow corner,
+In R23a setup binds at the slow corner on the paths from late and hold, and hold at the fast
+corner on meas_q. In R16, on the earlier design, setup bound at the slow corner on cal_arm and on
+the paths from late, and hold at the fast corner. late and hold leave every path from them a window of about 100 ps at the slow corner,
 between the hold time behind some 100 ps of clock tree and the setup time, and a hold buffer put on
 a branch shared with a setup-critical path closes it. Earlier runs of this flow missed for that
 reason, as the failure log records. With a route-iteration cap planted in a copy of the flow
@@ -1347,20 +1350,27 @@ configuration, the router left 4 violations and flow_violations caught it.
 The controller took its present structure for this timing. late settles only about 145 ps before
 ck_div rises at ss, which is too little for the filter, the code arithmetic and the thermometer
 decode behind it. The controller therefore works out its next state for both decisions from its
-registered state, and late selects one of the two in front of the flops. Each state bit passes a
-small module of its own (dll_ctrl_pick), which synthesis keeps whole, so that late and hold, which
-freezes the codes, stay one multiplexer from the flops however the logic ahead is mapped. The load
+registered state, and late selects one of the two in front of the flops. Each group of six state
+bits takes three select lines (keep, take late, take early) from one gate each on late and hold,
+and each bit passes a small module of its own (dll_ctrl_pick, one AND-OR gate of three pairs),
+which synthesis keeps whole, so that late and hold, which freezes the codes, stay two gates from
+the flops however the logic ahead is mapped. The kept lock point is kept as two thermometers, so
+that each exit bit shown under a clock stop is one gate from its flops, and each third of the line
+codes has a restore flag of its own. The load
 takes its coarse code and its select straight from the end of the leading run of ones in meas_q,
 with no count or adder. On the earlier design Yosys proved the restructured RTL equivalent to the
 RTL before it (equiv_make, equiv_simple and equiv_induct, 96 of 96 equivalence cells proven), and
 a controller bench run of it gave 49 cases and no failures. R12 ran on the RTL before the
 restructuring and R17 on the restructured one, with the same figures. The controller of this
-design, with the calibration on the main line, keeps that structure.
+design, with the calibration on the main line, keeps that structure; its select lines and kept
+thermometers came in to close timing (the failure log gives the versions tried), and its
+controller bench gave the same 76 cases, line for line, as the RTL before them. No equivalence
+proof was run on it.
 
 .. figure:: controller_layout.png
    :alt: routed layout of the controller dll_ctrl, routing layers M2 to M7
 
-   Routed layout of the earlier design's dll_ctrl from R16, drawn by ``flow/layout.py`` from the
+   Routed layout of this design's dll_ctrl from R23a, drawn by ``flow/layout.py`` from the
    flow's final GDS. Only the routing layers M2 to M7 are drawn, since the cells and the fill would
    hide the wires.
 
