@@ -1887,6 +1887,19 @@ Runs
 
    * - Run
      - What ran
+   * - R23a
+     - ``python3 flow/run.py`` on the controller of commit 3bf8f22 (the run was made on a
+       working copy whose RTL, constraints and flow configuration differ from it in comments
+       only), repaired
+       at both corners:
+       setup slack 5.5 ps at the slow corner and 50.3 ps at the fast one, hold slack 9.3 and
+       5.9 ps, 0 route violations, 10.0 CPU and 6.3 wall minutes. Routed layout, static timing.
+   * - R22
+     - ``.ci/run`` on a clean clone of commit 726a020 beside shared, with an empty HOME, cut off
+       when the machine was shut down, so no verdict or census was printed. Its flow bench gave
+       setup slack −46.0 ps at the slow corner (hold +0.3 ps), the controller miss that the
+       failure log records; the fine_short bench took 28.9 wall minutes at ss and ff against its
+       30-minute time-out, which was raised to 60.
    * - R21g
      - ``make coldstart`` at tt and 4.8 GHz on this design: the whole dll_analog from reset to
        lock, then dll_loop from the lock codes through the calibration to ready, beside the
