@@ -1364,8 +1364,8 @@ a controller bench run of it gave 49 cases and no failures. R12 ran on the RTL b
 restructuring and R17 on the restructured one, with the same figures. The controller of this
 design, with the calibration on the main line, keeps that structure; its select lines and kept
 thermometers came in to close timing (the failure log gives the versions tried), and its
-controller bench gave the same 76 cases, line for line, as the RTL before them. No equivalence
-proof was run on it.
+controller bench gave the same 75 cases, every case line the same, as the RTL before them. No
+equivalence proof was run on it.
 
 .. figure:: controller_layout.png
    :alt: routed layout of the controller dll_ctrl, routing layers M2 to M7
@@ -1890,9 +1890,7 @@ Runs
    * - R23a
      - ``python3 flow/run.py`` on the controller of commit 3bf8f22 (the run was made on a
        working copy whose RTL, constraints and flow configuration differ from it in comments
-       only), repaired
-       at both corners:
-       setup slack 5.5 ps at the slow corner and 50.3 ps at the fast one, hold slack 9.3 and
+       only), repaired at both corners: setup slack 5.5 ps at the slow corner and 50.3 ps at the fast one, hold slack 9.3 and
        5.9 ps, 0 route violations, 10.0 CPU and 6.3 wall minutes. Routed layout, static timing.
    * - R22
      - ``.ci/run`` on a clean clone of commit 726a020 beside shared, with an empty HOME, cut off

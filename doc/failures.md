@@ -491,6 +491,6 @@ change, takes no hold mux. The slow corner then met setup by 9.9 ps and hold by 
 fast corner missed hold by 2.4 ps from meas_q into the exit register, which the slow-corner
 repair cannot see. Repairing at both corners met every figure: setup +5.5 ps at the slow corner,
 hold +5.9 ps at the fast one, 0 route violations (run R23a). The controller bench gave the same
-76 cases as before, line for line, with 0 failures, the reset test 0 unknown bits, and the planted
-filter fault, written again for this RTL, 3 failures. No equivalence proof was run on this
+75 cases as before, every case line the same, with 0 failures, the reset test 0 unknown bits,
+and the planted filter fault, written again for this RTL, 3 failures. No equivalence proof was run on this
 version: the kept point's registers differ in number from the earlier RTL.
