@@ -384,20 +384,10 @@ state, visible on its outputs.
 Performance
 -----------
 
-The design has changed under every figure of this section. The runs R1 to R20 measured the
-earlier design, whose fine line had eight units and was trimmed by a calibration replica
-(span_cal), and every figure that names one of those runs was measured on that earlier design. On
-this design, with the sixteen-unit fine line and the calibration on the main line, the model bench
-has run at tt (R21a), and its figures replace the earlier ones at tt in the model rows. The logic
-rows give the controller bench of this design (``make logic-bench``). The next CI run measures
-every row on this design.
-
-The earlier design's figures below come from run R12, the CI run of that design before its
-controller was restructured for timing, unless a row says otherwise (see Runs for every run named
-here). R17, the CI run of the restructured controller, measured every row again, and the least and
-greatest figure of every row that R12 had are R12's. Its flow and noise figures are those of R16,
-R14 and R15. The CI run R19 gave every figure that R17 printed again to the printed digit. The
-README's section Results gives the worst figure of each row on the earlier design.
+Every figure of this section was measured on this design, with the sixteen-unit fine line and
+the calibration on the main line, by the clean-clone CI run R23 (see Runs for every run named
+here). The runs R1 to R20 measured the earlier design, whose fine line had eight units and was
+trimmed by a calibration replica (span_cal); where a later section quotes them, it says so.
 
 Schematic figures are ngspice 45 transient runs of the transistor netlists with noiseless devices
 and estimated wire loads, matched unless the row says mismatch. Mismatch is a 15 mV threshold
@@ -425,63 +415,71 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 448.1
      - 640.0
      - 324.4
-     - R12
+     - R23
      - schematic
      - met
    * - glitch_free (coarse.min_pulse_ps)
      - 60 ps min
-     - 86.3
-     - 76.1
-     - 91.4
-     - R12
+     - 85.7
+     - 76.5
+     - 90.7
+     - R23
      - schematic
      - met
    * - mcd_lock (model.mcd_lock_cycles), 3.2, 4.0, 4.8 GHz
      - 128 cycles max
-     - 51 to 75
-     - 83, 67, 51
-     - 51, 75, 83
-     - R21a at tt, R12 at ss and ff
+     - 59, 51, 75
+     - 51, 83, 75
+     - 59, 67, 67
+     - R23
      - model
      - met
    * - mcd_code (loop.mcd_code_error), 4.8 GHz
      - 1 step max
-     - 0.20
-     - 0.18
-     - 0.43
-     - R12
+     - 0.175
+     - 0.325
+     - 0.075
+     - R23
      - schematic
      - met
    * - fallback_lock (model.fallback_lock_cycles), 3.2, 4.0, 4.8 GHz
      - 448 cycles max
-     - 115 to 147
-     - 107, 75, 67
-     - 203, 155, 139
-     - R21a at tt, R12 at ss and ff
+     - 147, 123, 115
+     - 99, 107, 51
+     - 203, 179, 123
+     - R23
      - model
      - met
    * - relock (model.relock_cycles), 3.2, 4.0, 4.8 GHz
      - 48 cycles max
      - 27
-     - 43, 27, 27
-     - 27, 43, 43
-     - R21a at tt, R12 at ss and ff
+     - 27
+     - 27
+     - R23
      - model
      - met
+   * - cal_cycles (model.cal_cycles), 3.2, 4.0, 4.8 GHz
+     - reported
+     - 73, 73, 72
+     - 144, 145, 144
+     - 216, 265, 168
+     - R23
+     - model
+     - reported
    * - phase_error (loop.phase_error_ps), matched
      - −8 to +8 ps
-     - −0.49
-     - +0.31
-     - −0.32
-     - R12
+     - −1.46
+     - +1.01
+     - −0.85
+     - R23
      - schematic
      - met
    * - phase_error (loop.phase_error_ps), 20 seeds
      - −8 to +8 ps
-     - −4.93 to +2.98
-     - −5.30 to +4.43
-     - −4.16 to +2.89
-     - R12
+     - −5.88 to +2.00
+     - −5.12 to +5.33
+     - −4.17 to +2.27
+     - R23
      - schematic, mismatch
      - met
    * - fine_monotonic (fine.monotonic), 20 seeds
@@ -489,55 +487,55 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 1
      - 1
      - 1
-     - R12
+     - R23
      - schematic, mismatch
      - met
    * - fine_dnl (fine.dnl_lsb), worst seed
      - 0.5 LSB max
-     - 0.108
-     - 0.113
-     - 0.107
-     - R12
+     - 0.123
+     - 0.139
+     - 0.103
+     - R23
      - schematic, mismatch
      - met
-   * - fine_span (fine.span_ratio), 20 seeds
+   * - fine_span (fine.span_ratio), 20 seeds and matched, at the trim the controller picks
      - 0.75 to 1.25
-     - 0.811 to **1.299**
-     - 0.788 to **1.342**
-     - 0.831 to 1.232
-     - R12
+     - 0.889 to 1.109
+     - 0.893 to 1.071
+     - 0.906 to 1.134
+     - R23
      - schematic, mismatch
-     - **miss** at tt and ss on the earlier design, fix built
-   * - fine_span_untrimmed (fine.span_ratio_untrimmed), 20 seeds
+     - met
+   * - fine_span_untrimmed (fine.span_ratio_untrimmed), 20 seeds and matched
      - reported
-     - 0.874 to 1.210
-     - 0.846 to 1.215
-     - 0.913 to 1.232
-     - R12
+     - 0.889 to 1.146
+     - 0.806 to 1.039
+     - 0.985 to 1.254
+     - R23
      - schematic, mismatch
      - stretch
    * - supply_jitter (ripple.jitter_pp_ps)
      - 10 ps max at tt
-     - 5.18
-     -
-     -
-     - R12
+     - 4.93
+     - —
+     - —
+     - R23
      - schematic
      - met
    * - power (hold.power_mw)
      - 2 mW max at tt
-     - 0.518
-     - 0.408
-     - 0.689
-     - R12
+     - 0.537
+     - 0.417
+     - 0.710
+     - R23
      - schematic
      - met
    * - lock_tt (loop.locked)
      - 1 at tt
      - 1
-     -
-     -
-     - R12
+     - —
+     - —
+     - R23
      - schematic
      - met
    * - lock_corners (loop.locked)
@@ -545,127 +543,137 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 1
      - 1
      - 1
-     - R12
+     - R23
      - schematic
      - met
    * - model_agreement (loop.step_agreement_pct)
      - 20% max
-     - 4.4
-     - 5.1
+     - 7.05
+     - 6.44
      - 10.0
-     - R12
+     - R23
      - schematic and model
      - met
    * - logic_bench (logic.failures)
      - 0 max
      - 0
-     -
-     -
-     - ``make logic-bench``
+     - —
+     - —
+     - R23
      - model, controller bench
      - met
    * - logic_cases (logic.cases)
      - 8 min
      - 75
-     -
-     -
-     - ``make logic-bench``
+     - —
+     - —
+     - R23
      - model, controller bench
      - met
    * - logic_reset (logic.reset_unknown_bits)
      - 0 max
      - 0
-     -
-     -
-     - ``make logic-bench``
-     - RTL reset test in Icarus
+     - —
+     - —
+     - R23
+     - RTL reset test
      - met
    * - flow_setup (flow.setup_slack_ns), worst of slow and fast
      - 0 ns min
-     - 0.0064
-     -
-     -
-     - R16
-     - static timing of the routed layout
+     - 0.0055
+     - —
+     - —
+     - R23
+     - routed layout, static timing
      - met
    * - flow_hold (flow.hold_slack_ns), worst of slow and fast
      - 0 ns min
-     - 0.0026
-     -
-     -
-     - R16
-     - static timing of the routed layout
+     - 0.0059
+     - —
+     - —
+     - R23
+     - routed layout, static timing
      - met
    * - flow_violations (flow.route_violations)
      - 0 max
      - 0
-     -
-     -
-     - R16
+     - —
+     - —
+     - R23
      - routed layout
      - met
    * - random_jitter (noise.rj_rms_ps)
-     - 1.5 ps rms max
-     - 0.4242
-     - 0.6032
-     - 0.3211
-     - R14, R15
+     - 1.5 ps rms max, stretch
+     - 0.408
+     - 0.517
+     - 0.316
+     - R23
      - noise estimate
-     - stretch, met
+     - met
    * - dcd (hold.dcd_added_pct)
-     - 2% max
-     - **2.55**
-     - **6.77**
-     - 0.45
-     - R12
+     - 2% max, stretch
+     - **3.385**
+     - 0.121
+     - 1.709
+     - R23
      - schematic
-     - stretch, **miss** at tt and ss
+     - **miss** at tt, stretch
    * - replica_offset (replica.offset_ps)
-     - −4.5 to +4.5 ps
-     - +0.76
-     - +0.23
+     - −4.5 to +4.5 ps, stretch
+     - +0.78
+     - +0.27
      - +0.68
-     - R12
+     - R23
      - schematic
-     - stretch, met
+     - met
    * - edge_error (loop.worst_edge_error_ps)
-     - 10 ps max
-     - 1.59
-     - 1.82
-     - 1.18
-     - R12
+     - 10 ps max, stretch
+     - 2.55
+     - 2.63
+     - 1.58
+     - R23
      - schematic
-     - stretch, met
+     - met
    * - trim_zero_shift (fine.trim_zero_shift_lsb)
      - 1 LSB max
-     - 0.0003
-     - 0.0005
-     - 0.0041
-     - R12
+     - 0.0010
+     - 0.0093
+     - 0.0088
+     - R23
      - schematic
-     - met (project row)
+     - met
    * - measure_stop_window (window.missed_stops)
      - 0 max
      - 0
      - 0
      - 0
-     - R12
+     - R23
      - schematic
-     - met (project row)
+     - met
+   * - fine_monotonic_short (fine_short.monotonic), seed 11
+     - 1
+     - 1
+     - 1
+     - 1
+     - R23
+     - schematic, mismatch
+     - met
 
 The rows whose limit applies at tt alone were measured at tt only, except power, whose ss and ff
 figures are given for reference. The logic rows are run once, since the controller is logic. The
 flow runs once and times the kit's slow and fast Liberty corners itself, and its rows give the
-worst of the two in the tt column. The last two rows are project rows. trim_zero_shift keeps the
-delay at fine code 0 within one fine step over the trim range, so that a trim change moves the
-lock point only through the fine step. measure_stop_window checks that the measurement takes the
-first reference edge from 0 to 40 ps behind its start. A third project row, fine_monotonic_short,
-reads the two-seed fine bench that carries the planted fine unit fault (see Planted faults).
+worst of the two in the tt column. cal_cycles is printed beside the lock figures and has no
+limit. The last three rows are project rows. trim_zero_shift keeps the delay at fine code 0
+within one fine step over the trim range, so that a trim change moves the lock point only
+through the fine step. measure_stop_window checks that the measurement takes the first reference
+edge from 0 to 40 ps behind its start. fine_monotonic_short reads the fine bench of one seed that
+carries the planted fine unit fault (see Planted faults).
 
-R13 ran the loop bench at tt again through the machine-wide ngspice gate, with other runs sharing
-the machine. It locked and gave R12's figures to the digit, among them a phase error of −4.935 to
-+2.982 ps over the 20 seeds, a worst edge of 1.589 ps, an mcd_code_error of 0.20 and a step
-agreement of 4.447%.
+The fine_span figures are, for each seed, the span ratio at the trim that the controller RTL
+picks in Icarus on that seed's own transistor delays, with the reference edge at its worst place
+between the dither pair; every seed ended with cal_fail low. On the earlier design, span_cal
+trimmed seed 157 out of the range (1.299 at tt and 1.342 at ss in R12); on this design seed 157
+gives 1.102, 1.057 and 1.084 at tt, ss and ff.
 
 The open rows have these reasons.
 
@@ -675,23 +683,13 @@ The open rows have these reasons.
 
    * - Row
      - Reason
-   * - fine_span
-     - On the earlier design every seed of the fine bench took its coarse move, was monotonic
-       and had a DNL of at most 0.12 LSB. Seed 157 was long in its fine line before trim (1.210
-       to 1.232 untrimmed), and span_cal, the earlier design's calibration replica, whose
-       elements, fine lines and comparator were drawn apart from the main line's, trimmed it the
-       wrong way. Runs at tt with mismatch on one group of span_cal at a time (R11) put the sigma
-       of its balance at 0.046 in span ratio, against the main line's own 0.075 and a trim step
-       of 0.078. Trimming therefore widened the spread of the seeds beyond the untrimmed one
-       (0.811 to 1.299 against 0.874 to 1.210 at tt in R11), and after four recorded attempts no
-       change inside span_cal brought it below the untrimmed spread. The fix, the calibration on
-       the main line's own element and fine line, is now built and span_cal is gone. The fine
-       bench of this design is to be measured in the next CI run.
    * - dcd
      - The duty-cycle distortion added from the pad to dqs_out was 1.49% at tt on the cells
        before the receiver's and outbuf's devices were split into repeated instances for
-       matching. R5 and R12 gave the figures above on the split cells of the earlier design,
-       and no fix is built.
+       matching. R5 and R12 gave 2.55, 6.77 and 0.45% at tt, ss and ff on the split cells of the
+       earlier design, and R23 gives the figures above on this design. No fix is built yet: the
+       split by block and the balance of rise against fall stand in the pending list
+       (dcd_stretch).
 
 Static phase error
 ~~~~~~~~~~~~~~~~~~
@@ -1747,6 +1745,14 @@ up to 32 benches at once (``-j 32`` in the Makefile), and the gate, not signoff'
 decides which ngspice run takes a free core. Each bench makes the block runs it reads in its own
 run folder (see Loop bench).
 
+The clean-clone CI run of this design, R23 (commit 5a81aa6 beside shared, empty HOME, 8 cores),
+ended in SIGNOFF PASS with every row met and all four planted faults caught. It took 37.0 minutes,
+of which ``make test`` took 2,216 s, and its benches and faults 257.5 CPU minutes, with at most 8
+ngspice processes at once; the README's section CI time gives them bench by bench. Every bench
+ended inside half its time-out: the longest walls were the fine bench's 31.4 minutes at ff
+(time-out 85), window's 27.1 at tt (65), the loop's 26.9 at ff (100) and fine_short's 26.8 at tt
+(60), most of the last one spent waiting at the core gate.
+
 The last clean-clone CI run of the earlier design, R19, passed inside CI's bound of 60 minutes and
 ended in SIGNOFF OPEN with every failing item on the pending list (fine_span only) and all four
 planted faults caught.
@@ -1756,9 +1762,11 @@ most ngspice processes at once. ``make test`` took 2,310 s, of which signoff's b
 837 CPU s, against 924 s alone in R13 and 1,660 s in R17, so each loop bench ended with more than
 three times its wall time in hand before its 100-minute time-out.
 
-Each bench's time-out in ``benches/list.toml`` is at least twice its wall time in R19 and in the
-release check R20 below (loop 100, fine 85, window 65, hold 60, ripple 60, noise 60, replica 50,
-coarse 45, model 40 minutes), inside CI's hard limit of 120. The replica and noise time-outs were
+Each bench's time-out in ``benches/list.toml`` is at least twice its wall time in R19, R23 and the
+release check R20 below (loop 100, fine 85, carry 75, window 65, fine_short 60, measure 60, hold
+60, ripple 60, noise 60, replica 50, coarse 45, model 40 minutes), inside CI's hard limit of 120.
+fine_short's was raised from 30 after it took 28.9 minutes at ss and ff in R22; carry and
+measure, which CI does not run, were raised with their own block runs. The replica and noise time-outs were
 raised after R19 (commit fbc9775) for their wall time with the wait, which the README's CI table
 gives, and the window and coarse time-outs after R20, where window at ss took 31.7 minutes and
 coarse at tt 21.8.
@@ -1887,6 +1895,12 @@ Runs
 
    * - Run
      - What ran
+   * - R23
+     - ``.ci/run`` on a clean clone of commit 5a81aa6 beside shared, with an empty HOME, on 8
+       cores: SIGNOFF PASS, every row met, the stretch row dcd missed at tt (3.385%), all four
+       planted faults caught, 37.0 minutes and 257.5 CPU minutes of benches and faults. It gives
+       every figure of the section Performance and the README's tables. Its flow bench gave the
+       figures of R23a to the digit.
    * - R23a
      - ``python3 flow/run.py`` on the controller of commit 3bf8f22 (the run was made on a
        working copy whose RTL, constraints and flow configuration differ from it in comments

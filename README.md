@@ -33,42 +33,42 @@ datasheet's section Block diagram).
 
 ## Results
 
-The table gives each row of the specification, and the two project rows trim_zero_shift and
-measure_stop_window, with its limit, its worst figure over the corners, seeds and frequencies, the
-run that measured it and the kind of figure. The datasheet's section Performance gives the figure
-at each corner, the later CI runs that gave the same figures and how each kind of figure is made.
-Misses are in bold, and stretch rows gate nothing.
+The table gives each row of the specification, and the project rows, with its limit and its worst
+figure over the corners, seeds and frequencies, all from the clean-clone CI run R23 of this design,
+which ended in SIGNOFF PASS. The datasheet's section Performance gives the figure at each corner
+and how each kind of figure is made. Misses are in bold, and stretch rows gate nothing.
 
-| Row (figure) | Limit | Worst figure | Run | Kind |
-|---|---|---|---|---|
-| coarse_span (coarse.span_ps) | 312.5 ps min | 324.4 at ff | R12 | schematic |
-| glitch_free (coarse.min_pulse_ps) | 60 ps min | 76.1 at ss | R12 | schematic |
-| mcd_lock (model.mcd_lock_cycles) | 128 cycles max | 83 at ss, 3.2 GHz, and at ff, 4.8 GHz | R12 | model |
-| mcd_code (loop.mcd_code_error), 4.8 GHz | 1 step max | 0.43 at ff | R12 | schematic |
-| fallback_lock (model.fallback_lock_cycles) | 448 cycles max | 203 at ff, 3.2 GHz | R12 | model |
-| relock (model.relock_cycles) | 48 cycles max | 43 | R12 | model |
-| phase_error (loop.phase_error_ps), 20 seeds | −8 to +8 ps | −5.30 at ss, seed 131 | R12 | schematic, mismatch |
-| fine_monotonic (fine.monotonic), 20 seeds | 1 | 1 | R12 | schematic, mismatch |
-| fine_dnl (fine.dnl_lsb), worst seed | 0.5 LSB max | 0.113 at ss | R12 | schematic, mismatch |
-| fine_span (fine.span_ratio), 20 seeds | 0.75 to 1.25 | **1.342** at ss, seed 157 (miss) | R12 | schematic, mismatch |
-| fine_span_untrimmed (fine.span_ratio_untrimmed), 20 seeds | reported, stretch | 0.846 at ss to 1.232 at ff | R12 | schematic, mismatch |
-| supply_jitter (ripple.jitter_pp_ps) | 10 ps max at tt | 5.18 | R12 | schematic |
-| power (hold.power_mw) | 2 mW max at tt | 0.518 | R12 | schematic |
-| lock_tt (loop.locked) | 1 at tt | 1 | R12 | schematic |
-| lock_corners (loop.locked) | 1 | 1 | R12 | schematic |
-| model_agreement (loop.step_agreement_pct) | 20% max | 10.0 at ff | R12 | schematic and model |
-| logic_bench (logic.failures) | 0 max | 0 | R12 | model, controller bench |
-| logic_cases (logic.cases) | 8 min | 49 | R12 | model, controller bench |
-| logic_reset (logic.reset_unknown_bits) | 0 max | 0 | R12 | RTL reset test in Icarus |
-| flow_setup (flow.setup_slack_ns), worst of slow and fast | 0 ns min | 0.0064 | R16 | static timing of the routed layout |
-| flow_hold (flow.hold_slack_ns), worst of slow and fast | 0 ns min | 0.0026 | R16 | static timing of the routed layout |
-| flow_violations (flow.route_violations) | 0 max | 0 | R16 | routed layout |
-| random_jitter (noise.rj_rms_ps) | 1.5 ps rms max, stretch | 0.6032 at ss | R15 | noise estimate |
-| dcd (hold.dcd_added_pct) | 2% max, stretch | **6.77** at ss (miss) | R12 | schematic |
-| replica_offset (replica.offset_ps) | −4.5 to +4.5 ps, stretch | +0.76 at tt | R12 | schematic |
-| edge_error (loop.worst_edge_error_ps) | 10 ps max, stretch | 1.82 at ss | R12 | schematic |
-| trim_zero_shift (fine.trim_zero_shift_lsb), project row | 1 LSB max | 0.0041 at ff | R12 | schematic |
-| measure_stop_window (window.missed_stops), project row | 0 max | 0 | R12 | schematic |
+| Row (figure) | Limit | Worst figure, R23 | Kind |
+|---|---|---|---|
+| coarse_span (coarse.span_ps) | 312.5 ps min | 324.4 at ff | schematic |
+| glitch_free (coarse.min_pulse_ps) | 60 ps min | 76.5 at ss | schematic |
+| mcd_lock (model.mcd_lock_cycles) | 128 cycles max | 83 at ss, 4.0 GHz | model |
+| mcd_code (loop.mcd_code_error), 4.8 GHz | 1 step max | 0.325 at ss | schematic |
+| fallback_lock (model.fallback_lock_cycles) | 448 cycles max | 203 at ff, 3.2 GHz | model |
+| relock (model.relock_cycles) | 48 cycles max | 27 | model |
+| phase_error (loop.phase_error_ps), 20 seeds | −8 to +8 ps | −5.88 at tt, seed 83 | schematic, mismatch |
+| fine_monotonic (fine.monotonic), 20 seeds | 1 | 1 | schematic, mismatch |
+| fine_dnl (fine.dnl_lsb), worst seed | 0.5 LSB max | 0.139 at ss, seed 101 | schematic, mismatch |
+| fine_span (fine.span_ratio), 20 seeds | 0.75 to 1.25 | 0.889 at tt to 1.134 at ff, seed 131 | schematic, mismatch |
+| fine_span_untrimmed (fine.span_ratio_untrimmed), 20 seeds | reported, stretch | 0.806 at ss to 1.254 at ff | schematic, mismatch |
+| supply_jitter (ripple.jitter_pp_ps) | 10 ps max at tt | 4.93 | schematic |
+| power (hold.power_mw) | 2 mW max at tt | 0.537 | schematic |
+| lock_tt (loop.locked) | 1 at tt | 1 | schematic |
+| lock_corners (loop.locked) | 1 | 1 | schematic |
+| model_agreement (loop.step_agreement_pct) | 20% max | 10.0 at ff | schematic and model |
+| logic_bench (logic.failures) | 0 max | 0 | model, controller bench |
+| logic_cases (logic.cases) | 8 min | 75 | model, controller bench |
+| logic_reset (logic.reset_unknown_bits) | 0 max | 0 | RTL reset test in Icarus |
+| flow_setup (flow.setup_slack_ns), worst of slow and fast | 0 ns min | 0.0055 | static timing of the routed layout |
+| flow_hold (flow.hold_slack_ns), worst of slow and fast | 0 ns min | 0.0059 | static timing of the routed layout |
+| flow_violations (flow.route_violations) | 0 max | 0 | routed layout |
+| random_jitter (noise.rj_rms_ps) | 1.5 ps rms max, stretch | 0.517 at ss | noise estimate |
+| dcd (hold.dcd_added_pct) | 2% max, stretch | **3.385** at tt (miss) | schematic |
+| replica_offset (replica.offset_ps) | −4.5 to +4.5 ps, stretch | +0.78 at tt | schematic |
+| edge_error (loop.worst_edge_error_ps) | 10 ps max, stretch | 2.63 at ss | schematic |
+| trim_zero_shift (fine.trim_zero_shift_lsb), project row | 1 LSB max | 0.0093 at ss | schematic |
+| measure_stop_window (window.missed_stops), project row | 0 max | 0 | schematic |
+| fine_monotonic_short (fine_short.monotonic), project row | 1 | 1 | schematic, mismatch |
 
 ## Commands
 
@@ -89,32 +89,34 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 
 While `make test` runs, `benches/census.py` samples every process every 2 s, and CI prints each
 bench's CPU and wall minutes and the most ngspice processes at once. The table gives them for the
-last recorded CI run, R19, which the datasheet's section Runs describes.
+last recorded CI run, R23, a clean clone of this design beside shared with an empty HOME on 8
+cores, which the datasheet's section Runs describes. `make test` took 2,216 s of its 37.0 minutes.
 
-| Bench in R19, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
+| Bench in R23, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
 |---|---|---|---|
-| coarse | 5.5 / 5.1 / 5.9 | 10.7 / 10.2 / 7.8 | 1 / 1 / 1 |
-| fine | 12.9 / 12.0 / 13.8 | 26.3 / 28.9 / 30.1 | 41 / 41 / 41 |
-| flow | 3.5 | 3.3 | 0 |
-| hold | 6.5 / 13.2 / 6.2 | 24.3 / 21.8 / 14.1 | 1 / 5 / 1 |
+| coarse | 6.1 / 5.3 / 6.1 | 18.1 / 8.7 / 9.5 | 1 / 1 / 1 |
+| fine | 13.1 / 11.7 / 15.3 | 30.4 / 29.7 / 31.4 | 84 / 72 / 94 |
+| fine_short | 1.4 / 1.3 / 1.5 | 26.8 / 22.5 / 24.4 | 8 / 6 / 8 |
+| flow | 7.8 | 6.1 | 0 |
+| hold | 7.2 / 6.8 / 8.2 | 14.5 / 17.3 / 18.0 | 4 / 4 / 4 |
 | logic | 0.0 | 0.0 | 0 |
-| loop | 23.5 / 21.2 / 38.5 | 27.9 / 29.7 / 29.7 | 23 / 24 / 27 |
-| model | 0.1 / 0.1 / 0.2 | 5.0 / 5.1 / 5.8 | 0 / 0 / 0 |
-| noise | 1.3 / 1.2 / 1.3 | 23.9 / 22.6 / 26.4 | 3 / 3 / 3 |
-| replica | 0.5 / 0.7 / 0.6 | 0.6 / 20.7 / 22.2 | 1 / 1 / 1 |
-| ripple | 23.2 | 21.5 | 8 |
-| window | 10.6 / 11.1 / 11.1 | 19.3 / 21.5 / 13.1 | 1 / 1 / 1 |
-| fault fine_unit_switch_type (fine) | 12.9 / 11.8 / 13.8 | 6.5 / 8.0 / 6.9 | 41 / 41 / 41 |
-| fault flow_route_iterations (flow) | 3.7 | 3.5 | 0 |
+| loop | 23.5 / 21.9 / 30.3 | 26.5 / 24.7 / 26.9 | 27 / 27 / 27 |
+| model | 4.3 / 3.9 / 4.8 | 6.4 / 4.7 / 7.1 | 4 / 4 / 4 |
+| noise | 3.8 / 3.6 / 3.6 | 22.2 / 21.6 / 21.4 | 6 / 6 / 6 |
+| replica | 0.5 / 0.6 / 0.5 | 23.3 / 21.0 / 19.4 | 1 / 1 / 1 |
+| ripple | 13.6 | 20.0 | 7 |
+| window | 9.0 / 9.5 / 9.7 | 27.1 / 13.1 / 19.3 | 1 / 1 / 1 |
+| fault fine_unit_switch_type (fine_short) | 1.3 / 1.1 / 1.4 | 2.5 / 2.4 / 2.5 | 8 / 6 / 8 |
+| fault flow_route_iterations (flow) | 6.4 | 5.1 | 0 |
 | fault filter_run_kept (logic) | 0.0 | 0.0 | 0 |
-| fault measure_balance_fins (model) | 4.1 / 3.7 / 4.5 | 2.3 / 2.1 / 3.4 | 3 / 3 / 3 |
-| all benches and faults | 284.2 | 38.8 (the CI run) | at most 8 at once |
+| fault measure_balance_fins (model) | 4.1 / 3.9 / 4.3 | 1.6 / 1.9 / 2.2 | 4 / 4 / 4 |
+| all benches and faults | 257.5 | 37.0 (the CI run) | at most 8 at once |
 
-These figures are from R19, before each bench made the block runs it reads in its own run folder. A
-bench's CPU minutes count every process of its run folder, and its wall minutes run from its first
-to its last process, sampled every 2 s. In R19 the block runs (path, measure, fine, detector)
-counted under the bench that made them first, usually the loop bench, and the model bench read them
-from the block cache, so its own CPU was small, and its count of 0 ngspice runs means that it made
-none itself. A short run waits at the core gate behind the long ones, so the wall minutes of the
-replica and noise benches are mostly waiting. The datasheet's section CI time describes the gate,
-the time-outs and the release check.
+A bench's CPU minutes count every process of its run folder, and its wall minutes run from its
+first to its last process, sampled every 2 s. Each bench makes the block runs it reads in its own
+run folder: the loop and model benches all four (path, measure, fine, detector), the hold, ripple
+and noise benches the three that set the lock code. The benches in all took 257.5 CPU minutes,
+against 284.2 in R19 on the earlier design, which read the block runs from a shared cache. A short
+run waits at the core gate behind the long ones, so the wall minutes of the replica, noise and
+fine_short benches are mostly waiting. The datasheet's section CI time describes the gate, the
+time-outs and the release check.
