@@ -825,11 +825,12 @@ controller's search on each seed's own delays (see Fine, supply and window bench
 .. figure:: fine_tuning.png
    :alt: fine line delay against fine code, matched line and the seeds' spread
 
-   Fine line delay above fine code 0 at every fine code, from the fine bench of R17 on the
-   earlier design's eight-unit line (fine codes 0 to 7). The matched line is drawn at trim 4, and
-   the 20 mismatch seeds at the trims that span_cal chose (shaded). The title names the run.
+   Fine line delay above fine code 0 at every fine code 0 to 16, from the fine bench of R23 on
+   this design's sixteen-unit line. The matched line is drawn at trim 4, and the 20 mismatch
+   seeds at trim 4 (shaded). The title names the run.
 
-Both plots are drawn by ``doc/tuning_plot.py`` from the run folder of R17, on the earlier design.
+Both plots are drawn by ``doc/tuning_plot.py`` from the run folder of the CI run R23, on this
+design.
 
 Measure-controlled and fallback modes
 -------------------------------------

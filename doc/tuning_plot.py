@@ -179,7 +179,7 @@ def read_logs(run, bench, log_name, reader):
 
 
 def coarse_curves(run):
-    return read_logs(run, "coarse", "run.log", read_coarse)
+    return read_logs(run, "coarse", "command.log", read_coarse)
 
 
 def fine_curves(run):

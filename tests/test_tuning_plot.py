@@ -202,7 +202,7 @@ def test_run_folder(tmp_path):
     for corner in ("ff", "tt", "ss"):
         folder = tmp_path / "spec" / "coarse" / corner
         folder.mkdir(parents=True)
-        shutil.copy(CASES / "tuning_coarse.log", folder / "run.log")
+        shutil.copy(CASES / "tuning_coarse.log", folder / "command.log")
     curves = tuning_plot.coarse_curves(tmp_path)
     assert list(curves) == ["tt", "ss", "ff"]
     with pytest.raises(tuning_plot.TuningError, match="no fine bench runs"):
@@ -217,7 +217,7 @@ def test_run_folder(tmp_path):
 
     # A corner whose deck printed no levels fails the whole folder
     shutil.copy(CASES / "tuning_coarse_no_levels.log",
-                tmp_path / "spec" / "coarse" / "ss" / "run.log")
+                tmp_path / "spec" / "coarse" / "ss" / "command.log")
     with pytest.raises(tuning_plot.TuningError, match="ss"):
         tuning_plot.coarse_curves(tmp_path)
 
