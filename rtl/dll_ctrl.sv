@@ -70,14 +70,10 @@ module dll_ctrl (
   endfunction
 
   // Thermometer of a count, bit n set while the count reaches n
+  // A count of two bits takes the lowest three bits of its thermometer.
   function automatic logic [7:1] count_thermometer(input logic [2:0] count);
     for (int n = 1; n <= 7; n++)
       count_thermometer[n] = (count >= 3'(n));
-  endfunction
-
-  function automatic logic [3:1] short_thermometer(input logic [1:0] count);
-    for (int n = 1; n <= 3; n++)
-      short_thermometer[n] = (count >= 2'(n));
   endfunction
 
   // Count of a thermometer
@@ -816,13 +812,13 @@ module dll_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      kept_coarse_high <= short_thermometer(ENTRY_COARSE[4:3]);
+      kept_coarse_high <= 3'(count_thermometer({1'b0, ENTRY_COARSE[4:3]}));
       kept_coarse_low  <= count_thermometer(ENTRY_COARSE[2:0]);
       kept_fine        <= 4'd0;
       kept_trim        <= TRIM_MID;
       kept_step        <= 2'd0;
     end else if (keep_point) begin
-      kept_coarse_high <= short_thermometer(lock_point_coarse[4:3]);
+      kept_coarse_high <= 3'(count_thermometer({1'b0, lock_point_coarse[4:3]}));
       kept_coarse_low  <= count_thermometer(lock_point_coarse[2:0]);
       kept_fine        <= lock_point_fine;
       kept_trim        <= trim_code;
