@@ -672,8 +672,9 @@ carries the planted fine unit fault (see Planted faults).
 The fine_span figures are, for each seed, the span ratio at the trim that the controller RTL
 picks in Icarus on that seed's own transistor delays, with the reference edge at its worst place
 between the dither pair; every seed ended with cal_fail low. On the earlier design, span_cal
-trimmed seed 157 out of the range (1.299 at tt and 1.342 at ss in R12); on this design seed 157
-gives 1.102, 1.057 and 1.084 at tt, ss and ff.
+trimmed seed 157 out of the range (1.299 at tt and 1.342 at ss in R12, schematic with mismatch);
+on this design seed 157 gives 1.102, 1.057 and 1.084 at tt, ss and ff (R23, schematic with
+mismatch).
 
 The open rows have these reasons.
 

@@ -276,7 +276,8 @@ Review of the margins
        controller bench cases for each comparison outcome, the end codes and cal_fail
      - built. The fine line has sixteen units, the controller calibrates by comparison and
        span_cal is gone. The controller bench cases pass (75 of 75). In the CI run R23
-       fine.span_ratio, at the trim the controller picks on each seed's own delays, is 0.889 to
+       (schematic, mismatch) fine.span_ratio, at the trim the controller picks on each seed's
+       own delays, is 0.889 to
        1.109 at tt, 0.893 to 1.071 at ss and 0.906 to 1.134 at ff over the 20 seeds and the
        matched line, every seed with cal_fail low. make wire2 ran only its tt loop on this
        design (R21f), and make crossings has no run on it (wire2_fine_span and
@@ -294,12 +295,12 @@ Review of the margins
        mixed edges a carry, and the model's lock assertion at 3.2, 4.0 and 4.8 GHz
      - built. The fine line has sixteen units and the controller carries only past its ends. In
        the controller bench a drift of 1.5 coarse steps carries once with lock held and no
-       mixed edge. In R23 loop.worst_edge_error_ps is 2.55, 2.63 and 1.58 ps at tt, ss and ff,
-       and the model ran every start with no failed assertion at every corner, as it did over
-       the 0.05 GHz sweep R21b. The carry bench at tt (R21e) gave one mixed edge a carry at the
-       controller's release phase and up to two at an odd element over the phases. make wire2
-       at tt (R21f) locked at code 36.86 with trim 2, off the former carry, with a worst edge
-       of 2.69 ps
+       mixed edge. In R23 loop.worst_edge_error_ps is 2.55, 2.63 and 1.58 ps at tt, ss and ff
+       (schematic), and the model ran every start with no failed assertion at every corner, as
+       it did over the 0.05 GHz sweep R21b (model). The carry bench at tt (R21e, schematic) gave
+       one mixed edge a carry at the controller's release phase and up to two at an odd element
+       over the phases. make wire2 at tt (R21f, schematic) locked at code 36.86 with trim 2, off
+       the former carry, with a worst edge of 2.69 ps
    * - R24
      - The hold bench adds 6.77% of duty-cycle distortion at ss, 2.55% at tt and 7.10% slow with
        passives low. Both strobe edges sample data, so at 4.8 GHz 6.77% takes 14 ps from one
@@ -384,9 +385,9 @@ Review of the revised fine range and calibration
      - built. The controller has ready, the model asserts the phase from ready, the loop run is
        preset at the model's calibrated trim with cal_done set and reads from ready, and the
        datasheet's section Operation says what the calibration does to the output.
-       In R23 model.cal_cycles is 72 to 73, 144 to 145 and 168 to 265 at tt, ss and ff, with no
-       failed model assertion, and the loop, read from ready, gives a phase error of −5.88 to
-       +5.33 ps over the 20 seeds at the three corners. The controller bench ends with no failed
+       In R23 model.cal_cycles is 72 to 73, 144 to 145 and 168 to 265 at tt, ss and ff (model),
+       with no failed model assertion, and the loop, read from ready, gives a phase error of
+       −5.88 to +5.33 ps over the 20 seeds at the three corners (schematic, mismatch). The controller bench ends with no failed
        model assertion
    * - R30
      - At tt the loop locks on fine 6 and 7, a comparison reads short and trim goes from 4 to 2,
@@ -401,7 +402,7 @@ Review of the revised fine range and calibration
        model.relock_cycles
      - built. The controller keeps the lock point, its trim and the search step, and restores
        them under hold (R36). In the controller bench a stop at each phase of the calibration
-       relocks in 26 to 27 cycles, and model.relock_cycles is 27 at tt, ss and ff in R23
+       relocks in 26 to 27 cycles, and model.relock_cycles is 27 at tt, ss and ff in R23 (model)
    * - R31
      - At ff and 4.8 GHz a count of 10 loads (12, 4), and the loop locks on (12, 0) and (12, 1),
        0.45 ps above fine 0. A drift of 0.45 ps carries to (11, 7) after one filtered move, with
@@ -507,9 +508,9 @@ Review of the calibration plan
        calibration on transistors
      - built in the controller. The residual cases (±0.9 fine step with the tt and ff
        parameters) pass in the controller bench with no failed model assertion. The model's
-       assertion held at every start at every corner in R23 and over the sweep R21b, and make
-       coldstart at tt (R21g) ran from lock through the calibration to ready: trim 5, ready 240
-       cycles after lock and a phase error of −1.16 ps after ready
+       assertion held at every start at every corner in R23 and over the sweep R21b (model), and
+       make coldstart at tt (R21g, schematic) ran from lock through the calibration to ready:
+       trim 5, ready 240 cycles after lock and a phase error of −1.16 ps after ready
    * - R36
      - At tt, a clock stop at a comparison point (k + 1, f1 − 8) with ck_stop four reference
        cycles ahead of the stop. div8 is reset only while ck_div is low, and hold clears the
@@ -529,5 +530,5 @@ Review of the calibration plan
        and trim from the kept lock point and trim, and the first ck_div edge after hold falls
        loads them into the registers and clears it. The datasheet asks for a ck_stop lead of
        four reference cycles. In the controller bench a stop at each phase relocks in 26 to 27
-       cycles with that lead, and model.relock_cycles is 27 at tt, ss and ff in R23. The
+       cycles with that lead, and model.relock_cycles is 27 at tt, ss and ff in R23 (model). The
        transistor case of stop_sync, div8 and the restore has no recorded run

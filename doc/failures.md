@@ -473,24 +473,26 @@ The first controller with the calibration by comparison routed with −46.0 ps o
 slow corner (hold +0.3 ps, fast-corner setup +31.6 ps). late fanned out to 87 pick cells, three
 buffer levels, ahead of sel_code and first_late. Moving every bit that does not depend on late onto
 its own pick gave −45 ps, and driving the outputs from the restore flag alone gave −46 ps.
-Scratch flow runs of later versions, each routed and timed like the flow bench, gave: one
-AND-OR gate from late to each flop behind a hold mux, −27 ps (late's own paths met, with +12.5 ps of
-setup and +2.4 ps of hold, but hold passed two gates behind a four-level buffer tree); kept codes
-registered as the line takes them, 48 more flops, −37 ps, because the clock tree grew to 136 ps
-and the restore flag's mux to the ports missed by as much; a latch and AND gate that stop the
-clock under hold, so that hold left every data path, −74 ps of setup and −105 ps of hold, because
-the gate put 154 to 178 ps of clock tree ahead of the flops and the hold repair padded late with a
-chain of small buffers that then drove 45 picks. The window of late and hold at the slow corner
-is fixed, 145 ps before the edge and 9 ps after it, less the flop's 23 ps of setup and 27 ps of
-hold, so what decides is how evenly the paths from the two ports reach the flops.
-Fix: late and hold reach each group of six flops through one select gate of their own (keep,
-take late, take early) and each flop through one AND-OR gate of three pairs; the kept lock point
-is kept as two thermometers, so that each exit bit under a stop is one gate from its flops; each
-third of the line codes has a restore flag of its own; and the kept point, which needs lock to
-change, takes no hold mux. The slow corner then met setup by 9.9 ps and hold by 7.4 ps, but the
-fast corner missed hold by 2.4 ps from meas_q into the exit register, which the slow-corner
-repair cannot see. Repairing at both corners met every figure: setup +5.5 ps at the slow corner,
-hold +5.9 ps at the fast one, 0 route violations (run R23a). The controller bench gave the same
-75 cases as before, every case line the same, with 0 failures, the reset test 0 unknown bits,
-and the planted filter fault, written again for this RTL, 3 failures. No equivalence proof was run on this
-version: the kept point's registers differ in number from the earlier RTL.
+Scratch flow runs of later versions, not kept as numbered runs, each routed and timed like the flow
+bench (static timing of the routed layout), gave: one AND-OR gate from late to each flop behind a
+hold mux, −27 ps (late's own paths met, with +12.5 ps of setup and +2.4 ps of hold, but hold passed
+two gates behind a four-level buffer tree); kept codes registered as the line takes them, 48 more
+flops, −37 ps, because the clock tree grew to 136 ps and the restore flag's mux to the ports missed
+by as much; a latch and AND gate that stop the clock under hold, so that hold left every data path,
+−74 ps of setup and −105 ps of hold, because the gate put 154 to 178 ps of clock tree ahead of the
+flops and the hold repair padded late with a chain of small buffers that then drove 45 picks. The
+window of late and hold at the slow corner is fixed, 145 ps before the edge and 9 ps after it, less
+the flop's 23 ps of setup and 27 ps of hold, so what decides is how evenly the paths from the two
+ports reach the flops.
+Fix: late and hold reach each group of six flops through one select gate of their own (keep, take
+late, take early) and each flop through one AND-OR gate of three pairs; the kept lock point is kept
+as two thermometers, so that each exit bit under a stop is one gate from its flops; each third of
+the line codes has a restore flag of its own; and the kept point, which needs lock to change, takes
+no hold mux. In a scratch run the slow corner then met setup by 9.9 ps and hold by 7.4 ps, but the
+fast corner missed hold by 2.4 ps from meas_q into the exit register, which the slow-corner repair
+cannot see. Repairing at both corners met every figure: setup +5.5 ps at the slow corner, hold +5.9
+ps at the fast one, 0 route violations (run R23a, static timing of the routed layout, and the same
+in CI run R23). The controller bench gave the same 75 cases as before, every case line the same,
+with 0 failures, the reset test 0 unknown bits, and the planted filter fault, written again for this
+RTL, 3 failures. No equivalence proof was run on this version: the kept point's registers differ in
+number from the earlier RTL.
