@@ -1747,13 +1747,10 @@ up to 32 benches at once (``-j 32`` in the Makefile), and the gate, not signoff'
 decides which ngspice run takes a free core. Each bench makes the block runs it reads in its own
 run folder (see Loop bench).
 
-The clean-clone CI run of this design, R23 (commit 5a81aa6 beside shared, empty HOME, 8 cores),
-ended in SIGNOFF PASS with every row met and all four planted faults caught. It took 37.0 minutes,
-of which ``make test`` took 2,216 s, and its benches and faults 257.5 CPU minutes, with at most 8
-ngspice processes at once; the README's section CI time gives them bench by bench. Every bench
-ended inside half its time-out: the longest walls were the fine bench's 31.4 minutes at ff
-(time-out 85), window's 27.1 at tt (65), the loop's 26.9 at ff (100) and fine_short's 26.8 at tt
-(60), most of the last one spent waiting at the core gate.
+The clean-clone CI runs of this design, R23 and R24, ended in SIGNOFF PASS with every row met and
+all four planted faults caught, and R24 printed every figure of R23 again. The README's section
+CI time gives R24's CPU and wall minutes bench by bench, and every bench ended with more than half
+its time-out in hand, with at most 8 ngspice processes at once.
 
 The last clean-clone CI run of the earlier design, R19, passed inside CI's bound of 60 minutes and
 ended in SIGNOFF OPEN with every failing item on the pending list (fine_span only) and all four
@@ -1897,6 +1894,12 @@ Runs
 
    * - Run
      - What ran
+   * - R24
+     - ``.ci/run`` on a clean clone of commit d8197a1 beside a copy of shared, with a fresh empty
+       HOME, on 8 cores, after one controller function was folded into another (flow figures of
+       R23a to the digit in a flow run before it): SIGNOFF PASS, every figure of R23 again to the
+       printed digit, all four planted faults caught, 37.1 minutes and 253.9 CPU minutes of
+       benches and faults.
    * - R23
      - ``.ci/run`` on a clean clone of commit 5a81aa6 beside shared, with an empty HOME, on 8
        cores: SIGNOFF PASS, every row met, the stretch row dcd missed at tt (3.385%), all four

@@ -429,7 +429,8 @@ Review of the revised fine range and calibration
        that each seed's search stops on, and the planted fine unit fault runs on the two-seed
        bench fine_short with its own row fine_monotonic_short. In R23 the fine bench took 11.7 to
        15.3 CPU minutes a corner, fine_short 1.3 to 1.5 and its planted fault 1.1 to 1.4, and CI's
-       benches and faults 257.5 CPU minutes in all; the README's CI table is rebuilt from R23
+       benches and faults 257.5 CPU minutes in all; the README's CI table gives the last CI
+       run, R24
 
 Findings from transistor runs
 -----------------------------

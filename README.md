@@ -35,7 +35,7 @@ datasheet's section Block diagram).
 
 The table gives each row of the specification, and the project rows, with its limit and its worst
 figure over the corners, seeds and frequencies, all from the clean-clone CI run R23 of this design,
-which ended in SIGNOFF PASS. The datasheet's section Performance gives the figure at each corner
+which ended in SIGNOFF PASS. The last CI run, R24, gave every figure again to the printed digit. The datasheet's section Performance gives the figure at each corner
 and how each kind of figure is made. Misses are in bold, and stretch rows gate nothing.
 
 | Row (figure) | Limit | Worst figure, R23 | Kind |
@@ -89,34 +89,35 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 
 While `make test` runs, `benches/census.py` samples every process every 2 s, and CI prints each
 bench's CPU and wall minutes and the most ngspice processes at once. The table gives them for the
-last recorded CI run, R23, a clean clone of this design beside shared with an empty HOME on 8
-cores, which the datasheet's section Runs describes. `make test` took 2,216 s of its 37.0 minutes.
+last recorded CI run, R24, a clean clone of this design beside shared with a fresh empty HOME on
+8 cores, which the datasheet's section Runs describes. `make test` took 2,220 s of its 37.1
+minutes. The longest bench, fine at ff, took 31.3 of its 85 minutes.
 
-| Bench in R23, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
+| Bench in R24, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
 |---|---|---|---|
-| coarse | 6.1 / 5.3 / 6.1 | 18.1 / 8.7 / 9.5 | 1 / 1 / 1 |
-| fine | 13.1 / 11.7 / 15.3 | 30.4 / 29.7 / 31.4 | 84 / 72 / 94 |
-| fine_short | 1.4 / 1.3 / 1.5 | 26.8 / 22.5 / 24.4 | 8 / 6 / 8 |
-| flow | 7.8 | 6.1 | 0 |
-| hold | 7.2 / 6.8 / 8.2 | 14.5 / 17.3 / 18.0 | 4 / 4 / 4 |
+| coarse | 5.9 / 5.4 / 6.1 | 15.6 / 11.0 / 13.3 | 1 / 1 / 1 |
+| fine | 12.4 / 10.8 / 14.7 | 29.4 / 28.6 / 31.3 | 84 / 72 / 94 |
+| fine_short | 1.3 / 1.2 / 1.4 | 25.4 / 24.3 / 23.9 | 8 / 6 / 8 |
+| flow | 7.7 | 6.6 | 0 |
+| hold | 7.5 / 6.4 / 7.7 | 21.9 / 11.4 / 16.6 | 4 / 4 / 4 |
 | logic | 0.0 | 0.0 | 0 |
-| loop | 23.5 / 21.9 / 30.3 | 26.5 / 24.7 / 26.9 | 27 / 27 / 27 |
-| model | 4.3 / 3.9 / 4.8 | 6.4 / 4.7 / 7.1 | 4 / 4 / 4 |
-| noise | 3.8 / 3.6 / 3.6 | 22.2 / 21.6 / 21.4 | 6 / 6 / 6 |
-| replica | 0.5 / 0.6 / 0.5 | 23.3 / 21.0 / 19.4 | 1 / 1 / 1 |
-| ripple | 13.6 | 20.0 | 7 |
-| window | 9.0 / 9.5 / 9.7 | 27.1 / 13.1 / 19.3 | 1 / 1 / 1 |
-| fault fine_unit_switch_type (fine_short) | 1.3 / 1.1 / 1.4 | 2.5 / 2.4 / 2.5 | 8 / 6 / 8 |
-| fault flow_route_iterations (flow) | 6.4 | 5.1 | 0 |
+| loop | 22.6 / 20.9 / 28.9 | 26.3 / 25.2 / 27.0 | 27 / 27 / 27 |
+| model | 4.2 / 4.1 / 4.3 | 7.4 / 4.2 / 4.0 | 4 / 4 / 4 |
+| noise | 3.7 / 3.6 / 3.7 | 22.6 / 21.6 / 21.9 | 6 / 6 / 6 |
+| replica | 0.5 / 0.6 / 0.5 | 20.6 / 22.2 / 20.3 | 1 / 1 / 1 |
+| ripple | 14.1 | 20.7 | 7 |
+| window | 9.4 / 10.3 / 10.0 | 16.9 / 21.9 / 23.4 | 1 / 1 / 1 |
+| fault fine_unit_switch_type (fine_short) | 1.4 / 1.3 / 1.4 | 2.6 / 2.3 / 2.8 | 8 / 6 / 8 |
+| fault flow_route_iterations (flow) | 6.6 | 5.3 | 0 |
 | fault filter_run_kept (logic) | 0.0 | 0.0 | 0 |
-| fault measure_balance_fins (model) | 4.1 / 3.9 / 4.3 | 1.6 / 1.9 / 2.2 | 4 / 4 / 4 |
-| all benches and faults | 257.5 | 37.0 (the CI run) | at most 8 at once |
+| fault measure_balance_fins (model) | 4.3 / 4.3 / 4.4 | 2.4 / 1.9 / 2.5 | 4 / 4 / 4 |
+| all benches and faults | 253.9 | 37.1 (the CI run) | at most 8 at once |
 
 A bench's CPU minutes count every process of its run folder, and its wall minutes run from its
 first to its last process, sampled every 2 s. Each bench makes the block runs it reads in its own
 run folder: the loop and model benches all four (path, measure, fine, detector), the hold, ripple
-and noise benches the three that set the lock code. The benches in all took 257.5 CPU minutes,
-against 284.2 in R19 on the earlier design, which read the block runs from a shared cache. A short
+and noise benches the three that set the lock code. The benches in all took fewer CPU minutes
+than the 284.2 of R19 on the earlier design, which read the block runs from a shared cache. A short
 run waits at the core gate behind the long ones, so the wall minutes of the replica, noise and
 fine_short benches are mostly waiting. The datasheet's section CI time describes the gate, the
 time-outs and the release check.
