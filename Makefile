@@ -95,14 +95,15 @@ rate: netlists
 	SIGNOFF_HEADER=$(CURDIR)/build/rate/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/rate/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/rate SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt python3 benches/corner.py rate
 
-# Measure at 3.2 and 4.0 GHz and close the loop at 3.2 GHz, at tt, ss and ff, outside CI
+# Measure at 3.2, 4.0 and 4.8 GHz and close the loop at 3.2 GHz, at tt, ss and ff, outside CI
+# SWEEP_ARGS=--no-loop runs the measurements alone.
 sweep: netlists
 	@mkdir -p build/sweep
 	printf '* tt\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param wire=1\n' > build/sweep/header_tt.spice
 	printf '* ss\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_SS.pm\n.temp 125\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=1.2\n.param wire=1\n' > build/sweep/header_ss.spice
 	printf '* ff\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_FF.pm\n.temp -40\n.param vdd=0.735\n.param rscale=0.8\n.param cscale=0.8\n.param wire=1\n' > build/sweep/header_ff.spice
 	for cell in $(CELLS); do echo ".include $(CURDIR)/build/cells/$$cell.spice"; done > build/sweep/cells.spice
-	python3 benches/sweep.py sweep --folder build/sweep --slots $(or $(SLOTS),6)
+	python3 benches/sweep.py sweep --folder build/sweep --slots $(or $(SLOTS),6) $(SWEEP_ARGS)
 
 # Start from reset at tt and 4.8 GHz through measurement, load and lock on the whole deck, then
 # through the calibration to ready on the closed-loop blocks, outside CI

@@ -23,7 +23,7 @@ import dllmodel  # noqa: E402
 
 SCRIPT = Path(__file__).resolve()
 CORNERS = ("tt", "ss", "ff")
-MEASURE_FREQUENCIES = (3.2e9, 4.0e9)
+MEASURE_FREQUENCIES = (3.2e9, 4.0e9, 4.8e9)
 LOOP_FREQUENCY = 3.2e9
 COLDSTART_FREQUENCY = 4.8e9
 
@@ -623,7 +623,7 @@ def cpu_minutes(job):
 
 # Sweep
 
-def sweep(folder, corner_names, slots):
+def sweep(folder, corner_names, slots, loops=True):
     corners = corner_settings(folder, corner_names)
     jobs = {}
 
@@ -645,7 +645,7 @@ def sweep(folder, corner_names, slots):
             f"trim {trim}")
         return ["--preset", str(preset), "--trim", str(trim), "--cycles", str(LOOP_CYCLES)]
 
-    for name in corner_names:
+    for name in corner_names if loops else []:
         jobs[name, "loop"] = Job(f"{name} loop {LOOP_FREQUENCY / 1e9:.1f} GHz", name, "loop",
                                  folder / name / "loop", 1, LOOP_FREQUENCY, loop_options,
                                  jobs[name, "blocks"])
@@ -681,6 +681,9 @@ def sweep_table(jobs, corner_names, wall):
                     notes.append(f"{name}: no model lock code at {frequency / 1e9:.1f} GHz: "
                                  f"{error}")
         column = {}
+        params = dllmodel.read_params(blocks.result["params"]) if blocks.result else None
+        column["measure element / coarse step"] = (
+            figure(params["meas_element_ps"] / params["coarse_step_ps"], 4) if params else "-")
         for frequency in MEASURE_FREQUENCIES:
             job = jobs[name, frequency]
             label = f"{frequency / 1e9:.1f} GHz"
@@ -692,37 +695,41 @@ def sweep_table(jobs, corner_names, wall):
                 figure(load_error_steps(code, lock[frequency]), sign=True)
                 if code is not None and frequency in lock else "-")
 
-        loop = jobs[name, "loop"]
-        measured = jobs[name, LOOP_FREQUENCY].result
-        result = loop.result or {}
+        loop = jobs.get((name, "loop"))
+        result = (loop.result if loop else None) or {}
         locked = result.get("locked")
-        column["loop preset"] = result.get("preset", "-")
-        column["loop trim (model's calibrated trim)"] = result.get("trim", "-")
-        column["loop locked"] = locked if loop.result else "FAILED"
-        column["loop lock cycle"] = result.get("lock_cycle") if locked else "-"
-        column["loop phase_error_ps"] = figure(result.get("phase_error_ps"), sign=True)
-        column["loop worst_edge_error_ps"] = figure(result.get("worst_edge_error_ps"))
-        column["loop dither codes"] = dither_codes(result["locked_codes"]) if locked else "-"
-        column["loop mcd_code_error (steps)"] = (
-            figure(dm.mcd_code_error(measured["code"], result["locked_codes"]))
-            if locked and measured else "-")
+        if loop:
+            measured = jobs[name, LOOP_FREQUENCY].result
+            column["loop preset"] = result.get("preset", "-")
+            column["loop trim (model's calibrated trim)"] = result.get("trim", "-")
+            column["loop locked"] = locked if loop.result else "FAILED"
+            column["loop lock cycle"] = result.get("lock_cycle") if locked else "-"
+            column["loop phase_error_ps"] = figure(result.get("phase_error_ps"), sign=True)
+            column["loop worst_edge_error_ps"] = figure(result.get("worst_edge_error_ps"))
+            column["loop dither codes"] = (dither_codes(result["locked_codes"]) if locked
+                                           else "-")
+            column["loop mcd_code_error (steps)"] = (
+                figure(dm.mcd_code_error(measured["code"], result["locked_codes"]))
+                if locked and measured else "-")
 
         column["CPU min, block runs"] = cpu_minutes(blocks)
         for frequency in MEASURE_FREQUENCIES:
             key = f"CPU min, measurement {frequency / 1e9:.1f} GHz"
             column[key] = cpu_minutes(jobs[name, frequency])
-        column["CPU min, loop"] = cpu_minutes(loop)
+        if loop:
+            column["CPU min, loop"] = cpu_minutes(loop)
         for key, job in ((f"simulated cycles, measurement {f / 1e9:.1f} GHz", jobs[name, f])
                          for f in MEASURE_FREQUENCIES):
             column[key] = figure(job.result["simulated_cycles"], 1) if job.result else "-"
-        column["simulated cycles, loop"] = figure(result.get("simulated_cycles"), 1)
+        if loop:
+            column["simulated cycles, loop"] = figure(result.get("simulated_cycles"), 1)
         columns[name] = column
 
         # List each failure and each loop without lock
         for job in jobs.values():
             if job.corner == name and job.error:
                 notes.append(f"{job.label}: FAILED: {job.error}")
-        if loop.result and not locked:
+        if loop and loop.result and not locked:
             rose = ("ready never rose" if result["lock_cycle"] is None
                     else f"ready rose at cycle {result['lock_cycle']}")
             notes.append(f"{loop.label}: no ready held for a filter period within "
@@ -730,6 +737,9 @@ def sweep_table(jobs, corner_names, wall):
 
     for label in columns[corner_names[0]]:
         rows.append((label, [columns[name][label] for name in corner_names]))
+    if not any(kind == "loop" for _, kind in jobs):
+        notes.append(f"No {LOOP_FREQUENCY / 1e9:.1f} GHz loop ran: the sweep was started with "
+                     f"--no-loop.")
     notes += [f"The block runs ran at {BLOCK_FREQUENCY / 1e9:.1f} GHz.",
               f"Each loop run starts with the calibration done at the trim that the model "
               f"calibrates to at {LOOP_FREQUENCY / 1e9:.1f} GHz from its corner's block runs, so "
@@ -966,6 +976,8 @@ def main():
     sweep_parser.add_argument("--folder", type=Path, default=Path("build/sweep"))
     sweep_parser.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
     sweep_parser.add_argument("--slots", type=int, default=SWEEP_SLOTS)
+    sweep_parser.add_argument("--no-loop", action="store_true",
+                              help="measurements only, without the 3.2 GHz loop runs")
     cold_parser = commands.add_parser("coldstart",
                                       help="tt cold start at 4.8 GHz through calibration")
     cold_parser.add_argument("--folder", type=Path, default=Path("build/coldstart"))
@@ -996,7 +1008,7 @@ def main():
         return 0
     try:
         if args.command == "sweep":
-            return sweep(args.folder.resolve(), args.corners, args.slots)
+            return sweep(args.folder.resolve(), args.corners, args.slots, not args.no_loop)
         return coldstart(args.folder.resolve(), args.cycles, args.calibration_cycles,
                          args.slots)
     except (SweepError, OSError) as error:

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import corner  # noqa: E402
+import dllmodel  # noqa: E402
 import sweep  # noqa: E402
 
 VDD = 0.7
@@ -457,6 +458,8 @@ def sweep_jobs():
                                  {"code": 110, "cpu_s": 300, "simulated_cycles": 20.1})
     jobs["tt", 4.0e9] = Finished("tt measurement 4.0 GHz", "tt",
                                  {"code": 84, "cpu_s": 270, "simulated_cycles": 19.0})
+    jobs["tt", 4.8e9] = Finished("tt measurement 4.8 GHz", "tt",
+                                 {"code": 52, "cpu_s": 160, "simulated_cycles": 14.0})
     jobs["tt", "loop"] = Finished("tt loop 3.2 GHz", "tt", {
         "preset": 103, "trim": 3, "cap_cycles": 220, "locked": 1, "lock_cycle": 90,
         "phase_error_ps": -0.97, "worst_edge_error_ps": 2.06, "locked_codes": [112, 113, 112, 113, 112], "cpu_s": 1200,
@@ -464,6 +467,8 @@ def sweep_jobs():
     jobs["ss", 3.2e9] = Finished("ss measurement 3.2 GHz", "ss", error="ngspice exited with 1")
     jobs["ss", 4.0e9] = Finished("ss measurement 4.0 GHz", "ss",
                                  {"code": 80, "cpu_s": 280, "simulated_cycles": 19.0})
+    jobs["ss", 4.8e9] = Finished("ss measurement 4.8 GHz", "ss",
+                                 {"code": 50, "cpu_s": 170, "simulated_cycles": 14.0})
     jobs["ss", "loop"] = Finished("ss loop 3.2 GHz", "ss", {
         "preset": 103, "cap_cycles": 220, "locked": 0, "lock_cycle": None, "cpu_s": 1900,
         "simulated_cycles": 220.0})
@@ -490,6 +495,23 @@ def test_sweep_table_known():
     assert table_row(text, "loop dither codes") == ["112/113", "-"]
     assert table_row(text, "loop mcd_code_error (steps)") == ["0.30", "-"]
     assert table_row(text, "CPU min, loop") == ["20.0", "31.7"]
+    assert table_row(text, "loaded code, 4.8 GHz") == ["52 (6/4)", "50 (6/2)"]
+
+
+def test_sweep_table_element_ratio_known():
+    params = dllmodel.read_params(PARAMS)
+    ratio = params["meas_element_ps"] / params["coarse_step_ps"]
+    text = sweep.sweep_table(sweep_jobs(), ["tt", "ss"], 41.0)
+    assert table_row(text, "measure element / coarse step") == [f"{ratio:.4f}"] * 2
+
+
+def test_sweep_table_without_loops():
+    jobs = {key: job for key, job in sweep_jobs().items() if key[1] != "loop"}
+    text = sweep.sweep_table(jobs, ["tt", "ss"], 12.0)
+    assert table_row(text, "load error (steps), 4.0 GHz") == ["+0.26", "-0.24"]
+    assert "loop locked" not in text
+    assert "No 3.2 GHz loop ran" in text
+    assert "ss measurement 3.2 GHz: FAILED: ngspice exited with 1" in text
 
 
 def test_sweep_table_lists_failures_and_missed_lock():
