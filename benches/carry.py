@@ -449,7 +449,8 @@ def element_input(k):
 
 def fill(env, codes, ic, save, cycles, template="carry.sp"):
     fields = {"header": env["header"], "netlist": env["netlist"], "levels": cr.levels(),
-              "vdd": f"{env['vdd']:.4f}", "codes": codes, "sel": cr.bus(cr.SEL),
+              "vdd": f"{env['vdd']:.4f}", "vddl": f"{cr.vddl_volts(env):.4f}",
+              "codes": codes, "sel": cr.bus(cr.SEL),
               "fine": cr.bus(cr.FINE), "trim": cr.bus(cr.TRIM), "bus_wires": bus_wires(),
               "ic": ic, "save": " ".join(f"v({n})" for n in save),
               "ceiling": f"{cr.CEILING:.3e}", "tstop": f"{cycles * cr.PERIOD:.6e}"}

@@ -179,19 +179,30 @@ def osdi_path():
 
 
 def header_facts(text):
-    """Temperature and wire factor from the corner header, where it states them."""
+    """Temperature, wire factor and vddl from the corner header, where it states them."""
     facts = {}
     temp = re.search(r"(?im)^\s*\.temp\s+(\S+)", text)
     wire = re.search(r"(?im)^\s*\.param\s+wire\s*=\s*(\S+)", text)
+    vddl = re.findall(r"(?im)^\s*\.param\s+vddl\s*=\s*(\S+)", text)
+    if len(vddl) > 1:
+        raise BenchError(f"the corner header sets vddl {len(vddl)} times")
     try:
         if temp:
             facts["temp"] = float(temp.group(1))
         if wire:
             facts["wire"] = float(wire.group(1))
+        if vddl:
+            facts["vddl"] = float(vddl[0])
     except ValueError:
-        raise BenchError("the corner header has a temperature or wire factor that is not a "
-                         "number") from None
+        raise BenchError("the corner header has a temperature, wire factor or vddl that is not "
+                         "a number") from None
     return facts
+
+
+def vddl_volts(env):
+    """Supply of the lines and outbuf: the header's vddl where a crossing splits the supplies,
+    else vdd."""
+    return env.get("vddl", env["vdd"])
 
 
 def write_spiceinit(folder, osdi, extra=""):
@@ -443,7 +454,8 @@ def path_deck(env):
              "xdll.ref_p", "xdll.ref_n"]
             + [f"xdll.xcoarse.fwd{i}" for i in range(PATH_HIGH_CODE)])
     fields = {"header": env["header"], "netlist": env["netlist"], "levels": levels(),
-              "vdd": f"{vdd:.4f}", "codes": "\n".join(sources), "sel": bus(SEL),
+              "vdd": f"{vdd:.4f}", "vddl": f"{vddl_volts(env):.4f}",
+              "codes": "\n".join(sources), "sel": bus(SEL),
               "fine": bus(FINE), "trim": bus(TRIM), "ic": ic,
               "save": " ".join(f"v({n})" for n in save),
               "ceiling": f"{CEILING:.3e}", "tstop": f"{PATH_CYCLES * PERIOD:.6e}"}
@@ -456,13 +468,18 @@ def in_window(edges, window):
     return edges[(edges >= window[0] * PERIOD) & (edges < window[1] * PERIOD)]
 
 
-def path_params(waves, vdd):
-    """Delays of the forward path, replica and shaped reference from the path run."""
+def path_params(waves, vdd, vddl=None):
+    """Delays of the forward path, replica and shaped reference from the path run.
+
+    The line, outbuf and the replica's outbuf copy swing to vddl, and are timed at its half.
+    """
     half = vdd / 2
+    line_half = (vdd if vddl is None else vddl) / 2
     t = waves["ck_p"][0]
     pad = dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "rise")
-    rise = {name: dm.crossings(*waves[name], half, "rise")
-            for name in ["xdll.ref", "xdll.cout", "xdll.lout", "dqs_out", "fb", "ref_tap"]}
+    rise = {name: dm.crossings(*waves[name], half, "rise") for name in ["xdll.ref", "ref_tap"]}
+    rise.update({name: dm.crossings(*waves[name], line_half, "rise")
+                 for name in ["xdll.cout", "xdll.lout", "dqs_out", "fb"]})
     shaped = dm.diff_crossings(t, waves["xdll.ref_p"][1], waves["xdll.ref_n"][1], "rise")
 
     # Time each window's edges from the pad crossing
@@ -473,12 +490,14 @@ def path_params(waves, vdd):
         if label == "coarse 10":
             # Follow the edge out along the line, so a delay past one period is not mistaken
             last = f"xdll.xcoarse.fwd{PATH_HIGH_CODE - 1}"
-            far = dm.follow(ref, dm.crossings(*waves[last], half, "rise"), PERIOD, "ref to " + last)
+            far = dm.follow(ref, dm.crossings(*waves[last], line_half, "rise"), PERIOD,
+                            "ref to " + last)
             cout = dm.follow(far, rise["xdll.cout"], PERIOD, last + " to cout")
-            first = dm.crossings(*waves["xdll.xcoarse.fwd0"], half, "fall")
+            first = dm.crossings(*waves["xdll.xcoarse.fwd0"], line_half, "fall")
             hop = f"xdll.xcoarse.fwd{PATH_FORWARD_HOPS}"
             start = dm.follow(ref, first, PERIOD / 2, "ref to fwd0")
-            end = dm.follow(start, dm.crossings(*waves[hop], half, "fall"), PERIOD, "fwd0 to " + hop)
+            end = dm.follow(start, dm.crossings(*waves[hop], line_half, "fall"), PERIOD,
+                            "fwd0 to " + hop)
             figures["forward"] = np.mean(end - start) / PATH_FORWARD_HOPS
         else:
             cout = dm.follow(ref, rise["xdll.cout"], PERIOD, "ref to cout")
@@ -532,20 +551,21 @@ def fine_deck(env, trims):
         sources.append(pwl(name, name, steps, vdd))
     save = ["ref", "lout"]
     fields = {"header": env["header"], "netlist": env["netlist"], "levels": levels(),
-              "vdd": f"{vdd:.4f}", "codes": "\n".join(sources), "fine": bus(FINE),
+              "vdd": f"{vdd:.4f}", "vddl": f"{vddl_volts(env):.4f}",
+              "codes": "\n".join(sources), "fine": bus(FINE),
               "trim": bus(TRIM), "save": " ".join(f"v({n})" for n in save),
               "ceiling": f"{CEILING:.3e}", "tstop": f"{cycles * PERIOD:.6e}"}
     fields.update(pad_fields(vdd))
     return fill("fine.sp", fields), cycles * PERIOD
 
 
-def fine_params(waves, vdd, trims=range(TRIM_CODES)):
+def fine_params(waves, vdd, trims=range(TRIM_CODES), vddl=None):
     """Fine step and the delay at fine code 0 against the middle trim's, at each trim of the
     run."""
     trims = list(trims)
     half = vdd / 2
     ref = dm.crossings(*waves["ref"], half, "rise")
-    lout = dm.crossings(*waves["lout"], half, "rise")
+    lout = dm.crossings(*waves["lout"], (vdd if vddl is None else vddl) / 2, "rise")
 
     # Delay of the line output in each cycle
     def delay(cycle):
@@ -608,7 +628,8 @@ def measure_deck(env):
     save = (["ref_tap", "fb", "meas_arm", "xmeasure.go", "xmeasure.stop"] + METER
             + [f"xmeasure.tap{i}" for i in range(MEASURE_TAPS)])
     fields = {"header": env["header"], "netlist": env["netlist"], "levels": levels(),
-              "vdd": f"{vdd:.4f}", "start": start, "arm": arm, "meter": bus(METER),
+              "vdd": f"{vdd:.4f}", "vddl": f"{vddl_volts(env):.4f}",
+              "start": start, "arm": arm, "meter": bus(METER),
               "meter_wires": "\n".join(f"cw_{q} {q} 0 {{1f*wire*cscale}}" for q in METER),
               "threshold": f"{THRESHOLD_RATIO * vdd:.4f}",
               "save": " ".join(f"v({n})" for n in save),
@@ -617,11 +638,11 @@ def measure_deck(env):
     return fill("measure.sp", fields), cycles * PERIOD
 
 
-def measure_params(waves, vdd):
+def measure_params(waves, vdd, vddl=None):
     """Element delay and offset of the measure array."""
     half = vdd / 2
     arm = dm.crossings(*waves["meas_arm"], half, "rise")
-    fb = dm.crossings(*waves["fb"], half, "rise")
+    fb = dm.crossings(*waves["fb"], (vdd if vddl is None else vddl) / 2, "rise")
     tap = dm.crossings(*waves["ref_tap"], half, "rise")
     stop = dm.crossings(*waves["xmeasure.stop"], half, "rise")
     if arm.size != MEASURE_COUNT:
@@ -717,25 +738,34 @@ def run_blocks(env, decks):
 def block_runs(env):
     """Every block run of the corner, and the model's parameters from them in model.params."""
     results = run_blocks(env, block_decks(env))
-    return write_params(env, block_params(results, env["vdd"]))
+    return write_params(env, block_params(results, env["vdd"], vddl_volts(env)))
 
 
 def lock_runs(env, frequency=None):
     """The block runs that set the lock code, and the model's lock code from them."""
     results = run_blocks(env, block_decks(env, lock_only=True))
-    params = path_params(results["path"], env["vdd"])
-    params.update(fine_params(results["fine"], env["vdd"], [TRIM_MID]))
+    params = path_params(results["path"], env["vdd"], vddl_volts(env))
+    params.update(fine_params(results["fine"], env["vdd"], [TRIM_MID], vddl_volts(env)))
     params.update(detector_params(results["detector"]))
     return dllmodel.lock_code(params, frequency or FREQUENCY)
 
 
-def block_params(results, vdd):
+def block_params(results, vdd, vddl=None):
     params = {}
-    params.update(path_params(results["path"], vdd))
-    params.update(fine_params(results["fine"], vdd))
-    params.update(measure_params(results["measure"], vdd))
+    params.update(path_params(results["path"], vdd, vddl))
+    params.update(fine_params(results["fine"], vdd, vddl=vddl))
+    params.update(measure_params(results["measure"], vdd, vddl))
     params.update(detector_params(results["detector"]))
+    log(f"measure element {params['meas_element_ps']:.3f} ps against the coarse step "
+        f"{params['coarse_step_ps']:.3f} ps, ratio {element_ratio(params):.4f}")
     return params
+
+
+def element_ratio(params):
+    """Measure element over the line's coarse step."""
+    if not params["coarse_step_ps"] > 0:
+        raise BenchError(f"coarse step of {params['coarse_step_ps']} ps")
+    return params["meas_element_ps"] / params["coarse_step_ps"]
 
 
 def write_params(env, params):
@@ -817,7 +847,8 @@ def offset_deck(env, netlist, levels_text, centre, d2, seed=None):
     save = ["ck_p", "ck_n", "ref", "lout", "dqs_out", "fb", "xbbpd.decision"]
     fields = {"header": env["header"], "netlist": netlist, "levels": levels_text,
               "seed": "* matched devices" if seed is None else mismatch.seed_option(seed).strip(),
-              "vdd": f"{vdd:.4f}", "ramp": f"{OFFSET_RAMP / PS:g} ps",
+              "vdd": f"{vdd:.4f}", "vddl": f"{vddl_volts(env):.4f}",
+              "ramp": f"{OFFSET_RAMP / PS:g} ps",
               "line_delay": f"{delay:.6e}", "line_edge": f"{PAD_EDGE:.4e}",
               "line_width": f"{PERIOD / 2 - PAD_EDGE:.6e}", "line_period": f"{line_period:.6e}",
               "save": " ".join(f"v({n})" for n in save),
@@ -826,13 +857,15 @@ def offset_deck(env, netlist, levels_text, centre, d2, seed=None):
     return fill("offset.sp", fields), tstop
 
 
-def offset_balance(waves, vdd):
+def offset_balance(waves, vdd, vddl=None):
     """Phase error at the detector's balance and the forward delays there."""
     half = vdd / 2
+    line_half = (vdd if vddl is None else vddl) / 2
     t = waves["ck_p"][0]
     pad = dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "rise")
-    rise = {name: dm.crossings(*waves[name], half, "rise")
-            for name in ("ref", "lout", "dqs_out", "fb")}
+    rise = {"ref": dm.crossings(*waves["ref"], half, "rise")}
+    rise.update({name: dm.crossings(*waves[name], line_half, "rise")
+                 for name in ("lout", "dqs_out", "fb")})
 
     # Follow each ramp edge to dqs_out and fb, and read the decision fb took
     lout = rise["lout"][OFFSET_SETTLE:]
@@ -902,7 +935,7 @@ class OffsetSweep:
         try:
             if isinstance(waves, Exception):
                 raise waves
-            result = offset_balance(waves, self.env["vdd"])
+            result = offset_balance(waves, self.env["vdd"], vddl_volts(self.env))
         except dm.OutsideWindow as error:
             if attempt >= OFFSET_TRIES:
                 self.failures[label] = f"{error}, after {attempt} ramps"
@@ -1006,7 +1039,7 @@ def transistor_deck(env, vvp, cycles, save, whole, reset_cycles):
 
 * Supplies
 vvdd vdd 0 {high}
-vvddl vddl 0 {high}
+vvddl vddl 0 {vddl_volts(env):.4f}
 
 * Pad clock through 100 ohm
 vck_p ck_p_source 0 pulse({pad['pad_low']} {pad['pad_high']} 0 {pad['edge']} {pad['edge']} {pad['pad_width']} {pad['period']})
@@ -1130,13 +1163,13 @@ def loop_run(env, folder, preset, trim, cycles=LOOP_CYCLES, reservation=None):
                check_every=2e-9, rank=cores.URGENT, reservation=reservation)
 
 
-def loop_figures(waves, vdd, t_end, c_load=None):
+def loop_figures(waves, vdd, t_end, c_load=None, vddl=None):
     """Lock, phase error and codes of the loop run, from its record up to t_end."""
     waves = {name: (t[t <= t_end], v[t <= t_end]) for name, (t, v) in waves.items()}
     filter_period = FILTER_PERIOD_UPDATES * UPDATE_CYCLES * PERIOD
     t = waves["ck_p"][0]
     ref_edges = dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "rise")
-    out_edges = dm.crossings(*waves["dqs_out"], vdd / 2, "rise")
+    out_edges = dm.crossings(*waves["dqs_out"], (vdd if vddl is None else vddl) / 2, "rise")
     updates = update_times(waves, vdd)
     updates = updates[settled(updates) <= t[-1]]
 
@@ -1281,7 +1314,8 @@ def loop_bench(env):
                              follow_up=sweep.follow_up)
     log(f"offset deck: {sweep.cpu / 60:.1f} CPU minutes in all")
     c_load = loaded_code(waves["measure"], env["vdd"], measure.t_end)
-    figures, response = loop_figures(waves["loop"], env["vdd"], loop.t_end, c_load)
+    figures, response = loop_figures(waves["loop"], env["vdd"], loop.t_end, c_load,
+                                     vddl_volts(env))
     if not figures["locked"]:
         return figures
 

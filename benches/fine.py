@@ -390,7 +390,7 @@ def deck(env, netlist, rows, seed, ceiling=CEILING):
     # doubled wires
     cycles = rows[-1][0] + 2
     fields = {"header": env["header"], "netlist": str(netlist), "seed": seed_option(seed),
-              "vdd": f"{vdd:.4f}",
+              "vdd": f"{vdd:.4f}", "vddl": f"{corner.vddl_volts(env):.4f}",
               "codes": schedule_sources(rows, corner.PERIOD, vdd),
               "save": "v(ref) v(lout)", "ceiling": f"{ceiling:.3e}",
               "tstop": f"{cycles * corner.PERIOD:.6e}",

@@ -103,7 +103,8 @@ def corner_params(environments, runs, results):
             continue
         try:
             outputs = {deck: results[run.name] for deck, run in mine.items()}
-            path = corner.write_params(env, corner.block_params(outputs, env["vdd"]))
+            path = corner.write_params(env, corner.block_params(outputs, env["vdd"],
+                                                                   corner.vddl_volts(env)))
             params[name] = dllmodel.read_params(path)
         except (corner.BenchError, dm.MeasureError, dllmodel.ModelError) as error:
             errors[name] = str(error)

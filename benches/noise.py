@@ -348,7 +348,8 @@ def source_nodes():
 
 def deck(env, code, exit_element, title, analysis):
     fields = {"title": title, "header": env["header"], "netlist": env["netlist"],
-              "vdd": f"{env['vdd']:.4f}", "exit": exit_element,
+              "vdd": f"{env['vdd']:.4f}", "vddl": f"{corner.vddl_volts(env):.4f}",
+              "exit": exit_element,
               "head": coarse_head(exit_element),
               "fine": " ".join(f"fine_th{i}" for i in range(FINE_BITS)),
               "trim": " ".join(f"trim{i}" for i in range(3)),

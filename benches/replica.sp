@@ -60,7 +60,7 @@ Nnext_n vss dqs_out vss vss nmos_rvt l=20n nfin=12
 Nnext_p vdd dqs_out vdd vdd pmos_rvt l=20n nfin=12
 
 * Replica and the fan-out of fb
-xreplica line_out fb vdd vss replica
+xreplica line_out fb vdd vdd vss replica
 cw_fb fb vss {1f*wire*cscale}
 Nbbpd_fb_n vss fb vss vss nmos_rvt l=20n nfin=8
 Nbbpd_fb_p vdd fb vdd vdd pmos_rvt l=20n nfin=5

@@ -270,7 +270,8 @@ def logic_loads(nets):
 def common_fields(env, code):
     vdd = env["vdd"]
     fields = {"header": env["header"], "netlist": env["netlist"], "levels": corner.levels(),
-              "vdd": f"{vdd:.4f}", "codes": code_sources(code, vdd), "sel": bus(SEL),
+              "vdd": f"{vdd:.4f}", "vddl": f"{corner.vddl_volts(env):.4f}",
+              "codes": code_sources(code, vdd), "sel": bus(SEL),
               "fine": bus(FINE), "trim": bus(TRIM)}
     fields.update(corner.pad_fields(vdd))
     return fields
@@ -281,7 +282,8 @@ def ripple_deck(env, code, part, cycles):
     vdd = env["vdd"]
     period = corner.PERIOD
     phase = ripple_phase(part, cycles_per_part(), SETTLE_CYCLES, period)
-    vddl = f"vvddl vddl 0 sin({vdd:.4f} {RIPPLE_PP / 2:.4e} {RIPPLE_HZ:.4e} 0 0 {phase:.6f})"
+    vddl = (f"vvddl vddl 0 sin({corner.vddl_volts(env):.4f} {RIPPLE_PP / 2:.4e} "
+            f"{RIPPLE_HZ:.4e} 0 0 {phase:.6f})")
     title = f"part {part + 1} of {RIPPLE_PARTS}, ripple phase {phase:.2f} degrees at time zero"
     save = ["ck_p", "ck_n", "vddl", "xdll.ref", "xdll.cout", "xdll.lout", "dqs_out"]
     fields = common_fields(env, code)
@@ -414,10 +416,11 @@ def hold_bench(env, code):
 
     # Average each supply's power, and each ck_div period's to show it has settled
     power = {}
-    for name, supply in (("vdd", "i(vvdd)"), ("vddl", "i(vvddl)")):
+    for name, supply, volts in (("vdd", "i(vvdd)", vdd),
+                                ("vddl", "i(vvddl)", corner.vddl_volts(env))):
         t, current = waves[supply]
-        power[name] = average_power(t, vdd, current, start, stop)
-        blocks = [average_power(t, vdd, current, start + k * HOLD_BLOCK * period,
+        power[name] = average_power(t, volts, current, start, stop)
+        blocks = [average_power(t, volts, current, start + k * HOLD_BLOCK * period,
                                 start + (k + 1) * HOLD_BLOCK * period)
                   for k in range(HOLD_CYCLES // HOLD_BLOCK)]
         log(f"{name}: {power[name] * 1e3:.4f} mW, by ck_div period "

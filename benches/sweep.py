@@ -683,7 +683,7 @@ def sweep_table(jobs, corner_names, wall):
         column = {}
         params = dllmodel.read_params(blocks.result["params"]) if blocks.result else None
         column["measure element / coarse step"] = (
-            figure(params["meas_element_ps"] / params["coarse_step_ps"], 4) if params else "-")
+            figure(corner.element_ratio(params), 4) if params else "-")
         for frequency in MEASURE_FREQUENCIES:
             job = jobs[name, frequency]
             label = f"{frequency / 1e9:.1f} GHz"

@@ -68,7 +68,7 @@ Nnext_n vss dqs_out vss vss nmos_rvt l=20n nfin=12
 Nnext_p vdd dqs_out vdd vdd pmos_rvt l=20n nfin=12
 
 * Replica into fb
-xreplica lout fb vdd vss replica
+xreplica lout fb vdd vddl vss replica
 cw_fb fb vss {1f*wire*cscale}
 
 * Detector on fb and the shaped reference

@@ -21,7 +21,7 @@ xfine cout lout fine_th0 fine_th1 fine_th2 fine_th3 fine_th4 fine_th5 fine_th6 f
 xoutbuf lout dqs_out vddl vss outbuf
 
 * Replica and shaped reference
-xreplica lout fb vdd vss replica
+xreplica lout fb vdd vddl vss replica
 xref_delay ref ref_late vdd vss ref_delay
 xshaper ref_late ref_p ref_n ref_tap vdd vss edge_shaper
 

@@ -1,6 +1,6 @@
 * Replica of receiver and output buffer
 
-.subckt replica in fb vdd vss
+.subckt replica in fb vdd vddl vss
 
 * Shape the line edge like the pad clock
 xshaper in pad_p pad_n pad_tap vdd vss edge_shaper
@@ -24,10 +24,11 @@ N2 vdd ref_copy vdd vdd pmos_rvt l=20n nfin=18 $ 5 + 3 + 3 + 3 + 3 + 1
 cw_ref_copy ref_copy vss {1f*wire*cscale}
 
 * Drive fb through the outbuf copy
-* ctrim plus the fan-out of fb (the bbpd flop's clk, 8n 5p, meas_ctrl start, 1 fF wire) equals
+* The copy sits on vddl like outbuf, so a change of vddl alone moves fb with dqs_out and the loop
+* sees it. ctrim plus the fan-out of fb (the bbpd flop's clk, 8n 5p, meas_ctrl start, 1 fF wire) equals
 * the next stage of dqs_out (8 fF, INVx4 gates, 1 fF wire). It is trimmed so that two outbufs
 * from one driver, one into each load, rise together at tt.
-xoutbuf ref_copy fb vdd vss outbuf
+xoutbuf ref_copy fb vddl vss outbuf
 ctrim fb vss {8.14f*cscale}
 
 .ends replica

@@ -154,6 +154,27 @@ def test_header_facts():
         corner.header_facts(".temp hot\n")
 
 
+def test_header_facts_split_supply():
+    text = "* tt\n.temp 25\n.param vdd=0.7\n.param vddl=0.665\n.param wire=1\n"
+    facts = corner.header_facts(text)
+    assert facts["vddl"] == 0.665
+    assert corner.vddl_volts({"vdd": 0.7, **facts}) == 0.665
+    assert corner.vddl_volts({"vdd": 0.7}) == 0.7
+    with pytest.raises(corner.BenchError):
+        corner.header_facts(".param vddl=0.665\n.param vddl=0.735\n")
+    with pytest.raises(corner.BenchError):
+        corner.header_facts(".param vddl=low\n")
+
+
+def test_element_ratio_known_both_ways():
+    assert corner.element_ratio({"meas_element_ps": 11.833, "coarse_step_ps": 12.041}) == \
+        pytest.approx(0.98273, abs=1e-5)
+    assert corner.element_ratio({"meas_element_ps": 24.508, "coarse_step_ps": 23.722}) == \
+        pytest.approx(1.03313, abs=1e-5)
+    with pytest.raises(corner.BenchError):
+        corner.element_ratio({"meas_element_ps": 16.0, "coarse_step_ps": 0.0})
+
+
 def test_pwl_holds_levels():
     text = corner.pwl("a", "a", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], 0.7)
     assert text == ("va a 0 pwl(0.000000e+00 0.0000 1.000000e-09 0.0000 1.010000e-09 0.7000 "
@@ -697,7 +718,7 @@ def printing_decks_of(env, lock_only=False):
 def blocks(monkeypatch):
     """Block runs that print their deck's name, with every run and its folder counted."""
     monkeypatch.setattr(corner, "block_decks", printing_decks_of)
-    monkeypatch.setattr(corner, "block_params", lambda results, vdd: results)
+    monkeypatch.setattr(corner, "block_params", lambda results, vdd, vddl: results)
     monkeypatch.setattr(corner, "write_params", lambda env, params: params)
     made = []
 
@@ -722,8 +743,8 @@ def test_block_runs_made_again_by_each_bench(tmp_path, blocks):
 
 
 def test_lock_runs_make_only_the_lock_code_decks(tmp_path, blocks, monkeypatch):
-    monkeypatch.setattr(corner, "path_params", lambda waves, vdd: {"coarse_step_ps": 16.5})
-    monkeypatch.setattr(corner, "fine_params", lambda waves, vdd, trims: {"trims": trims})
+    monkeypatch.setattr(corner, "path_params", lambda waves, vdd, vddl: {"coarse_step_ps": 16.5})
+    monkeypatch.setattr(corner, "fine_params", lambda waves, vdd, trims, vddl: {"trims": trims})
     monkeypatch.setattr(corner, "detector_params", lambda output: {"detector_offset_ps": 1.0})
     seen = {}
 

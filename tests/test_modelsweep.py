@@ -265,7 +265,7 @@ def test_corner_params_takes_each_corner_apart(tmp_path, monkeypatch):
     results["ss_path"] = modelsweep.corner.BenchError("path run: the line has not settled")
     known = modelsweep.dllmodel.read_params(PARAMS)
     monkeypatch.setattr(modelsweep.corner, "block_params",
-                        lambda outputs, vdd: {key: known[key] for key in modelsweep.dllmodel.KEYS})
+                        lambda outputs, vdd, vddl: {key: known[key] for key in modelsweep.dllmodel.KEYS})
     params, errors, cpu = modelsweep.corner_params(envs, runs, results)
     assert list(params) == ["tt"]
     assert params["tt"]["coarse_step_ps"] == pytest.approx(16.5)

@@ -6,7 +6,7 @@ ${levels}
 
 * Supplies
 vvdd vdd 0 ${vdd}
-vvddl vddl 0 ${vdd}
+vvddl vddl 0 ${vddl}
 
 * Pad clock through 100 ohm into the receiver
 vck_p ck_p_source 0 pulse(${pad_low} ${pad_high} 0 ${edge} ${edge} ${pad_width} ${period})
@@ -59,7 +59,7 @@ cnext_out next_out 0 {2f*cscale}
 * Replica and the fan-out of fb
 * fb clocks the detector flop (8 n-fins, 3 p-fins) and drives the measure control's start
 * inverters (5 and 5).
-xreplica lout fb vdd 0 replica
+xreplica lout fb vdd vddl 0 replica
 cw_fb fb 0 {1f*wire*cscale}
 Nbbpd_fb_n 0 fb 0 0 nmos_rvt l=20n nfin=8
 Nbbpd_fb_p vdd fb vdd vdd pmos_rvt l=20n nfin=3

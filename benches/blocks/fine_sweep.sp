@@ -9,7 +9,7 @@ ${seed}
 
 * Supplies
 vvdd vdd 0 ${vdd}
-vvddl vddl 0 ${vdd}
+vvddl vddl 0 ${vddl}
 
 * Pad clock through 100 ohm into the receiver
 vck_p ck_p_source 0 pulse(${pad_low} ${pad_high} 0 ${edge} ${edge} ${pad_width} ${period})

@@ -6,7 +6,7 @@ ${levels}
 
 * Supplies of the DLL
 vvdd vdd 0 ${vdd}
-vvddl vddl 0 ${vdd}
+vvddl vddl 0 ${vddl}
 
 * Supplies of the loads
 * The next stage and the controller's input gates draw from their own sources, so that

@@ -6,7 +6,7 @@ ${levels}
 
 * Supplies
 vvdd vdd 0 ${vdd}
-vvddl vddl 0 ${vdd}
+vvddl vddl 0 ${vddl}
 
 * Pad clock through 100 ohm into the receiver
 vck_p ck_p_source 0 pulse(${pad_low} ${pad_high} 0 ${edge} ${edge} ${pad_width} ${period})
@@ -29,7 +29,7 @@ cw_ref_tap ref_tap 0 {1f*wire*cscale}
 ${start}
 rline line_source lout 100
 cw_lout lout 0 {1f*wire*cscale}
-xreplica lout fb vdd 0 replica
+xreplica lout fb vdd vddl 0 replica
 cw_fb fb 0 {1f*wire*cscale}
 
 * Detector on fb and the shaped reference

@@ -10,7 +10,7 @@ ${levels}
 
 * Supplies
 vvdd vdd 0 ${vdd}
-vvddl vddl 0 ${vdd}
+vvddl vddl 0 ${vddl}
 
 * Pad clock through 100 ohm
 vck_p ck_p_source 0 pulse(${pad_low} ${pad_high} 0 ${edge} ${edge} ${pad_width} ${period})
@@ -65,7 +65,7 @@ Nnext_p next_out dqs_out vddl vddl pmos_rvt l=20n nfin=12
 cnext_out next_out 0 {2f*cscale}
 
 * Replica and the measure control's start input on fb
-xreplica lout fb vdd 0 replica
+xreplica lout fb vdd vddl 0 replica
 cw_fb fb 0 {1f*wire*cscale}
 Nmeas_start_n 0 fb 0 0 nmos_rvt l=20n nfin=5
 Nmeas_start_p vdd fb vdd vdd pmos_rvt l=20n nfin=5
