@@ -506,6 +506,26 @@ def test_loop_figures_known():
     assert response["edge_cycles"][:3].tolist() == [0, 1, 2]
 
 
+def test_loop_figures_split_supply_timed_at_half_vddl():
+    # dqs_out swings to a vddl 5% below vdd, so its mid-swing comes before vdd/2
+    cycles = 160
+    errors = np.where(np.arange(cycles) < 60, -20.0, 3.0 + 2.0 * (np.arange(cycles) % 2)) * PS
+    codes = [52, 54, 56, 58, 60, 62, 61, 62, 61, 62, 61, 62, 61, 62, 61, 62, 61, 62]
+    lock_rise = 59.5 * PERIOD
+    waves = loop_waves(errors, codes, lock_rise, cycles)
+    vddl = 0.95 * VDD
+    t, v = waves["dqs_out"]
+    waves["dqs_out"] = (t, v * vddl / VDD)
+    t_end = lock_rise + 48 * PERIOD + PERIOD
+    mean = np.mean(errors[60:108]) / PS
+    figures, _ = corner.loop_figures(waves, VDD, t_end, vddl=vddl)
+    assert figures["phase_error_ps"] == pytest.approx(mean, abs=0.02)
+    figures, _ = corner.loop_figures(waves, VDD, t_end)
+    late = (0.5 / 0.95 - 0.5) * EDGE / PS
+    assert late > 0.1
+    assert figures["phase_error_ps"] == pytest.approx(mean + late, abs=0.02)
+
+
 def test_loop_figures_lock_not_held():
     cycles = 120
     errors = np.full(cycles, 3 * PS)
