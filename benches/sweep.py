@@ -737,14 +737,16 @@ def sweep_table(jobs, corner_names, wall):
 
     for label in columns[corner_names[0]]:
         rows.append((label, [columns[name][label] for name in corner_names]))
-    if not any(kind == "loop" for _, kind in jobs):
+    notes.append(f"The block runs ran at {BLOCK_FREQUENCY / 1e9:.1f} GHz.")
+    if any(kind == "loop" for _, kind in jobs):
+        notes.append(f"Each loop run starts with the calibration done at the trim that the model "
+                     f"calibrates to at {LOOP_FREQUENCY / 1e9:.1f} GHz from its corner's block "
+                     f"runs, so ready rises with lock, and its lock cycle and figures are read "
+                     f"from ready.")
+    else:
         notes.append(f"No {LOOP_FREQUENCY / 1e9:.1f} GHz loop ran: the sweep was started with "
                      f"--no-loop.")
-    notes += [f"The block runs ran at {BLOCK_FREQUENCY / 1e9:.1f} GHz.",
-              f"Each loop run starts with the calibration done at the trim that the model "
-              f"calibrates to at {LOOP_FREQUENCY / 1e9:.1f} GHz from its corner's block runs, so "
-              f"ready rises with lock, and its lock cycle and figures are read from ready.",
-              f"Wall time {wall:.1f} minutes."]
+    notes.append(f"Wall time {wall:.1f} minutes.")
     title = ("Recorded sweep: schematic transistor runs with matched, noiseless devices, wire=1\n"
              "Codes are total codes 8 coarse + fine, loaded codes with (coarse/fine)")
     return format_table(title, list(corner_names), rows, notes)
