@@ -54,6 +54,17 @@ HOLD_CYCLES = 16
 HOLD_BLOCK = 8
 SETTLED_POWER = 0.02
 
+# Forward path after the pad, each block with its output net, that net's supply and whether the
+# block inverts. Every block passes an even number of inversions (rx its amplifier and output
+# stage, the coarse line 2k + 2 NANDs at exit k, the fine line four inverters, outbuf two).
+FORWARD_PATH = [("rx", "xdll.xloop.ref", "vdd", False),
+                ("coarse", "xdll.xloop.cout", "vddl", False),
+                ("fine", "xdll.xloop.lout", "vddl", False),
+                ("outbuf", "dqs_out", "vddl", False)]
+
+# Pad duty cycles of the hold runs, the first at every corner and the others at tt alone
+DUTY_CASES = [0.50, 0.45, 0.55]
+
 # Power budget at 4.8 GHz and tt, in mW
 BUDGET_MW = [("rx and replica rx (static bias)", 0.45),
              ("coarse_line up to the exit, fine_line", 0.40),
@@ -208,6 +219,52 @@ def duty_cycle(rises, falls, start, stop):
     return high / (high + low)
 
 
+def duty_split(waves, path, levels, start, stop):
+    """Duty cycle at the pad and at each net of the forward path, and the signed share each
+    block adds, over the whole cycles that rise in [start, stop).
+
+    path holds (block, net, inverts) in order, and levels the threshold of each net. Behind an
+    odd number of inverting blocks a net is read low-active, so its duty is the low time over
+    the period.
+    """
+    t = waves["ck_p"][0]
+    duties = [duty_cycle(dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "rise"),
+                         dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "fall"),
+                         start, stop)]
+    active_high = True
+    for block, net, inverts in path:
+        if net not in waves:
+            raise SupplyError(f"the run saved no wave of {net}, the {block} output")
+        active_high ^= inverts
+        rises = dm.crossings(*waves[net], levels[net], "rise")
+        falls = dm.crossings(*waves[net], levels[net], "fall")
+        if not active_high:
+            rises, falls = falls, rises
+        duties.append(duty_cycle(rises, falls, start, stop))
+    shares = {block: after - before
+              for (block, _, _), before, after in zip(path, duties, duties[1:])}
+    return duties, shares
+
+
+def check_polarity(low, high, nets):
+    """Each net's duty step over the pad's between two pad duty cycles.
+
+    low and high are duty_split's duties at the lower and the higher pad duty. A net read with
+    the wrong polarity turns the pad's step around, so a step that is not positive is refused.
+    """
+    step = high[0] - low[0]
+    if step <= 0:
+        raise SupplyError(f"pad duty {100 * low[0]:.2f}% and {100 * high[0]:.2f}% give no step")
+    gains = []
+    for net, before, after in zip(nets, low[1:], high[1:]):
+        if after - before <= 0:
+            raise SupplyError(f"{net} moves {100 * (after - before):+.2f} points for "
+                              f"{100 * step:+.2f} points at the pad, so it is read with the "
+                              f"wrong polarity")
+        gains.append((after - before) / step)
+    return gains
+
+
 def average_power(t, v, i, start, stop):
     """Mean power a voltage source delivers over [start, stop].
 
@@ -294,13 +351,20 @@ def ripple_deck(env, code, part, cycles):
     return fill("ripple.sp", fields)
 
 
-def hold_deck(env, code, cycles):
+def hold_deck(env, code, cycles, duty=0.5):
     vdd = env["vdd"]
-    save = ["v(ck_p)", "v(ck_n)", "v(dqs_out)", "i(vvdd)", "i(vvddl)"]
+    if not 0.3 <= duty <= 0.7:
+        raise SupplyError(f"pad duty cycle {duty} lies outside 0.3 to 0.7")
+    save = ["v(ck_p)", "v(ck_n)"] + [f"v({net})" for _, net, _, _ in FORWARD_PATH]
+    save += ["i(vvdd)", "i(vvddl)"]
     ic = latch_ic(code, vdd, "xdll.xloop.xcoarse")
     ic += f"\n.ic v(xdll.xmeasure.threshold)={corner.THRESHOLD_RATIO * vdd:.4f}"
     fields = common_fields(env, code)
-    fields.update({"meter": bus(METER), "logic_loads": logic_loads(LOOP_OUTPUTS + METER),
+
+    # Keep the pad edges and move the fall, so the high time at the crossing is duty periods
+    fields["pad_width"] = f"{duty * corner.PERIOD - corner.PAD_EDGE:.6e}"
+    fields.update({"title": f"pad duty cycle {100 * duty:.0f}%", "meter": bus(METER),
+                   "logic_loads": logic_loads(LOOP_OUTPUTS + METER),
                    "ic": ic, "save": " ".join(save), "ceiling": f"{corner.CEILING:.3e}",
                    "tstop": f"{cycles * corner.PERIOD:.6e}"})
     return fill("hold.sp", fields)
@@ -396,28 +460,43 @@ def ripple_bench(env, code):
     return {"jitter_pp_ps": peak_to_peak(delays) / PS}
 
 
-def hold_bench(env, code):
-    """Power of vdd and vddl and the added duty-cycle distortion with codes held."""
-    vdd = env["vdd"]
-    period = corner.PERIOD
-    cycles = HOLD_SETTLE_CYCLES + HOLD_CYCLES + 1
-    run = corner.Run(env["run"] / "hold", "hold", hold_deck(env, code, cycles),
-                     cycles * period, report_every=1e-9, rank=corner.cores.LONG)
-    waves = corner.run_side_by_side([run], env["osdi"], slots=1)["hold"]
-    log(f"hold: {run.cpu / 60:.2f} CPU minutes")
+def hold_name(duty):
+    return "hold" if duty == 0.5 else f"hold_{100 * duty:.0f}"
 
-    # Take whole cycles between pad crossings
+
+def hold_window(waves, cycles):
+    """First and last pad crossing of the cycles that the hold figures average over."""
     pad = pad_edges(waves)
     if pad.size <= HOLD_SETTLE_CYCLES + HOLD_CYCLES:
         raise SupplyError(f"{pad.size} pad crossings in {cycles} cycles")
     start, stop = pad[HOLD_SETTLE_CYCLES], pad[HOLD_SETTLE_CYCLES + HOLD_CYCLES]
-    if not math.isclose(stop - start, HOLD_CYCLES * period, rel_tol=1e-3):
-        raise SupplyError(f"the pad crossings span {(stop - start) / period:.3f} cycles")
+    if not math.isclose(stop - start, HOLD_CYCLES * corner.PERIOD, rel_tol=1e-3):
+        raise SupplyError(f"the pad crossings span {(stop - start) / corner.PERIOD:.3f} cycles")
+    return start, stop
+
+
+def hold_bench(env, code):
+    """Power of vdd and vddl and the added duty-cycle distortion with codes held."""
+    vdd = env["vdd"]
+    vddl = corner.vddl_volts(env)
+    period = corner.PERIOD
+    cycles = HOLD_SETTLE_CYCLES + HOLD_CYCLES + 1
+    duties = DUTY_CASES if env["corner"] == "tt" else DUTY_CASES[:1]
+    log(f"hold: pad duty cycle {', '.join(f'{100 * duty:.0f}%' for duty in duties)}, "
+        f"{cycles} cycles each")
+    runs = [corner.Run(env["run"] / hold_name(duty), hold_name(duty),
+                       hold_deck(env, code, cycles, duty), cycles * period, report_every=1e-9,
+                       rank=corner.cores.LONG)
+            for duty in duties]
+    results = corner.run_side_by_side(runs, env["osdi"], slots=len(runs))
+    for run in runs:
+        log(f"{run.name}: {run.cpu / 60:.2f} CPU minutes")
+    waves = results["hold"]
+    start, stop = hold_window(waves, cycles)
 
     # Average each supply's power, and each ck_div period's to show it has settled
     power = {}
-    for name, supply, volts in (("vdd", "i(vvdd)", vdd),
-                                ("vddl", "i(vvddl)", corner.vddl_volts(env))):
+    for name, supply, volts in (("vdd", "i(vvdd)", vdd), ("vddl", "i(vvddl)", vddl)):
         t, current = waves[supply]
         power[name] = average_power(t, volts, current, start, stop)
         blocks = [average_power(t, volts, current, start + k * HOLD_BLOCK * period,
@@ -439,21 +518,42 @@ def hold_bench(env, code):
         log(f"  budget: {label}, {value:.2f} mW")
 
     # Time dqs_out from the pad to show that the held code sits near lock
-    cycle, delay = run_delays(waves, vdd, HOLD_SETTLE_CYCLES)
+    cycle, delay = run_delays(waves, vddl, HOLD_SETTLE_CYCLES)
     held = window(cycle, delay, HOLD_SETTLE_CYCLES, HOLD_CYCLES)
     log(f"dqs_out {np.mean(held) / PS:+.2f} ps from the pad crossings at code {code}")
 
-    # Compare the duty cycle of dqs_out with the pad's
-    t = waves["ck_p"][0]
-    duty_in = duty_cycle(pad, dm.diff_crossings(t, waves["ck_p"][1], waves["ck_n"][1], "fall"),
-                         start, stop)
-    out_rise = dm.crossings(*waves["dqs_out"], vdd / 2, "rise")
-    out_fall = dm.crossings(*waves["dqs_out"], vdd / 2, "fall")
-    duty_out = duty_cycle(out_rise, out_fall, start, stop)
-    added = 100 * (duty_out - duty_in)
-    log(f"duty cycle {100 * duty_in:.3f}% at the pad, {100 * duty_out:.3f}% at dqs_out, "
-        f"{added:+.3f} points added")
-    return {"power_mw": total * 1e3, "dcd_added_pct": abs(added)}
+    # Split the duty cycle that dqs_out adds to the pad's by block, in every case
+    levels = {net: (vdd if rail == "vdd" else vddl) / 2 for _, net, rail, _ in FORWARD_PATH}
+    path = [(block, net, inverts) for block, net, _, inverts in FORWARD_PATH]
+    nets = [net.split(".")[-1] for _, net, _, _ in FORWARD_PATH]
+    split = {}
+    for duty in duties:
+        name = hold_name(duty)
+        split[duty] = duty_split(results[name], path, levels, *hold_window(results[name], cycles))
+        points, shares = split[duty]
+        added = points[-1] - points[0]
+        log(f"pad duty {100 * duty:.0f}% ({name}): duty cycle "
+            + ", ".join(f"{100 * value:.3f}% at {net}" for net, value in zip(["pad"] + nets,
+                                                                              points)))
+        log(f"pad duty {100 * duty:.0f}% ({name}): "
+            + ", ".join(f"{block} {100 * share:+.3f}" for block, share in shares.items())
+            + f" points, {100 * added:+.3f} points added ({added * period / PS:+.2f} ps of "
+            f"high time)")
+
+    # Check each net's polarity against the pad's duty step
+    if len(duties) > 1:
+        low, high = min(duties), max(duties)
+        gains = check_polarity(split[low][0], split[high][0], nets)
+        log(f"duty step from pad duty {100 * low:.0f}% to {100 * high:.0f}% over the pad's: "
+            + ", ".join(f"{gain:.3f} at {net}" for net, gain in zip(nets, gains))
+            + ", so every net follows the pad with the polarity it is read with")
+
+    _, shares = split[DUTY_CASES[0]]
+    figures = {"power_mw": total * 1e3,
+               "dcd_added_pct": [100 * abs(split[duty][0][-1] - split[duty][0][0])
+                                 for duty in duties]}
+    figures.update({f"dcd_{block}_pct": 100 * share for block, share in shares.items()})
+    return figures
 
 
 def main():
@@ -481,10 +581,12 @@ def main():
         return 1
 
     for name, value in figures.items():
-        if not math.isfinite(value):
+        values = value if isinstance(value, list) else [value]
+        if not all(math.isfinite(one) for one in values):
             print(f"supply: FAILED: {name} is {value}", file=sys.stderr)
             return 1
-        print(f"{name} = {value:.4g}", flush=True)
+        for one in values:
+            print(f"{name} = {one:.4g}", flush=True)
     return 0
 
 

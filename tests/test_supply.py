@@ -14,8 +14,10 @@ from dllmeasure import MeasureError, crossings  # noqa: E402
 from supply import (  # noqa: E402
     SupplyError,
     average_power,
+    check_polarity,
     code_levels,
     duty_cycle,
+    duty_split,
     edge_delays,
     held_code,
     peak_to_peak,
@@ -257,6 +259,71 @@ def test_duty_cycle_refuses_an_empty_window():
         duty_cycle(rises, rises + 0.5 * PERIOD, 10 * PERIOD, 20 * PERIOD)
 
 
+# duty_split and check_polarity
+
+SPLIT_PATH = [("rx", "ref", False), ("coarse", "cout", True), ("fine", "lout", False),
+              ("outbuf", "dqs_out", True)]
+SPLIT_LEVELS = {"ref": VDD / 2, "cout": 0.3, "lout": 0.3, "dqs_out": 0.3}
+
+
+def clock(t, rise, high, level):
+    return np.where(((t - rise) % PERIOD) < high, level, 0.0)
+
+
+def path_waves(pad_high):
+    """Pad and path nets with known delays, cout and lout low while the pad is high."""
+    t = np.arange(0, 8 * PERIOD, 0.5 * PS)
+    pad = clock(t, 10.25 * PS, pad_high, 0.15)
+    waves = {"ck_p": (t, 0.275 + pad), "ck_n": (t, 0.425 - pad)}
+
+    # Delay from the pad's rise and fall to each net's following edges, in ps
+    delays = {"ref": (20, 24), "cout": (50, 60), "lout": (80, 88), "dqs_out": (100, 109)}
+    for net, (rise, fall) in delays.items():
+        level = VDD if net == "ref" else 0.6
+        high = pad_high + (fall - rise) * PS
+        wave = clock(t, (10.25 + rise) * PS, high, level)
+        waves[net] = (t, level - wave if net in ("cout", "lout") else wave)
+    return waves
+
+
+def test_duty_split_of_known_delays():
+    # rx stretches the high time by 4 ps, the coarse line the low-active pulse by 6 ps more,
+    # the fine line shortens it by 2 ps and outbuf stretches dqs_out's high time by 1 ps
+    waves = path_waves(0.5 * PERIOD)
+    duties, shares = duty_split(waves, SPLIT_PATH, SPLIT_LEVELS, 210 * PS, 1210 * PS)
+    assert duties == pytest.approx([0.5, 0.52, 0.55, 0.54, 0.545], abs=1e-4)
+    assert list(shares) == ["rx", "coarse", "fine", "outbuf"]
+    assert [shares[block] for block in shares] == pytest.approx([0.02, 0.03, -0.01, 0.005],
+                                                                abs=1e-4)
+    assert sum(shares.values()) == pytest.approx(duties[-1] - duties[0], abs=1e-12)
+
+
+def test_check_polarity_follows_the_pad_step():
+    low = duty_split(path_waves(0.45 * PERIOD), SPLIT_PATH, SPLIT_LEVELS, 210 * PS, 1210 * PS)
+    high = duty_split(path_waves(0.55 * PERIOD), SPLIT_PATH, SPLIT_LEVELS, 210 * PS, 1210 * PS)
+    gains = check_polarity(low[0], high[0], ["ref", "cout", "lout", "dqs_out"])
+    assert gains == pytest.approx([1.0] * 4, abs=1e-3)
+
+
+def test_check_polarity_catches_an_inverted_net_read_as_it_is():
+    # The coarse line inverts, so a path that calls it non-inverting turns the pad step around
+    # from cout to lout, and outbuf turns it back
+    path = [(block, net, False) for block, net, _ in SPLIT_PATH]
+    low = duty_split(path_waves(0.45 * PERIOD), path, SPLIT_LEVELS, 210 * PS, 1210 * PS)
+    high = duty_split(path_waves(0.55 * PERIOD), path, SPLIT_LEVELS, 210 * PS, 1210 * PS)
+    with pytest.raises(SupplyError, match="cout moves .* wrong polarity"):
+        check_polarity(low[0], high[0], ["ref", "cout", "lout", "dqs_out"])
+    with pytest.raises(SupplyError, match="no step"):
+        check_polarity(high[0], low[0], ["ref", "cout", "lout", "dqs_out"])
+
+
+def test_duty_split_refuses_a_missing_net():
+    waves = path_waves(0.5 * PERIOD)
+    del waves["lout"]
+    with pytest.raises(SupplyError, match="no wave of lout, the fine output"):
+        duty_split(waves, SPLIT_PATH, SPLIT_LEVELS, 210 * PS, 1210 * PS)
+
+
 # average_power
 
 def test_average_power_of_a_steady_draw():
@@ -332,4 +399,18 @@ def test_hold_deck_keeps_the_loads_off_the_dll_supplies():
     assert "$" + "{" not in text
     assert "nnext_p next_out dqs_out next_vdd next_vdd" in text
     assert "Nlogic_p_q31 q31_b q31 logic logic" in text
-    assert ".save v(ck_p) v(ck_n) v(dqs_out) i(vvdd) i(vvddl)" in text
+    assert (".save v(ck_p) v(ck_n) v(xdll.xloop.ref) v(xdll.xloop.cout) v(xdll.xloop.lout) "
+            "v(dqs_out) i(vvdd) i(vvddl)") in text
+
+
+def test_hold_deck_moves_only_the_pad_fall():
+    supply.corner.set_frequency(4.8e9)
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
+    period = supply.corner.PERIOD
+    for duty in (0.5, 0.45, 0.55):
+        text = supply.hold_deck(env, 97, 25, duty)
+        width = f"{duty * period - supply.corner.PAD_EDGE:.6e}"
+        assert f"2.5000e-11 2.5000e-11 {width} {period:.6e})" in text
+        assert f"pad duty cycle {100 * duty:.0f}%" in text.splitlines()[0]
+    with pytest.raises(SupplyError):
+        supply.hold_deck(env, 97, 25, 0.8)

@@ -1,4 +1,4 @@
-leidelaylock hold bench, analog top with codes held
+leidelaylock hold bench, analog top with codes held, ${title}
 
 .include ${header}
 .include ${netlist}
