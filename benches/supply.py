@@ -26,6 +26,11 @@ FINE_CODES = 8
 TRIM_MID = 4
 CODE_LOW, CODE_HIGH = 16, 239
 
+# Hold the codes in the form the controller keeps after ready, the lower code of the dither pair
+# at fine 4 to 11, because the fine line's delay falls on one edge and the duty cycle follows the
+# fine code
+CENTRE_LOW = 4
+
 SEL = [f"sel{i}" for i in range(COARSE_BITS)]
 FINE = [f"fine_th{i}" for i in range(FINE_BITS)]
 TRIM = [f"trim{i}" for i in range(3)]
@@ -97,11 +102,20 @@ def held_code(lock):
     return code
 
 
-def code_levels(code):
-    """sel, fine_th and trim bits of a total code at trim 4, bit 0 first."""
+def centred_parts(code):
+    """Coarse and fine code of a total code in the centred form the controller holds after
+    ready, fine 4 to 11."""
     if not CODE_LOW <= code <= CODE_HIGH:
         raise SupplyError(f"code {code} lies outside codes {CODE_LOW} to {CODE_HIGH}")
     coarse, fine = divmod(code, FINE_CODES)
+    if fine < CENTRE_LOW:
+        coarse, fine = coarse - 1, fine + FINE_CODES
+    return coarse, fine
+
+
+def code_levels(code):
+    """sel, fine_th and trim bits of a total code in its centred form at trim 4, bit 0 first."""
+    coarse, fine = centred_parts(code)
     sel = [int(j >= coarse) for j in range(COARSE_BITS)]
     fine_th = [int(i < fine) for i in range(FINE_BITS)]
     trim = [(TRIM_MID >> i) & 1 for i in range(len(TRIM))]
@@ -312,7 +326,7 @@ def code_sources(code, vdd):
 def latch_ic(code, vdd, prefix):
     """Every coarse select latch at the held code, since the line walks in only two
     elements a cycle from power-up."""
-    return corner.select_latch_ic(code // FINE_CODES, COARSE_BITS, vdd, prefix + ".")
+    return corner.select_latch_ic(centred_parts(code)[0], COARSE_BITS, vdd, prefix + ".")
 
 
 def logic_loads(nets):
@@ -570,8 +584,9 @@ def main():
         # Hold the model's lock code at the corner, from this bench's own block runs
         lock = corner.lock_runs(env, FREQUENCY)
         code = held_code(lock)
-        log(f"model lock code {lock:.2f}, held at {code} (coarse {code // FINE_CODES}, "
-            f"fine {code % FINE_CODES}, trim {TRIM_MID})")
+        coarse, fine = centred_parts(code)
+        log(f"model lock code {lock:.2f}, held at {code} in its centred form (coarse {coarse}, "
+            f"fine {fine}, trim {TRIM_MID})")
 
         bench = ripple_bench if args.bench == "ripple" else hold_bench
         figures = bench(env, code)

@@ -15,6 +15,7 @@ from supply import (  # noqa: E402
     SupplyError,
     average_power,
     check_polarity,
+    centred_parts,
     code_levels,
     duty_cycle,
     duty_split,
@@ -50,19 +51,35 @@ def test_held_code_refuses_codes_outside_the_line(lock):
 
 
 def test_code_levels_known_code():
-    # 59 is coarse 7 and fine 3, trim 4 sets trim2 alone
+    # 59 is coarse 7 and fine 3, held as coarse 6 and fine 11; trim 4 sets trim2 alone
     sel, fine, trim = code_levels(59)
-    assert sel == [0] * 7 + [1] * 25
-    assert fine == [1, 1, 1] + [0] * 13
+    assert sel == [0] * 6 + [1] * 26
+    assert fine == [1] * 11 + [0] * 5
     assert trim == [0, 0, 1]
+
+
+def test_code_levels_centred_already():
+    # 54 is coarse 6 and fine 6, inside fine 4 to 11
+    sel, fine, _ = code_levels(54)
+    assert sel.index(1) == 6
+    assert sum(fine) == 6
+
+
+def test_centred_parts_both_sides_of_the_edge():
+    assert centred_parts(60) == (7, 4)
+    assert centred_parts(59) == (6, 11)
+    assert centred_parts(63) == (7, 7)
+    assert centred_parts(64) == (7, 8)
 
 
 def test_code_levels_coarse_boundary():
     sel, fine, _ = code_levels(96)
-    assert sel.index(1) == 12
-    assert sum(fine) == 0
+    assert sel.index(1) == 11
+    assert sum(fine) == 8
     with pytest.raises(SupplyError):
         code_levels(240)
+    with pytest.raises(SupplyError):
+        centred_parts(15)
 
 
 # ripple_phase
@@ -373,22 +390,24 @@ def test_ripple_split_is_whole_cycles():
 
 
 def test_latch_ic_sets_the_exit():
-    lines = supply.latch_ic(59, VDD, "xdll.xcoarse").splitlines()
+    # 62 is held as coarse 7 and fine 6
+    lines = supply.latch_ic(62, VDD, "xdll.xcoarse").splitlines()
     assert ".ic v(xdll.xcoarse.xstep6.q)=0.0000" in lines
     assert ".ic v(xdll.xcoarse.xstep7.q)=0.7000" in lines
     assert ".ic v(xdll.xcoarse.qb7)=0.0000" in lines
+    assert supply.latch_ic(59, VDD, "xdll.xcoarse") == supply.latch_ic(54, VDD, "xdll.xcoarse")
     assert len(lines) == 6 * 32
 
 
 def test_ripple_deck_carries_the_ripple_and_the_code():
     supply.corner.set_frequency(4.8e9)
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
-    text = supply.ripple_deck(env, 59, 0, 30)
+    text = supply.ripple_deck(env, 62, 0, 30)
     assert "$" + "{" not in text
     phase = (360 - 360 / 96 * supply.SETTLE_CYCLES) % 360
     assert f"vvddl vddl 0 sin(0.7000 7.0000e-03 5.0000e+07 0 0 {phase:.6f})" in text
     assert "vsel7 sel7 0 0.7000" in text and "vsel6 sel6 0 0.0000" in text
-    assert "vfine_th2 fine_th2 0 0.7000" in text and "vfine_th3 fine_th3 0 0.0000" in text
+    assert "vfine_th5 fine_th5 0 0.7000" in text and "vfine_th6 fine_th6 0 0.0000" in text
     assert f" {30 * supply.corner.PERIOD:.6e} " in text
 
 
