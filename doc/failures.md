@@ -496,3 +496,40 @@ in CI run R23). The controller bench gave the same 75 cases as before, every cas
 with 0 failures, the reset test 0 unknown bits, and the planted filter fault, written again for this
 RTL, 3 failures. No equivalence proof was run on this version: the kept point's registers differ in
 number from the earlier RTL.
+
+## The measure element's balance load spread it across the corners
+The measure element is a nand_step looped on itself, so it always falls on its light loop node
+and rises on its heavy one, while a line element takes both directions in turn. Against the line
+it then runs short where the PMOS is strong and long where it is weak. With an nfin 1 RVT gate and
+0.02 fF on each loop node, the element came out 0.9% long at tt, 3.3% long at ss and 1.7% short at
+ff (block runs of make sweep run R25a at 4.8 GHz, schematic, matched devices). Scratch runs of the measure
+block deck at tt, ss and ff then tried other loads on the loop node: two RVT fins made every corner
+3.5 to 5% long, since each fin adds 4 to 6%; a plain 0.2 fF capacitor gave 14%, 21% and 7% long,
+because it scales with cscale and so lengthens the element most at ss; one SLVT fin alone left ff
+2.1% short; and an SRAM-threshold gate, which met ff best, was set aside as a device that a logic
+block should not need.
+Fix: each loop node carries one LVT fin, whose channel charge slows the falling node most at ff,
+and one RVT gate held off with its source and drain on vddl, which adds overlap load alone. The
+element is now 1.6% long at tt, 3.4% long at ss and 0.4% short at ff, and the load lands within
+0.49 steps of the model's lock code at 3.2, 4.0 and 4.8 GHz at every corner (make sweep run
+R25b, schematic, matched devices). The ss
+part, up to −0.44 step with the rounding, can't be taken out by a load on the loop node without
+making ff short again.
+
+## The fine line's delay falls on one edge of the strobe
+The hold bench's split by block gave the fine line −4.67 of the −3.39 points of duty cycle that
+the path adds at tt, against +0.93 for rx, −0.40 for the coarse line and +0.76 for outbuf (hold
+bench at tt, schematic, held code 54). The switched loads slow only the fall of the node ahead of
+the restoring stage, so the fine delay lands on the rising edge of lout alone, and the distortion
+falls by about 0.84 points a fine code at tt, 1.0 at ss and 0.72 at ff (scratch deck of the fine
+line, outbuf and replica over the fine code). Taking one fin off the restoring stage's NMOS (6 to
+5) gives back about 1.7 ps of high time at tt, and the bench at the codes it held then gave 2.56,
+1.19 and 1.18 points at tt, ss and ff. Stronger skews were tried in the scratch deck (12 p and 4 n
+fins: −1.36 at tt and +2.76 at ss; 14 p and 5 n: −2.13, +1.80 and −0.88 at ff; 16 p and 5 n: −1.82
+and +2.24), and none holds both tt and ss inside 2%, since ss was held at fine 2 and tt at fine 6.
+After ready the controller keeps the lower code of its dither pair at fine 4 to 11, where the
+scratch deck puts the whole path at about −0.9 to −7.5 points at tt after the change, so no fixed
+ratio can meet 2% over that range.
+Fix: the restoring stage keeps 12 p and 5 n fins, and the hold and ripple benches now hold the
+codes in the centred form that the controller keeps after ready. Meeting 2% needs the fine delay
+on both edges, a change of the fine line's units, or the duty-cycle corrector of later work.
