@@ -533,3 +533,23 @@ ratio can meet 2% over that range.
 Fix: the restoring stage keeps 12 p and 5 n fins, and the hold and ripple benches now hold the
 codes in the centred form that the controller keeps after ready. Meeting 2% needs the fine delay
 on both edges, a change of the fine line's units, or the duty-cycle corrector of later work.
+
+## The receiver's tails set its delay under mismatch at slow and cold
+At ss, 0.665 V and −40 C the offset deck with offsets on rx alone gave the seeds' balance shifts a
+sigma of 10.96 ps, and a scratch deck of rx alone, driven from the pad pair through 100 ohm into
+ref's gate load, gave D1 from 44.9 to 72.0 ps against 54.3 ps matched. With offsets on one group
+of rx at a time, the p tail gave 7.15 ps, the n tail 7.26 ps, the input pairs 2.54 ps and the
+output inverter 0.85 ps (offset deck, schematic, 20 seeds). The RVT tails and pairs sit near
+threshold there, so each tail's single 15 mV offset moves the self-bias and D1 by several ps.
+Three attempts fell short before the design that was kept (rx-alone deck or offset deck at the
+same crossing): splitting the RVT tails into 2-fin copies cut D1's sigma only from 6.36 to 2.52
+ps; LVT tails alone gave 2.36 ps with D1 still at 42 ps; and LVT pairs with LVT tails met the sigma
+(1.76 ps with offsets on rx, 2.65 ps with offsets everywhere) but moved the matched balance from
+−2.60 to −3.65 ps and spread the replica offset over 2.2 ps across the corners, because the rx
+copy behind the replica's shaper lagged rx on the pad with an LVT p pair. SLVT pairs with LVT tails
+drew 60 to 75 µA at tt.
+Fix: LVT tails and n pair, an SLVT p pair, and the output inverter split into 2-fin copies (5 p and
+6 n). At the same crossing the offset deck's shift sigma is 0.94 ps with offsets on rx and 1.99 ps
+with offsets everywhere (from 8.94), matched D1 is 19.7 ps, and rx's own rise against fall
+difference is −0.22 ps (from −6.39). One rx now draws 66.9 µA from vdd at tt and 4.8 GHz, against
+28.1 µA before.
