@@ -53,7 +53,8 @@ unit, and a lower trim adds load and so gives a longer fine step. A unit that is
 trimmed load, so the delay at fine code 0 stays put over the trim range.
 
 The replica passes an edge_shaper, a copy of rx loaded with a dummy of every load on ref, and a
-copy of outbuf loaded like the next stage. A second edge_shaper on the reference side feeds the
+copy of outbuf loaded like the next stage. The outbuf copy sits on vddl like outbuf, so that a
+change of vddl alone moves fb with dqs_out and the loop follows it. A second edge_shaper on the reference side feeds the
 detector and the measure stop, so the two shaper delays cancel, and ref_delay (two inverters on
 ref) cancels the sampling delay of the detector's flop. The detector (bbpd) samples the shaped
 reference on fb, retimes the decision on ref, and reports late only after two late cycles in a row.
@@ -64,9 +65,10 @@ replica and the detector that close the loop.
 Supplies and operating range
 ----------------------------
 
-The analog top has two supplies at the same voltage. vddl feeds the coarse line, the fine line,
-outbuf and the measure elements. vdd feeds the receiver, the replica, ref_delay and the reference
-shaper, the detector, div8, stop_sync and the flops of the measure array. The controller dll_ctrl
+The analog top has two supplies at the same nominal voltage, each anywhere in the range below.
+vddl feeds the coarse line, the fine line, outbuf, the replica's outbuf copy and the measure
+elements. vdd feeds the receiver, the replica's shaper and receiver copy, ref_delay and the
+reference shaper, the detector, div8, stop_sync and the flops of the measure array. The controller dll_ctrl
 is logic, and the power figure leaves it out.
 
 .. list-table::
