@@ -951,6 +951,39 @@ input (xrx.amp). The load at ff and 4.0 GHz and the 3.2 GHz loops at ss and ff a
 ``signoff/pending``. R6 ran on the tree of the previous stage, before span_cal's last change and
 before the coarse elements gained their sample buffers.
 
+On this design ``make sweep SWEEP_ARGS=--no-loop`` (R27, schematic, matched devices) measured at
+3.2, 4.0 and 4.8 GHz at tt, ss and ff against the model's lock code from its own block runs, with
+the measure element balanced at ff. Every load lands within one step. No 3.2 GHz loop ran in R27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - R27
+     - tt
+     - ss
+     - ff
+   * - measure element over coarse step
+     - 1.0153
+     - 1.0339
+     - 0.9963
+   * - 3.2 GHz: model lock code, loaded code, error
+     - 110.15, 108, −0.27
+     - 64.15, 60, −0.52
+     - 168.27, 172, +0.47
+   * - 4.0 GHz: model lock code, loaded code, error
+     - 80.00, 76, −0.50
+     - 43.42, 44, +0.07
+     - 126.09, 124, −0.26
+   * - 4.8 GHz: model lock code, loaded code, error
+     - 59.97, 60, +0.00
+     - 29.60, 28, −0.20
+     - 98.77, 100, +0.15
+
+The error is made of the count's rounding, up to half a step, the element's ratio times the
+count, and the array's offset. At ss the last two make up to −0.44 step, which no load on the
+element's loop node takes out without making ff short again.
+
 In the cold start R7 (``make coldstart``) at tt and 4.8 GHz, on the earlier design, one transistor
 run of the whole dll_analog went through reset, measurement, load, span_cal's trim search and lock.
 Reset was released at cycle 6, the array counted 5 and the controller loaded total code 60 (coarse
@@ -1150,98 +1183,107 @@ carries, and no doubled-wire run of them is recorded yet.
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` (R9) ran each block's shortest bench, and the measurement run against the
-model's lock code, once at four corners beyond the main three. They are slow and cold (ss,
-0.665 V, −40 C), fast and hot at low supply (ff, 0.665 V, 125 C), and passives at the far end of
-their spread from the transistors (ss, 0.665 V, 125 C with rscale and cscale 0.8, and ff, 0.735 V,
-−40 C with 1.2), all at wire 1. It ran on the earlier design, with its eight-unit fine line and
-span_cal, and met every row but fine_span.
+``make crossings`` (R26, this design) ran each block's shortest bench and the measurement run at
+four corners beyond the main three, all at wire 1: slow and cold (ss, 0.665 V, −40 C), fast and
+hot at low supply (ff, 0.665 V, 125 C), and passives at the far end of their spread from the
+transistors (ss, 0.665 V, 125 C with rscale and cscale 0.8, and ff, 0.735 V, −40 C with 1.2). The
+loop bench, with its 20 mismatch seeds, ran at those four, at tt and −40 C, and at tt with vddl at
+0.665 V and at 0.735 V while vdd stays at 0.7 V. Every row was met but the stretch row dcd. The
+run took 51 minutes on 8 cores beside make sweep R27.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 14 14 14 14
+   :widths: 28 12 12 12 12 12 12
 
-   * - Figure, R9
-     - ss, 0.665 V, −40 C
+   * - Figure, R26
+     - ss, −40 C
      - ff, 0.665 V, 125 C
-     - ss, 0.665 V, 125 C, passives 0.8
-     - ff, 0.735 V, −40 C, passives 1.2
+     - ss, 125 C, passives 0.8
+     - ff, −40 C, passives 1.2
+     - tt, −40 C
      - Limit
-   * - measure.code_error (loaded against lock code)
-     - +0.035 (28 / 27.72)
-     - +0.016 (68 / 67.88)
-     - −0.333 (36 / 38.66)
-     - +0.042 (84 / 83.66)
-     - −1 to +1 steps
+   * - loop.phase_error_ps, matched
+     - −2.58
+     - +2.16
+     - −0.16
+     - +1.25
+     - −0.16
+     - ±8 ps
+   * - loop.phase_error_ps, 20 seeds
+     - −3.64 to +2.99
+     - −0.90 to +4.55
+     - −1.19 to +5.27
+     - −1.40 to +3.41
+     - −1.04 to +4.32
+     - ±8 ps
+   * - loop.mcd_code_error
+     - 0.075
+     - 0.200
+     - 0.175
+     - 0.200
+     - 0.300
+     - 1 step max
+   * - measure.code_error
+     - −0.249
+     - +0.139
+     - −0.279
+     - −0.244
+     - not run
+     - ±1 step
    * - window.missed_stops
      - 0
      - 0
      - 0
      - 0
+     - not run
      - 0 max
    * - coarse.span_ps
      - 566.4
      - 423.9
      - 576.1
      - 354.0
+     - not run
      - 312.5 min
-   * - coarse.min_pulse_ps
-     - 80.5
-     - 87.6
-     - 81.0
-     - 89.7
-     - 60 min
    * - replica.offset_ps
-     - +0.005
-     - −0.500
-     - −0.138
-     - +1.036
+     - −0.94
+     - −1.06
+     - −0.75
+     - −1.02
+     - not run
      - ±4.5, stretch
-   * - fine.monotonic, 20 seeds
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - fine.dnl_lsb, worst seed
-     - 0.137
-     - 0.088
-     - 0.093
-     - 0.111
-     - 0.5 max
    * - fine.span_ratio, 20 seeds
-     - 0.822 to **1.322**
-     - 0.801 to **1.346**
-     - 0.830 to **1.346**
-     - 0.849 to 1.247
+     - 0.895 to 1.047
+     - 0.931 to 1.136
+     - 0.894 to 1.078
+     - 0.941 to 1.140
+     - not run
      - 0.75 to 1.25
-   * - fine.span_ratio_untrimmed
-     - 0.777 to 1.111
-     - 0.869 to 1.246
-     - 0.835 to 1.201
-     - 0.928 to 1.248
-     -
-   * - fine.trim_zero_shift_lsb
-     - 0.0024
-     - 0.0031
-     - 0.0016
-     - 0.0016
-     - 1 max
-   * - hold.power_mw
-     - 0.456
-     - 0.547
-     - 0.451
-     - 0.605
-     - 2 max at tt
    * - hold.dcd_added_pct
-     - 0.62
-     - **3.82**
-     - **7.10**
-     - **2.63**
+     - **2.296**
+     - **7.778**
+     - **4.375**
+     - **2.996**
+     - not run
      - 2 max, stretch
+   * - hold.power_mw
+     - 0.464
+     - 0.652
+     - 0.512
+     - 0.694
+     - not run
+     - 2 max at tt
 
-The fine span missed there for the same reason as at the main corners, the mismatch of span_cal.
-The crossings were not run with doubled wires, and no run of them on this design is recorded yet.
+The loop at tt with split supplies (R26, schematic) locks at +1.28 ps with vddl at 0.665 V and at
++1.44 ps with vddl at 0.735 V, and its 20 seeds lie within −1.87 to +3.79 ps and +0.51 to +4.66
+ps. The replica's outbuf copy sits on vddl, so fb follows dqs_out within 0.08 ps over vddl ±5%
+(offset deck at tt, scratch runs). What remains is the detector's reading of fb, whose swing is
+vddl, against its own vdd-referenced threshold, which moved the balance by −0.73 and +0.46 ps at
+the two ends. With the copy on vdd the same scratch runs moved it by +0.28 and −0.53 ps, as the
+input of the replica's shaper partly follows lout's swing, so the move was small either way.
+
+At slow and cold the receiver's delay had spread the 20 seeds from −19.4 to +19.6 ps on the
+earlier receiver, whose RVT tails sat near threshold. The split of the offset deck by device
+group there and the change of rx are in the failure log.
 
 Controller layout and timing
 ----------------------------
@@ -1467,10 +1509,9 @@ Known limitations
   take div8 and stop_sync from their cycle counts.
 - At ss with doubled wires the first line edge after a down move at an even element comes 8 ps
   early, and whether it reaches dqs_out is not analysed.
-- The replica's copy of outbuf sits on vdd, while outbuf sits on vddl, so the loop does not follow
-  what a difference between the two supplies does to the buffer delay.
-- At slow and cold (ss, 0.665 V, −40 C) the receiver's delay is more sensitive to device mismatch
-  than at tt, and the 20-seed phase error there is not among the recorded runs.
+- The fine line's delay falls on the rising edge of the strobe alone, so the added duty-cycle
+  distortion follows the fine code and misses the stretch limit (see the failure log and
+  ``signoff/pending``).
 
 Design notes
 ------------
@@ -1896,6 +1937,20 @@ Runs
 
    * - Run
      - What ran
+   * - R28
+     - ``.ci/run`` on a clean clone of commit 8eb9f25 beside a copy of shared, with a fresh empty
+       HOME, on 8 cores, with the receiver, measure element, fine restoring stage, replica supply
+       and hold bench of this issue. Its verdict is given in the README once it has ended.
+   * - R27
+     - ``make sweep SWEEP_ARGS=--no-loop`` at tt, ss and ff on commit c065713: measurements at 3.2,
+       4.0 and 4.8 GHz, every load within one step of the model's lock code, 37.6 minutes.
+   * - R26
+     - ``make crossings`` on commit c065713: block benches at four crossings, the loop bench with
+       20 seeds at seven (the four, tt at −40 C, vddl at 0.665 and 0.735 V), every row met but the
+       stretch row dcd, 51 minutes beside R27.
+   * - R25a, R25b
+     - ``make sweep SWEEP_ARGS=--no-loop`` before and after the measure element was balanced at
+       ff, on the earlier receiver (commits 1959c9a and 0300f84), 13.5 and 13.3 minutes.
    * - R24
      - ``.ci/run`` on a clean clone of commit d8197a1 beside a copy of shared, with a fresh empty
        HOME, on 8 cores, after one controller function was folded into another (flow figures of

@@ -309,8 +309,11 @@ Review of the margins
      - Find which blocks add it, rise against fall through rx, the NAND line, the fine line and
        outbuf, and balance them. The duty-cycle corrector of later work takes out the rest.
      - hold.dcd_added_pct at every corner, with the share of each block
-     - open, not built in this change. The split by block and the balance of rise against fall
-       are still to be built
+     - built, row missed (stretch). The hold bench prints the split by block and holds the
+       centred codes of the controller after ready. The fine line adds most, about 0.7 to 1.0
+       point a fine code on the rising edge alone, and one fin off its restoring stage's NMOS was
+       the cheap balance. make crossings R26 gave 2.30 to 7.78% (schematic); the rest needs the
+       fine delay on both edges or the duty-cycle corrector
    * - R25
      - In make sweep at ff and 4.0 GHz the measure element is about 4% shorter than the line
        element, the count of about 15 reads high, and the load lands 1.03 steps from the lock
@@ -320,7 +323,9 @@ Review of the margins
      - Balance the measure element against the line element at ff, where its error weighs most.
      - the measurement at 3.2 and 4.0 GHz at every corner in make sweep, and measure.code_error
        in make crossings
-     - open, not built in this change. The measure element balanced at ff is still to be built
+     - built and met. The element ratio is 1.015, 1.034 and 0.996 at tt, ss and ff, and make
+       sweep R27 loaded within −0.52 to +0.47 steps at 3.2, 4.0 and 4.8 GHz at every corner
+       (schematic); measure.code_error in make crossings R26 is −0.28 to +0.14
    * - R26
      - make sweep gave no 3.2 GHz loop figure at ss or ff. At ss the run's own lock rule stopped
        it one edge before the filter period that its reading needs, and at ff ngspice stopped at
@@ -458,8 +463,10 @@ Findings from transistor runs
        figure stays as it is.
      - the loop run, or a block run of the offset deck, with vddl 5% below and above vdd at tt,
        printed as a crossing in make crossings
-     - open, not built in this change. The outbuf copy on vddl and its crossing are still to be
-       built
+     - built and met. With vddl at 0.665 and 0.735 V the loop locks at +1.28 and +1.44 ps
+       matched, and the 20 seeds lie within −1.87 to +4.66 ps (make crossings R26, schematic).
+       fb now follows dqs_out within 0.08 ps over vddl ±5%; what is left is the detector's
+       vdd-referenced reading of the vddl-swing fb
    * - R34
      - At ss, 0.665 V and −40 C and 4.8 GHz, a crossing within the specification's ranges, the
        matched loop locks at −2.37 ps and loads within 0.075 step, but the offset deck gives D1
@@ -476,8 +483,10 @@ Findings from transistor runs
        20-seed phase error joins the crossings.
      - loop.phase_error_ps over the 20 seeds at ss and at tt at −40 C in make crossings, and the
        offset deck's split by block there
-     - open, not built in this change. The cut of the receiver's spread at slow and cold and the
-       20-seed loop in make crossings are still to be built
+     - built and met. The tails set the spread (7.2 ps each of 11.0 ps sigma); rx now has LVT
+       tails and n pair, an SLVT p pair and a split output inverter. make crossings R26 gave
+       −3.64 to +2.99 ps over the 20 seeds at ss and −40 C and −1.04 to +4.32 ps at tt and
+       −40 C (schematic, mismatch)
 
 Review of the calibration plan
 ------------------------------
