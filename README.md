@@ -34,8 +34,10 @@ datasheet's section Block diagram).
 ## Results
 
 The table gives each row of the specification, and the project rows, with its limit and its worst
-figure over the corners, seeds and frequencies, all from the clean-clone CI run R23 of this design,
-which ended in SIGNOFF PASS. The last CI run, R24, gave every figure again to the printed digit. The datasheet's section Performance gives the figure at each corner
+figure over the corners, seeds and frequencies, all from the clean-clone CI run R23, which ended in
+SIGNOFF PASS. R23 ran before the receiver, the measure element's load, the fine line's restoring
+stage, the replica's supply and the hold bench's codes changed; the CI run R28 of these changes had
+not ended when this table was written, and the datasheet's section Runs gives its state. The last CI run, R24, gave every figure again to the printed digit. The datasheet's section Performance gives the figure at each corner
 and how each kind of figure is made. Misses are in bold, and stretch rows gate nothing.
 
 | Row (figure) | Limit | Worst figure, R23 | Kind |
@@ -69,6 +71,27 @@ and how each kind of figure is made. Misses are in bold, and stretch rows gate n
 | trim_zero_shift (fine.trim_zero_shift_lsb), project row | 1 LSB max | 0.0093 at ss | schematic |
 | measure_stop_window (window.missed_stops), project row | 0 max | 0 | schematic |
 | fine_monotonic_short (fine_short.monotonic), project row | 1 | 1 | schematic, mismatch |
+
+## Crossings and duty cycle
+
+``make crossings`` (R26, schematic) ran the loop bench with its 20 mismatch seeds at slow and cold,
+fast and hot at low supply, both passives crossings, tt at −40 C, and tt with vddl at 0.665 and
+0.735 V. The worst seeds lie within −3.64 to +5.27 ps, inside ±8 ps at every crossing, and with
+vddl 5% either side of vdd the matched loop locks at +1.28 and +1.44 ps. ``make sweep`` (R27,
+schematic) loads within −0.52 to +0.47 steps of the model's lock code at 3.2, 4.0 and 4.8 GHz at
+tt, ss and ff.
+
+The hold bench splits the added duty-cycle distortion by block, in points of duty cycle at the
+centred codes that the controller keeps after ready. The fine line's switched loads slow the rising
+edge alone, so its share follows the fine code, and the stretch row dcd stays unmet.
+
+| Block, R26 (schematic) | ss, −40 C | ff, 0.665 V, 125 C | ss, passives 0.8 | ff, passives 1.2 |
+|---|---|---|---|---|
+| rx | +0.20 | +0.18 | +0.29 | −0.02 |
+| coarse line at the lock code | −0.18 | −0.65 | −0.95 | −0.16 |
+| fine line | −3.65 | −8.17 | −4.99 | −3.57 |
+| outbuf | +1.33 | +0.87 | +1.27 | +0.76 |
+| hold.dcd_added_pct | **2.30** | **7.78** | **4.38** | **3.00** |
 
 ## Commands
 
