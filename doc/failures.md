@@ -553,3 +553,10 @@ Fix: LVT tails and n pair, an SLVT p pair, and the output inverter split into 2-
 with offsets everywhere (from 8.94), matched D1 is 19.7 ps, and rx's own rise against fall
 difference is −0.22 ps (from −6.39). One rx now draws 66.9 µA from vdd at tt and 4.8 GHz, against
 28.1 µA before.
+
+## The step response at tt missed the model by 20.6% after the receiver changed
+In CI run R28 (commit 8eb9f25) the loop run at tt reversed first 34 cycles after release against
+41 in the model, so loop.step_agreement_pct read 20.59 against the specification's 20%, although
+the settling areas agreed within 12.4% (schematic and model). Every other row of R28's spec check
+passed. The receiver change raised the lock code at tt by about six fine codes, which moves the
+preset and the first decision's timing. Not yet analysed or mended.
