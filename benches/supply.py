@@ -108,7 +108,10 @@ def centred_parts(code):
     if not CODE_LOW <= code <= CODE_HIGH:
         raise SupplyError(f"code {code} lies outside codes {CODE_LOW} to {CODE_HIGH}")
     coarse, fine = divmod(code, FINE_CODES)
-    if fine < CENTRE_LOW:
+
+    # Stay on the lowest working element, as the controller does when the point below is out of
+    # reach
+    if fine < CENTRE_LOW and (coarse - 1) * FINE_CODES >= CODE_LOW:
         coarse, fine = coarse - 1, fine + FINE_CODES
     return coarse, fine
 

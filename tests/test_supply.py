@@ -70,6 +70,9 @@ def test_centred_parts_both_sides_of_the_edge():
     assert centred_parts(59) == (6, 11)
     assert centred_parts(63) == (7, 7)
     assert centred_parts(64) == (7, 8)
+    # The lowest working element keeps its low fine codes
+    assert centred_parts(17) == (2, 1)
+    assert centred_parts(24) == (2, 8)
 
 
 def test_code_levels_coarse_boundary():
