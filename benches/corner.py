@@ -70,9 +70,12 @@ PATH_HIGH_WINDOW = (2, 4)
 PATH_ENTRY_WINDOW = (6, 9)
 PATH_FORWARD_HOPS = 8
 
-# Fine block run, two cycles each of fine 0 and fine 8 at every trim
+# Fine block run, two cycles each of fine 0, 8 and 16 at every trim. The controller runs the
+# line's upper half after a hand-over, where each unit adds more than in the lower half (the
+# matched fine bench at tt: 2.01 ps for the first unit, 2.13 ps for the last), so the model
+# takes one step for each half.
 FINE_START = 3
-FINE_SEQUENCE = [0, 0, FINE_CODES, FINE_CODES]
+FINE_SEQUENCE = [0, 0, FINE_CODES, FINE_CODES, FINE_BITS, FINE_BITS]
 FINE_CHANGE = 45e-12
 
 # Measure block run: one measurement every two cycles, each start one step earlier
@@ -560,8 +563,8 @@ def fine_deck(env, trims):
 
 
 def fine_params(waves, vdd, trims=range(TRIM_CODES), vddl=None):
-    """Fine step and the delay at fine code 0 against the middle trim's, at each trim of the
-    run."""
+    """Fine step over units 1 to 8 and over units 9 to 16, and the delay at fine code 0
+    against the middle trim's, at each trim of the run."""
     trims = list(trims)
     half = vdd / 2
     ref = dm.crossings(*waves["ref"], half, "rise")
@@ -576,16 +579,20 @@ def fine_params(waves, vdd, trims=range(TRIM_CODES), vddl=None):
 
     # Take the second cycle of each code, since fine_th waits for cout to fall before it
     # is taken and trim acts at once
-    zero, step = {}, {}
+    low_units = FINE_SEQUENCE[2]
+    high_units = FINE_SEQUENCE[4] - FINE_SEQUENCE[2]
+    zero, step, high = {}, {}, {}
     for position, trim in enumerate(trims):
         first = FINE_START + len(FINE_SEQUENCE) * position
-        zero[trim], full = delay(first + 1), delay(first + 3)
-        step[trim] = (full - zero[trim]) / FINE_SEQUENCE[-1]
-        log(f"fine run, trim {trim}: fine 0 at {zero[trim] / PS:.2f} ps, step {step[trim] / PS:.3f} ps, "
-            f"span {FINE_CODES * step[trim] / PS:.2f} ps")
-        if step[trim] <= 0:
-            raise BenchError(f"fine run, trim {trim}: fine {FINE_SEQUENCE[-1]} is not later than "
-                             f"fine 0")
+        zero[trim], middle, full = delay(first + 1), delay(first + 3), delay(first + 5)
+        step[trim] = (middle - zero[trim]) / low_units
+        high[trim] = (full - middle) / high_units
+        log(f"fine run, trim {trim}: fine 0 at {zero[trim] / PS:.2f} ps, step {step[trim] / PS:.3f} ps "
+            f"over units 1 to {low_units} and {high[trim] / PS:.3f} ps over units {low_units + 1} "
+            f"to {FINE_SEQUENCE[4]}")
+        if step[trim] <= 0 or high[trim] <= 0:
+            raise BenchError(f"fine run, trim {trim}: fine {FINE_SEQUENCE[2]} is not later than "
+                             f"fine 0, or fine {FINE_SEQUENCE[4]} than fine {FINE_SEQUENCE[2]}")
     if TRIM_MID not in zero:
         raise BenchError(f"the fine run holds no cycle at trim {TRIM_MID}")
 
@@ -594,6 +601,8 @@ def fine_params(waves, vdd, trims=range(TRIM_CODES), vddl=None):
         params[f"fine_step_ps_t{trim}"] = step[trim] / PS
     for trim in trims:
         params[f"fine_zero_ps_t{trim}"] = (zero[trim] - zero[TRIM_MID]) / PS
+    for trim in trims:
+        params[f"fine_high_ps_t{trim}"] = high[trim] / PS
     return params
 
 

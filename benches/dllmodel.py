@@ -27,6 +27,7 @@ BENCHES = {"figures": "dll_figures_tb", "step": "dll_step_tb"}
 KEYS = (["d1_ps", "line_entry_ps", "coarse_step_ps", "coarse_forward_ps"]
         + [f"fine_step_ps_t{t}" for t in range(8)]
         + [f"fine_zero_ps_t{t}" for t in range(8)]
+        + [f"fine_high_ps_t{t}" for t in range(8)]
         + ["d2_ps", "replica_ps", "sref_ps", "tap_ps", "detector_offset_ps", "meas_element_ps",
            "meas_offset_ps"])
 INFORMATIONAL = ["vdd_v", "temp_c", "wire"]
@@ -96,8 +97,9 @@ def check_params(params, source):
     if abs(params["fine_zero_ps_t4"]) > 1e-6:
         raise ModelError(f"{source}: fine_zero_ps_t4 is not zero")
     for t in range(8):
-        if params[f"fine_step_ps_t{t}"] <= 0:
-            raise ModelError(f"{source}: fine_step_ps_t{t} is not positive")
+        for key in (f"fine_step_ps_t{t}", f"fine_high_ps_t{t}"):
+            if params[key] <= 0:
+                raise ModelError(f"{source}: {key} is not positive")
         fixed = params["line_entry_ps"] - 2 * params["coarse_step_ps"] + params[f"fine_zero_ps_t{t}"]
         if fixed < 0:
             raise ModelError(f"{source}: the fine line's delay at code 0 and trim {t} is negative")

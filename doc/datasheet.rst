@@ -1580,8 +1580,10 @@ corner.
 
 - The closed-loop blocks with codes held at coarse 10 and at the entry point give d1, the line,
   the coarse step and forward delay, d2, the replica, the shaped reference and its tap.
-- The fine line read at fine 0 and fine 8 at every trim gives the fine step and the delay at
-  fine 0 at each trim.
+- The fine line read at fine 0, 8 and 16 at every trim gives the delay at fine 0 and the step
+  over units 1 to 8 and over units 9 to 16 at each trim. Each unit of the upper half adds about
+  3% more than one of the lower half at tt (2.122 against 2.058 ps at trim 4, loop bench run
+  R29, schematic), and after the hand-over the controller runs the upper half.
 - The measure array with five start-to-stop spacings gives the element delay and the count offset.
 - The detector deck gives its balance, at the loop run's 1.5 ps ceiling.
 
@@ -1629,7 +1631,7 @@ Loop bench
 ``model.params``. Each bench makes the block runs it reads in its own run folder. The loop and
 model benches run all four (path, measure, fine, detector), while hold, ripple, noise and the
 measurement bench run only the decks that set the lock code (path, the fine line at trim 4
-alone, and the detector's balance). The fine block run reads fine 0 and fine 8 at each trim. The
+alone, and the detector's balance). The fine block run reads fine 0, 8 and 16 at each trim. The
 detector's block run leaves out the resolve and alternation runs of the detector bench and runs at
 the loop run's 1.5 ps ceiling. At tt it put the balance at 6.83 ps at 1.5 ps and at 1 ps, against
 6.76 ps at 0.5 ps, one bisection step apart, in 93 CPU seconds against 254.
@@ -1937,10 +1939,18 @@ Runs
 
    * - Run
      - What ran
+   * - R29
+     - ``make sim`` (the loop bench at tt through ``signoff sim``) on the working tree of commit
+       ab3a666 with the fine block run's third code and the model's two fine steps: first reversal
+       42 cycles after release on transistors and 41 in the model, settling areas within 1.4%,
+       loop.step_agreement_pct 2.381, matched phase error +0.767 ps, seeds −0.106 to +5.084 ps,
+       10.7 minutes wall and 21.7 CPU minutes.
    * - R28
      - ``.ci/run`` on a clean clone of commit 8eb9f25 beside a copy of shared, with a fresh empty
        HOME, on 8 cores, with the receiver, measure element, fine restoring stage, replica supply
-       and hold bench of this issue. Its verdict is given in the README once it has ended.
+       and hold bench of the crossings work: SIGNOFF FAIL, 23 of 24 spec items, because
+       loop.step_agreement_pct read 20.59% at tt against 20% (the failure log gives the cause),
+       all four planted faults caught, 38.7 minutes and 269.0 CPU minutes of benches and faults.
    * - R27
      - ``make sweep SWEEP_ARGS=--no-loop`` at tt, ss and ff on commit c065713: measurements at 3.2,
        4.0 and 4.8 GHz, every load within one step of the model's lock code, 37.6 minutes.

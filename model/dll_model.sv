@@ -249,11 +249,12 @@ module dll_model (
       disturb();
   endtask
 
-  // Knob: override the fine unit delay at one trim
+  // Knob: override the fine unit delay of both halves at one trim
   task automatic set_fine_step(input int trim_code, input real ps);
     if (trim_code < 0 || trim_code > 7 || ps <= 0.0)
       $fatal(1, "dll_model: fine step %f ps at trim %0d", ps, trim_code);
     params.fine_step_ps[trim_code] = ps;
+    params.fine_high_ps[trim_code] = ps;
     load_fine_tables();
     disturb();
   endtask
@@ -290,6 +291,7 @@ module dll_model (
   task automatic load_fine_tables();
     for (int t = 0; t < 8; t++) begin
       fine.step_ps[t] = params.fine_step_ps[t];
+      fine.high_ps[t] = params.fine_high_ps[t];
       fine.zero_ps[t] = params.fine_zero_ps[t];
     end
   endtask
@@ -384,11 +386,12 @@ module dll_model (
       end
       dqs_rises++;
 
-      // Hold the phase within one fine step of the balance from ready on.
+      // Hold the phase within one fine step, the larger half's, of the balance from ready on.
       // The 10 fs margin covers the rounding of each block delay to the time step.
       balance_ps = params.d1_ps + params.d2_ps + forward_drift_ps + params.sref_ps
                    + params.detector_offset_ps - params.replica_ps - replica_drift_ps;
-      tolerance_ps = params.fine_step_ps[trim] + 0.01;
+      tolerance_ps = (params.fine_high_ps[trim] > params.fine_step_ps[trim]
+                      ? params.fine_high_ps[trim] : params.fine_step_ps[trim]) + 0.01;
       if (watching && (phase_error_ps - balance_ps > tolerance_ps
                        || balance_ps - phase_error_ps > tolerance_ps)) begin
         if (carry_edges > 0)

@@ -11,8 +11,11 @@ module fine_line_model (
   output logic        negative_delay
 );
 
-  // Unit delay and code 0 delay at each trim, loaded by the top
+  // Unit delay over units 1 to 8 and over units 9 to 16, and code 0 delay, at each trim,
+  // loaded by the top
+  localparam int LOW_UNITS = 8;
   real step_ps [8];
+  real high_ps [8];
   real zero_ps [8];
 
   int         last_edge;
@@ -40,8 +43,13 @@ module fine_line_model (
         trim_held = trim;
       end
 
-      // Delay by the fixed part, the trim's code 0 and the units on
-      delay_ps = fixed_ps + zero_ps[trim_held] + units * step_ps[trim_held];
+      // Delay by the fixed part, the trim's code 0 and the units on, each unit of the upper
+      // half adding its own step
+      if (units <= LOW_UNITS)
+        delay_ps = fixed_ps + zero_ps[trim_held] + units * step_ps[trim_held];
+      else
+        delay_ps = fixed_ps + zero_ps[trim_held] + LOW_UNITS * step_ps[trim_held]
+                   + (units - LOW_UNITS) * high_ps[trim_held];
       if (delay_ps < 0.0) begin
         negative_delay = 1'b1;
         delay_ps       = 0.0;

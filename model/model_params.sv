@@ -4,8 +4,8 @@
 
 module model_params;
 
-  localparam int KEYS     = 30;
-  localparam int REQUIRED = 27;
+  localparam int KEYS     = 38;
+  localparam int REQUIRED = 35;
 
   real d1_ps;
   real line_entry_ps;
@@ -13,6 +13,7 @@ module model_params;
   real coarse_forward_ps;
   real fine_step_ps [8];
   real fine_zero_ps [8];
+  real fine_high_ps [8];
   real d2_ps;
   real replica_ps;
   real sref_ps;
@@ -32,21 +33,23 @@ module model_params;
       return $sformatf("fine_step_ps_t%0d", index - 4);
     if (index >= 12 && index < 20)
       return $sformatf("fine_zero_ps_t%0d", index - 12);
+    if (index >= 20 && index < 28)
+      return $sformatf("fine_high_ps_t%0d", index - 20);
     case (index)
       0:       return "d1_ps";
       1:       return "line_entry_ps";
       2:       return "coarse_step_ps";
       3:       return "coarse_forward_ps";
-      20:      return "d2_ps";
-      21:      return "replica_ps";
-      22:      return "sref_ps";
-      23:      return "tap_ps";
-      24:      return "detector_offset_ps";
-      25:      return "meas_element_ps";
-      26:      return "meas_offset_ps";
-      27:      return "vdd_v";
-      28:      return "temp_c";
-      29:      return "wire";
+      28:      return "d2_ps";
+      29:      return "replica_ps";
+      30:      return "sref_ps";
+      31:      return "tap_ps";
+      32:      return "detector_offset_ps";
+      33:      return "meas_element_ps";
+      34:      return "meas_offset_ps";
+      35:      return "vdd_v";
+      36:      return "temp_c";
+      37:      return "wire";
       default: return "";
     endcase
   endfunction
@@ -215,14 +218,15 @@ module model_params;
     for (int t = 0; t < 8; t++) begin
       fine_step_ps[t] = value[4 + t];
       fine_zero_ps[t] = value[12 + t];
+      fine_high_ps[t] = value[20 + t];
     end
-    d2_ps              = value[20];
-    replica_ps         = value[21];
-    sref_ps            = value[22];
-    tap_ps             = value[23];
-    detector_offset_ps = value[24];
-    meas_element_ps    = value[25];
-    meas_offset_ps     = value[26];
+    d2_ps              = value[28];
+    replica_ps         = value[29];
+    sref_ps            = value[30];
+    tap_ps             = value[31];
+    detector_offset_ps = value[32];
+    meas_element_ps    = value[33];
+    meas_offset_ps     = value[34];
     check(path);
     loaded = 1'b1;
     if (!corner_seen)
@@ -243,6 +247,8 @@ module model_params;
     for (int t = 0; t < 8; t++) begin
       if (fine_step_ps[t] <= 0.0)
         $fatal(1, "model_params: %s: fine_step_ps_t%0d is not positive", path, t);
+      if (fine_high_ps[t] <= 0.0)
+        $fatal(1, "model_params: %s: fine_high_ps_t%0d is not positive", path, t);
       if (line_entry_ps - 2.0 * coarse_step_ps + fine_zero_ps[t] < 0.0)
         $fatal(1, "model_params: %s: the fine line's delay at code 0 and trim %0d is negative",
                path, t);

@@ -323,12 +323,17 @@ def fine_step(trim):
     return (2.7 - 0.15 * trim) * PS
 
 
+def fine_high(trim):
+    return fine_step(trim) + 0.1 * PS
+
+
 def fine_zero(trim):
     return (20.0 - 0.5 * (trim - corner.TRIM_MID)) * PS
 
 
 def fine_waves(swap=False, trims=range(corner.TRIM_CODES)):
-    """Fine-run nets whose line adds fine_zero(trim) + fine * fine_step(trim) after cout."""
+    """Fine-run nets whose line adds fine_zero(trim), fine_step(trim) for each of units 1 to 8
+    and fine_high(trim) for each unit above after cout."""
     schedule = corner.fine_schedule(trims)
     cycles = schedule[-1][0] + 1
     t = np.arange(0.0, cycles * PERIOD, STEP)
@@ -339,8 +344,9 @@ def fine_waves(swap=False, trims=range(corner.TRIM_CODES)):
     for n, edge in zip(range(-1, cycles + 1), cout):
         trim, fine = codes.get(n, (0, 0))
         if swap:
-            fine = corner.FINE_CODES - fine
-        lout.append(edge + fine_zero(trim) + fine * fine_step(trim))
+            fine = corner.FINE_BITS - fine
+        low, high = min(fine, corner.FINE_CODES), max(fine - corner.FINE_CODES, 0)
+        lout.append(edge + fine_zero(trim) + low * fine_step(trim) + high * fine_high(trim))
     return {"ref": (t, square(t, ref)), "cout": (t, square(t, cout)),
             "lout": (t, square(t, np.array(lout)))}
 
@@ -348,15 +354,18 @@ def fine_waves(swap=False, trims=range(corner.TRIM_CODES)):
 def test_fine_params_known():
     params = corner.fine_params(fine_waves(), VDD)
     assert sorted(params) == sorted([f"fine_step_ps_t{t}" for t in range(8)]
-                                    + [f"fine_zero_ps_t{t}" for t in range(8)])
+                                    + [f"fine_zero_ps_t{t}" for t in range(8)]
+                                    + [f"fine_high_ps_t{t}" for t in range(8)])
     for trim in range(corner.TRIM_CODES):
         assert params[f"fine_step_ps_t{trim}"] == pytest.approx(fine_step(trim) / PS, abs=0.01)
+        assert params[f"fine_high_ps_t{trim}"] == pytest.approx(fine_high(trim) / PS, abs=0.01)
         assert params[f"fine_zero_ps_t{trim}"] == pytest.approx(-0.5 * (trim - 4), abs=0.01)
 
 
 def test_fine_params_middle_trim_alone():
     params = corner.fine_params(fine_waves(trims=[corner.TRIM_MID]), VDD, [corner.TRIM_MID])
     assert params == pytest.approx({"fine_step_ps_t4": fine_step(4) / PS,
+                                    "fine_high_ps_t4": fine_high(4) / PS,
                                     "fine_zero_ps_t4": 0.0}, abs=0.01)
 
 

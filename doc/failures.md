@@ -559,4 +559,16 @@ In CI run R28 (commit 8eb9f25) the loop run at tt reversed first 34 cycles after
 41 in the model, so loop.step_agreement_pct read 20.59 against the specification's 20%, although
 the settling areas agreed within 12.4% (schematic and model). Every other row of R28's spec check
 passed. The receiver change raised the lock code at tt by about six fine codes, which moves the
-preset and the first decision's timing. Not yet analysed or mended.
+preset and the first decision's timing.
+Cause, from R28's loop record at tt read against the model's response from the same preset: both
+walk 51, 53, 55, 57, 59 with the same errors to within 0.8 ps, but on transistors each code adds
+2.31 to 2.33 ps against the model's 2.22 ps, so at code 59 the transistors stand at +1.56 ps and
+the model at +0.79 ps, on either side of the balance (+1.13 ps in the model, +1.29 ps in the offset
+deck). The transistors turn there; the model goes on to 61 and turns one update later. The codes
+in the loop record show why the steps differ: after the hand-over the controller holds coarse 6
+and runs fine units 5 to 11, while the fine block run measured only units 1 to 8. The fine line's
+step grows along it (the matched fine bench at tt in R28: 2.01 ps for the first unit at trim 4,
+2.13 ps for the last), and R23 shows the same 5% gap (2.17 ps in the loop, 2.06 ps in the block
+run) without a turn landing between the two.
+Fix: the fine block run also holds fine 16 at every trim, and the model takes a step for units 1
+to 8 and another for units 9 to 16 (fine_high_ps at each trim). No limit or bench figure changed.
