@@ -387,7 +387,7 @@ Performance
 -----------
 
 Every figure of this section was measured on this design, with the sixteen-unit fine line and
-the calibration on the main line, by the clean-clone CI run R23 (see Runs for every run named
+the calibration on the main line, by the clean-clone CI run R30 (see Runs for every run named
 here). The runs R1 to R20 measured the earlier design, whose fine line had eight units and was
 trimmed by a calibration replica (span_cal); where a later section quotes them, it says so.
 
@@ -417,7 +417,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 448.1
      - 640.0
      - 324.4
-     - R23
+     - R30
      - schematic
      - met
    * - glitch_free (coarse.min_pulse_ps)
@@ -425,31 +425,31 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 85.7
      - 76.5
      - 90.7
-     - R23
+     - R30
      - schematic
      - met
    * - mcd_lock (model.mcd_lock_cycles), 3.2, 4.0, 4.8 GHz
      - 128 cycles max
-     - 59, 51, 75
-     - 51, 83, 75
-     - 59, 67, 67
-     - R23
+     - 75, 83, 67
+     - 67, 67, 51
+     - 59, 75, 51
+     - R30
      - model
      - met
    * - mcd_code (loop.mcd_code_error), 4.8 GHz
      - 1 step max
-     - 0.175
-     - 0.325
      - 0.075
-     - R23
+     - 0.075
+     - 0.175
+     - R30
      - schematic
      - met
    * - fallback_lock (model.fallback_lock_cycles), 3.2, 4.0, 4.8 GHz
      - 448 cycles max
-     - 147, 123, 115
-     - 99, 107, 51
-     - 203, 179, 123
-     - R23
+     - 171, 123, 91
+     - 107, 75, 67
+     - 211, 187, 147
+     - R30
      - model
      - met
    * - relock (model.relock_cycles), 3.2, 4.0, 4.8 GHz
@@ -457,31 +457,31 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 27
      - 27
      - 27
-     - R23
+     - R30
      - model
      - met
    * - cal_cycles (model.cal_cycles), 3.2, 4.0, 4.8 GHz
      - reported
-     - 73, 73, 72
-     - 144, 145, 144
-     - 216, 265, 168
-     - R23
+     - 72, 72, 72
+     - 145, 217, 144
+     - 265, 241, 240
+     - R30
      - model
      - reported
    * - phase_error (loop.phase_error_ps), matched
      - −8 to +8 ps
-     - −1.46
-     - +1.01
-     - −0.85
-     - R23
+     - +0.77
+     - +1.51
+     - +1.29
+     - R30
      - schematic
      - met
    * - phase_error (loop.phase_error_ps), 20 seeds
      - −8 to +8 ps
-     - −5.88 to +2.00
-     - −5.12 to +5.33
-     - −4.17 to +2.27
-     - R23
+     - −0.11 to +5.08
+     - −2.76 to +5.08
+     - +0.42 to +3.94
+     - R30
      - schematic, mismatch
      - met
    * - fine_monotonic (fine.monotonic), 20 seeds
@@ -489,47 +489,47 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 1
      - 1
      - 1
-     - R23
+     - R30
      - schematic, mismatch
      - met
    * - fine_dnl (fine.dnl_lsb), worst seed
      - 0.5 LSB max
-     - 0.123
-     - 0.139
-     - 0.103
-     - R23
+     - 0.105
+     - 0.128
+     - 0.134
+     - R30
      - schematic, mismatch
      - met
    * - fine_span (fine.span_ratio), 20 seeds and matched, at the trim the controller picks
      - 0.75 to 1.25
-     - 0.889 to 1.109
-     - 0.893 to 1.071
-     - 0.906 to 1.134
-     - R23
+     - 0.925 to 1.139
+     - 0.889 to 1.063
+     - 0.915 to 1.132
+     - R30
      - schematic, mismatch
      - met
    * - fine_span_untrimmed (fine.span_ratio_untrimmed), 20 seeds and matched
      - reported
-     - 0.889 to 1.146
-     - 0.806 to 1.039
-     - 0.985 to 1.254
-     - R23
+     - 0.947 to 1.139
+     - 0.843 to 1.024
+     - 1.054 to 1.253
+     - R30
      - schematic, mismatch
      - stretch
    * - supply_jitter (ripple.jitter_pp_ps)
      - 10 ps max at tt
-     - 4.93
+     - 5.42
      - —
      - —
-     - R23
+     - R30
      - schematic
      - met
    * - power (hold.power_mw)
      - 2 mW max at tt
-     - 0.537
-     - 0.417
-     - 0.710
-     - R23
+     - 0.584
+     - 0.467
+     - 0.796
+     - R30
      - schematic
      - met
    * - lock_tt (loop.locked)
@@ -537,7 +537,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 1
      - —
      - —
-     - R23
+     - R30
      - schematic
      - met
    * - lock_corners (loop.locked)
@@ -545,15 +545,15 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 1
      - 1
      - 1
-     - R23
+     - R30
      - schematic
      - met
    * - model_agreement (loop.step_agreement_pct)
      - 20% max
-     - 7.05
-     - 6.44
+     - 2.38
+     - 5.74
      - 10.0
-     - R23
+     - R30
      - schematic and model
      - met
    * - logic_bench (logic.failures)
@@ -561,7 +561,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 0
      - —
      - —
-     - R23
+     - R30
      - model, controller bench
      - met
    * - logic_cases (logic.cases)
@@ -569,7 +569,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 75
      - —
      - —
-     - R23
+     - R30
      - model, controller bench
      - met
    * - logic_reset (logic.reset_unknown_bits)
@@ -577,7 +577,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 0
      - —
      - —
-     - R23
+     - R30
      - RTL reset test
      - met
    * - flow_setup (flow.setup_slack_ns), worst of slow and fast
@@ -585,7 +585,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 0.0055
      - —
      - —
-     - R23
+     - R30
      - routed layout, static timing
      - met
    * - flow_hold (flow.hold_slack_ns), worst of slow and fast
@@ -593,7 +593,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 0.0059
      - —
      - —
-     - R23
+     - R30
      - routed layout, static timing
      - met
    * - flow_violations (flow.route_violations)
@@ -601,47 +601,47 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 0
      - —
      - —
-     - R23
+     - R30
      - routed layout
      - met
    * - random_jitter (noise.rj_rms_ps)
      - 1.5 ps rms max, stretch
-     - 0.408
-     - 0.517
-     - 0.316
-     - R23
+     - 0.393
+     - 0.525
+     - 0.304
+     - R30
      - noise estimate
      - met
    * - dcd (hold.dcd_added_pct)
      - 2% max, stretch
-     - **3.385**
-     - 0.121
-     - 1.709
-     - R23
+     - 1.878
+     - **3.703**
+     - **7.113**
+     - R30
      - schematic
-     - **miss** at tt, stretch
+     - **miss** at ss and ff, stretch
    * - replica_offset (replica.offset_ps)
      - −4.5 to +4.5 ps, stretch
-     - +0.78
-     - +0.27
-     - +0.68
-     - R23
+     - −1.22
+     - −0.32
+     - −1.51
+     - R30
      - schematic
      - met
    * - edge_error (loop.worst_edge_error_ps)
      - 10 ps max, stretch
-     - 2.55
-     - 2.63
-     - 1.58
-     - R23
+     - 1.85
+     - 3.12
+     - 2.06
+     - R30
      - schematic
      - met
    * - trim_zero_shift (fine.trim_zero_shift_lsb)
      - 1 LSB max
-     - 0.0010
-     - 0.0093
-     - 0.0088
-     - R23
+     - 0.0042
+     - 0.0121
+     - 0.0226
+     - R30
      - schematic
      - met
    * - measure_stop_window (window.missed_stops)
@@ -649,7 +649,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 0
      - 0
      - 0
-     - R23
+     - R30
      - schematic
      - met
    * - fine_monotonic_short (fine_short.monotonic), seed 11
@@ -657,7 +657,7 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - 1
      - 1
      - 1
-     - R23
+     - R30
      - schematic, mismatch
      - met
 
@@ -675,7 +675,7 @@ The fine_span figures are, for each seed, the span ratio at the trim that the co
 picks in Icarus on that seed's own transistor delays, with the reference edge at its worst place
 between the dither pair; every seed ended with cal_fail low. On the earlier design, span_cal
 trimmed seed 157 out of the range (1.299 at tt and 1.342 at ss in R12, schematic with mismatch);
-on this design seed 157 gives 1.102, 1.057 and 1.084 at tt, ss and ff (R23, schematic with
+on this design seed 157 gives 0.936, 0.913 and 0.927 at tt, ss and ff (R30, schematic with
 mismatch).
 
 The open rows have these reasons.
@@ -690,9 +690,11 @@ The open rows have these reasons.
      - The duty-cycle distortion added from the pad to dqs_out was 1.49% at tt on the cells
        before the receiver's and outbuf's devices were split into repeated instances for
        matching. R5 and R12 gave 2.55, 6.77 and 0.45% at tt, ss and ff on the split cells of the
-       earlier design, and R23 gives the figures above on this design. No fix is built yet: the
-       split by block and the balance of rise against fall stand in the pending list
-       (dcd_stretch).
+       earlier design, and R30 gives the figures above on this design, with the pad's duty cycle
+       at 45 and 55% at tt giving 1.911 and 1.870%. The hold bench splits the distortion by block
+       (section Crossings of the ranges): the fine line's switched loads slow the rising edge
+       alone, about 0.7 to 1.0 point a fine code, so no fixed ratio of p to n holds the centred
+       codes inside 2%. The pending list gives the reason (dcd_stretch).
 
 Static phase error
 ~~~~~~~~~~~~~~~~~~
@@ -828,11 +830,11 @@ controller's search on each seed's own delays (see Fine, supply and window bench
 .. figure:: fine_tuning.png
    :alt: fine line delay against fine code, matched line and the seeds' spread
 
-   Fine line delay above fine code 0 at every fine code 0 to 16, from the fine bench of R23 on
+   Fine line delay above fine code 0 at every fine code 0 to 16, from the fine bench of R30 on
    this design's sixteen-unit line. The matched line is drawn at trim 4, and the 20 mismatch
    seeds at trim 4 (shaded). The title names the run.
 
-Both plots are drawn by ``doc/tuning_plot.py`` from the run folder of the CI run R23, on this
+Both plots are drawn by ``doc/tuning_plot.py`` from the run folder of the CI run R30, on this
 design.
 
 Measure-controlled and fallback modes
@@ -1793,9 +1795,12 @@ decides which ngspice run takes a free core. Each bench makes the block runs it 
 run folder (see Loop bench).
 
 The clean-clone CI runs of this design, R23 and R24, ended in SIGNOFF PASS with every row met and
-all four planted faults caught, and R24 printed every figure of R23 again. The README's section
-CI time gives R24's CPU and wall minutes bench by bench, and every bench ended with more than half
-its time-out in hand, with at most 8 ngspice processes at once.
+all four planted faults caught, and R24 printed every figure of R23 again. R28, after the
+crossings work changed the receiver, the measure element, the fine restoring stage and the
+replica's supply, failed model_agreement at tt alone; R30, with the model's two fine steps, ended
+in SIGNOFF PASS with every row met and all four faults caught, in 37.7 minutes and 261.3 CPU
+minutes. The README's section CI time gives R30's CPU and wall minutes bench by bench. Every bench
+ended with more than half its time-out in hand, with at most 8 ngspice processes at once.
 
 The last clean-clone CI run of the earlier design, R19, passed inside CI's bound of 60 minutes and
 ended in SIGNOFF OPEN with every failing item on the pending list (fine_span only) and all four
@@ -1939,6 +1944,11 @@ Runs
 
    * - Run
      - What ran
+   * - R30
+     - ``.ci/run`` on a clean clone of commit b62fc6c beside a copy of shared, with a fresh empty
+       HOME, on 8 cores: SIGNOFF PASS, 24 of 24 spec items, all four planted faults caught, 37.7
+       minutes and 261.3 CPU minutes of benches and faults. Every figure of the section
+       Performance comes from it.
    * - R29
      - ``make sim`` (the loop bench at tt through ``signoff sim``) on the working tree of commit
        ab3a666 with the fine block run's third code and the model's two fine steps: first reversal

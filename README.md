@@ -34,27 +34,25 @@ datasheet's section Block diagram).
 ## Results
 
 The table gives each row of the specification, and the project rows, with its limit and its worst
-figure over the corners, seeds and frequencies, all from the clean-clone CI run R23, which ended in
-SIGNOFF PASS. R23 ran before the receiver, the measure element's load, the fine line's restoring
-stage, the replica's supply and the hold bench's codes changed; the CI run R28 of these changes had
-not ended when this table was written, and the datasheet's section Runs gives its state. The last CI run, R24, gave every figure again to the printed digit. The datasheet's section Performance gives the figure at each corner
-and how each kind of figure is made. Misses are in bold, and stretch rows gate nothing.
+figure over the corners, seeds and frequencies, all from the clean-clone CI run R30, which ended in
+SIGNOFF PASS. The datasheet's section Performance gives the figure at each corner and how each kind
+of figure is made. Misses are in bold, and stretch rows gate nothing.
 
-| Row (figure) | Limit | Worst figure, R23 | Kind |
+| Row (figure) | Limit | Worst figure, R30 | Kind |
 |---|---|---|---|
 | coarse_span (coarse.span_ps) | 312.5 ps min | 324.4 at ff | schematic |
 | glitch_free (coarse.min_pulse_ps) | 60 ps min | 76.5 at ss | schematic |
-| mcd_lock (model.mcd_lock_cycles) | 128 cycles max | 83 at ss, 4.0 GHz | model |
-| mcd_code (loop.mcd_code_error), 4.8 GHz | 1 step max | 0.325 at ss | schematic |
-| fallback_lock (model.fallback_lock_cycles) | 448 cycles max | 203 at ff, 3.2 GHz | model |
+| mcd_lock (model.mcd_lock_cycles) | 128 cycles max | 83 at tt, 4.0 GHz | model |
+| mcd_code (loop.mcd_code_error), 4.8 GHz | 1 step max | 0.175 at ff | schematic |
+| fallback_lock (model.fallback_lock_cycles) | 448 cycles max | 211 at ff, 3.2 GHz | model |
 | relock (model.relock_cycles) | 48 cycles max | 27 | model |
-| phase_error (loop.phase_error_ps), 20 seeds | −8 to +8 ps | −5.88 at tt, seed 83 | schematic, mismatch |
+| phase_error (loop.phase_error_ps), 20 seeds | −8 to +8 ps | +5.08 at tt, seed 179 | schematic, mismatch |
 | fine_monotonic (fine.monotonic), 20 seeds | 1 | 1 | schematic, mismatch |
-| fine_dnl (fine.dnl_lsb), worst seed | 0.5 LSB max | 0.139 at ss, seed 101 | schematic, mismatch |
-| fine_span (fine.span_ratio), 20 seeds | 0.75 to 1.25 | 0.889 at tt to 1.134 at ff, seed 131 | schematic, mismatch |
-| fine_span_untrimmed (fine.span_ratio_untrimmed), 20 seeds | reported, stretch | 0.806 at ss to 1.254 at ff | schematic, mismatch |
-| supply_jitter (ripple.jitter_pp_ps) | 10 ps max at tt | 4.93 | schematic |
-| power (hold.power_mw) | 2 mW max at tt | 0.537 | schematic |
+| fine_dnl (fine.dnl_lsb), worst seed | 0.5 LSB max | 0.134 at ff, seed 83 | schematic, mismatch |
+| fine_span (fine.span_ratio), 20 seeds | 0.75 to 1.25 | 0.889 at ss, seed 71, to 1.139 at tt, seed 181 | schematic, mismatch |
+| fine_span_untrimmed (fine.span_ratio_untrimmed), 20 seeds | reported, stretch | 0.843 at ss to 1.253 at ff | schematic, mismatch |
+| supply_jitter (ripple.jitter_pp_ps) | 10 ps max at tt | 5.42 | schematic |
+| power (hold.power_mw) | 2 mW max at tt | 0.584 | schematic |
 | lock_tt (loop.locked) | 1 at tt | 1 | schematic |
 | lock_corners (loop.locked) | 1 | 1 | schematic |
 | model_agreement (loop.step_agreement_pct) | 20% max | 10.0 at ff | schematic and model |
@@ -64,11 +62,11 @@ and how each kind of figure is made. Misses are in bold, and stretch rows gate n
 | flow_setup (flow.setup_slack_ns), worst of slow and fast | 0 ns min | 0.0055 | static timing of the routed layout |
 | flow_hold (flow.hold_slack_ns), worst of slow and fast | 0 ns min | 0.0059 | static timing of the routed layout |
 | flow_violations (flow.route_violations) | 0 max | 0 | routed layout |
-| random_jitter (noise.rj_rms_ps) | 1.5 ps rms max, stretch | 0.517 at ss | noise estimate |
-| dcd (hold.dcd_added_pct) | 2% max, stretch | **3.385** at tt (miss) | schematic |
-| replica_offset (replica.offset_ps) | −4.5 to +4.5 ps, stretch | +0.78 at tt | schematic |
-| edge_error (loop.worst_edge_error_ps) | 10 ps max, stretch | 2.63 at ss | schematic |
-| trim_zero_shift (fine.trim_zero_shift_lsb), project row | 1 LSB max | 0.0093 at ss | schematic |
+| random_jitter (noise.rj_rms_ps) | 1.5 ps rms max, stretch | 0.525 at ss | noise estimate |
+| dcd (hold.dcd_added_pct) | 2% max, stretch | **7.11** at ff (miss; 1.88 at tt) | schematic |
+| replica_offset (replica.offset_ps) | −4.5 to +4.5 ps, stretch | −1.51 at ff | schematic |
+| edge_error (loop.worst_edge_error_ps) | 10 ps max, stretch | 3.12 at ss | schematic |
+| trim_zero_shift (fine.trim_zero_shift_lsb), project row | 1 LSB max | 0.0226 at ff | schematic |
 | measure_stop_window (window.missed_stops), project row | 0 max | 0 | schematic |
 | fine_monotonic_short (fine_short.monotonic), project row | 1 | 1 | schematic, mismatch |
 
@@ -112,29 +110,29 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 
 While `make test` runs, `benches/census.py` samples every process every 2 s, and CI prints each
 bench's CPU and wall minutes and the most ngspice processes at once. The table gives them for the
-last recorded CI run, R24, a clean clone of this design beside shared with a fresh empty HOME on
-8 cores, which the datasheet's section Runs describes. `make test` took 2,220 s of its 37.1
-minutes. The longest bench, fine at ff, took 31.3 of its 85 minutes.
+last recorded CI run, R30, a clean clone of this design beside shared with a fresh empty HOME on
+8 cores, which the datasheet's section Runs describes. `make test` took 2,263 s of its 37.7
+minutes. The longest bench, fine at ff, took 32.4 of its 85 minutes.
 
-| Bench in R24, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
+| Bench in R30, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
 |---|---|---|---|
-| coarse | 5.9 / 5.4 / 6.1 | 15.6 / 11.0 / 13.3 | 1 / 1 / 1 |
-| fine | 12.4 / 10.8 / 14.7 | 29.4 / 28.6 / 31.3 | 84 / 72 / 94 |
-| fine_short | 1.3 / 1.2 / 1.4 | 25.4 / 24.3 / 23.9 | 8 / 6 / 8 |
-| flow | 7.7 | 6.6 | 0 |
-| hold | 7.5 / 6.4 / 7.7 | 21.9 / 11.4 / 16.6 | 4 / 4 / 4 |
-| logic | 0.0 | 0.0 | 0 |
-| loop | 22.6 / 20.9 / 28.9 | 26.3 / 25.2 / 27.0 | 27 / 27 / 27 |
-| model | 4.2 / 4.1 / 4.3 | 7.4 / 4.2 / 4.0 | 4 / 4 / 4 |
-| noise | 3.7 / 3.6 / 3.7 | 22.6 / 21.6 / 21.9 | 6 / 6 / 6 |
-| replica | 0.5 / 0.6 / 0.5 | 20.6 / 22.2 / 20.3 | 1 / 1 / 1 |
-| ripple | 14.1 | 20.7 | 7 |
-| window | 9.4 / 10.3 / 10.0 | 16.9 / 21.9 / 23.4 | 1 / 1 / 1 |
-| fault fine_unit_switch_type (fine_short) | 1.4 / 1.3 / 1.4 | 2.6 / 2.3 / 2.8 | 8 / 6 / 8 |
-| fault flow_route_iterations (flow) | 6.6 | 5.3 | 0 |
-| fault filter_run_kept (logic) | 0.0 | 0.0 | 0 |
-| fault measure_balance_fins (model) | 4.3 / 4.3 / 4.4 | 2.4 / 1.9 / 2.5 | 4 / 4 / 4 |
-| all benches and faults | 253.9 | 37.1 (the CI run) | at most 8 at once |
+| coarse | 5.4 / 4.7 / 5.6 | 20.5 / 9.9 / 13.0 | 1 / 1 / 1 |
+| fine | 11.7 / 11.2 / 19.9 | 29.3 / 29.9 / 32.4 | 80 / 72 / 103 |
+| fine_short | 1.4 / 1.2 / 1.5 | 23.4 / 22.5 / 24.4 | 8 / 6 / 10 |
+| flow | 7.4 | 6.4 | 0 |
+| hold | 16.5 / 6.3 / 7.4 | 22.1 / 13.7 / 18.0 | 6 / 4 / 4 |
+| logic | 0.0 | 0.1 | 0 |
+| loop | 22.4 / 19.2 / 26.9 | 25.2 / 25.9 / 26.5 | 27 / 27 / 27 |
+| model | 4.4 / 4.4 / 4.9 | 6.7 / 6.3 / 3.9 | 4 / 4 / 4 |
+| noise | 3.8 / 3.9 / 3.9 | 21.7 / 22.8 / 22.8 | 6 / 6 / 6 |
+| replica | 0.7 / 0.7 / 0.7 | 23.3 / 22.1 / 22.7 | 1 / 1 / 1 |
+| ripple | 12.9 | 20.9 | 7 |
+| window | 10.6 / 9.7 / 7.5 | 24.4 / 18.0 / 17.5 | 1 / 1 / 1 |
+| fault fine_unit_switch_type (fine_short) | 1.3 / 1.4 / 1.3 | 2.7 / 3.0 / 2.8 | 8 / 8 / 8 |
+| fault flow_route_iterations (flow) | 6.0 | 4.9 | 0 |
+| fault filter_run_kept (logic) | 0.0 | 0.1 | 0 |
+| fault measure_balance_fins (model) | 4.6 / 4.5 / 5.0 | 2.5 / 2.3 / 2.1 | 4 / 4 / 4 |
+| all benches and faults | 261.3 | 37.7 (the CI run) | at most 8 at once |
 
 A bench's CPU minutes count every process of its run folder, and its wall minutes run from its
 first to its last process, sampled every 2 s. Each bench makes the block runs it reads in its own
