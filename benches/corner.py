@@ -579,20 +579,18 @@ def fine_params(waves, vdd, trims=range(TRIM_CODES), vddl=None):
 
     # Take the second cycle of each code, since fine_th waits for cout to fall before it
     # is taken and trim acts at once
-    low_units = FINE_SEQUENCE[2]
-    high_units = FINE_SEQUENCE[4] - FINE_SEQUENCE[2]
     zero, step, high = {}, {}, {}
     for position, trim in enumerate(trims):
         first = FINE_START + len(FINE_SEQUENCE) * position
         zero[trim], middle, full = delay(first + 1), delay(first + 3), delay(first + 5)
-        step[trim] = (middle - zero[trim]) / low_units
-        high[trim] = (full - middle) / high_units
+        step[trim] = (middle - zero[trim]) / FINE_CODES
+        high[trim] = (full - middle) / (FINE_BITS - FINE_CODES)
         log(f"fine run, trim {trim}: fine 0 at {zero[trim] / PS:.2f} ps, step {step[trim] / PS:.3f} ps "
-            f"over units 1 to {low_units} and {high[trim] / PS:.3f} ps over units {low_units + 1} "
-            f"to {FINE_SEQUENCE[4]}")
+            f"over units 1 to {FINE_CODES} and {high[trim] / PS:.3f} ps over units "
+            f"{FINE_CODES + 1} to {FINE_BITS}")
         if step[trim] <= 0 or high[trim] <= 0:
-            raise BenchError(f"fine run, trim {trim}: fine {FINE_SEQUENCE[2]} is not later than "
-                             f"fine 0, or fine {FINE_SEQUENCE[4]} than fine {FINE_SEQUENCE[2]}")
+            raise BenchError(f"fine run, trim {trim}: fine {FINE_CODES} is not later than fine 0, "
+                             f"or fine {FINE_BITS} than fine {FINE_CODES}")
     if TRIM_MID not in zero:
         raise BenchError(f"the fine run holds no cycle at trim {TRIM_MID}")
 
