@@ -1950,8 +1950,9 @@ Runs
        minutes and 261.3 CPU minutes of benches and faults. Every figure of the section
        Performance comes from it.
    * - R29
-     - ``make sim`` (the loop bench at tt through ``signoff sim``) on the working tree of commit
-       ab3a666 with the fine block run's third code and the model's two fine steps: first reversal
+     - ``make sim`` (the loop bench at tt through ``signoff sim``, schematic and model) on the
+       working tree of commit ab3a666 with the fine block run's third code and the model's two fine
+       steps: first reversal
        42 cycles after release on transistors and 41 in the model, settling areas within 1.4%,
        loop.step_agreement_pct 2.381, matched phase error +0.767 ps, seeds −0.106 to +5.084 ps,
        10.7 minutes wall and 21.7 CPU minutes.

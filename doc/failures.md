@@ -567,8 +567,11 @@ the model at +0.79 ps, on either side of the balance (+1.13 ps in the model, +1.
 deck). The transistors turn there; the model goes on to 61 and turns one update later. The codes
 in the loop record show why the steps differ: after the hand-over the controller holds coarse 6
 and runs fine units 5 to 11, while the fine block run measured only units 1 to 8. The fine line's
-step grows along it (the matched fine bench at tt in R28: 2.01 ps for the first unit at trim 4,
-2.13 ps for the last), and R23 shows the same 5% gap (2.17 ps in the loop, 2.06 ps in the block
-run) without a turn landing between the two.
+step grows along it (the matched fine bench at tt in R28, schematic: 2.01 ps for the first unit at
+trim 4, 2.13 ps for the last), and R23 shows the same 5% gap (schematic, 2.17 ps in the loop, 2.06
+ps in the block run) without a turn landing between the two.
 Fix: the fine block run also holds fine 16 at every trim, and the model takes a step for units 1
 to 8 and another for units 9 to 16 (fine_high_ps at each trim). No limit or bench figure changed.
+The loop bench at tt (R29, schematic and model) then turned 42 cycles after release on transistors
+and 41 in the model, settling areas within 1.4%, and CI run R30 gave 2.38, 5.74 and 10.0% at tt,
+ss and ff.
