@@ -1944,6 +1944,12 @@ Runs
 
    * - Run
      - What ran
+   * - R31
+     - ``.ci/run`` on a clean clone of commit a3d5e24 beside a copy of shared, with a fresh empty
+       HOME, on 8 cores, after a rewrite of the fine block run's unit counts with the same
+       arithmetic: SIGNOFF PASS, every printed figure of R30 again to the digit, all four planted
+       faults caught, 37.1 minutes and 261.2 CPU minutes; fine at ff, the longest bench, took 31.7
+       of its 85 minutes, with at most 8 ngspice processes at once.
    * - R30
      - ``.ci/run`` on a clean clone of commit b62fc6c beside a copy of shared, with a fresh empty
        HOME, on 8 cores: SIGNOFF PASS, 24 of 24 spec items, all four planted faults caught, 37.7

@@ -35,8 +35,9 @@ datasheet's section Block diagram).
 
 The table gives each row of the specification, and the project rows, with its limit and its worst
 figure over the corners, seeds and frequencies, all from the clean-clone CI run R30, which ended in
-SIGNOFF PASS. The datasheet's section Performance gives the figure at each corner and how each kind
-of figure is made. Misses are in bold, and stretch rows gate nothing.
+SIGNOFF PASS. The last CI run, R31, gave every figure of R30 again to the printed digit. The
+datasheet's section Performance gives the figure at each corner and how each kind of figure is
+made. Misses are in bold, and stretch rows gate nothing.
 
 | Row (figure) | Limit | Worst figure, R30 | Kind |
 |---|---|---|---|
