@@ -103,8 +103,8 @@ def held_code(lock):
 
 
 def centred_parts(code):
-    """Coarse and fine code of a total code in the centred form the controller holds after
-    ready, fine 4 to 11."""
+    """Coarse and fine code of a total code with fine 4 to 11. The controller centres the lower
+    code of its dither pair instead, so at tt this is not the form it keeps after ready."""
     if not CODE_LOW <= code <= CODE_HIGH:
         raise SupplyError(f"code {code} lies outside codes {CODE_LOW} to {CODE_HIGH}")
     coarse, fine = divmod(code, FINE_CODES)

@@ -614,12 +614,12 @@ Rows not met or not built are in ``signoff/pending``, and CI prints that list.
      - met
    * - dcd (hold.dcd_added_pct)
      - 2% max, stretch
-     - 1.878
+     - 1.878 at coarse 7, fine 4
      - **3.703**
      - **7.113**
      - R30
      - schematic
-     - **miss** at ss and ff, stretch
+     - **miss**, stretch
    * - replica_offset (replica.offset_ps)
      - −4.5 to +4.5 ps, stretch
      - −1.22
@@ -694,7 +694,10 @@ The open rows have these reasons.
        at 45 and 55% at tt giving 1.911 and 1.870%. The hold bench splits the distortion by block
        (section Crossings of the ranges): the fine line's switched loads slow the rising edge
        alone, about 0.7 to 1.0 point a fine code, so no fixed ratio of p to n holds the centred
-       codes inside 2%. The pending list gives the reason (dcd_stretch).
+       codes inside 2%. The hold bench holds the model's lock code with fine 4 to 11, which at
+       tt is coarse 7, fine 4. The calibration centres the lower code of the dither pair instead,
+       and at tt it keeps coarse 6 with fine 11 and 12, where the row fails. The pending list
+       gives the reason (dcd_stretch).
 
 Static phase error
 ~~~~~~~~~~~~~~~~~~

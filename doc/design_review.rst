@@ -310,9 +310,10 @@ Review of the margins
        outbuf, and balance them. The duty-cycle corrector of later work takes out the rest.
      - hold.dcd_added_pct at every corner, with the share of each block
      - built, row missed (stretch). The hold bench prints the split by block and holds the
-       centred codes of the controller after ready. The fine line adds most, about 0.7 to 1.0
-       point a fine code on the rising edge alone, and one fin off its restoring stage's NMOS was
-       the cheap balance. make crossings R26 gave 2.30 to 7.78% (schematic); the rest needs the
+       model's lock code with fine 4 to 11, which at tt is not the form that the controller
+       keeps after ready. The fine line adds most, about 0.7 to 1.0 point a fine code on the
+       rising edge alone, and one fin off its restoring stage's NMOS was the cheap balance.
+       make crossings R26 gave 2.30 to 7.78% (schematic); the rest needs the
        fine delay on both edges or the duty-cycle corrector
    * - R25
      - In make sweep at ff and 4.0 GHz the measure element is about 4% shorter than the line

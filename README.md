@@ -64,7 +64,7 @@ made. Misses are in bold, and stretch rows gate nothing.
 | flow_hold (flow.hold_slack_ns), worst of slow and fast | 0 ns min | 0.0059 | static timing of the routed layout |
 | flow_violations (flow.route_violations) | 0 max | 0 | routed layout |
 | random_jitter (noise.rj_rms_ps) | 1.5 ps rms max, stretch | 0.525 at ss | noise estimate |
-| dcd (hold.dcd_added_pct) | 2% max, stretch | **7.11** at ff (miss; 1.88 at tt) | schematic |
+| dcd (hold.dcd_added_pct) | 2% max, stretch | **7.11** at ff (miss at every corner; 1.88 at tt is on a code that the controller does not keep) | schematic |
 | replica_offset (replica.offset_ps) | −4.5 to +4.5 ps, stretch | −1.51 at ff | schematic |
 | edge_error (loop.worst_edge_error_ps) | 10 ps max, stretch | 3.12 at ss | schematic |
 | trim_zero_shift (fine.trim_zero_shift_lsb), project row | 1 LSB max | 0.0226 at ff | schematic |
@@ -81,8 +81,9 @@ schematic) loads within −0.52 to +0.47 steps of the model's lock code at 3.2, 
 tt, ss and ff.
 
 The hold bench splits the added duty-cycle distortion by block, in points of duty cycle at the
-centred codes that the controller keeps after ready. The fine line's switched loads slow the rising
-edge alone, so its share follows the fine code, and the stretch row dcd stays unmet.
+model's lock code held with fine 4 to 11, which at tt is not the form that the controller keeps
+after ready. The fine line's switched loads slow the rising edge alone, so its share follows the
+fine code, and the stretch row dcd stays unmet.
 
 | Block, R26 (schematic) | ss, −40 C | ff, 0.665 V, 125 C | ss, passives 0.8 | ff, passives 1.2 |
 |---|---|---|---|---|

@@ -531,8 +531,9 @@ After ready the controller keeps the lower code of its dither pair at fine 4 to 
 scratch deck puts the whole path at about −0.9 to −7.5 points at tt after the change, so no fixed
 ratio can meet 2% over that range.
 Fix: the restoring stage keeps 12 p and 5 n fins, and the hold and ripple benches now hold the
-codes in the centred form that the controller keeps after ready. Meeting 2% needs the fine delay
-on both edges, a change of the fine line's units, or the duty-cycle corrector of later work.
+model's lock code with fine 4 to 11, which at tt is not the form that the controller keeps after
+ready. Meeting 2% needs the fine delay on both edges, a change of the fine line's units, or the
+duty-cycle corrector of later work.
 
 ## The receiver's tails set its delay under mismatch at slow and cold
 At ss, 0.665 V and −40 C the offset deck with offsets on rx alone gave the seeds' balance shifts a
