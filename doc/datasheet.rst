@@ -1802,8 +1802,13 @@ all four planted faults caught, and R24 printed every figure of R23 again. R28, 
 crossings work changed the receiver, the measure element, the fine restoring stage and the
 replica's supply, failed model_agreement at tt alone; R30, with the model's two fine steps, ended
 in SIGNOFF PASS with every row met and all four faults caught, in 37.7 minutes and 261.3 CPU
-minutes. The README's section CI time gives R30's CPU and wall minutes bench by bench. Every bench
-ended with more than half its time-out in hand, with at most 8 ngspice processes at once.
+minutes. Every bench of R30 ended with more than half its time-out in hand, with at most 8 ngspice
+processes at once. R32 ran the same design on a machine of this kind whose cores took about 2.2
+times the CPU minutes: SIGNOFF PASS with the same figures, in 82.5 minutes and 580.8 CPU minutes,
+over CI's bound of 60 minutes. There replica at ss ended 0.9 minutes inside its time-out of 50,
+after 47 minutes at the core gate, so each time-out was raised to at least twice its bench's wall
+time in R32. The README's section CI time gives R32's CPU and wall minutes bench by bench.
+Bringing the CPU minutes down is later work.
 
 The last clean-clone CI run of the earlier design, R19, passed inside CI's bound of 60 minutes and
 ended in SIGNOFF OPEN with every failing item on the pending list (fine_span only) and all four
@@ -1814,14 +1819,12 @@ most ngspice processes at once. ``make test`` took 2,310 s, of which signoff's b
 837 CPU s, against 924 s alone in R13 and 1,660 s in R17, so each loop bench ended with more than
 three times its wall time in hand before its 100-minute time-out.
 
-Each bench's time-out in ``benches/list.toml`` is at least twice its wall time in R19, R23 and the
-release check R20 below (loop 100, fine 85, carry 75, window 65, fine_short 60, measure 60, hold
-60, ripple 60, noise 60, replica 50, coarse 45, model 40 minutes), inside CI's hard limit of 120.
-fine_short's was raised from 30 after it took 28.9 minutes at ss and ff in R22; carry and
-measure, which CI does not run, were raised with their own block runs. The replica and noise time-outs were
-raised after R19 (commit fbc9775) for their wall time with the wait, which the README's CI table
-gives, and the window and coarse time-outs after R20, where window at ss took 31.7 minutes and
-coarse at tt 21.8.
+Each bench's time-out in ``benches/list.toml`` is at least twice its wall time in R32 (fine 145,
+loop 125, fine_short 110, noise 110, hold 105, replica 100, ripple 95, window 95, coarse 85, flow 60,
+model 50 minutes). Those of detector, measure and carry, which CI does not run, are their earlier
+time-outs (15, 60 and 75 minutes, set from R19, R22, R23 and the release check R20 below) times
+2.2: 35, 135 and 165. fine, loop and the two unrun benches measure and carry now have time-outs
+past CI's hard limit of 120 minutes, so on this machine a hang of one of them ends at that limit.
 
 The release check R20, ``signoff run signoff/leidelaylock.toml --release -j 32`` on a clean clone of
 commit fbc9775 beside shared, with an empty HOME, on 8 cores, ran once and ended in SIGNOFF FAIL. It
@@ -1947,6 +1950,13 @@ Runs
 
    * - Run
      - What ran
+   * - R32
+     - ``.ci/run`` on a clean clone of commit ec8a5e2 beside a copy of shared, with a fresh empty
+       HOME, on 8 cores of a machine of this kind whose cores took about 2.2 times R30's CPU
+       minutes, after the documents' duty-cycle wording alone had changed: SIGNOFF PASS, 24 of 24
+       spec items, all four planted faults caught, every figure of the section Performance again;
+       82.5 minutes and 580.8 CPU minutes, with at most 8 ngspice processes at once. replica at ss
+       took 49.1 of its 50 minutes, nearly all at the core gate.
    * - R31
      - ``.ci/run`` on a clean clone of commit a3d5e24 beside a copy of shared, with a fresh empty
        HOME, on 8 cores, after a rewrite of the fine block run's unit counts with the same

@@ -35,7 +35,8 @@ datasheet's section Block diagram).
 
 The table gives each row of the specification, and the project rows, with its limit and its worst
 figure over the corners, seeds and frequencies, all from the clean-clone CI run R30, which ended in
-SIGNOFF PASS. The last CI run, R31, gave every figure of R30 again to the printed digit. The
+SIGNOFF PASS. The last CI run, R32, on a slower machine of the same kind, gave every figure of this
+table again to the printed digit. The
 datasheet's section Performance gives the figure at each corner and how each kind of figure is
 made. Misses are in bold, and stretch rows gate nothing.
 
@@ -112,35 +113,37 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 
 While `make test` runs, `benches/census.py` samples every process every 2 s, and CI prints each
 bench's CPU and wall minutes and the most ngspice processes at once. The table gives them for the
-last recorded CI run, R30, a clean clone of this design beside shared with a fresh empty HOME on
-8 cores, which the datasheet's section Runs describes. `make test` took 2,263 s of its 37.7
-minutes. The longest bench, fine at ff, took 32.4 of its 85 minutes.
+last recorded CI run, R32, a clean clone of this design beside shared with a fresh empty HOME on
+8 cores, which the datasheet's section Runs describes. Its machine's cores took about 2.2 times
+the CPU minutes of R30's (261.3 CPU minutes and 37.7 minutes of wall time there), and every figure
+came out as in R30. `make test` took 4,940 s of its 82.5 minutes, over CI's bound of 60 minutes;
+bringing the CPU minutes down is later work. The longest bench, fine at ff, took 70.8 minutes, and
+each time-out is now at least twice its bench's wall time in R32.
 
-| Bench in R30, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
+| Bench in R32, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
 |---|---|---|---|
-| coarse | 5.4 / 4.7 / 5.6 | 20.5 / 9.9 / 13.0 | 1 / 1 / 1 |
-| fine | 11.7 / 11.2 / 19.9 | 29.3 / 29.9 / 32.4 | 80 / 72 / 103 |
-| fine_short | 1.4 / 1.2 / 1.5 | 23.4 / 22.5 / 24.4 | 8 / 6 / 10 |
-| flow | 7.4 | 6.4 | 0 |
-| hold | 16.5 / 6.3 / 7.4 | 22.1 / 13.7 / 18.0 | 6 / 4 / 4 |
-| logic | 0.0 | 0.1 | 0 |
-| loop | 22.4 / 19.2 / 26.9 | 25.2 / 25.9 / 26.5 | 27 / 27 / 27 |
-| model | 4.4 / 4.4 / 4.9 | 6.7 / 6.3 / 3.9 | 4 / 4 / 4 |
-| noise | 3.8 / 3.9 / 3.9 | 21.7 / 22.8 / 22.8 | 6 / 6 / 6 |
-| replica | 0.7 / 0.7 / 0.7 | 23.3 / 22.1 / 22.7 | 1 / 1 / 1 |
-| ripple | 12.9 | 20.9 | 7 |
-| window | 10.6 / 9.7 / 7.5 | 24.4 / 18.0 / 17.5 | 1 / 1 / 1 |
-| fault fine_unit_switch_type (fine_short) | 1.3 / 1.4 / 1.3 | 2.7 / 3.0 / 2.8 | 8 / 8 / 8 |
-| fault flow_route_iterations (flow) | 6.0 | 4.9 | 0 |
-| fault filter_run_kept (logic) | 0.0 | 0.1 | 0 |
-| fault measure_balance_fins (model) | 4.6 / 4.5 / 5.0 | 2.5 / 2.3 / 2.1 | 4 / 4 / 4 |
-| all benches and faults | 261.3 | 37.7 (the CI run) | at most 8 at once |
+| coarse | 11.2 / 10.0 / 12.5 | 18.9 / 40.1 / 20.6 | 1 / 1 / 1 |
+| fine | 29.3 / 27.8 / 42.9 | 65.6 / 66.1 / 70.8 | 80 / 72 / 103 |
+| fine_short | 4.2 / 3.2 / 4.2 | 54.2 / 52.1 / 51.9 | 8 / 6 / 10 |
+| flow | 19.5 | 14.4 | 0 |
+| hold | 34.9 / 12.8 / 13.7 | 51.0 / 30.2 / 41.7 | 6 / 4 / 4 |
+| logic | 0.2 | 0.2 | 0 |
+| loop | 50.6 / 43.1 / 62.6 | 57.2 / 59.7 / 60.4 | 27 / 27 / 27 |
+| model | 10.7 / 9.9 / 10.7 | 21.8 / 23.5 / 19.8 | 4 / 4 / 4 |
+| noise | 9.1 / 9.9 / 9.1 | 53.1 / 49.8 / 53.6 | 6 / 6 / 6 |
+| replica | 1.4 / 2.0 / 1.3 | 2.3 / 49.1 / 2.0 | 1 / 1 / 1 |
+| ripple | 28.5 | 47.2 | 7 |
+| window | 21.3 / 19.8 / 15.1 | 30.1 / 47.5 / 37.6 | 1 / 1 / 1 |
+| fault fine_unit_switch_type (fine_short) | 2.6 / 2.6 / 2.6 | 5.2 / 5.8 / 5.2 | 8 / 8 / 8 |
+| fault flow_route_iterations (flow) | 14.1 | 10.8 | 0 |
+| fault filter_run_kept (logic) | 0.1 | 0.2 | 0 |
+| fault measure_balance_fins (model) | 8.6 / 8.5 / 10.1 | 4.4 / 4.5 / 4.3 | 4 / 4 / 4 |
+| all benches and faults | 580.8 | 82.5 (the CI run) | at most 8 at once |
 
 A bench's CPU minutes count every process of its run folder, and its wall minutes run from its
 first to its last process, sampled every 2 s. Each bench makes the block runs it reads in its own
 run folder: the loop and model benches all four (path, measure, fine, detector), the hold, ripple
-and noise benches the three that set the lock code. The benches in all took fewer CPU minutes
-than the 284.2 of R19 on the earlier design, which read the block runs from a shared cache. A short
-run waits at the core gate behind the long ones, so the wall minutes of the replica, noise and
-fine_short benches are mostly waiting. The datasheet's section CI time describes the gate, the
+and noise benches the three that set the lock code. A short run waits at the core gate behind the
+long ones, so the wall minutes of the noise and fine_short benches, and of replica at ss, are
+mostly waiting. The datasheet's section CI time describes the gate, the
 time-outs and the release check.
