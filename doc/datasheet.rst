@@ -1807,8 +1807,10 @@ processes at once. R32 ran the same design on a machine of this kind whose cores
 times the CPU minutes: SIGNOFF PASS with the same figures, in 82.5 minutes and 580.8 CPU minutes,
 over CI's bound of 60 minutes. There replica at ss ended 0.9 minutes inside its time-out of 50,
 after 47 minutes at the core gate, so each time-out was raised to at least twice its bench's wall
-time in R32. The README's section CI time gives R32's CPU and wall minutes bench by bench.
-Bringing the CPU minutes down is later work.
+time in R32. R33, with those time-outs, passed again with the same figures in 90.7 minutes and
+650.2 CPU minutes, and replica at ff took 56.9 minutes, past the old 50, so each time-out was
+raised again to twice its bench's longer wall time of R32 and R33. The README's section CI time
+gives R33's CPU and wall minutes bench by bench. Bringing the CPU minutes down is later work.
 
 The last clean-clone CI run of the earlier design, R19, passed inside CI's bound of 60 minutes and
 ended in SIGNOFF OPEN with every failing item on the pending list (fine_span only) and all four
@@ -1819,12 +1821,13 @@ most ngspice processes at once. ``make test`` took 2,310 s, of which signoff's b
 837 CPU s, against 924 s alone in R13 and 1,660 s in R17, so each loop bench ended with more than
 three times its wall time in hand before its 100-minute time-out.
 
-Each bench's time-out in ``benches/list.toml`` is at least twice its wall time in R32 (fine 145,
-loop 125, fine_short 110, noise 110, hold 105, replica 100, ripple 95, window 95, coarse 85, flow 60,
-model 50 minutes). Those of detector, measure and carry, which CI does not run, are their earlier
-time-outs (15, 60 and 75 minutes, set from R19, R22, R23 and the release check R20 below) times
-2.2: 35, 135 and 165. fine, loop and the two unrun benches measure and carry now have time-outs
-past CI's hard limit of 120 minutes, so on this machine a hang of one of them ends at that limit.
+Each bench's time-out in ``benches/list.toml`` is at least twice its longer wall time of R32 and R33
+(fine 160, loop 135, fine_short 130, noise 130, replica 115, ripple 115, hold 110, window 110,
+coarse 105, flow 60, model 50 minutes). Those of detector, measure and carry, which CI does not run,
+are their earlier time-outs (15, 60 and 75 minutes, set from R19, R22, R23 and the release check R20
+below) times 2.5: 40, 150 and 190. fine, loop, fine_short, noise and the two unrun benches measure
+and carry now have time-outs past CI's hard limit of 120 minutes, so on this machine a hang of one
+of them ends at that limit.
 
 The release check R20, ``signoff run signoff/leidelaylock.toml --release -j 32`` on a clean clone of
 commit fbc9775 beside shared, with an empty HOME, on 8 cores, ran once and ended in SIGNOFF FAIL. It
@@ -1950,6 +1953,12 @@ Runs
 
    * - Run
      - What ran
+   * - R33
+     - ``.ci/run`` on a clean clone of commit 32d3c96 (R32's time-outs) beside a copy of shared,
+       with a fresh empty HOME, on 8 cores of the same machine, whose cores now took about 2.5
+       times R30's CPU minutes: SIGNOFF PASS, 24 of 24 spec items, all four planted faults caught,
+       values identical to R32's; 90.7 minutes and 650.2 CPU minutes, with at most 8 ngspice
+       processes at once. replica at ff took 56.9 of its 100 minutes, fine at ff 77.5 of 145.
    * - R32
      - ``.ci/run`` on a clean clone of commit ec8a5e2 beside a copy of shared, with a fresh empty
        HOME, on 8 cores of a machine of this kind whose cores took about 2.2 times R30's CPU

@@ -35,8 +35,8 @@ datasheet's section Block diagram).
 
 The table gives each row of the specification, and the project rows, with its limit and its worst
 figure over the corners, seeds and frequencies, all from the clean-clone CI run R30, which ended in
-SIGNOFF PASS. The last CI run, R32, on a slower machine of the same kind, gave every figure of this
-table again to the printed digit. The
+SIGNOFF PASS. The last CI runs, R32 and R33, on a slower machine of the same kind, gave every figure
+of this table again to the printed digit. The
 datasheet's section Performance gives the figure at each corner and how each kind of figure is
 made. Misses are in bold, and stretch rows gate nothing.
 
@@ -113,37 +113,37 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 
 While `make test` runs, `benches/census.py` samples every process every 2 s, and CI prints each
 bench's CPU and wall minutes and the most ngspice processes at once. The table gives them for the
-last recorded CI run, R32, a clean clone of this design beside shared with a fresh empty HOME on
-8 cores, which the datasheet's section Runs describes. Its machine's cores took about 2.2 times
+last recorded CI run, R33, a clean clone of this design beside shared with a fresh empty HOME on
+8 cores, which the datasheet's section Runs describes. Its machine's cores took about 2.5 times
 the CPU minutes of R30's (261.3 CPU minutes and 37.7 minutes of wall time there), and every figure
-came out as in R30. `make test` took 4,940 s of its 82.5 minutes, over CI's bound of 60 minutes;
-bringing the CPU minutes down is later work. The longest bench, fine at ff, took 70.8 minutes, and
-each time-out is now at least twice its bench's wall time in R32.
+came out as in R30. `make test` took 5,429 s of its 90.7 minutes, over CI's bound of 60 minutes;
+bringing the CPU minutes down is later work. The longest bench, fine at ff, took 77.5 minutes, and
+each time-out is now at least twice its bench's longer wall time of R32 and R33.
 
-| Bench in R32, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
+| Bench in R33, census | CPU minutes, tt / ss / ff | Wall minutes, tt / ss / ff | ngspice runs |
 |---|---|---|---|
-| coarse | 11.2 / 10.0 / 12.5 | 18.9 / 40.1 / 20.6 | 1 / 1 / 1 |
-| fine | 29.3 / 27.8 / 42.9 | 65.6 / 66.1 / 70.8 | 80 / 72 / 103 |
-| fine_short | 4.2 / 3.2 / 4.2 | 54.2 / 52.1 / 51.9 | 8 / 6 / 10 |
-| flow | 19.5 | 14.4 | 0 |
-| hold | 34.9 / 12.8 / 13.7 | 51.0 / 30.2 / 41.7 | 6 / 4 / 4 |
+| coarse | 13.3 / 13.3 / 14.1 | 28.2 / 41.9 / 51.6 | 1 / 1 / 1 |
+| fine | 30.4 / 28.2 / 46.2 | 73.8 / 74.5 / 77.5 | 80 / 72 / 104 |
+| fine_short | 3.6 / 3.3 / 4.2 | 62.3 / 58.4 / 64.4 | 8 / 6 / 10 |
+| flow | 21.1 | 17.9 | 0 |
+| hold | 38.5 / 14.7 / 17.2 | 52.8 / 28.4 / 31.8 | 6 / 4 / 4 |
 | logic | 0.2 | 0.2 | 0 |
-| loop | 50.6 / 43.1 / 62.6 | 57.2 / 59.7 / 60.4 | 27 / 27 / 27 |
-| model | 10.7 / 9.9 / 10.7 | 21.8 / 23.5 / 19.8 | 4 / 4 / 4 |
-| noise | 9.1 / 9.9 / 9.1 | 53.1 / 49.8 / 53.6 | 6 / 6 / 6 |
-| replica | 1.4 / 2.0 / 1.3 | 2.3 / 49.1 / 2.0 | 1 / 1 / 1 |
-| ripple | 28.5 | 47.2 | 7 |
-| window | 21.3 / 19.8 / 15.1 | 30.1 / 47.5 / 37.6 | 1 / 1 / 1 |
-| fault fine_unit_switch_type (fine_short) | 2.6 / 2.6 / 2.6 | 5.2 / 5.8 / 5.2 | 8 / 8 / 8 |
-| fault flow_route_iterations (flow) | 14.1 | 10.8 | 0 |
-| fault filter_run_kept (logic) | 0.1 | 0.2 | 0 |
-| fault measure_balance_fins (model) | 8.6 / 8.5 / 10.1 | 4.4 / 4.5 / 4.3 | 4 / 4 / 4 |
-| all benches and faults | 580.8 | 82.5 (the CI run) | at most 8 at once |
+| loop | 56.2 / 49.5 / 67.1 | 65.1 / 66.1 / 64.9 | 27 / 27 / 27 |
+| model | 11.1 / 11.9 / 12.4 | 8.6 / 20.0 / 20.4 | 4 / 4 / 4 |
+| noise | 10.2 / 9.9 / 9.4 | 64.4 / 57.6 / 60.1 | 6 / 6 / 6 |
+| replica | 1.6 / 1.8 / 1.7 | 3.6 / 52.0 / 56.9 | 1 / 1 / 1 |
+| ripple | 31.9 | 56.0 | 7 |
+| window | 25.7 / 23.9 / 18.6 | 54.6 / 50.0 / 39.3 | 1 / 1 / 1 |
+| fault fine_unit_switch_type (fine_short) | 3.3 / 3.7 / 3.5 | 6.6 / 7.0 / 6.4 | 8 / 8 / 8 |
+| fault flow_route_iterations (flow) | 16.1 | 12.2 | 0 |
+| fault filter_run_kept (logic) | 0.2 | 0.2 | 0 |
+| fault measure_balance_fins (model) | 10.7 / 10.1 / 11.5 | 5.9 / 5.1 / 4.8 | 4 / 4 / 4 |
+| all benches and faults | 650.2 | 90.7 (the CI run) | at most 8 at once |
 
 A bench's CPU minutes count every process of its run folder, and its wall minutes run from its
 first to its last process, sampled every 2 s. Each bench makes the block runs it reads in its own
 run folder: the loop and model benches all four (path, measure, fine, detector), the hold, ripple
 and noise benches the three that set the lock code. A short run waits at the core gate behind the
-long ones, so the wall minutes of the noise and fine_short benches, and of replica at ss, are
-mostly waiting. The datasheet's section CI time describes the gate, the
+long ones, so the wall minutes of the noise and fine_short benches, and of replica at ss and ff,
+are mostly waiting. The datasheet's section CI time describes the gate, the
 time-outs and the release check.
