@@ -1803,14 +1803,9 @@ crossings work changed the receiver, the measure element, the fine restoring sta
 replica's supply, failed model_agreement at tt alone; R30, with the model's two fine steps, ended
 in SIGNOFF PASS with every row met and all four faults caught, in 37.7 minutes and 261.3 CPU
 minutes. Every bench of R30 ended with more than half its time-out in hand, with at most 8 ngspice
-processes at once. R32 ran the same design on a machine of this kind whose cores took about 2.2
-times the CPU minutes: SIGNOFF PASS with the same figures, in 82.5 minutes and 580.8 CPU minutes,
-over CI's bound of 60 minutes. There replica at ss ended 0.9 minutes inside its time-out of 50,
-after 47 minutes at the core gate, so each time-out was raised to at least twice its bench's wall
-time in R32. R33, with those time-outs, passed again with the same figures in 90.7 minutes and
-650.2 CPU minutes, and replica at ff took 56.9 minutes, past the old 50, so each time-out was
-raised again to twice its bench's longer wall time of R32 and R33. The README's section CI time
-gives R33's CPU and wall minutes bench by bench. Bringing the CPU minutes down is later work.
+processes at once. R32 and R33 (section Runs) ran the same design on a slower machine of this kind
+and passed with the same figures, in 82.5 and 90.7 minutes, over CI's bound of 60; the README's
+section CI time gives R33's minutes bench by bench. Bringing the CPU minutes down is later work.
 
 The last clean-clone CI run of the earlier design, R19, passed inside CI's bound of 60 minutes and
 ended in SIGNOFF OPEN with every failing item on the pending list (fine_span only) and all four
@@ -1821,13 +1816,10 @@ most ngspice processes at once. ``make test`` took 2,310 s, of which signoff's b
 837 CPU s, against 924 s alone in R13 and 1,660 s in R17, so each loop bench ended with more than
 three times its wall time in hand before its 100-minute time-out.
 
-Each bench's time-out in ``benches/list.toml`` is at least twice its longer wall time of R32 and R33
-(fine 160, loop 135, fine_short 130, noise 130, replica 115, ripple 115, hold 110, window 110,
-coarse 105, flow 60, model 50 minutes). Those of detector, measure and carry, which CI does not run,
-are their earlier time-outs (15, 60 and 75 minutes, set from R19, R22, R23 and the release check R20
-below) times 2.5: 40, 150 and 190. fine, loop, fine_short, noise and the two unrun benches measure
-and carry now have time-outs past CI's hard limit of 120 minutes, so on this machine a hang of one
-of them ends at that limit.
+The time-outs live in ``benches/list.toml``, whose comment gives how they were set: twice each
+bench's longer wall time of R32 and R33, which the replica bench's wait at the core gate in R32
+(49.1 of 50 minutes at ss) made necessary. Several now lie past CI's hard limit of 120 minutes, so
+on this machine a hang of one of them ends at that limit.
 
 The release check R20, ``signoff run signoff/leidelaylock.toml --release -j 32`` on a clean clone of
 commit fbc9775 beside shared, with an empty HOME, on 8 cores, ran once and ended in SIGNOFF FAIL. It
